@@ -1,0 +1,46 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+JOBS     ?= $(shell nproc)
+
+SKY130_CELLS = ldo_pass_sky130 ldo_cc_sky130
+NETLISTS = $(SKY130_CELLS:%=build/netlist/%.spice)
+LAYOUTS  = $(SKY130_CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlists layouts test unit signoff pending mirror clean
+
+all: netlists layouts
+
+netlists: $(NETLISTS)
+layouts: $(LAYOUTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc design/sky130.tcl
+	bash bin/netlist $< $@
+
+build/gds/%.gds: layout/sky130/%.tcl layout/sky130/build.tcl layout/sky130/paint.tcl design/sky130.tcl
+	@mkdir -p build/gds build/log
+	rm -f $@
+	CELL=$* GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/sky130/build.tcl \
+	    > build/log/magic_$*.log 2>&1 < /dev/null || { tail -30 build/log/magic_$*.log; exit 1; }
+	@test -s $@ || { echo "no GDS written for $*"; tail -30 build/log/magic_$*.log; exit 1; }
+
+# mirror of MP and M14 on every corner, written to doc/pass_device.md
+mirror: build/netlist/ldo_pass_sky130.spice
+	tclsh bin/mirror_run --netlist $< --jobs $(JOBS) --doc doc/pass_device.md
+
+unit: all
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/ldo_sky130.toml
+
+pending:
+	@echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending
+
+test: all
+	tclsh tests/all.tcl
+	signoff run signoff/ldo_sky130.toml
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

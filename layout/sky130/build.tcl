@@ -1,0 +1,28 @@
+# Run from the project root: CELL=name GDS_OUT=path magic -dnull -noconsole -rcfile sky130A.magicrc build.tcl
+set cell   $env(CELL)
+set gdsout $env(GDS_OUT)
+set here   [file dirname [file normalize [info script]]]
+
+if {[catch {
+    source [file join $here .. .. design sky130.tcl]
+    source [file join $here paint.tcl]
+    source [file join $here $cell.tcl]
+
+    drc off
+    snap internal
+    load $cell -force
+    select top cell
+    erase *
+    draw_$cell
+
+    select top cell
+    cellname rename $cell $cell
+    file mkdir [file dirname $gdsout]
+    gds write $gdsout
+} message]} {
+    puts stderr "layout of $cell failed: $message"
+    puts stderr $::errorInfo
+    quit -noprompt
+    exit 1
+}
+quit -noprompt
