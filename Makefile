@@ -11,11 +11,14 @@ LAYOUTS  = $(SKY130_CELLS:%=build/gds/%.gds)
 
 all: netlists layouts
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SKY130_CELLS:%=build/netlist/sim/%.spice)
 layouts: $(LAYOUTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc design/sky130.tcl
 	bash bin/netlist $< $@
+
+build/netlist/sim/%.spice: xschem/%.sch xschem/xschemrc design/sky130.tcl
+	bash bin/netlist $< $@ sim
 
 build/gds/%.gds: layout/sky130/%.tcl layout/sky130/build.tcl layout/sky130/paint.tcl design/sky130.tcl
 	@mkdir -p build/gds build/log
@@ -25,7 +28,7 @@ build/gds/%.gds: layout/sky130/%.tcl layout/sky130/build.tcl layout/sky130/paint
 	@test -s $@ || { echo "no GDS written for $*"; tail -30 build/log/magic_$*.log; exit 1; }
 
 # mirror of MP and M14 on every corner, written to doc/pass_device.md
-mirror: build/netlist/ldo_pass_sky130.spice
+mirror: build/netlist/sim/ldo_pass_sky130.spice
 	tclsh bin/mirror_run --netlist $< --jobs $(JOBS) --doc doc/pass_device.md
 
 unit: all

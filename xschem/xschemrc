@@ -4,7 +4,7 @@ append XSCHEM_LIBRARY_PATH :$env(PDK_ROOT)/sky130A/libs.tech/xschem
 append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
 set netlist_type spice
 set lvs_netlist 1
-set top_subckt 1
+set top_is_subckt 1
 set spiceprefix 1
 # the kit's design choices, read by tcleval() attributes
 source [file join [file dirname [info script]] .. design sky130.tcl]

@@ -1,1 +1,141 @@
-proc placeholder {} {}
+# RULES
+# Contacts are painted as their cut area, so every enclosure below is drawn.
+array set rule {
+    cut              0.17
+    cut_to_gate      0.055
+    diff_over_cut    0.06
+    poly_endcap      0.13
+    li_over_cut      0.08
+    m1_over_cut      0.03
+    m1_over_cut_end  0.06
+    via_width        0.26
+    m1_over_via      0.03
+    poly_over_cut    0.05
+    poly_over_cut_end 0.08
+    strip_to_diff    0.20
+    strip_height     0.27
+    gate_gap         0.67
+    tap_height       0.41
+    tap_over_cut     0.12
+    tap_to_diff      0.27
+    well_over_diff   0.20
+}
+
+# BOXES
+proc grid {value} {
+    format %.3f [expr {round($value * 200.0) / 200.0}]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc paint_port {name layer x1 y1 x2 y2 index} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name c $layer
+    port make $index
+    port class inout
+    port use signal
+}
+
+# CONTACT COLUMNS
+# One diffusion contact column with its li, mcon and met1 strap. The strap is
+# one via wide so that via1 can land anywhere along it.
+proc sd_column {x y1 y2} {
+    global rule
+    set cut $rule(cut)
+    paint_box pdiffc $x $y1 [expr {$x + $cut}] $y2
+    paint_box locali $x [expr {$y1 - $rule(li_over_cut)}] [expr {$x + $cut}] [expr {$y2 + $rule(li_over_cut)}]
+    paint_box viali $x $y1 [expr {$x + $cut}] $y2
+    set half [expr {$rule(via_width) / 2.0}]
+    set middle [expr {$x + $cut / 2.0}]
+    paint_box metal1 [expr {$middle - $half}] [expr {$y1 - $rule(m1_over_cut_end)}] \
+        [expr {$middle + $half}] [expr {$y2 + $rule(m1_over_cut_end)}]
+}
+
+# Via1 on the strap of the column at x, between y1 and y2.
+proc strap_via {x y1 y2} {
+    global rule
+    set half [expr {$rule(via_width) / 2.0}]
+    set middle [expr {$x + $rule(cut) / 2.0}]
+    paint_box via1 [expr {$middle - $half}] $y1 [expr {$middle + $half}] $y2
+}
+
+# PFET ROW
+# Fingers share their source and drain columns. Returns the left edges of the
+# contact columns and of the gates, and the right edge of the diffusion.
+proc pfet_row {x y gates width length} {
+    global rule
+    set cut $rule(cut)
+    set pitch [expr {$length + $cut + 2 * $rule(cut_to_gate)}]
+    set first [expr {$x + $rule(diff_over_cut)}]
+    set columns {}
+    set gate_edges {}
+    for {set index 0} {$index <= $gates} {incr index} {
+        lappend columns [expr {$first + $index * $pitch}]
+    }
+    foreach column [lrange $columns 0 end-1] {
+        lappend gate_edges [expr {$column + $cut + $rule(cut_to_gate)}]
+    }
+    set right [expr {[lindex $columns end] + $cut + $rule(diff_over_cut)}]
+
+    paint_box pdiffusion $x $y $right [expr {$y + $width}]
+    set y1 [expr {$y + $rule(diff_over_cut)}]
+    set y2 [expr {$y + $width - $rule(diff_over_cut)}]
+    foreach column $columns {
+        sd_column $column $y1 $y2
+    }
+    return [list $columns $gate_edges $right]
+}
+
+# Poly fingers from y1 to y2.
+proc gate_fingers {gate_edges length y1 y2} {
+    foreach edge $gate_edges {
+        paint_box poly $edge $y1 [expr {$edge + $length}] $y2
+    }
+}
+
+# GATE STRIP
+# Poly strip with a stacked polycont and mcon band, and met1 over it.
+# Returns the met1 band as {y1 y2}.
+proc gate_strip {x1 x2 y} {
+    global rule
+    set height $rule(strip_height)
+    set cut_y1 [expr {$y + ($height - $rule(cut)) / 2.0}]
+    set cut_y2 [expr {$cut_y1 + $rule(cut)}]
+    set cut_x1 [expr {$x1 + $rule(poly_over_cut_end)}]
+    set cut_x2 [expr {$x2 - $rule(poly_over_cut_end)}]
+    paint_box poly $x1 $y $x2 [expr {$y + $height}]
+    paint_box polycont $cut_x1 $cut_y1 $cut_x2 $cut_y2
+    paint_box locali [expr {$cut_x1 - $rule(li_over_cut)}] $cut_y1 [expr {$cut_x2 + $rule(li_over_cut)}] $cut_y2
+    paint_box viali $cut_x1 $cut_y1 $cut_x2 $cut_y2
+    set band_y1 [expr {$cut_y1 - $rule(m1_over_cut)}]
+    set band_y2 [expr {$cut_y2 + $rule(m1_over_cut)}]
+    paint_box metal1 [expr {$cut_x1 - $rule(m1_over_cut_end)}] $band_y1 [expr {$cut_x2 + $rule(m1_over_cut_end)}] $band_y2
+    return [list $band_y1 $band_y2]
+}
+
+# N-TAP ROW
+# Tap diffusion from x1 to x2 with li along it, and met1 with via1 only over the
+# given pieces {x1 x2 ...}, so that met1 can leave room for other nets.
+proc ntap_row {x1 x2 y pieces} {
+    global rule
+    set top [expr {$y + $rule(tap_height)}]
+    set cut_y1 [expr {$y + $rule(tap_over_cut)}]
+    set cut_y2 [expr {$top - $rule(tap_over_cut)}]
+    set via_y1 [expr {($y + $top - $rule(via_width)) / 2.0}]
+    set via_y2 [expr {$via_y1 + $rule(via_width)}]
+    set tap_x1 [expr {$x1 + $rule(tap_over_cut)}]
+    set tap_x2 [expr {$x2 - $rule(tap_over_cut)}]
+    paint_box nsubdiff $x1 $y $x2 $top
+    paint_box nsubdiffcont $tap_x1 $cut_y1 $tap_x2 $cut_y2
+    paint_box locali [expr {$tap_x1 - $rule(li_over_cut)}] $cut_y1 [expr {$tap_x2 + $rule(li_over_cut)}] $cut_y2
+    foreach {piece_x1 piece_x2} $pieces {
+        set cut_x1 [expr {max($piece_x1, $tap_x1) + $rule(m1_over_cut_end)}]
+        set cut_x2 [expr {min($piece_x2, $tap_x2) - $rule(m1_over_cut_end)}]
+        paint_box viali $cut_x1 $cut_y1 $cut_x2 $cut_y2
+        paint_box metal1 $piece_x1 $via_y1 $piece_x2 $via_y2
+        paint_box via1 [expr {$piece_x1 + $rule(m1_over_via)}] $via_y1 [expr {$piece_x2 - $rule(m1_over_via)}] $via_y2
+    }
+}

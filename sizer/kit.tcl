@@ -1,0 +1,76 @@
+namespace eval sizer::kit {
+    variable facts [dict create]
+
+    # SKY130
+    dict set facts sky130 limits   ldo_sky130
+    dict set facts sky130 nfet     sky130_fd_pr__nfet_01v8
+    dict set facts sky130 pfet     sky130_fd_pr__pfet_01v8
+    dict set facts sky130 lmin     0.15
+    dict set facts sky130 vout     1.5
+    dict set facts sky130 vin      {1.7 1.98}
+    dict set facts sky130 corners {
+        tt      {process tt temp 27  vdd 1.8}
+        ss_cold {process ss temp -40 vdd 1.7}
+        ss_hot  {process ss temp 125 vdd 1.7}
+        ff_hot  {process ff temp 125 vdd 1.7}
+        ff_cold {process ff temp -40 vdd 1.98}
+    }
+
+    # SG13G2
+    dict set facts ihp limits      ldo_ihp
+    dict set facts ihp nfet        sg13_lv_nmos
+    dict set facts ihp pfet        sg13_lv_pmos
+    dict set facts ihp lmin        0.13
+    dict set facts ihp vout        1.0
+    dict set facts ihp vin         {1.2 1.32}
+    dict set facts ihp corners {
+        tt      {process tt temp 27  vdd 1.2}
+        ss_cold {process ss temp -40 vdd 1.2}
+        ss_hot  {process ss temp 125 vdd 1.2}
+        ff_hot  {process ff temp 125 vdd 1.2}
+        ff_cold {process ff temp -40 vdd 1.32}
+    }
+}
+
+proc sizer::kit::get {kit args} {
+    variable facts
+    if {![dict exists $facts $kit]} {
+        error "unknown kit: $kit (known: [join [dict keys $facts] {, }])"
+    }
+    return [dict get $facts $kit {*}$args]
+}
+
+proc sizer::kit::corner {kit name} {
+    set corners [get $kit corners]
+    if {![dict exists $corners $name]} {
+        error "kit $kit has no corner $name"
+    }
+    return [dict get $corners $name]
+}
+
+# Lines that load the models of one corner, with or without mismatch.
+proc sizer::kit::models {kit process {mismatch 0}} {
+    global env
+    set root $env(PDK_ROOT)
+    switch -- [get $kit limits] {
+        ldo_sky130 {
+            set section [expr {$mismatch ? "${process}_mm" : $process}]
+            return ".lib $root/sky130A/libs.tech/combined/sky130.lib.spice $section"
+        }
+        ldo_ihp {
+            set section [expr {$mismatch ? "mos_${process}_mismatch" : "mos_$process"}]
+            return ".lib $root/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib $section"
+        }
+    }
+}
+
+# ngspice start-up lines that a kit needs in every deck's folder (.spiceinit).
+proc sizer::kit::spiceinit {kit} {
+    global env
+    set lines [list "set num_threads=1" "set ngbehavior=hsa"]
+    if {[get $kit limits] eq "ldo_ihp"} {
+        set osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+        lappend lines "osdi '$osdi/psp103.osdi'"
+    }
+    return [join $lines \n]\n
+}

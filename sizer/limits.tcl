@@ -1,0 +1,72 @@
+namespace eval sizer::limits {}
+
+# CORNERS OF A LIMITS FILE
+# Reads only the [[corner]] tables; every line inside one must parse.
+proc sizer::limits::corners {path} {
+    if {![file readable $path]} {
+        error "limits file not found: $path"
+    }
+    set fh [open $path]
+    set lines [split [read $fh] \n]
+    close $fh
+
+    set corners {}
+    set inside 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim [regsub {#.*$} $line {}]]
+        if {$text eq ""} continue
+        if {[string match {\[*} $text]} {
+            if {$inside} { lappend corners $current }
+            set inside [expr {$text eq {[[corner]]}}]
+            set current [dict create]
+            continue
+        }
+        if {!$inside} continue
+        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $text -> key value]} {
+            error "$path:$number: garbled corner line: $line"
+        }
+        dict set current $key [value $path $number $value]
+    }
+    if {$inside} { lappend corners $current }
+    if {![llength $corners]} {
+        error "$path: no corner found"
+    }
+    foreach corner $corners {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "$path: a corner has no $key"
+            }
+        }
+    }
+    return $corners
+}
+
+proc sizer::limits::value {path number text} {
+    set text [string trim $text]
+    if {[regexp {^"([^"]*)"$} $text -> inner]} {
+        return $inner
+    }
+    if {[string is double -strict $text]} {
+        return $text
+    }
+    if {[regexp {^\{(.*)\}$} $text -> inner]} {
+        set table [dict create]
+        foreach item [split $inner ,] {
+            if {![regexp {^\s*([a-z_]+)\s*=\s*(.+?)\s*$} $item -> key value]} {
+                error "$path:$number: garbled inline table: $text"
+            }
+            dict set table $key [value $path $number $value]
+        }
+        return $table
+    }
+    error "$path:$number: unreadable value: $text"
+}
+
+proc sizer::limits::corner {corners name} {
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} { return $corner }
+    }
+    error "no corner named $name"
+}

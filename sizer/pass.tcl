@@ -1,0 +1,322 @@
+namespace eval sizer::pass {
+    variable loads {0.5e-3 10e-3}
+}
+
+# MIRROR DECK
+# The MP gate is swept by a source. At each load the sweep gives the gate voltage
+# at which MP carries the load current into vout, and the current that the M14
+# diode takes from that source at the same point, which is I13.
+proc sizer::pass::mirror_deck {kit corner netlist vout} {
+    variable loads
+    set vin [dict get $corner vdd]
+    set pfet [sizer::kit::get $kit pfet]
+    set mp "@m.xdut.xmp.m$pfet"
+    set lines [list "* mirror of MP and M14, [dict get $corner name]" \
+        [sizer::kit::models $kit [dict get $corner process]] \
+        ".include [file normalize $netlist]" \
+        ".temp [dict get $corner temp]" \
+        "vin vin 0 $vin" \
+        "vout vout 0 $vout" \
+        "vgate gate 0 [expr {$vin / 2.0}]" \
+        "xdut vin gate vout [cellname $netlist]" \
+        ".control" \
+        "dc vgate 0 [format %.3f [expr {$vin - 0.2}]] 1m"]
+    set index 0
+    foreach load $loads {
+        lappend lines \
+            "meas dc vg$index when i(vout)=$load" \
+            "meas dc i13_$index find i(vgate) when i(vout)=$load" \
+            "set gate$index = \"\$&vg$index\""
+        incr index
+    }
+    set index 0
+    foreach load $loads {
+        lappend lines \
+            "alter vgate dc = \$gate$index" \
+            "op" \
+            "echo \"fig: imp_$index = \$&i(vout)\"" \
+            "echo \"fig: i13_$index = \$&i(vgate)\"" \
+            "let vsg = v(vin) - v(gate)" \
+            "echo \"fig: vsg_$index = \$&vsg\"" \
+            "echo \"fig: vdsat_$index = \$&$mp\[vdsat\]\""
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# The first .subckt of a netlist names the cell.
+proc sizer::pass::cellname {netlist} {
+    if {![file readable $netlist]} {
+        error "netlist not found: $netlist"
+    }
+    set fh [open $netlist]
+    set text [read $fh]
+    close $fh
+    if {![regexp -line {^\.subckt\s+(\S+)} $text -> name]} {
+        error "netlist has no .subckt: $netlist"
+    }
+    return $name
+}
+
+# Figures of one corner's run, as a row of the table.
+proc sizer::pass::mirror_row {name text} {
+    variable loads
+    set names {}
+    foreach index {0 1} {
+        lappend names imp_$index i13_$index vsg_$index vdsat_$index
+    }
+    set figures [sizer::spice::figures $text $names "mirror run $name"]
+    set row [dict create corner $name]
+    foreach index {0 1} load $loads {
+        set imp [dict get $figures imp_$index]
+        set i13 [dict get $figures i13_$index]
+        if {abs($imp - $load) > 0.01 * $load} {
+            error "mirror run $name: MP carries $imp A, not $load A"
+        }
+        if {$i13 <= 0} {
+            error "mirror run $name: I13 is $i13 A at $load A"
+        }
+        dict set row ratio_$index [expr {$imp / $i13}]
+        dict set row i13_$index $i13
+        dict set row vsg_$index [dict get $figures vsg_$index]
+        dict set row vdsat_$index [dict get $figures vdsat_$index]
+    }
+    return $row
+}
+
+# WORST CORNER
+# The lowest effective ratio at 10 mA draws the most I13.
+proc sizer::pass::worst {rows key {sense min}} {
+    if {![llength $rows]} {
+        error "no rows to pick a worst $key from"
+    }
+    set best ""
+    foreach row $rows {
+        if {![dict exists $row $key]} {
+            error "row [dict get $row corner] has no $key"
+        }
+        set value [dict get $row $key]
+        if {$best eq ""
+                || ($sense eq "min" && $value < [dict get $best $key])
+                || ($sense eq "max" && $value > [dict get $best $key])} {
+            set best $row
+        }
+    }
+    return $best
+}
+
+# EDGE OF SATURATION
+# One finger at VSD = 0.2 V and VSB = 0, swept in VSG. The width for 10 mA is taken
+# where the model's VDSsat reaches 0.2 V.
+proc sizer::pass::edge_deck {kit corner width} {
+    set vin [dict get $corner vdd]
+    set pfet [sizer::kit::get $kit pfet]
+    set lmin [sizer::kit::get $kit lmin]
+    set mp "@m.xmp.m$pfet"
+    set lines [list "* edge of saturation, [dict get $corner name]" \
+        [sizer::kit::models $kit [dict get $corner process]] \
+        ".temp [dict get $corner temp]" \
+        "vs s 0 $vin" \
+        "vd d 0 [expr {$vin - 0.2}]" \
+        "vg g 0 [expr {$vin - 0.8}]" \
+        "xmp d g s s $pfet W=$width L=$lmin nf=1 m=1" \
+        ".control" \
+        "let vsg = 0.3" \
+        "while vsg < [expr {$vin - 0.05}]" \
+        "  alter vg dc = $vin - vsg" \
+        "  op" \
+        "  echo \"fig: point = \$&vsg \$&i(vd) \$&$mp\[vdsat\]\"" \
+        "  let vsg = vsg + 0.01" \
+        "end" \
+        ".endc" ".end"]
+    return [join $lines \n]\n
+}
+
+# Width for $current at VDSsat = 0.2 V, from the points (vsg id vdsat) of one finger.
+proc sizer::pass::edge_width {points width current} {
+    set previous ""
+    foreach point $points {
+        lassign $point vsg id vdsat
+        set id [expr {abs($id)}]
+        if {$previous ne ""} {
+            lassign $previous vsg0 id0 vdsat0
+            if {$vdsat0 < 0.2 && $vdsat >= 0.2} {
+                set t [expr {(0.2 - $vdsat0) / ($vdsat - $vdsat0)}]
+                set density [expr {($id0 + $t * ($id - $id0)) / $width}]
+                set edge [expr {$vsg0 + $t * ($vsg - $vsg0)}]
+                return [list [expr {$current / $density}] $edge]
+            }
+        }
+        set previous [list $vsg $id $vdsat]
+    }
+    error "VDSsat never crosses 0.2 V in the sweep"
+}
+
+# The point lines of an edge run: "fig: point = vsg id vdsat".
+proc sizer::pass::edge_points {text where} {
+    set points {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\y} $line]} {
+            error "$where: ngspice error: $line"
+        }
+        if {![string match "fig:*" $line]} continue
+        if {![regexp {^fig: point = (\S+) (\S+) (\S+)\s*$} $line -> vsg id vdsat]
+                || ![string is double -strict $vsg] || ![string is double -strict $id]
+                || ![string is double -strict $vdsat]} {
+            error "$where: garbled figure line: $line"
+        }
+        lappend points [list $vsg $id $vdsat]
+    }
+    if {[llength $points] < 2} {
+        error "$where: no sweep points"
+    }
+    return $points
+}
+
+# MISMATCH
+# Each sample redraws the mismatch of every device (reset), sweeps the gate over a
+# window around the nominal points and finds I13 at both loads.
+proc sizer::pass::mismatch_deck {kit corner netlist vout vsg_low vsg_high count seed} {
+    variable loads
+    set vin [dict get $corner vdd]
+    set from [format %.3f [expr {max(0.0, $vin - $vsg_high - 0.15)}]]
+    set to [format %.3f [expr {$vin - $vsg_low + 0.15}]]
+    set lines [list "* mirror of MP and M14 over mismatch, [dict get $corner name]" \
+        [sizer::kit::models $kit [dict get $corner process] 1] \
+        ".include [file normalize $netlist]" \
+        ".temp [dict get $corner temp]" \
+        "vin vin 0 $vin" \
+        "vout vout 0 $vout" \
+        "vgate gate 0 [expr {$vin / 2.0}]" \
+        "xdut vin gate vout [cellname $netlist]" \
+        ".control" \
+        "setseed $seed" \
+        "let sample = 0" \
+        "while sample < $count" \
+        "  reset" \
+        "  dc vgate $from $to 1m"]
+    set index 0
+    foreach load $loads {
+        lappend lines "  meas dc i13_$index find i(vgate) when i(vout)=$load"
+        incr index
+    }
+    lappend lines \
+        "  echo \"fig: sample = \$&i13_0 \$&i13_1\"" \
+        "  destroy all" \
+        "  let sample = sample + 1" \
+        "end" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc sizer::pass::mismatch_samples {text where} {
+    set samples {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\y} $line]} {
+            error "$where: ngspice error: $line"
+        }
+        if {![string match "fig:*" $line]} continue
+        if {![regexp {^fig: sample = (\S+) (\S+)\s*$} $line -> low high]
+                || ![string is double -strict $low] || ![string is double -strict $high]
+                || $low <= 0 || $high <= 0} {
+            error "$where: garbled figure line: $line"
+        }
+        lappend samples [list $low $high]
+    }
+    if {![llength $samples]} {
+        error "$where: no samples"
+    }
+    return $samples
+}
+
+# Mean and sigma of I13 at each load.
+proc sizer::pass::spread {samples} {
+    set count [llength $samples]
+    if {$count < 2} {
+        error "too few samples for a sigma: $count"
+    }
+    set result [dict create count $count]
+    foreach index {0 1} {
+        set sum 0.0
+        foreach sample $samples { set sum [expr {$sum + [lindex $sample $index]}] }
+        set mean [expr {$sum / $count}]
+        set squares 0.0
+        foreach sample $samples {
+            set squares [expr {$squares + ([lindex $sample $index] - $mean) ** 2}]
+        }
+        dict set result mean_$index $mean
+        dict set result sigma_$index [expr {sqrt($squares / ($count - 1))}]
+    }
+    return $result
+}
+
+# REPORT
+proc sizer::pass::commit {} {
+    set root $sizer::root
+    if {[catch {exec git -C $root rev-parse --short HEAD} head]} {
+        return "no commit"
+    }
+    if {[catch {exec git -C $root status --porcelain --untracked-files=no} dirty] || $dirty ne ""} {
+        append head " with uncommitted changes"
+    }
+    return $head
+}
+
+proc sizer::pass::report {kit cell rows edges spread command choices} {
+    set ua 1e6
+    set worst [worst $rows ratio_1 min]
+    set low [worst $rows i13_0 min]
+    set width [expr {[dict get $choices mp_finger_w] * [dict get $choices mp_fingers]}]
+    set m14 [expr {[dict get $choices m14_w] / double([dict get $choices m14_stack])}]
+    set rest [dict get $choices iq_rest_worst]
+
+    lappend text "# Pass device and subtractor mirror ($kit)" ""
+    lappend text "MP is a pfet at minimum L, [format %.0f $width] um wide\
+        ([dict get $choices mp_fingers] fingers of [dict get $choices mp_finger_w] um).\
+        M14 is a stack of [dict get $choices m14_stack] devices of [dict get $choices m14_w] um at the same L,\
+        which draws like one device of [format %.2f $m14] um, so the drawn ratio K is [format %.0f [expr {$width / $m14}]].\
+        Each corner holds vout at the output voltage and vin at the corner's supply, and sweeps the MP gate.\
+        At each load the sweep gives the gate voltage at which MP carries the load current, and I13 is the\
+        current of the M14 stack at that gate voltage. The effective ratio is the load current over I13." ""
+    lappend text "| Corner | vin (V) | Ratio at 0.5 mA | Ratio at 10 mA | MP VSG at 10 mA (V) | MP VDSsat at 10 mA (V) | I13 at 0.5 mA (uA) | I13 at 10 mA (uA) |"
+    lappend text "|---|---|---|---|---|---|---|---|"
+    foreach row $rows {
+        lappend text [format "| %s | %.2f | %.0f | %.0f | %.3f | %.3f | %.2f | %.2f |" \
+            [dict get $row corner] [dict get $row vin] [dict get $row ratio_0] [dict get $row ratio_1] \
+            [dict get $row vsg_1] [dict get $row vdsat_1] \
+            [expr {[dict get $row i13_0] * $ua}] [expr {[dict get $row i13_1] * $ua}]]
+    }
+    lappend text ""
+    set i13 [dict get $worst i13_1]
+    lappend text [format "The worst effective ratio at 10 mA is %.0f at %s, where I13 is %.2f uA.\
+        With the other branches at their worst-corner budget of %.1f uA, the quiescent current at 10 mA\
+        is about %.1f uA. The least I13 at 0.5 mA is %.2f uA at %s, which sets the lowest gate pole." \
+        [dict get $worst ratio_1] [dict get $worst corner] [expr {$i13 * $ua}] [expr {$rest * $ua}] \
+        [expr {($i13 + $rest) * $ua}] [expr {[dict get $low i13_0] * $ua}] [dict get $low corner]]
+    lappend text ""
+
+    lappend text "## Mismatch" ""
+    set relative [expr {[dict get $spread sigma_1] / [dict get $spread mean_1]}]
+    set three [expr {$i13 * (1 + 3 * $relative)}]
+    lappend text [format "At tt, %d mismatch samples (fixed seeds, chunks of 25) give I13 at 10 mA of %.2f uA mean\
+        with a sigma of %.2f uA (%.1f %%), and at 0.5 mA %.3f uA with a sigma of %.3f uA.\
+        Scaled to the worst corner, I13 at 10 mA reaches %.2f uA at 3 sigma, and the quiescent current about %.1f uA." \
+        [dict get $spread count] [expr {[dict get $spread mean_1] * $ua}] [expr {[dict get $spread sigma_1] * $ua}] \
+        [expr {100 * $relative}] [expr {[dict get $spread mean_0] * $ua}] [expr {[dict get $spread sigma_0] * $ua}] \
+        [expr {$three * $ua}] [expr {($three + $rest) * $ua}]]
+    lappend text ""
+
+    lappend text "## Edge of saturation" ""
+    lappend text "One finger at VSD = 0.2 V and VSB = 0 is swept in VSG. The width that carries 10 mA where the\
+        model's VDSsat reaches 0.2 V is:" ""
+    lappend text "| Corner | VSG at the edge (V) | Width for 10 mA (um) |" "|---|---|---|"
+    set need 0
+    dict for {name edge} $edges {
+        lassign $edge needed vsg
+        lappend text [format "| %s | %.3f | %.0f |" $name $vsg $needed]
+        set need [expr {max($need, $needed)}]
+    }
+    lappend text "" [format "The larger need is %.0f um, and MP is drawn %.0f um wide." $need $width] ""
+    lappend text "Made by \`$command\` at commit [commit]."
+    return [join $text \n]\n
+}

@@ -1,0 +1,11 @@
+package require Tcl 8.6
+package provide sizer 0.1
+
+namespace eval sizer {
+    variable home [file dirname [file normalize [info script]]]
+    variable root [file dirname $home]
+}
+
+foreach part {limits kit spice pass} {
+    source [file join $sizer::home $part.tcl]
+}

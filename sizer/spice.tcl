@@ -1,0 +1,102 @@
+namespace eval sizer::spice {
+    variable pending {}
+    variable running 0
+    variable results {}
+    variable errors {}
+    variable done 0
+}
+
+# Writes one deck into its own folder.
+proc sizer::spice::prepare {dir kit deck} {
+    file mkdir $dir
+    set fh [open [file join $dir deck.sp] w]
+    puts -nonewline $fh $deck
+    close $fh
+    set fh [open [file join $dir .spiceinit] w]
+    puts -nonewline $fh [sizer::kit::spiceinit $kit]
+    close $fh
+}
+
+# RUNS
+# Runs each folder's deck.sp in batch mode, at most $jobs at once, one thread each.
+# Returns a dict of folder to output; a run that fails raises an error naming it.
+proc sizer::spice::run {dirs {jobs 1}} {
+    variable pending $dirs
+    variable running 0
+    variable results [dict create]
+    variable errors {}
+    variable done 0
+    if {![llength $dirs]} { return {} }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice not found on PATH"
+    }
+    set ::env(OMP_NUM_THREADS) 1
+    while {$running < $jobs && [llength $pending]} { start_next }
+    vwait sizer::spice::done
+    if {[llength $errors]} {
+        error [join $errors \n]
+    }
+    return $results
+}
+
+proc sizer::spice::start_next {} {
+    variable pending
+    variable running
+    set dir [lindex $pending 0]
+    set pending [lrange $pending 1 end]
+    set cmd [list | sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $dir]
+    set fh [open $cmd r]
+    fconfigure $fh -blocking 0
+    fileevent $fh readable [list sizer::spice::collect $fh $dir]
+    incr running
+}
+
+proc sizer::spice::collect {fh dir} {
+    variable results
+    variable errors
+    variable running
+    variable pending
+    variable done
+    dict append results $dir [read $fh]
+    if {![eof $fh]} return
+
+    fconfigure $fh -blocking 1
+    if {[catch {close $fh} message]} {
+        lappend errors "ngspice failed in $dir: [lindex [split $message \n] end]"
+    }
+    set fh [open [file join $dir run.log] w]
+    puts -nonewline $fh [dict get $results $dir]
+    close $fh
+    incr running -1
+    if {[llength $pending] && ![llength $errors]} {
+        start_next
+    } elseif {$running == 0} {
+        set done 1
+    }
+}
+
+# FIGURES
+# Decks print each figure as "fig: name = value". Any other line that starts with
+# "fig:" is garbled, a figure missing from $names is an error, and so is a
+# simulator error line.
+proc sizer::spice::figures {text names {where "ngspice output"}} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\y} $line] || [string match -nocase "*simulation(s) aborted*" $line]} {
+            error "$where: ngspice error: $line"
+        }
+        if {![string match "fig:*" $line]} continue
+        if {![regexp {^fig: ([a-z0-9_]+) = (\S+)\s*$} $line -> name value]
+                || ![string is double -strict $value]
+                || [regexp -nocase {nan|inf} $value]} {
+            error "$where: garbled figure line: $line"
+        }
+        dict set found $name $value
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "$where: figure $name missing"
+        }
+    }
+    return $found
+}

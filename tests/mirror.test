@@ -1,0 +1,85 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set netlist [file join $root build netlist sim ldo_pass_sky130.spice]
+set corners [sizer::limits::corners [file join $root signoff ldo_sky130.limits.toml]]
+set tt [sizer::limits::corner $corners tt]
+
+# INPUTS THAT MUST FAIL
+test mirror-missing-netlist {a missing netlist stops the run} -body {
+    exec tclsh [file join $root bin mirror_run] --netlist [file join $root build no_such.spice] --out [scratch missing]
+} -returnCodes error -match glob -result {*netlist not found*}
+
+test mirror-garbled-line {a garbled figure line is refused} -body {
+    sizer::pass::mirror_row tt "fig: imp_0 = 5e-4\nfig: i13_0 = 0.45u0\n"
+} -returnCodes error -match glob -result {*garbled figure line*}
+
+test mirror-missing-figure {a run that printed too few figures is refused} -body {
+    sizer::pass::mirror_row tt "fig: imp_0 = 5e-4\nfig: i13_0 = 4.5e-7\n"
+} -returnCodes error -match glob -result {*missing*}
+
+test mirror-simulator-error {an ngspice error line is refused} -body {
+    sizer::spice::figures "Error: no such vector i(vout)\nfig: imp_0 = 5e-4\n" imp_0
+} -returnCodes error -match glob -result {*ngspice error*}
+
+test mirror-nan {a figure of nan is refused} -body {
+    sizer::spice::figures "fig: imp_0 = nan\n" imp_0
+} -returnCodes error -match glob -result {*garbled*}
+
+test mirror-wrong-current {a run whose MP current missed the load is refused} -body {
+    set text ""
+    foreach index {0 1} imp {5.2e-4 1e-2} {
+        append text "fig: imp_$index = $imp\nfig: i13_$index = 1e-6\nfig: vsg_$index = 1\nfig: vdsat_$index = 0.2\n"
+    }
+    sizer::pass::mirror_row tt $text
+} -returnCodes error -match glob -result {*not 0.5e-3 A*}
+
+# WORST CORNER
+test mirror-worst-order-a {the lowest ratio is the worst, first in the list} -body {
+    dict get [sizer::pass::worst {{corner a ratio_1 900} {corner b ratio_1 1100}} ratio_1 min] corner
+} -result a
+
+test mirror-worst-order-b {the lowest ratio is the worst, last in the list} -body {
+    dict get [sizer::pass::worst {{corner b ratio_1 1100} {corner a ratio_1 900}} ratio_1 min] corner
+} -result a
+
+test mirror-greatest-both-orders {the greatest pick in both orders} -body {
+    list [dict get [sizer::pass::worst {{corner a x 2} {corner b x 3}} x max] corner] \
+         [dict get [sizer::pass::worst {{corner b x 3} {corner a x 2}} x max] corner]
+} -result {b b}
+
+test mirror-worst-empty {no rows is an error} -body {
+    sizer::pass::worst {} ratio_1
+} -returnCodes error -match glob -result {no rows*}
+
+# EDGE OF SATURATION
+test edge-width-hand {width from two points around VDSsat = 0.2 V} -body {
+    # 5 um finger: 20 uA at VDSsat 0.18 V and 30 uA at 0.22 V gives 25 uA, 5 uA/um, 2000 um
+    lassign [sizer::pass::edge_width {{0.70 20e-6 0.18} {0.74 30e-6 0.22}} 5.0 10e-3] width vsg
+    list [format %.1f $width] [format %.3f $vsg]
+} -result {2000.0 0.720}
+
+test edge-width-no-crossing {a sweep that never reaches 0.2 V fails} -body {
+    sizer::pass::edge_width {{0.7 20e-6 0.10} {0.8 30e-6 0.15}} 5.0 10e-3
+} -returnCodes error -match glob -result {*never crosses*}
+
+# SECOND SIMULATION
+# The mirror run's ratio at tt and 10 mA against an operating point in which an
+# ideal sink draws the found I13 from the diode and MP drives a held vout.
+test mirror-ratio-direct {effective ratio at tt against a direct operating point} -body {
+    set dir [scratch mirror_tt]
+    sizer::spice::prepare $dir sky130 [sizer::pass::mirror_deck sky130 $tt $netlist 1.5]
+    set row [sizer::pass::mirror_row tt [dict get [sizer::spice::run [list $dir]] $dir]]
+    set i13 [dict get $row i13_1]
+
+    set direct [scratch mirror_direct]
+    set deck [join [list "* direct operating point" [sizer::kit::models sky130 tt] \
+        ".include $netlist" ".temp 27" "vin vin 0 1.8" "vout vout 0 1.5" \
+        "isink gate 0 $i13" "xdut vin gate vout ldo_pass_sky130" \
+        ".control" "op" "echo \"fig: imp = \$&i(vout)\"" ".endc" ".end"] \n]
+    sizer::spice::prepare $direct sky130 $deck\n
+    set imp [dict get [sizer::spice::figures [dict get [sizer::spice::run [list $direct]] $direct] imp] imp]
+    set ratio [expr {$imp / $i13}]
+    list [near $ratio [dict get $row ratio_1] 0.02] [expr {$ratio > 500 && $ratio < 3000}]
+} -result {1 1}
+
+cleanupTests
