@@ -42,8 +42,10 @@ pending:
 
 test: all
 	tclsh tests/all.tcl
-	signoff run signoff/ldo_sky130.toml
-	@$(MAKE) --no-print-directory pending
+	@start=$$(date +%s); status=0; \
+	signoff run signoff/ldo_sky130.toml || status=$$?; \
+	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

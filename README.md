@@ -1,0 +1,43 @@
+# gazelle-rail
+
+A sizing tool in Tcl for analog blocks, proven on a capacitor-less LDO with a voltage
+subtractor stage (NMOS input pair, unity feedback). The regulator is the NMOS-input
+design of Design and Comparison of Two High Power-Supply Rejection Capacitor-less
+Low-Dropout Regulators Using a Voltage Subtractor Stage (Section IV), drawn on two kits:
+
+| Kit | Input | Output | Load | Output capacitance |
+|---|---|---|---|---|
+| SKY130 | 1.7 V to 1.98 V | 1.5 V | 0.5 mA to 10 mA | up to 100 pF |
+| SG13G2 | 1.2 V to 1.32 V | 1.0 V | 0.5 mA to 10 mA | up to 100 pF |
+
+## Commands
+
+    make          # netlists and layouts of every cell, from source, into build/
+    make test     # tcltest suite, then the sign-off run, then the open items
+
+`bash .ci/run` installs the Debian packages the project uses and calls both with an
+empty HOME. `make mirror` reruns the mirror study of the pass device and rewrites
+doc/pass_device.md.
+
+## Tools
+
+The project needs, on PATH: tclsh 8.6, make, ngspice, xschem, Magic, netgen, KLayout
+and `signoff`, with the kits under $PDK_ROOT (sky130A and ihp-sg13g2).
+
+`signoff` is the project's sign-off. `signoff run signoff/ldo_sky130.toml` judges the
+layouts, netlists and specification rows, and its last line is the verdict. Only a last
+line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in signoff/pending, the open items, which CI prints on every run.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| design/ | choices per kit (sizes, counts, budgets), read by the schematics and the layout scripts |
+| xschem/ | schematics, netlisted in the build through `tcleval()` attributes |
+| layout/sky130/ | Magic Tcl scripts that draw the SKY130 cells into GDS |
+| sizer/ | the Tcl package `sizer` |
+| bin/ | command-line entries |
+| signoff/ | sign-off configuration, the locked limits, the open items |
+| tests/ | tcltest files, own inputs in tests/cases, known misses in tests/misses |
+| doc/ | design notes and reports |
