@@ -7,7 +7,7 @@ SKY130_CELLS = ldo_pass_sky130 ldo_cc_sky130
 NETLISTS = $(SKY130_CELLS:%=build/netlist/%.spice)
 LAYOUTS  = $(SKY130_CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts test unit signoff pending mirror clean
+.PHONY: all netlists layouts tables test unit signoff pending mirror clean
 
 all: netlists layouts
 
@@ -27,11 +27,18 @@ build/gds/%.gds: layout/sky130/%.tcl layout/sky130/build.tcl layout/sky130/paint
 	    > build/log/magic_$*.log 2>&1 < /dev/null || { tail -30 build/log/magic_$*.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; tail -30 build/log/magic_$*.log; exit 1; }
 
+# gm/ID tables of both kits at every corner
+tables: build/tables/.done
+
+build/tables/.done: bin/make_tables sizer/tables.tcl sizer/kit.tcl sizer/spice.tcl
+	tclsh bin/make_tables --jobs $(JOBS)
+	@touch $@
+
 # mirror of MP and M14 on every corner, written to doc/pass_device.md
 mirror: build/netlist/sim/ldo_pass_sky130.spice
 	tclsh bin/mirror_run --netlist $< --jobs $(JOBS) --doc doc/pass_device.md
 
-unit: all
+unit: all tables
 	tclsh tests/all.tcl
 
 signoff: all
@@ -40,7 +47,7 @@ signoff: all
 pending:
 	@echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending
 
-test: all
+test: all tables
 	tclsh tests/all.tcl
 	@start=$$(date +%s); status=0; \
 	signoff run signoff/ldo_sky130.toml || status=$$?; \

@@ -6,6 +6,10 @@ namespace eval sizer::kit {
     dict set facts sky130 nfet     sky130_fd_pr__nfet_01v8
     dict set facts sky130 pfet     sky130_fd_pr__pfet_01v8
     dict set facts sky130 lmin     0.15
+    dict set facts sky130 lengths  {0.15 0.25 0.5 1 2 4}
+    dict set facts sky130 width    5
+    dict set facts sky130 probe    {m {id gm gds vdsat cgg}}
+    dict set facts sky130 unit     ""
     dict set facts sky130 vout     1.5
     dict set facts sky130 vin      {1.7 1.98}
     dict set facts sky130 corners {
@@ -21,6 +25,10 @@ namespace eval sizer::kit {
     dict set facts ihp nfet        sg13_lv_nmos
     dict set facts ihp pfet        sg13_lv_pmos
     dict set facts ihp lmin        0.13
+    dict set facts ihp lengths     {0.13 0.25 0.5 1 2 4}
+    dict set facts ihp width       5
+    dict set facts ihp probe       {n {ids gm gds vdss cgg}}
+    dict set facts ihp unit        u
     dict set facts ihp vout        1.0
     dict set facts ihp vin         {1.2 1.32}
     dict set facts ihp corners {

@@ -6,6 +6,6 @@ namespace eval sizer {
     variable root [file dirname $home]
 }
 
-foreach part {limits kit spice pass} {
+foreach part {limits kit spice pass tables mismatch} {
     source [file join $sizer::home $part.tcl]
 }
