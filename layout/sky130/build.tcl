@@ -15,14 +15,11 @@ if {[catch {
     erase *
     draw_$cell
 
-    select top cell
-    cellname rename $cell $cell
     file mkdir [file dirname $gdsout]
     gds write $gdsout
 } message]} {
     puts stderr "layout of $cell failed: $message"
     puts stderr $::errorInfo
-    quit -noprompt
     exit 1
 }
 quit -noprompt

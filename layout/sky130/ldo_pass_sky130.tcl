@@ -27,7 +27,7 @@ proc draw_ldo_pass_sky130 {} {
     # ROW COUNT
     # An even number of rows, the one that keeps the cell closest to square.
     set best {}
-    for {set rows 2} {$rows <= 2 * $fingers} {incr rows 2} {
+    for {set rows 2} {$rows <= max(2, $fingers)} {incr rows 2} {
         set most [expr {($fingers + $rows - 1) / $rows}]
         set cell_w [expr {$rows_x + $most * $pitch + $row_extra + 0.6 + $spine}]
         set cell_h [expr {2 * $edge + $rule(tap_height) + $rows / 2 * $pair_pitch}]
@@ -45,7 +45,6 @@ proc draw_ldo_pass_sky130 {} {
     # Pairs of rows face a shared gate strip, and a tap row runs between pairs.
     # Columns alternate vin (even) and vout (odd).
     set rows_right 0.0
-    set strip_bands {}
     set row_y {}
     for {set pair 0} {$pair < $pairs} {incr pair} {
         set tap_y [expr {$edge + $pair * $pair_pitch}]
@@ -82,7 +81,6 @@ proc draw_ldo_pass_sky130 {} {
         }
         set band [gate_strip $strip_x1 $strip_x2 $strip_y]
         paint_box metal1 $gate_x1 [lindex $band 0] $strip_x2 [lindex $band 1]
-        lappend strip_bands $band
     }
 
     # M14
@@ -96,16 +94,10 @@ proc draw_ldo_pass_sky130 {} {
     gate_fingers $gate_edges $length [expr {$m14_y - $rule(poly_endcap)}] [expr {$strip_y + $rule(strip_height)}]
     set band [gate_strip $strip_x1 $strip_x2 $strip_y]
     paint_box metal1 $strip_x1 [lindex $band 0] $gate_x2 [lindex $band 1]
-    lappend strip_bands $band
     set drain [expr {[lindex $columns end] + $rule(cut) / 2.0}]
     paint_box metal1 [expr {$drain - $rule(via_width) / 2.0}] [expr {$m14_y + $m14_width}] \
         [expr {$drain + $rule(via_width) / 2.0}] [lindex $band 1]
     strap_via [lindex $columns 0] [expr {$m14_y + $rule(m1_over_via)}] [expr {$m14_y + $m14_width - $rule(m1_over_via)}]
-
-    # GATE SPINE
-    set bottom [tcl::mathfunc::min {*}[lmap band $strip_bands {lindex $band 0}]]
-    set top    [tcl::mathfunc::max {*}[lmap band $strip_bands {lindex $band 1}]]
-    paint_box metal1 $gate_x1 $bottom $gate_x2 $top
 
     # TAP ROWS
     # Met1 on the taps breaks at the gate spine and joins vin through via1.
@@ -118,11 +110,15 @@ proc draw_ldo_pass_sky130 {} {
     set well_x2 [expr {$tap_x2 + $edge}]
     paint_box nwell 0 0 $well_x2 $cell_h
 
+    # GATE SPINE
+    # It runs the full height, so the gate can be reached from either end.
+    paint_box metal1 $gate_x1 0 $gate_x2 $cell_h
+
     # MET2 STRIPES
     # vin stripes cover the tap rows, vout stripes the gate strips.
-    set vout_x1 [expr {$rows_x - 0.1}]
     set vin_x2 [expr {$rows_right + 0.1}]
-    set vout_x2 [expr {$vin_x2 + 0.5 + $spine}]
+    set vout_x1 [expr {$vin_x2 + 0.5}]
+    set vout_x2 [expr {$vout_x1 + $spine}]
     set middles [lmap y $row_y {expr {$y + $width / 2.0}}]
     for {set pair 0} {$pair <= $pairs} {incr pair} {
         set y1 [expr {$pair == 0 ? 0 : [lindex $middles [expr {2 * $pair - 1}]] + $m2_gap / 2.0}]
@@ -132,11 +128,10 @@ proc draw_ldo_pass_sky130 {} {
     for {set pair 0} {$pair < $pairs} {incr pair} {
         set y1 [expr {[lindex $middles [expr {2 * $pair}]] + $m2_gap / 2.0}]
         set y2 [expr {[lindex $middles [expr {2 * $pair + 1}]] - $m2_gap / 2.0}]
-        paint_box metal2 $vout_x1 $y1 $vout_x2 $y2
+        paint_box metal2 [expr {$rows_x - 0.1}] $y1 $vout_x2 $y2
     }
 
     # SPINES AND PORTS
-    set vout_x1 [expr {$vin_x2 + 0.5}]
     paint_box metal2 0 0 $vin_right $cell_h
     paint_box metal2 $vout_x1 0 $vout_x2 $cell_h
     set middle [expr {$cell_h / 2.0}]
