@@ -38,6 +38,12 @@ build/tables/.done: bin/make_tables sizer/tables.tcl sizer/kit.tcl sizer/spice.t
 mirror: build/netlist/sim/ldo_pass_sky130.spice
 	tclsh bin/mirror_run --netlist $< --jobs $(JOBS) --doc doc/pass_device.md
 
+# mismatch tables of both kits, committed under tables/ (CI does not run this)
+.PHONY: mismatch
+mismatch:
+	tclsh bin/mismatch_table --kit sky130 --jobs $(JOBS) --samples 200
+	tclsh bin/mismatch_table --kit ihp --jobs $(JOBS) --samples 200
+
 unit: all tables
 	tclsh tests/all.tcl
 
