@@ -16,6 +16,38 @@ set choice(cc_unit_w)      25.0
 set choice(cc_unit_l)      25.0
 set choice(cc_units)       8
 
-# BUDGETS
-# Bias, stage 1 and stage 2 at their worst corner; I13 comes on top.
-set choice(iq_rest_worst)  16.5e-6
+# UNIT TRANSISTOR
+# One W and L for every error-amplifier device, NMOS and PMOS. W below L keeps the
+# current sources in strong inversion at 2 uA a unit.
+set choice(unit_w)         1.0
+set choice(unit_l)         2.0
+set choice(min_intrinsic_gain) 50
+
+# CURRENTS AT TT
+set choice(ib1)            4e-6
+set choice(branch)         2e-6
+set choice(ib2)            2e-6
+set choice(bias_core)      1e-6
+set choice(bias_legs)      1e-6
+
+# Every corner but tt takes the plan's worst bias spread until the bias block is
+# simulated on its own.
+set choice(bias_spread)    1.375
+
+# GM/ID TARGETS
+set choice(gmid_pair)      20
+set choice(gmid_source)    8
+set choice(gmid_cascode)   12
+set choice(gmid_stage2)    12
+
+# MARGINS AND BUDGETS
+set choice(headroom_margin) 0.05
+set choice(sink_margin)    1.3
+set choice(i13_target)     9.6e-6   ;# keeps the 3 sigma spread of the mirror run within i13_budget
+set choice(i13_budget)     12e-6
+set choice(offset_systematic) 1.5e-3
+set choice(offset_sigma)   1.65e-3
+set choice(offset_pair)    1.0e-3
+set choice(offset_loads)   1.3e-3
+set choice(noise_pair)     20e-6
+set choice(noise_loads)    20e-6

@@ -70,3 +70,30 @@ proc sizer::limits::corner {corners name} {
     }
     error "no corner named $name"
 }
+
+# One value of a [[spec]] row, such as the max of quiescent_current.
+proc sizer::limits::spec_value {path row key} {
+    if {![file readable $path]} {
+        error "limits file not found: $path"
+    }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set name ""
+    foreach line [split $text \n] {
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {[string match {\[*} $line]} {
+            set name ""
+            continue
+        }
+        if {[regexp {^name\s*=\s*"([^"]*)"$} $line -> found]} {
+            set name $found
+        } elseif {$name eq $row && [regexp "^$key\\s*=\\s*(\\S+)\$" $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "$path: $row $key is not a number: $value"
+            }
+            return $value
+        }
+    }
+    error "$path: no $key for the row $row"
+}

@@ -10,7 +10,9 @@ proc sizer::pass::mirror_deck {kit corner netlist vout} {
     variable loads
     set vin [dict get $corner vdd]
     set pfet [sizer::kit::get $kit pfet]
-    set mp "@m.xdut.xmp.m$pfet"
+    lassign [sizer::kit::get $kit probe] letter params
+    set mp "@$letter.xdut.xmp.$letter$pfet"
+    set vdsat [lindex $params 3]
     set lines [list "* mirror of MP and M14, [dict get $corner name]" \
         [sizer::kit::models $kit [dict get $corner process]] \
         ".include [file normalize $netlist]" \
@@ -20,13 +22,16 @@ proc sizer::pass::mirror_deck {kit corner netlist vout} {
         "vgate gate 0 [expr {$vin / 2.0}]" \
         "xdut vin gate vout [cellname $netlist]" \
         ".control" \
-        "dc vgate 0 [format %.3f [expr {$vin - 0.2}]] 1m"]
+        "dc vgate 0 [format %.3f [expr {$vin - 0.2}]] 1m" \
+        "let g14 = abs(deriv(i(vgate)))"]
     set index 0
     foreach load $loads {
         lappend lines \
             "meas dc vg$index when i(vout)=$load" \
             "meas dc i13_$index find i(vgate) when i(vout)=$load" \
-            "set gate$index = \"\$&vg$index\""
+            "meas dc g14_$index find g14 when i(vout)=$load" \
+            "set gate$index = \"\$&vg$index\"" \
+            "set conductance$index = \"\$&g14_$index\""
         incr index
     }
     set index 0
@@ -38,7 +43,9 @@ proc sizer::pass::mirror_deck {kit corner netlist vout} {
             "echo \"fig: i13_$index = \$&i(vgate)\"" \
             "let vsg = v(vin) - v(gate)" \
             "echo \"fig: vsg_$index = \$&vsg\"" \
-            "echo \"fig: vdsat_$index = \$&$mp\[vdsat\]\""
+            "echo \"fig: vdsat_$index = \$&$mp\[$vdsat\]\"" \
+            "echo \"fig: cgg_$index = \$&$mp\[cgg\]\"" \
+            "echo \"fig: g14_$index = \$conductance$index\""
         incr index
     }
     lappend lines ".endc" ".end"
@@ -64,7 +71,7 @@ proc sizer::pass::mirror_row {name text} {
     variable loads
     set names {}
     foreach index {0 1} {
-        lappend names imp_$index i13_$index vsg_$index vdsat_$index
+        lappend names imp_$index i13_$index vsg_$index vdsat_$index cgg_$index g14_$index
     }
     set figures [sizer::spice::figures $text $names "mirror run $name"]
     set row [dict create corner $name]
@@ -81,6 +88,8 @@ proc sizer::pass::mirror_row {name text} {
         dict set row i13_$index $i13
         dict set row vsg_$index [dict get $figures vsg_$index]
         dict set row vdsat_$index [dict get $figures vdsat_$index]
+        dict set row cgg_$index [expr {abs([dict get $figures cgg_$index])}]
+        dict set row g14_$index [dict get $figures g14_$index]
     }
     return $row
 }
@@ -120,7 +129,7 @@ proc sizer::pass::edge_deck {kit corner width} {
         "vs s 0 $vin" \
         "vd d 0 [expr {$vin - 0.2}]" \
         "vg g 0 [expr {$vin - 0.8}]" \
-        "xmp d g s s $pfet W=$width L=$lmin nf=1 m=1" \
+            "xmp d g s s $pfet W=$width[sizer::kit::get $kit unit] L=$lmin[sizer::kit::get $kit unit] nf=1 m=1" \
         ".control" \
         "let vsg = 0.3" \
         "while vsg < [expr {$vin - 0.05}]" \
@@ -268,7 +277,7 @@ proc sizer::pass::report {kit cell rows edges spread command choices} {
     set low [worst $rows i13_0 min]
     set width [expr {[dict get $choices mp_finger_w] * [dict get $choices mp_fingers]}]
     set m14 [expr {[dict get $choices m14_w] / double([dict get $choices m14_stack])}]
-    set rest [dict get $choices iq_rest_worst]
+    set rest [sizer::size::rest_current $choices ss_cold]
 
     lappend text "# Pass device and subtractor mirror ($kit)" ""
     lappend text "MP is a pfet at minimum L, [format %.0f $width] um wide\

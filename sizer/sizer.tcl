@@ -6,6 +6,6 @@ namespace eval sizer {
     variable root [file dirname $home]
 }
 
-foreach part {limits kit spice pass tables mismatch} {
+foreach part {limits kit spice pass tables mismatch equations size} {
     source [file join $sizer::home $part.tcl]
 }

@@ -16,7 +16,7 @@ proc sizer::table::kind {kit device} {
 
 proc sizer::table::path {kit corner kind l {sweep vgs}} {
     sizer::kit::corner $kit $corner
-    set name [format "%s_L%s" $kind $l]
+    set name [format "%s_L%g" $kind $l]
     if {$sweep eq "vds"} { append name _vds }
     return [file join $sizer::root build tables $kit $corner $name.tbl]
 }

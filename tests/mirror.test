@@ -28,7 +28,7 @@ test mirror-nan {a figure of nan is refused} -body {
 test mirror-wrong-current {a run whose MP current missed the load is refused} -body {
     set text ""
     foreach index {0 1} imp {5.2e-4 1e-2} {
-        append text "fig: imp_$index = $imp\nfig: i13_$index = 1e-6\nfig: vsg_$index = 1\nfig: vdsat_$index = 0.2\n"
+        append text "fig: imp_$index = $imp\nfig: i13_$index = 1e-6\nfig: vsg_$index = 1\nfig: vdsat_$index = 0.2\nfig: cgg_$index = 1e-12\nfig: g14_$index = 1e-5\n"
     }
     sizer::pass::mirror_row tt $text
 } -returnCodes error -match glob -result {*not 0.5e-3 A*}

@@ -1,0 +1,66 @@
+source [file join [file dirname [info script]] common.tcl]
+
+test eq1-unity {unity feedback puts vout at vref} -body {
+    sizer::eq::output_voltage 1.5 1
+} -result 1.5
+
+test eq1-divider {RF1 = RF2 doubles vref} -body {
+    sizer::eq::output_voltage 0.6 0.5
+} -result 1.2
+
+test eq1-bad-beta {a feedback factor above one is refused} -body {
+    sizer::eq::output_voltage 1.0 1.5
+} -returnCodes error -match glob -result {feedback factor*}
+
+test parallel-hand {1 k and 3 k in parallel are 750 ohm, an open entry is left out} -body {
+    sizer::eq::parallel 1000 3000 ""
+} -result 750.0
+
+test eq4-eq5-hand {gmP 10 mS, roP 1 k, R_OUT 500 ohm} -body {
+    # A_Pdd = (0.01 + 0.001) * 500 = 5.5, A_P = -0.01 * 500 = -5
+    sizer::eq::pass_gains 0.01 1000 500
+} -result {5.5 -5.0}
+
+test eq6-zero {A_EAdd = 1 + 1/(gmP roP) cancels the supply path} -body {
+    set gmp 0.01
+    set rop 1000.0
+    set psr [sizer::eq::psr_dc $gmp $rop 500 1 -1000 [expr {1 + 1 / ($gmp * $rop)}]]
+    expr {abs($psr) < 1e-12}
+} -result 1
+
+test eq6-hand {A_EAdd = 1 leaves only the roP path, divided by the loop} -body {
+    # 500 * (0.001 + 0) / (1 - 1 * 0.01 * 500 * (-199)) = 0.5 / 996
+    format %.6e [sizer::eq::psr_dc 0.01 1000 500 1 -199 1]
+} -result 5.020080e-04
+
+test eq6-open-loop {without the amplifier the PSR is A_Pdd - A_P A_EAdd} -body {
+    # A_EA = 0, A_EAdd = 0: 500 * (0.001 + 0.01) = 5.5
+    sizer::eq::psr_dc 0.01 1000 500 1 0 0
+} -result 5.5
+
+test eq7-hand {ro13 of 1 M against 1/gm14 of 10 k} -body {
+    format %.6f [sizer::eq::subtractor_gain 1e6 1e-4]
+} -result 0.990099
+
+test eq7-limit {eq. (7) tends to one as ro13 grows} -body {
+    set gains [lmap ro13 {1e5 1e7 1e9} { sizer::eq::subtractor_gain $ro13 1e-4 }]
+    list [expr {[lindex $gains 0] < [lindex $gains 1] && [lindex $gains 1] < [lindex $gains 2]}] \
+         [expr {1 - [lindex $gains 2] < 1e-4}]
+} -result {1 1}
+
+test folded-cascode-hand {gm1 20 uS, all ro 10 M, gm6 = gm8 = 20 uS} -body {
+    # up: 10M + (1 + 200) * 5M = 1015 M; down: 10M + 201 * 10M = 2020 M
+    # parallel 675.56 M, gain 20u * 675.56 M = 13511
+    format %.0f [sizer::eq::folded_cascode_gain 20e-6 10e6 10e6 20e-6 10e6 20e-6 10e6 10e6]
+} -result 13511
+
+test wideband-hand {gm11 30 uS into gm12 10 uS with 0 output conductance and 100 fF} -body {
+    lassign [sizer::eq::wideband_stage 30e-6 10e-6 0 100e-15] gain pole
+    list [format %.3f $gain] [format %.4e $pole]
+} -result {3.000 1.5915e+07}
+
+test pole-bad {a pole of no capacitance is refused} -body {
+    sizer::eq::pole 1e-6 0
+} -returnCodes error -match glob -result {capacitance must be positive*}
+
+cleanupTests
