@@ -7,9 +7,9 @@ SKY130_CELLS = ldo_pass_sky130 ldo_cc_sky130
 NETLISTS = $(SKY130_CELLS:%=build/netlist/%.spice)
 LAYOUTS  = $(SKY130_CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts tables test unit signoff pending mirror clean
+.PHONY: all netlists layouts tables sizes test unit signoff pending mirror clean
 
-all: netlists layouts
+all: sizes netlists layouts
 
 netlists: $(NETLISTS) $(SKY130_CELLS:%=build/netlist/sim/%.spice)
 layouts: $(LAYOUTS)
@@ -33,6 +33,11 @@ tables: build/tables/.done
 build/tables/.done: bin/make_tables sizer/tables.tcl sizer/kit.tcl sizer/spice.tcl
 	tclsh bin/make_tables --jobs $(JOBS)
 	@touch $@
+
+# sizes of every device on both kits; budgets listed in design/KIT.unmet are known misses
+sizes: tables
+	tclsh bin/size_ldo --kit sky130 --jobs $(JOBS) --known design/sky130.unmet
+	tclsh bin/size_ldo --kit ihp --jobs $(JOBS) --known design/ihp.unmet
 
 # mirror of MP and M14 on every corner, written to doc/pass_device.md
 mirror: build/netlist/sim/ldo_pass_sky130.spice

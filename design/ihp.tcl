@@ -9,6 +9,13 @@ set choice(m14_stack)      2
 # shortest length that meets the gain.
 set choice(unit_w)         1.0
 set choice(unit_l)         1.0
+# The input pair is a stack of two, so that its source sits low enough under the
+# folding node at ff_hot, where the pair's VGS falls to about 0.1 V.
+set choice(pair_series)    2
+set choice(load_series)    4
+# M11 is a stack too, so that its gate (x1) sits high enough for the NMOS cascode of
+# stage 1 when stage 2 passes most of its current to M12 at full load.
+set choice(m11_series)     4
 set choice(min_intrinsic_gain) 25
 
 # CURRENTS AT TT
@@ -25,7 +32,7 @@ set choice(bias_spread)    1.375
 # GM/ID TARGETS
 set choice(gmid_pair)      18
 set choice(gmid_source)    8
-set choice(gmid_cascode)   12
+set choice(gmid_cascode)   20
 set choice(gmid_stage2)    12
 
 # MARGINS AND BUDGETS

@@ -17,10 +17,16 @@ set choice(cc_unit_l)      25.0
 set choice(cc_units)       8
 
 # UNIT TRANSISTOR
-# One W and L for every error-amplifier device, NMOS and PMOS. W below L keeps the
-# current sources in strong inversion at 2 uA a unit.
+# One W and L for every error-amplifier device, NMOS and PMOS. The current sources
+# and mirrors are stacks of units in series, because their offset and flicker noise
+# referred to the input fall with length.
 set choice(unit_w)         1.0
-set choice(unit_l)         2.0
+set choice(unit_l)         1.0
+set choice(pair_series)    1
+set choice(load_series)    4
+# M11 is a stack too, so that its gate (x1) sits high enough for the NMOS cascode of
+# stage 1 when stage 2 passes most of its current to M12 at full load.
+set choice(m11_series)     4
 set choice(min_intrinsic_gain) 50
 
 # CURRENTS AT TT
@@ -36,7 +42,7 @@ set choice(bias_spread)    1.375
 
 # GM/ID TARGETS
 set choice(gmid_pair)      20
-set choice(gmid_source)    8
+set choice(gmid_source)    10
 set choice(gmid_cascode)   12
 set choice(gmid_stage2)    12
 

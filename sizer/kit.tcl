@@ -82,3 +82,10 @@ proc sizer::kit::spiceinit {kit} {
     }
     return [join $lines \n]\n
 }
+
+# Instance text of one device of the kit, sizes in um.
+proc sizer::kit::instance {kit kind width length} {
+    set device [get $kit $kind]
+    set unit [get $kit unit]
+    format "%s W=%.4g%s L=%.4g%s" $device $width $unit $length $unit
+}

@@ -22,7 +22,7 @@ proc sizer::pass::mirror_deck {kit corner netlist vout} {
         "vgate gate 0 [expr {$vin / 2.0}]" \
         "xdut vin gate vout [cellname $netlist]" \
         ".control" \
-        "dc vgate 0 [format %.3f [expr {$vin - 0.2}]] 1m" \
+        "dc vgate 0 $vin 1m" \
         "let g14 = abs(deriv(i(vgate)))"]
     set index 0
     foreach load $loads {

@@ -1,6 +1,6 @@
 namespace eval sizer::size {
     variable required {
-        mp_l mp_finger_w m14_stack unit_w unit_l min_intrinsic_gain
+        mp_l mp_finger_w m14_stack unit_w unit_l pair_series load_series m11_series min_intrinsic_gain
         ib1 branch ib2 bias_core bias_legs bias_spread
         gmid_pair gmid_source gmid_cascode gmid_stage2
         headroom_margin sink_margin i13_target i13_budget
@@ -66,15 +66,6 @@ proc sizer::size::operating {kit corner kind l width current} {
     dict create kind $kind current $current width $width vgs [dict get $point vgs] \
         gm_id [dict get $point gm_id] gm $gm gds [expr {$gm / [dict get $point gm_gds]}] \
         vdsat [dict get $point vdsat] cgg [expr {[dict get $point cgg_w] * $width}]
-}
-
-# Whole units for a current at a gm/ID target: the nearest count, at least one.
-proc sizer::size::units {kit kind choices current gmid} {
-    set l [dict get $choices unit_l]
-    set w [dict get $choices unit_w]
-    set point [sizer::table::lookup [sizer::table::get $kit tt $kind $l] gm_id $gmid]
-    set count [expr {max(1, int(round($current / ([dict get $point id_w] * $w))))}]
-    return $count
 }
 
 # UNIT TRANSISTOR
@@ -239,6 +230,32 @@ proc sizer::size::noise {kit kind width l current work jobs} {
     dict get $figures noise
 }
 
+# DEVICES OF THE ERROR AMPLIFIER
+# Each device is a number of units in parallel, times a number in series. A series
+# stack is read from the table as one device of that many unit lengths.
+proc sizer::size::shape {kind parallel series} {
+    dict create kind $kind parallel $parallel series $series
+}
+
+proc sizer::size::device {kit corner choices shapes name current} {
+    set shape [dict get $shapes $name]
+    set width [expr {[dict get $shape parallel] * [dict get $choices unit_w]}]
+    set length [expr {[dict get $shape series] * [dict get $choices unit_l]}]
+    operating $kit $corner [dict get $shape kind] $length $width $current
+}
+
+proc sizer::size::area {choices shapes name} {
+    set shape [dict get $shapes $name]
+    expr {[dict get $shape parallel] * [dict get $shape series] * [dict get $choices unit_w] * [dict get $choices unit_l]}
+}
+
+# Units in parallel for a current at a gm/ID target, at the series length.
+proc sizer::size::parallel_units {kit kind choices series current gmid} {
+    set length [expr {$series * [dict get $choices unit_l]}]
+    set point [sizer::table::lookup [sizer::table::get $kit tt $kind $length] gm_id $gmid]
+    expr {max(1, int(round($current / ([dict get $point id_w] * [dict get $choices unit_w]))))}
+}
+
 # SIZING
 # Returns a dict of sizes, predicted figures and budget verdicts for one kit.
 proc sizer::size::run {kit jobs} {
@@ -247,7 +264,6 @@ proc sizer::size::run {kit jobs} {
     file mkdir $work
     set w [dict get $choices unit_w]
     set l [dict get $choices unit_l]
-    set margin [dict get $choices headroom_margin]
     set vout [sizer::kit::get $kit vout]
     set limits [file join $sizer::root signoff [sizer::kit::get $kit limits].limits.toml]
     set iq_limit [sizer::limits::spec_value $limits quiescent_current max]
@@ -259,42 +275,46 @@ proc sizer::size::run {kit jobs} {
     check result intrinsic_gain [expr {$gain >= [dict get $choices min_intrinsic_gain]}] \
         [format "least gm/gds %.1f (%s at %s), at least %s" $gain $kind $key [dict get $choices min_intrinsic_gain]]
 
-    # error-amplifier devices: kind, current at tt, gm/ID target
+    # name, kind, current at tt, gm/ID target, units in series
     set pair_current [expr {[dict get $choices ib1] / 2.0}]
     set source_current [expr {$pair_current + [dict get $choices branch]}]
     set branch [dict get $choices branch]
     set ib2 [dict get $choices ib2]
+    set load [dict get $choices load_series]
+    set pair [dict get $choices pair_series]
     set plan [list \
-        M1 nfet $pair_current gmid_pair   M2 nfet $pair_current gmid_pair \
-        MT nfet [dict get $choices ib1] gmid_source \
-        M3 pfet $source_current gmid_source  M4 pfet $source_current gmid_source \
-        M5 pfet $branch gmid_cascode  M6 pfet $branch gmid_cascode \
-        M7 nfet $branch gmid_cascode  M8 nfet $branch gmid_cascode \
-        M9 nfet $branch gmid_source   M10 nfet $branch gmid_source \
-        M11 nfet [expr {$ib2 / 2.0}] gmid_stage2  M12 nfet $ib2 gmid_stage2 \
-        MB2 pfet $ib2 gmid_source \
-        MB1 nfet [dict get $choices bias_core] gmid_source \
-        MB3 pfet [dict get $choices bias_core] gmid_source]
-    set counts [dict create]
-    foreach {name kind current key} $plan {
-        dict set counts $name [units $kit $kind $choices $current [dict get $choices $key]]
+        M1 nfet $pair_current gmid_pair $pair   M2 nfet $pair_current gmid_pair $pair \
+        MT nfet [dict get $choices ib1] gmid_source $load \
+        M3 pfet $source_current gmid_source $load  M4 pfet $source_current gmid_source $load \
+        M5 pfet $branch gmid_cascode 1         M6 pfet $branch gmid_cascode 1 \
+        M7 nfet $branch gmid_cascode 1         M8 nfet $branch gmid_cascode 1 \
+        M9 nfet $branch gmid_source $load      M10 nfet $branch gmid_source $load \
+        M11 nfet [expr {$ib2 / 2.0}] gmid_stage2 [dict get $choices m11_series]  M12 nfet $ib2 gmid_stage2 1 \
+        MB2 pfet $ib2 gmid_source $load \
+        MB1 nfet [dict get $choices bias_core] gmid_source $load \
+        MB3 pfet [dict get $choices bias_core] gmid_source $load]
+    set shapes [dict create]
+    set currents [dict create]
+    foreach {name kind current key series} $plan {
+        dict set shapes $name [shape $kind [parallel_units $kit $kind $choices $series $current \
+            [dict get $choices $key]] $series]
+        dict set currents $name $current
     }
 
     # input pair: the larger of the gm/ID, offset and noise needs
-    set need [dict get $counts M1]
-    set area [expr {$w * $l}]
+    set need [dict get $shapes M1 parallel]
     for {set count $need} {$count < 400} {incr count} {
-        if {[sizer::mismatch::sigma $kit nfet [expr {$count * $area}]] * 1e-3 <= [dict get $choices offset_pair]} break
+        if {[sizer::mismatch::sigma $kit nfet [expr {$count * $pair * $w * $l}]] * 1e-3 <= [dict get $choices offset_pair]} break
     }
     set offset_count $count
     set pair_count [expr {max($need, $offset_count)}]
     for {set step 0} {$step < 200} {incr step} {
-        set pair_noise [expr {sqrt(2) * [noise $kit nfet [expr {$pair_count * $w}] $l $pair_current $work $jobs]}]
+        set pair_noise [expr {sqrt(2) * [noise $kit nfet [expr {$pair_count * $w}] [expr {$pair * $l}] $pair_current $work $jobs]}]
         if {$pair_noise <= [dict get $choices noise_pair]} break
         incr pair_count [expr {max(1, $pair_count / 8)}]
     }
-    dict set counts M1 $pair_count
-    dict set counts M2 $pair_count
+    dict set shapes M1 parallel $pair_count
+    dict set shapes M2 parallel $pair_count
     dict set result pair_needs [dict create gmid $need offset $offset_count noise $pair_count]
 
     # pass device and the M14 stack
@@ -314,29 +334,29 @@ proc sizer::size::run {kit jobs} {
     # stage 3: largest sink current from the M12 and M13 mirror
     set ss_cold [lindex $rows [lsearch -index 1 $rows ss_cold]]
     set sink [expr {[dict get $choices sink_margin] * [dict get $ss_cold i13_1]}]
-    dict set counts M13 [expr {max(1, int(round($sink / $ib2 * [dict get $counts M12])))}]
-    set sink_max [expr {$ib2 * [dict get $counts M13] / double([dict get $counts M12])}]
+    set n12 [dict get $shapes M12 parallel]
+    dict set shapes M13 [shape nfet [expr {max(1, int(round($sink / $ib2 * $n12)))}] 1]
+    set sink_max [expr {$ib2 * [dict get $shapes M13 parallel] / double($n12)}]
     dict set result sink_max $sink_max
     foreach row $rows {
         check result sink_[dict get $row corner] [expr {[dict get $row i13_1] < $sink_max}] \
             [format "I13 at 10 mA %.2f uA below the largest sink %.2f uA" \
                 [expr {[dict get $row i13_1] * 1e6}] [expr {$sink_max * 1e6}]]
     }
-    dict set result counts $counts
+    dict set result shapes $shapes
 
     # operating points at tt
     set op [dict create]
-    foreach {name kind current key} $plan {
-        if {$name in {M11 M12}} continue
-        dict set op $name [operating $kit tt $kind $l [expr {[dict get $counts $name] * $w}] $current]
+    foreach name {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 MB2} {
+        dict set op $name [device $kit tt $choices $shapes $name [dict get $currents $name]]
     }
 
     # stage gains at tt and 10 mA
     set tt [lindex $rows [lsearch -index 1 $rows tt]]
-    set i12 [expr {[dict get $tt i13_1] * [dict get $counts M12] / double([dict get $counts M13])}]
-    set m11 [operating $kit tt nfet $l [expr {[dict get $counts M11] * $w}] [expr {$ib2 - $i12}]]
-    set m12 [operating $kit tt nfet $l [expr {[dict get $counts M12] * $w}] $i12]
-    set m13 [operating $kit tt nfet $l [expr {[dict get $counts M13] * $w}] [dict get $tt i13_1]]
+    set i12 [expr {[dict get $tt i13_1] * $n12 / double([dict get $shapes M13 parallel])}]
+    set m11 [device $kit tt $choices $shapes M11 [expr {$ib2 - $i12}]]
+    set m12 [device $kit tt $choices $shapes M12 $i12]
+    set m13 [device $kit tt $choices $shapes M13 [dict get $tt i13_1]]
     set first [sizer::eq::folded_cascode_gain [dict get $op M1 gm] [expr {1 / [dict get $op M2 gds]}] \
         [expr {1 / [dict get $op M4 gds]}] [dict get $op M6 gm] [expr {1 / [dict get $op M6 gds]}] \
         [dict get $op M8 gm] [expr {1 / [dict get $op M8 gds]}] [expr {1 / [dict get $op M10 gds]}]]
@@ -356,15 +376,15 @@ proc sizer::size::run {kit jobs} {
 
     # headroom at the lowest input, ss_cold and ff_hot
     foreach corner {ss_cold ff_hot} {
-        headroom result $kit $corner $choices $counts $rows $vout
+        headroom result $kit $corner $choices $shapes $currents $rows $vout
     }
 
     # offset
     set gm1 [dict get $op M1 gm]
-    set pair_sigma [expr {[sizer::mismatch::sigma $kit nfet [expr {$pair_count * $area}]] * 1e-3}]
+    set pair_sigma [expr {[sizer::mismatch::sigma $kit nfet [area $choices $shapes M1]] * 1e-3}]
     set loads 0.0
     foreach {name kind} {M3 pfet M9 nfet} {
-        set sigma [expr {[sizer::mismatch::sigma $kit $kind [expr {[dict get $counts $name] * $area}]] * 1e-3}]
+        set sigma [expr {[sizer::mismatch::sigma $kit $kind [area $choices $shapes $name]] * 1e-3}]
         set loads [expr {$loads + ($sigma * [dict get $op $name gm] / $gm1) ** 2}]
     }
     set loads [expr {sqrt($loads)}]
@@ -380,8 +400,10 @@ proc sizer::size::run {kit jobs} {
 
     # noise of the loads referred to the input
     set load_noise 0.0
-    foreach {name kind current} [list M3 pfet $source_current M9 nfet $branch] {
-        set device [noise $kit $kind [expr {[dict get $counts $name] * $w}] $l $current $work $jobs]
+    foreach {name kind} {M3 pfet M9 nfet} {
+        set shape [dict get $shapes $name]
+        set device [noise $kit $kind [expr {[dict get $shape parallel] * $w}] \
+            [expr {[dict get $shape series] * $l}] [dict get $currents $name] $work $jobs]
         set load_noise [expr {$load_noise + 2 * ($device * [dict get $op $name gm] / $gm1) ** 2}]
     }
     set load_noise [expr {sqrt($load_noise)}]
@@ -416,65 +438,78 @@ proc sizer::size::check {resultVar name ok text} {
     dict lappend result checks [list $name [expr {$ok ? "met" : "NOT MET"}] $text]
 }
 
+# TAIL NODE
+# The input pair's source with its body at ground, from an operating point of one
+# side: the tables hold VSB = 0 only, which would put the tail high by the body effect.
+proc sizer::size::tail_voltage {kit corner choices shapes current vref work} {
+    set facts [sizer::kit::corner $kit $corner]
+    set shape [dict get $shapes M1]
+    set width [expr {[dict get $shape parallel] * [dict get $choices unit_w]}]
+    set length [expr {[dict get $shape series] * [dict get $choices unit_l]}]
+    set dir [file join $work tail_$corner]
+    file delete -force $dir
+    sizer::spice::prepare $dir $kit [join [list "* tail node, $corner" \
+        [sizer::kit::models $kit [dict get $facts process]] ".temp [dict get $facts temp]" \
+        "vd d 0 [dict get $facts vdd]" "vg g 0 $vref" "itail tail 0 $current" \
+        "xm d g tail 0 [sizer::kit::instance $kit nfet $width $length]" \
+        ".control" "op" "echo \"fig: tail = \$&v(tail)\"" ".endc" ".end"] \n]\n
+    dict get [sizer::spice::figures [dict get [sizer::spice::run [list $dir]] $dir] tail "tail run $corner"] tail
+}
+
 # HEADROOM
-# Node voltages at the lowest input from the tables at VSB = 0, so the tail node
-# comes out high by the body effect of the input pair. The bias block is taken to
-# place the folding node and the mirror drains one margin above their least value.
-proc sizer::size::headroom {resultVar kit corner choices counts rows vout} {
+# Node voltages at the lowest input from the tables at VSB = 0, with the tail node
+# from its own operating point. The bias block is taken to
+# place the folding node and the mirror drains exactly one margin above their least
+# value, so M3 and M9 sit on the margin and the stages above them get the rest.
+proc sizer::size::headroom {resultVar kit corner choices shapes currents rows vout} {
     upvar 1 $resultVar result
-    set w [dict get $choices unit_w]
-    set l [dict get $choices unit_l]
     set m [dict get $choices headroom_margin]
     set vin [dict get [sizer::kit::corner $kit $corner] vdd]
-    set pair [expr {[dict get $choices ib1] / 2.0}]
-    set branch [dict get $choices branch]
     set ib2 [dict get $choices ib2]
-    set m1 [sizer::size::operating $kit $corner nfet $l [expr {[dict get $counts M1] * $w}] $pair]
-    set mt [sizer::size::operating $kit $corner nfet $l [expr {[dict get $counts MT] * $w}] [dict get $choices ib1]]
-    set m3 [sizer::size::operating $kit $corner pfet $l [expr {[dict get $counts M3] * $w}] [expr {$pair + $branch}]]
-    set m5 [sizer::size::operating $kit $corner pfet $l [expr {[dict get $counts M5] * $w}] $branch]
-    set m7 [sizer::size::operating $kit $corner nfet $l [expr {[dict get $counts M7] * $w}] $branch]
-    set m9 [sizer::size::operating $kit $corner nfet $l [expr {[dict get $counts M9] * $w}] $branch]
-    set mb2 [sizer::size::operating $kit $corner pfet $l [expr {[dict get $counts MB2] * $w}] $ib2]
+    foreach name {M1 MT M3 M5 M7 M9 MB2} {
+        set op($name) [device $kit $corner $choices $shapes $name [dict get $currents $name]]
+    }
 
-    set tail [expr {$vout - [dict get $m1 vgs]}]
-    set fold [expr {$vin - [dict get $m3 vdsat] - 2 * $m}]
-    set drain10 [expr {[dict get $m9 vdsat] + 2 * $m}]
+    set tail [tail_voltage $kit $corner $choices $shapes [dict get $currents M1] $vout \
+        [file join $sizer::root build size $kit]]
+    set fold [expr {$vin - [dict get $op(M3) vdsat] - $m}]
+    set drain10 [expr {[dict get $op(M9) vdsat] + $m}]
     set entries [list \
-        MT [expr {$tail}] [dict get $mt vdsat] \
-        M1 [expr {$fold - $tail}] [dict get $m1 vdsat] \
-        M7 [expr {[dict get $m9 vgs] - $drain10}] [dict get $m7 vdsat]]
+        MT $tail [dict get $op(MT) vdsat] \
+        M1 [expr {$fold - $tail}] [dict get $op(M1) vdsat] \
+        M7 [expr {[dict get $op(M9) vgs] - $drain10}] [dict get $op(M7) vdsat]]
 
     set row [lindex $rows [lsearch -index 1 $rows $corner]]
-    foreach index {0 1} load {0.5e-3 10e-3} {
+    set n12 [dict get $shapes M12 parallel]
+    set n13 [dict get $shapes M13 parallel]
+    foreach index {0 1} load {0.5 10} {
         set i13 [dict get $row i13_$index]
-        set i12 [expr {$i13 * [dict get $counts M12] / double([dict get $counts M13])}]
+        set i12 [expr {$i13 * $n12 / double($n13)}]
         set i11 [expr {$ib2 - $i12}]
         if {$i11 <= 0} {
-            check result headroom_${corner}_M11_[expr {$load * 1e3}]mA 0 "M11 carries no current"
+            check result headroom_${corner}_M11_${load}mA 0 "M11 carries no current"
             continue
         }
-        set m11 [sizer::size::operating $kit $corner nfet $l [expr {[dict get $counts M11] * $w}] $i11]
-        set m12 [sizer::size::operating $kit $corner nfet $l [expr {[dict get $counts M12] * $w}] $i12]
-        set m13 [sizer::size::operating $kit $corner nfet $l [expr {[dict get $counts M13] * $w}] $i13]
+        set m11 [device $kit $corner $choices $shapes M11 $i11]
+        set m12 [device $kit $corner $choices $shapes M12 $i12]
+        set m13 [device $kit $corner $choices $shapes M13 $i13]
         set x1 [dict get $m11 vgs]
         set out2 [dict get $m12 vgs]
         set gate [expr {$vin - [dict get $row vsg_$index]}]
         lappend entries \
-            M5_[expr {$load * 1e3}]mA [expr {$fold - $x1}] [dict get $m5 vdsat] \
-            M8_[expr {$load * 1e3}]mA [expr {$x1 - $drain10}] [dict get $m7 vdsat] \
-            M11_[expr {$load * 1e3}]mA $out2 [dict get $m11 vdsat] \
-            MB2_[expr {$load * 1e3}]mA [expr {$vin - $out2}] [dict get $mb2 vdsat] \
-            M13_[expr {$load * 1e3}]mA $gate [dict get $m13 vdsat]
+            M5_${load}mA [expr {$fold - $x1}] [dict get $op(M5) vdsat] \
+            M8_${load}mA [expr {$x1 - $drain10}] [dict get $op(M7) vdsat] \
+            M11_${load}mA $out2 [dict get $m11 vdsat] \
+            MB2_${load}mA [expr {$vin - $out2}] [dict get $op(MB2) vdsat] \
+            M13_${load}mA $gate [dict get $m13 vdsat]
     }
-    set least ""
+    set spares {}
     foreach {name vds vdsat} $entries {
-        set spare [expr {$vds - $vdsat - $m}]
         check result headroom_${corner}_$name [headroom_ok $vds $vdsat $m] \
             [format "VDS %.3f V, VDSsat %.3f V plus %.3f V" $vds $vdsat $m]
-        lappend least [list $name $spare]
+        lappend spares [list $name [expr {$vds - $vdsat - $m}]]
     }
-    dict set result headroom $corner [least $least 1]
+    dict set result headroom $corner [least $spares 1]
 }
 
 # REPORT
@@ -485,9 +520,10 @@ proc sizer::size::report {result} {
     set pass [dict get $result pass]
     set lines [list "SIZES AND PREDICTED FIGURES, $kit"]
     lappend lines [format "unit transistor: W %.2f um, L %.2f um" [dict get $unit w] [dict get $unit l]]
-    lappend lines "device counts (units):"
-    dict for {name count} [dict get $result counts] {
-        lappend lines [format "  %-4s %d" $name $count]
+    lappend lines "devices (units in parallel x in series):"
+    dict for {name shape} [dict get $result shapes] {
+        lappend lines [format "  %-4s %-4s %3d x %d" $name [dict get $shape kind] \
+            [dict get $shape parallel] [dict get $shape series]]
     }
     set needs [dict get $result pair_needs]
     lappend lines [format "input pair needs: %d units for gm/ID, %d for offset, %d for noise" \
@@ -540,5 +576,27 @@ proc sizer::size::unmet {result} {
     foreach check [dict get $result checks] {
         if {[lindex $check 1] ne "met"} { lappend names [lindex $check 0] }
     }
+    return $names
+}
+
+# Budgets known to stay unmet: one name a line, each with its reason after it.
+proc sizer::size::known_misses {path} {
+    if {![file readable $path]} {
+        error "list of known misses not found: $path"
+    }
+    set fh [open $path]
+    set names {}
+    set number 0
+    foreach line [split [read $fh] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} continue
+        if {![regexp {^([A-Za-z0-9_.]+)\s+\S} $line -> name]} {
+            close $fh
+            error "$path:$number: a known miss needs a name and a reason: $line"
+        }
+        lappend names $name
+    }
+    close $fh
     return $names
 }

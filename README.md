@@ -12,12 +12,18 @@ Low-Dropout Regulators Using a Voltage Subtractor Stage (Section IV), drawn on t
 
 ## Commands
 
-    make          # netlists and layouts of every cell, from source, into build/
+    make          # tables, sizes of both kits, netlists and layouts, from source, into build/
     make test     # tcltest suite, then the sign-off run, then the open items
 
 `bash .ci/run` installs the Debian packages the project uses and calls both with an
-empty HOME. `make mirror` reruns the mirror study of the pass device and rewrites
-doc/pass_device.md.
+empty HOME. Other targets:
+
+| Target | Does |
+|---|---|
+| `make tables` | gm/ID, intrinsic-gain and current-density tables of both kits and every corner, into build/tables/ |
+| `make sizes` | `bin/size_ldo` for both kits; budgets listed in design/KIT.unmet print as known misses |
+| `make mirror` | the mirror study of the drawn pass device, rewriting doc/pass_device.md |
+| `make mismatch` | the mismatch tables in tables/KIT/mismatch.txt (committed, not run by CI) |
 
 ## Tools
 
