@@ -51,6 +51,7 @@ set choice(headroom_margin) 0.05
 set choice(sink_margin)    1.3
 set choice(i13_target)     9.6e-6   ;# keeps the 3 sigma spread of the mirror run within i13_budget
 set choice(i13_budget)     12e-6
+set choice(offset_budget)  6.5e-3
 set choice(offset_systematic) 1.5e-3
 set choice(offset_sigma)   1.65e-3
 set choice(offset_pair)    1.0e-3

@@ -4,9 +4,6 @@ namespace eval sizer::mismatch {
     variable chunk 25
     variable seed 2000                          ;# seed of the first chunk
     variable columns {device w_um l_um area_um2 sigma_dvgs_mv sigma_sqrt_area_mv_um}
-
-    # SKY130 scales every geometry by 1u in its models, SG13G2 takes metres.
-    variable unit {sky130 "" ihp u}
 }
 
 # PAIRS
@@ -29,15 +26,12 @@ proc sizer::mismatch::pairs {} {
 # prints the difference of the two gate-source voltages of every pair.
 proc sizer::mismatch::deck {kit pairs count seed} {
     variable current
-    variable unit
     set corner [sizer::kit::corner $kit tt]
-    set suffix [dict get $unit $kit]
     set lines [list "* diode pairs over mismatch at [expr {$current * 1e6}] uA, tt" \
         [sizer::kit::models $kit [dict get $corner process] 1] \
         ".temp [dict get $corner temp]"]
     foreach pair $pairs {
         dict with pair {
-            set model [sizer::kit::get $kit $device]
             foreach side {a b} {
                 set gate g${side}_$name
                 # The pfet gate sits below ground, so its source draws the current out of the gate.
@@ -46,7 +40,7 @@ proc sizer::mismatch::deck {kit pairs count seed} {
                 } else {
                     lappend lines "i${side}_$name $gate 0 $current"
                 }
-                lappend lines "x${side}_$name $gate $gate 0 0 $model W=$w$suffix L=$l$suffix"
+                lappend lines "x${side}_$name $gate $gate 0 0 [sizer::kit::instance $kit $device $w $l]"
             }
         }
     }

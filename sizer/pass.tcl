@@ -2,6 +2,20 @@ namespace eval sizer::pass {
     variable loads {0.5e-3 10e-3}
 }
 
+# The lines that hold vout at the output voltage, vin at the corner's supply and the
+# MP gate on a source, around the pass cell of the netlist.
+proc sizer::pass::pair_lines {kit corner netlist vout title mismatch} {
+    set vin [dict get $corner vdd]
+    list "* $title, [dict get $corner name]" \
+        [sizer::kit::models $kit [dict get $corner process] $mismatch] \
+        ".include [file normalize $netlist]" \
+        ".temp [dict get $corner temp]" \
+        "vin vin 0 $vin" \
+        "vout vout 0 $vout" \
+        "vgate gate 0 [expr {$vin / 2.0}]" \
+        "xdut vin gate vout [cellname $netlist]"
+}
+
 # MIRROR DECK
 # The MP gate is swept by a source. At each load the sweep gives the gate voltage
 # at which MP carries the load current into vout, and the current that the M14
@@ -13,17 +27,10 @@ proc sizer::pass::mirror_deck {kit corner netlist vout} {
     lassign [sizer::kit::get $kit probe] letter params
     set mp "@$letter.xdut.xmp.$letter$pfet"
     set vdsat [lindex $params 3]
-    set lines [list "* mirror of MP and M14, [dict get $corner name]" \
-        [sizer::kit::models $kit [dict get $corner process]] \
-        ".include [file normalize $netlist]" \
-        ".temp [dict get $corner temp]" \
-        "vin vin 0 $vin" \
-        "vout vout 0 $vout" \
-        "vgate gate 0 [expr {$vin / 2.0}]" \
-        "xdut vin gate vout [cellname $netlist]" \
-        ".control" \
+    set lines [pair_lines $kit $corner $netlist $vout "mirror of MP and M14" 0]
+    lappend lines ".control" \
         "dc vgate 0 $vin 1m" \
-        "let g14 = abs(deriv(i(vgate)))"]
+        "let g14 = abs(deriv(i(vgate)))"
     set index 0
     foreach load $loads {
         lappend lines \
@@ -191,20 +198,13 @@ proc sizer::pass::mismatch_deck {kit corner netlist vout vsg_low vsg_high count 
     set vin [dict get $corner vdd]
     set from [format %.3f [expr {max(0.0, $vin - $vsg_high - 0.15)}]]
     set to [format %.3f [expr {$vin - $vsg_low + 0.15}]]
-    set lines [list "* mirror of MP and M14 over mismatch, [dict get $corner name]" \
-        [sizer::kit::models $kit [dict get $corner process] 1] \
-        ".include [file normalize $netlist]" \
-        ".temp [dict get $corner temp]" \
-        "vin vin 0 $vin" \
-        "vout vout 0 $vout" \
-        "vgate gate 0 [expr {$vin / 2.0}]" \
-        "xdut vin gate vout [cellname $netlist]" \
-        ".control" \
+    set lines [pair_lines $kit $corner $netlist $vout "mirror of MP and M14 over mismatch" 1]
+    lappend lines ".control" \
         "setseed $seed" \
         "let sample = 0" \
         "while sample < $count" \
         "  reset" \
-        "  dc vgate $from $to 1m"]
+        "  dc vgate $from $to 1m"
     set index 0
     foreach load $loads {
         lappend lines "  meas dc i13_$index find i(vgate) when i(vout)=$load"

@@ -4,7 +4,7 @@ namespace eval sizer::size {
         ib1 branch ib2 bias_core bias_legs bias_spread
         gmid_pair gmid_source gmid_cascode gmid_stage2
         headroom_margin sink_margin i13_target i13_budget
-        offset_systematic offset_sigma offset_pair offset_loads noise_pair noise_loads
+        offset_budget offset_systematic offset_sigma offset_pair offset_loads noise_pair noise_loads
     }
     variable load_currents {0.5e-3 10e-3}
 }
@@ -397,6 +397,10 @@ proc sizer::size::run {kit jobs} {
         [format "load sigma %.3f mV, at most %.3f mV" [expr {$loads * 1e3}] [expr {[dict get $choices offset_loads] * 1e3}]]
     check result offset_sigma [at_most $total [dict get $choices offset_sigma]] \
         [format "sigma %.3f mV, at most %.3f mV" [expr {$total * 1e3}] [expr {[dict get $choices offset_sigma] * 1e3}]]
+    set bound [dict get $result offset bound]
+    check result offset_budget [at_most $bound [dict get $choices offset_budget]] \
+        [format "systematic plus 3 sigma %.2f mV, at most %.2f mV" [expr {$bound * 1e3}] \
+            [expr {[dict get $choices offset_budget] * 1e3}]]
 
     # noise of the loads referred to the input
     set load_noise 0.0
