@@ -27,4 +27,4 @@ One finger at VSD = 0.2 V and VSB = 0 is swept in VSG. The width that carries 10
 
 The larger need is 2203 um, and MP is drawn 2205 um wide.
 
-Made by `tclsh bin/mirror_run --netlist build/netlist/sim/ldo_pass_sky130.spice --jobs 6 --doc doc/pass_device.md` at commit bc1c4ad.
+Made by `tclsh bin/mirror_run --netlist build/netlist/sim/ldo_pass_sky130.spice --jobs 8 --doc doc/pass_device.md` at commit 85409c4.
