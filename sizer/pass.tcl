@@ -171,19 +171,7 @@ proc sizer::pass::edge_width {points width current} {
 
 # The point lines of an edge run: "fig: point = vsg id vdsat".
 proc sizer::pass::edge_points {text where} {
-    set points {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\y} $line]} {
-            error "$where: ngspice error: $line"
-        }
-        if {![string match "fig:*" $line]} continue
-        if {![regexp {^fig: point = (\S+) (\S+) (\S+)\s*$} $line -> vsg id vdsat]
-                || ![string is double -strict $vsg] || ![string is double -strict $id]
-                || ![string is double -strict $vdsat]} {
-            error "$where: garbled figure line: $line"
-        }
-        lappend points [list $vsg $id $vdsat]
-    }
+    set points [sizer::spice::records $text point 3 $where]
     if {[llength $points] < 2} {
         error "$where: no sweep points"
     }
@@ -219,18 +207,11 @@ proc sizer::pass::mismatch_deck {kit corner netlist vout vsg_low vsg_high count 
 }
 
 proc sizer::pass::mismatch_samples {text where} {
-    set samples {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\y} $line]} {
-            error "$where: ngspice error: $line"
+    set samples [sizer::spice::records $text sample 2 $where]
+    foreach sample $samples {
+        if {[lindex $sample 0] <= 0 || [lindex $sample 1] <= 0} {
+            error "$where: a sample without current: $sample"
         }
-        if {![string match "fig:*" $line]} continue
-        if {![regexp {^fig: sample = (\S+) (\S+)\s*$} $line -> low high]
-                || ![string is double -strict $low] || ![string is double -strict $high]
-                || $low <= 0 || $high <= 0} {
-            error "$where: garbled figure line: $line"
-        }
-        lappend samples [list $low $high]
     }
     if {![llength $samples]} {
         error "$where: no samples"

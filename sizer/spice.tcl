@@ -100,3 +100,28 @@ proc sizer::spice::figures {text names {where "ngspice output"}} {
     }
     return $found
 }
+
+# Lines "fig: name = v1 v2 ..." that repeat, each with $count numbers, as a list.
+proc sizer::spice::records {text name count where} {
+    set records {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\y} $line]} {
+            error "$where: ngspice error: $line"
+        }
+        if {![string match "fig:*" $line]} continue
+        set values {}
+        if {[regexp "^fig: $name = (.*)\$" $line -> tail]} {
+            set values [regexp -all -inline {\S+} $tail]
+        }
+        if {[llength $values] != $count} {
+            error "$where: garbled figure line: $line"
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "$where: garbled figure line: $line"
+            }
+        }
+        lappend records $values
+    }
+    return $records
+}

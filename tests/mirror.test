@@ -33,6 +33,20 @@ test mirror-wrong-current {a run whose MP current missed the load is refused} -b
     sizer::pass::mirror_row tt $text
 } -returnCodes error -match glob -result {*not 0.5e-3 A*}
 
+test mirror-sample-garbled {a mismatch sample with a value missing is refused} -body {
+    sizer::pass::mismatch_samples "fig: sample = 8.1e-06 4.5e-07\nfig: sample = 8.3e-06\n" test
+} -returnCodes error -match glob -result {*garbled figure line: fig: sample = 8.3e-06}
+
+test mirror-sample-read {mismatch samples read back in order} -body {
+    sizer::pass::mismatch_samples "noise\nfig: sample = 8.1e-06 4.5e-07\nfig: sample = 8.3e-06 4.4e-07\n" test
+} -result {{8.1e-06 4.5e-07} {8.3e-06 4.4e-07}}
+
+test mirror-spread-hand {mean and sigma of three samples} -body {
+    # 1, 2, 3: mean 2, sample sigma 1
+    set spread [sizer::pass::spread {{1 10} {2 20} {3 30}}]
+    list [dict get $spread mean_0] [dict get $spread sigma_0] [dict get $spread sigma_1]
+} -result {2.0 1.0 10.0}
+
 # WORST CORNER
 test mirror-worst-order-a {the lowest ratio is the worst, first in the list} -body {
     dict get [sizer::pass::worst {{corner a ratio_1 900} {corner b ratio_1 1100}} ratio_1 min] corner
