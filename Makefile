@@ -7,9 +7,9 @@ SKY130_CELLS = ldo_pass_sky130 ldo_cc_sky130
 NETLISTS = $(SKY130_CELLS:%=build/netlist/%.spice)
 LAYOUTS  = $(SKY130_CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts tables sizes test unit signoff pending mirror clean
+.PHONY: all netlists layouts tables sizes test unit signoff pending mirror mismatch clean
 
-all: sizes netlists layouts
+all: tables sizes netlists layouts
 
 netlists: $(NETLISTS) $(SKY130_CELLS:%=build/netlist/sim/%.spice)
 layouts: $(LAYOUTS)
@@ -35,21 +35,24 @@ build/tables/.done: bin/make_tables sizer/tables.tcl sizer/kit.tcl sizer/spice.t
 	@touch $@
 
 # sizes of every device on both kits; budgets listed in design/KIT.unmet are known misses
-sizes: tables
+sizes: build/sizes.done
+
+build/sizes.done: build/tables/.done bin/size_ldo $(wildcard sizer/*.tcl design/*.tcl design/*.unmet tables/*/mismatch.txt)
+	@rm -f $@
 	tclsh bin/size_ldo --kit sky130 --jobs $(JOBS) --known design/sky130.unmet
 	tclsh bin/size_ldo --kit ihp --jobs $(JOBS) --known design/ihp.unmet
+	@touch $@
 
 # mirror of MP and M14 on every corner, written to doc/pass_device.md
 mirror: build/netlist/sim/ldo_pass_sky130.spice
 	tclsh bin/mirror_run --netlist $< --jobs $(JOBS) --doc doc/pass_device.md
 
 # mismatch tables of both kits, committed under tables/ (CI does not run this)
-.PHONY: mismatch
 mismatch:
 	tclsh bin/mismatch_table --kit sky130 --jobs $(JOBS) --samples 200
 	tclsh bin/mismatch_table --kit ihp --jobs $(JOBS) --samples 200
 
-unit: all tables
+unit: all
 	tclsh tests/all.tcl
 
 signoff: all
@@ -58,7 +61,7 @@ signoff: all
 pending:
 	@echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending
 
-test: all tables
+test: all
 	tclsh tests/all.tcl
 	@start=$$(date +%s); status=0; \
 	signoff run signoff/ldo_sky130.toml || status=$$?; \
