@@ -6,7 +6,6 @@ namespace eval sizer::size {
         headroom_margin sink_margin i13_target i13_budget
         offset_budget offset_systematic offset_sigma offset_pair offset_loads noise_pair noise_loads
     }
-    variable load_currents {0.5e-3 10e-3}
 }
 
 # CHOICES
@@ -58,7 +57,7 @@ proc sizer::size::rest_current {choices corner} {
 }
 
 # DEVICES FROM THE TABLES
-# A device of $count units carrying $current, read from the table at the unit L.
+# A device of the given width and length carrying $current, read from its table.
 proc sizer::size::operating {kit corner kind l width current} {
     set table [sizer::table::get $kit $corner $kind $l]
     set point [sizer::table::lookup $table id_w [expr {$current / $width}]]
@@ -194,7 +193,7 @@ proc sizer::size::pair_rows {kit choices fingers m14_width work jobs} {
 proc sizer::size::m14_width {kit choices fingers work jobs} {
     set target [dict get $choices i13_target]
     set stack [dict get $choices m14_stack]
-    set width [expr {$fingers * [dict get $choices mp_finger_w] * $stack / 1500.0}]
+    set width [expr {$fingers * [dict get $choices mp_finger_w] * $stack / 1500.0}]   ;# a drawn K of 1,500 to start
     for {set step 0} {$step < 4} {incr step} {
         set rows [pair_rows $kit $choices $fingers $width $work $jobs]
         set worst [sizer::pass::worst $rows ratio_1 min]
