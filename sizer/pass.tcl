@@ -129,20 +129,21 @@ proc sizer::pass::edge_deck {kit corner width} {
     set vin [dict get $corner vdd]
     set pfet [sizer::kit::get $kit pfet]
     set lmin [sizer::kit::get $kit lmin]
-    set mp "@m.xmp.m$pfet"
+    lassign [sizer::kit::get $kit probe] letter params
+    set mp "@$letter.xmp.$letter$pfet"
     set lines [list "* edge of saturation, [dict get $corner name]" \
         [sizer::kit::models $kit [dict get $corner process]] \
         ".temp [dict get $corner temp]" \
         "vs s 0 $vin" \
         "vd d 0 [expr {$vin - 0.2}]" \
         "vg g 0 [expr {$vin - 0.8}]" \
-            "xmp d g s s $pfet W=$width[sizer::kit::get $kit unit] L=$lmin[sizer::kit::get $kit unit] nf=1 m=1" \
+            "xmp d g s s [sizer::kit::instance $kit pfet $width $lmin]" \
         ".control" \
         "let vsg = 0.3" \
         "while vsg < [expr {$vin - 0.05}]" \
         "  alter vg dc = $vin - vsg" \
         "  op" \
-        "  echo \"fig: point = \$&vsg \$&i(vd) \$&$mp\[vdsat\]\"" \
+        "  echo \"fig: point = \$&vsg \$&i(vd) \$&$mp\[[lindex $params 3]\]\"" \
         "  let vsg = vsg + 0.01" \
         "end" \
         ".endc" ".end"]

@@ -208,15 +208,13 @@ proc sizer::size::m14_width {kit choices fingers work jobs} {
 # gate is biased from the table for the current; a noiseless current-controlled
 # source turns the drain current into the output voltage.
 proc sizer::size::noise_deck {kit kind width l current} {
-    set device [sizer::kit::get $kit $kind]
-    set unit [sizer::kit::get $kit unit]
     set sign [expr {$kind eq "pfet" ? -1 : 1}]
     set vds [expr {$sign * [lindex [sizer::kit::get $kit vin] 0] / 2.0}]
     set point [sizer::table::lookup [sizer::table::get $kit tt $kind $l] id_w [expr {$current / $width}]]
     set vgs [expr {$sign * [dict get $point vgs]}]
     join [list "* noise of one $kind, $width x $l" [sizer::kit::models $kit tt] ".temp 27" \
         "vd d 0 $vds" "vg g 0 dc $vgs ac 1" "hout out 0 vd 1" \
-        "xm d g 0 0 $device W=[format %.4g $width]$unit L=$l$unit" \
+        "xm d g 0 0 [sizer::kit::instance $kit $kind $width $l]" \
         ".control" "noise v(out) vg dec 20 100 100k" "setplot noise2" \
         "echo \"fig: noise = \$&inoise_total\"" ".endc" ".end"] \n
 }

@@ -28,7 +28,6 @@ proc sizer::table::deck {kit corner kind l {sweep vgs}} {
     set facts [sizer::kit::corner $kit $corner]
     set device [sizer::kit::get $kit $kind]
     set width [sizer::kit::get $kit width]
-    set unit [sizer::kit::get $kit unit]
     lassign [sizer::kit::get $kit probe] letter params
     set sign [expr {$kind eq "pfet" ? -1 : 1}]
     set vdd [dict get $facts vdd]
@@ -44,7 +43,7 @@ proc sizer::table::deck {kit corner kind l {sweep vgs}} {
         ".temp [dict get $facts temp]" \
         "vd d 0 [expr {$sign * $low / 2.0}]" \
         "vg g 0 0" \
-        "xm d g 0 0 $device W=$width$unit L=$l$unit" \
+        "xm d g 0 0 [sizer::kit::instance $kit $kind $width $l]" \
         ".control" \
         "save [join $probes]"]
     if {$sweep eq "vgs"} {
