@@ -9,6 +9,7 @@ namespace eval sizer::kit {
     dict set facts sky130 lengths  {0.15 0.25 0.5 1 2 4}
     dict set facts sky130 width    5
     dict set facts sky130 probe    {m {id gm gds vdsat cgg}}
+    dict set facts sky130 gate_caps {cgg cgso cgdo}        ;# summed, cgg has no overlap
     dict set facts sky130 unit     ""
     dict set facts sky130 vout     1.5
     dict set facts sky130 vin      {1.7 1.98}
@@ -28,6 +29,7 @@ namespace eval sizer::kit {
     dict set facts ihp lengths     {0.13 0.25 0.5 1 2 4}
     dict set facts ihp width       5
     dict set facts ihp probe       {n {ids gm gds vdss cgg}}
+    dict set facts ihp gate_caps   {cgg cgsol cgdol}
     dict set facts ihp unit        u
     dict set facts ihp vout        1.0
     dict set facts ihp vin         {1.2 1.32}

@@ -29,6 +29,7 @@ proc sizer::table::deck {kit corner kind l {sweep vgs}} {
     set device [sizer::kit::get $kit $kind]
     set width [sizer::kit::get $kit width]
     lassign [sizer::kit::get $kit probe] letter params
+    set params [concat [lrange $params 0 3] [sizer::kit::get $kit gate_caps]]
     set sign [expr {$kind eq "pfet" ? -1 : 1}]
     set vdd [dict get $facts vdd]
     set low [lindex [sizer::kit::get $kit vin] 0]
@@ -57,7 +58,9 @@ proc sizer::table::deck {kit corner kind l {sweep vgs}} {
 }
 
 # Rows from the wrdata file of a sweep. wrdata writes the scale before each vector;
-# a two-source sweep repeats the inner scale for each outer step.
+# a two-source sweep repeats the inner scale for each outer step. The model's cgg
+# leaves out the overlap capacitances, so the gate capacitance is the sum of the
+# magnitudes of every gate_caps entry of the kit.
 proc sizer::table::convert {file kit corner kind l sweep} {
     variable floor
     if {![file readable $file]} {
@@ -65,10 +68,15 @@ proc sizer::table::convert {file kit corner kind l sweep} {
     }
     set facts [sizer::kit::corner $kit $corner]
     set width [sizer::kit::get $kit width]
+    set caps [llength [sizer::kit::get $kit gate_caps]]
+    set count [expr {2 * (4 + $caps)}]
     set vdd [dict get $facts vdd]
     set fh [open $file]
     set lines [split [string trim [read $fh]] \n]
     close $fh
+    if {![llength $lines]} {
+        error "$file: no sweep points"
+    }
     if {$sweep eq "vds"} {
         set gates [expr {int(round(($vdd - 0.2) / 0.02)) + 1}]
         set drains [expr {[llength $lines] / $gates}]
@@ -80,15 +88,19 @@ proc sizer::table::convert {file kit corner kind l sweep} {
     set index 0
     foreach line $lines {
         set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != 10} {
-            error "$file:[expr {$index + 1}]: expected 10 numbers, got: $line"
+        if {[llength $values] != $count} {
+            error "$file:[expr {$index + 1}]: expected $count numbers, got: $line"
         }
         foreach value $values {
             if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                 error "$file:[expr {$index + 1}]: not a number: $value"
             }
         }
-        lassign $values scale id - gm - gds - vdsat - cgg
+        lassign $values scale id - gm - gds - vdsat
+        set cgg 0.0
+        foreach {- cap} [lrange $values 8 end] {
+            set cgg [expr {$cgg + abs($cap)}]
+        }
         set id [expr {abs($id)}]
         set gm [expr {abs($gm)}]
         set gds [expr {abs($gds)}]
@@ -104,7 +116,7 @@ proc sizer::table::convert {file kit corner kind l sweep} {
         }
         lappend row [format %.6g [expr {$id / $width}]] [format %.6g [expr {$gm / $id}]] \
             [format %.6g [expr {$gm / $gds}]] [format %.6g [expr {abs($vdsat)}]] \
-            [format %.6g [expr {abs($cgg) / $width}]]
+            [format %.6g [expr {$cgg / $width}]]
         if {$id / $width >= $floor} {
             lappend rows $row
         }
@@ -263,6 +275,7 @@ proc sizer::table::build {kits jobs} {
         set header [list generated "by tclsh bin/make_tables; rebuilt by make tables, not edited" \
             kit $kit corner $corner process [dict get $facts process] temp [dict get $facts temp] \
             device [sizer::kit::get $kit $kind] l $l width [sizer::kit::get $kit width] floor $floor \
+            gate_caps [sizer::kit::get $kit gate_caps] \
             vds [expr {$sweep eq "vds" ? "swept" : [lindex [sizer::kit::get $kit vin] 0] / 2.0}] \
             columns [expr {$sweep eq "vds" ? $vds_columns : $columns}]]
         write [path $kit $corner $kind $l $sweep] $header $rows
