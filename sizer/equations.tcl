@@ -40,7 +40,8 @@ proc sizer::eq::psr_dc {gmp rop rout beta aea aeadd} {
     expr {$rout * (1.0 / $rop + $gmp * (1.0 - $aeadd)) / $denominator}
 }
 
-# Eq. (7): v_in / v_out3 = ro13 / (ro13 + 1/gm14).
+# Eq. (7): v_out3 / v_in = ro13 / (ro13 + 1/gm14), the ripple at the MP gate over
+# the input ripple.
 proc sizer::eq::subtractor_gain {ro13 gm14} {
     expr {$ro13 / ($ro13 + 1.0 / $gm14)}
 }

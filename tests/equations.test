@@ -24,19 +24,24 @@ test eq4-eq5-hand {gmP 10 mS, roP 1 k, R_OUT 500 ohm} -body {
 test eq6-zero {A_EAdd = 1 + 1/(gmP roP) cancels the supply path} -body {
     set gmp 0.01
     set rop 1000.0
-    set psr [sizer::eq::psr_dc $gmp $rop 500 1 -1000 [expr {1 + 1 / ($gmp * $rop)}]]
+    set psr [sizer::eq::psr_dc $gmp $rop 500 0.4 -1000 [expr {1 + 1 / ($gmp * $rop)}]]
     expr {abs($psr) < 1e-12}
 } -result 1
 
-test eq6-hand {A_EAdd = 1 leaves only the roP path, divided by the loop} -body {
-    # 500 * (0.001 + 0) / (1 - 1 * 0.01 * 500 * (-199)) = 0.5 / 996
-    format %.6e [sizer::eq::psr_dc 0.01 1000 500 1 -199 1]
-} -result 5.020080e-04
+test eq6-hand {gmP 10 mS, roP 1 k, R_OUT 500 ohm, beta 0.4, A_EA -199, A_EAdd 0.5} -body {
+    # 500 * (0.001 + 0.01 * 0.5) / (1 - 0.4 * 0.01 * 500 * (-199)) = 3 / 399
+    format %.6e [sizer::eq::psr_dc 0.01 1000 500 0.4 -199 0.5]
+} -result 7.518797e-03
 
-test eq6-open-loop {without the amplifier the PSR is A_Pdd - A_P A_EAdd} -body {
-    # A_EA = 0, A_EAdd = 0: 500 * (0.001 + 0.01) = 5.5
-    sizer::eq::psr_dc 0.01 1000 500 1 0 0
-} -result 5.5
+test eq6-open-loop {without the amplifier the PSR is A_Pdd + A_P A_EAdd} -body {
+    # A_EA = 0, A_EAdd = 0.2: 5.5 + (-5) * 0.2 = 4.5
+    format %.6f [sizer::eq::psr_dc 0.01 1000 500 0.4 0 0.2]
+} -result 4.500000
+
+test eq6-unity-loop {a loop gain of exactly one is refused} -body {
+    # 0.4 * 0.01 * 500 * 0.5 = 1
+    sizer::eq::psr_dc 0.01 1000 500 0.4 0.5 0
+} -returnCodes error -result {loop gain of exactly one}
 
 test eq7-hand {ro13 of 1 M against 1/gm14 of 10 k} -body {
     format %.6f [sizer::eq::subtractor_gain 1e6 1e-4]
@@ -48,16 +53,23 @@ test eq7-limit {eq. (7) tends to one as ro13 grows} -body {
          [expr {1 - [lindex $gains 2] < 1e-4}]
 } -result {1 1}
 
-test folded-cascode-hand {gm1 20 uS, all ro 10 M, gm6 = gm8 = 20 uS} -body {
-    # up: 10M + (1 + 200) * 5M = 1015 M; down: 10M + 201 * 10M = 2020 M
-    # parallel 675.56 M, gain 20u * 675.56 M = 13511
-    format %.0f [sizer::eq::folded_cascode_gain 20e-6 10e6 10e6 20e-6 10e6 20e-6 10e6 10e6]
-} -result 13511
+test folded-cascode-hand {unequal ro and gm6 against gm8} -body {
+    # up: 5M + (1 + 20u * 5M) * (10M || 20M) = 5M + 101 * 6.6667M = 678.33 M
+    # down: 8M + (1 + 30u * 8M) * 12M = 8M + 241 * 12M = 2900 M
+    # 678.33 M || 2900 M = 549.74 M, gain 20u * 549.74 M = 10995
+    format %.0f [sizer::eq::folded_cascode_gain 20e-6 10e6 20e6 20e-6 5e6 30e-6 8e6 12e6]
+} -result 10995
 
-test wideband-hand {gm11 30 uS into gm12 10 uS with 0 output conductance and 100 fF} -body {
-    lassign [sizer::eq::wideband_stage 30e-6 10e-6 0 100e-15] gain pole
+test wideband-hand {gm11 30 uS into gm12 10 uS and gout 5 uS with 100 fF} -body {
+    # gain 30u / 15u = 2, pole 15u / (2 pi 100f) = 2.3873e7 Hz
+    lassign [sizer::eq::wideband_stage 30e-6 10e-6 5e-6 100e-15] gain pole
     list [format %.3f $gain] [format %.4e $pole]
-} -result {3.000 1.5915e+07}
+} -result {2.000 2.3873e+07}
+
+test pole-hand {10 uS into 1 pF} -body {
+    # 1e-5 / (2 pi 1e-12) = 1.5915e6 Hz
+    format %.4e [sizer::eq::pole 1e-5 1e-12]
+} -result 1.5915e+06
 
 test pole-bad {a pole of no capacitance is refused} -body {
     sizer::eq::pole 1e-6 0
