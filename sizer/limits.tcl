@@ -71,7 +71,8 @@ proc sizer::limits::corner {corners name} {
     error "no corner named $name"
 }
 
-# One value of a [[spec]] row, such as the max of quiescent_current.
+# One value of a [[spec]] row, such as the max of quiescent_current. The keys of a
+# row may come in any order, so each table is read whole before its name is known.
 proc sizer::limits::spec_value {path row key} {
     if {![file readable $path]} {
         error "limits file not found: $path"
@@ -79,21 +80,30 @@ proc sizer::limits::spec_value {path row key} {
     set fh [open $path]
     set text [read $fh]
     close $fh
-    set name ""
+
+    set tables {}
+    set current {}
     foreach line [split $text \n] {
         set line [string trim [regsub {#.*$} $line {}]]
         if {[string match {\[*} $line]} {
-            set name ""
+            lappend tables $current
+            set current {}
             continue
         }
-        if {[regexp {^name\s*=\s*"([^"]*)"$} $line -> found]} {
-            set name $found
-        } elseif {$name eq $row && [regexp "^$key\\s*=\\s*(\\S+)\$" $line -> value]} {
-            if {![string is double -strict $value]} {
-                error "$path: $row $key is not a number: $value"
-            }
-            return $value
+        if {[regexp {^([a-z_0-9]+)\s*=\s*(.*)$} $line -> name value]} {
+            lappend current $name $value
         }
+    }
+    lappend tables $current
+
+    foreach table $tables {
+        if {![dict exists $table name] || [dict get $table name] ne "\"$row\""} continue
+        if {![dict exists $table $key]} break
+        set value [dict get $table $key]
+        if {![string is double -strict $value]} {
+            error "$path: $row $key is not a number: $value"
+        }
+        return $value
     }
     error "$path: no $key for the row $row"
 }

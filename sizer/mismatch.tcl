@@ -70,6 +70,9 @@ proc sizer::mismatch::deck {kit pairs count seed} {
 # Returns a dict of pair name to its list of delta VGS (V). Every pair must have
 # exactly $count samples.
 proc sizer::mismatch::samples {text names count where} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "$where: a run of $count samples"
+    }
     set found [dict create]
     foreach name $names { dict set found $name {} }
     foreach line [split $text \n] {
@@ -119,6 +122,9 @@ proc sizer::mismatch::deviation {values {where "samples"}} {
 # $jobs. Each chunk runs in its own folder under $out.
 proc sizer::mismatch::measure {kit pairs samples first out jobs} {
     variable chunk
+    if {![string is integer -strict $samples] || $samples < 1} {
+        error "mismatch run of $samples samples"
+    }
     file delete -force $out
     set dirs {}
     set counts [dict create]

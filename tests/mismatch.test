@@ -55,6 +55,19 @@ test mismatch-interpolation-hand {linear in 1/sqrt(area) between the rows around
         [format %.4f [sizer::mismatch::sigma sky130 pfet 64 $path]]
 } -result {1.6667 1.2500 1.0000}
 
+test mismatch-interpolation-reversed {rows written from the largest area down give the same sigma} -body {
+    # pfet at 4 um2: 1/sqrt(area) 1/2 lies at t = 4/7 from 1 (9 mV) to 1/8 (1 mV), 9 - 32/7 = 4.4286 mV
+    set rows {}
+    foreach side {8 4 2 1} sigma {0.625 1.25 2.5 5.0} {
+        lappend rows [dict create device nfet w_um $side l_um $side sigma_dvgs_mv $sigma]
+    }
+    lappend rows [dict create device pfet w_um 8 l_um 8 sigma_dvgs_mv 1.0] \
+        [dict create device pfet w_um 1 l_um 1 sigma_dvgs_mv 9.0]
+    set path [spill [file join [scratch mismatch_reversed] mismatch.txt] [sizer::mismatch::table sky130 $rows 200 2000]]
+    list [format %.4f [sizer::mismatch::sigma sky130 nfet 9 $path]] \
+        [format %.4f [sizer::mismatch::sigma sky130 pfet 4 $path]]
+} -result {1.6667 4.4286}
+
 test mismatch-area-above {an area just above the table is refused} -body {
     sizer::mismatch::sigma sky130 nfet 64.01
 } -returnCodes error -match glob -result {*gate area 64.01 um2 is outside the sky130 nfet table*}
@@ -91,6 +104,25 @@ test mismatch-garbled-product {a line whose product disagrees with its sigma is 
     sizer::mismatch::load sky130 [garble mismatch_product $row [join $fields " "]]
 } -returnCodes error -match glob -result {*garbled line: pfet*}
 
+test mismatch-duplicate-row {a second row of the same device and area is refused} -body {
+    set rows [split [slurp [committed sky130]] \n]
+    set first [lsearch -inline -regexp $rows {^nfet +1 }]
+    set second [lsearch -inline -regexp $rows {^nfet +2 }]
+    sizer::mismatch::load sky130 [garble mismatch_duplicate $second $first]
+} -returnCodes error -match glob -result {*mismatch.txt:11: second nfet row at 1 um2}
+
+test mismatch-zero-sigma {a sigma of zero is refused} -body {
+    set row [lsearch -inline -regexp [split [slurp [committed sky130]] \n] {^pfet +4 }]
+    set fields [lreplace $row end-1 end 0.000 0.00]
+    sizer::mismatch::load sky130 [garble mismatch_zero $row [format "%-6s %6s %6s %9s %14s %22s" {*}$fields]]
+} -returnCodes error -match glob -result {*mismatch.txt:17: garbled line: pfet*}
+
+test mismatch-negative-side {a negative width is refused} -body {
+    set row [lsearch -inline -regexp [split [slurp [committed sky130]] \n] {^nfet +6 }]
+    set fields [lreplace $row 1 1 -6]
+    sizer::mismatch::load sky130 [garble mismatch_negative $row [format "%-6s %6s %6s %9s %14s %22s" {*}$fields]]
+} -returnCodes error -match glob -result {*mismatch.txt:13: garbled line: nfet*}
+
 test mismatch-other-kit {a table of another kit is refused} -body {
     sizer::mismatch::load sky130 [committed ihp]
 } -returnCodes error -match glob -result {*table of kit ihp, not sky130}
@@ -112,6 +144,31 @@ test mismatch-missing-sample {a pair with a sample short is refused} -body {
 test mismatch-nan-sample {a sample of nan is refused} -body {
     sizer::mismatch::samples "fig: dvgs_nfet_0 = nan\n" nfet_0 1 run
 } -returnCodes error -match glob -result {*garbled figure line*}
+
+test mismatch-no-samples-asked {a run of no samples is refused} -body {
+    sizer::mismatch::samples "" nfet_0 0 run
+} -returnCodes error -result {run: a run of 0 samples}
+
+test mismatch-measure-none {a measurement of no samples is refused before it simulates} -body {
+    sizer::mismatch::measure sky130 [lrange [sizer::mismatch::pairs] 0 0] 0 9000 [scratch mismatch_none] 1
+} -returnCodes error -result {mismatch run of 0 samples}
+
+test mismatch-zero-sample {a delta VGS of exactly zero is a sample} -body {
+    sizer::mismatch::samples "fig: dvgs_nfet_0 = 0\nfig: dvgs_nfet_0 = 1.5e-3\n" nfet_0 2 run
+} -result {nfet_0 {0 1.5e-3}}
+
+test mismatch-sigma-empty {no samples give no sigma} -body {
+    sizer::mismatch::deviation {} "pair nfet_0"
+} -returnCodes error -result {pair nfet_0: too few samples for a sigma: 0}
+
+test mismatch-sigma-one {one sample gives no sigma} -body {
+    sizer::mismatch::deviation {1.2e-3} "pair nfet_0"
+} -returnCodes error -result {pair nfet_0: too few samples for a sigma: 1}
+
+test mismatch-sigma-zero-value {a zero among the samples counts like any value} -body {
+    # 0, 2, -1, 3 mV: mean 1 mV, squares 1 + 1 + 4 + 4 = 10, sqrt(10 / 3) = 1.825742 mV
+    format %.6e [sizer::mismatch::deviation {0 2e-3 -1e-3 3e-3}]
+} -result 1.825742e-03
 
 test mismatch-sigma-hand {sample standard deviation with n-1} -body {
     format %.5f [sizer::mismatch::deviation {1 2 3 4}]
