@@ -21,12 +21,12 @@ set choice(min_intrinsic_gain) 25
 # CURRENTS AT TT
 set choice(ib1)            4e-6
 set choice(branch)         2e-6
-set choice(ib2)            2e-6
+set choice(ib2)            3e-6
 set choice(bias_core)      1e-6
 set choice(bias_legs)      1e-6
 
-# Every corner but tt takes the plan's worst bias spread until the bias block is
-# simulated on its own.
+# Every corner but tt takes both ends of the plan's bias spread until the bias
+# block is simulated on its own.
 set choice(bias_spread)    1.375
 
 # GM/ID TARGETS
@@ -35,9 +35,22 @@ set choice(gmid_source)    8
 set choice(gmid_cascode)   20
 set choice(gmid_stage2)    12
 
+# STAGES 2 AND 3
+# M12 and M13 are stacks of two units. With single units the drawings that meet the
+# gain floor leave M12 at 0.5 mA under what the lv nmos leaks at VGS = 0 on ff_hot.
+set choice(m12_series)     2
+# PSR at 10 kHz and 10 mA is the open-loop ripple (near 1) over the outer loop (gm1
+# over 2 pi f Cc, about 32 dB at the plan's 20 pF bound) and over one plus the inner
+# loop (stage 2, M13 into the M14 diode, MP's gm over gds). A gain of 1 at the worst
+# budget point keeps the inner loop at 6 or more on every corner, so the estimate
+# stays near -49 dB against the -40 dB row.
+set choice(stage2_gain_min) 1.0
+
+# Mismatch samples of the MP and M14 pair at tt, for the spread of I13
+set choice(i13_samples)    200
+
 # MARGINS AND BUDGETS
 set choice(headroom_margin) 0.05
-set choice(sink_margin)    1.3
 set choice(i13_target)     10e-6
 set choice(i13_budget)     12e-6
 set choice(offset_budget)  6.5e-3

@@ -32,12 +32,12 @@ set choice(min_intrinsic_gain) 50
 # CURRENTS AT TT
 set choice(ib1)            4e-6
 set choice(branch)         2e-6
-set choice(ib2)            2e-6
+set choice(ib2)            3e-6
 set choice(bias_core)      1e-6
 set choice(bias_legs)      1e-6
 
-# Every corner but tt takes the plan's worst bias spread until the bias block is
-# simulated on its own.
+# Every corner but tt takes both ends of the plan's bias spread until the bias
+# block is simulated on its own.
 set choice(bias_spread)    1.375
 
 # GM/ID TARGETS
@@ -46,9 +46,23 @@ set choice(gmid_source)    10
 set choice(gmid_cascode)   12
 set choice(gmid_stage2)    12
 
+# STAGES 2 AND 3
+# M12 and M13 are single units, not stacks. A stack of two lowers the mirror's
+# mismatch, but M13 then loads out2 with more gate, and the least out2 pole at
+# 0.5 mA fell from 1.08 MHz to 0.80 MHz.
+set choice(m12_series)     1
+# PSR at 10 kHz and 10 mA is the open-loop ripple (near 1) over the outer loop (gm1
+# over 2 pi f Cc, about 32 dB at the plan's 20 pF bound) and over one plus the inner
+# loop (stage 2, M13 into the M14 diode, MP's gm over gds). A gain of 1 at the worst
+# budget point keeps the inner loop at 6 or more on every corner, so the estimate
+# stays near -49 dB against the -40 dB row.
+set choice(stage2_gain_min) 1.0
+
+# Mismatch samples of the MP and M14 pair at tt, for the spread of I13
+set choice(i13_samples)    200
+
 # MARGINS AND BUDGETS
 set choice(headroom_margin) 0.05
-set choice(sink_margin)    1.3
 set choice(i13_target)     9.6e-6   ;# keeps the 3 sigma spread of the mirror run within i13_budget
 set choice(i13_budget)     12e-6
 set choice(offset_budget)  6.5e-3

@@ -12,14 +12,16 @@ proc sizer::pass::pair_lines {kit corner netlist vout title mismatch} {
         ".temp [dict get $corner temp]" \
         "vin vin 0 $vin" \
         "vout vout 0 $vout" \
-        "vgate gate 0 [expr {$vin / 2.0}]" \
+        "vgate gate 0 dc [expr {$vin / 2.0}] ac 1" \
         "xdut vin gate vout [cellname $netlist]"
 }
 
 # MIRROR DECK
 # The MP gate is swept by a source. At each load the sweep gives the gate voltage
 # at which MP carries the load current into vout, and the current that the M14
-# diode takes from that source at the same point, which is I13.
+# diode takes from that source at the same point, which is I13. At that point an
+# .ac run of the source's admittance gives the gate pole with vout held: the
+# frequency where the admittance has risen by 3 dB from its low-frequency value.
 proc sizer::pass::mirror_deck {kit corner netlist vout} {
     variable loads
     set vin [dict get $corner vdd]
@@ -51,8 +53,15 @@ proc sizer::pass::mirror_deck {kit corner netlist vout} {
             "let vsg = v(vin) - v(gate)" \
             "echo \"fig: vsg_$index = \$&vsg\"" \
             "echo \"fig: vdsat_$index = \$&$mp\[$vdsat\]\"" \
-            "echo \"fig: cgg_$index = \$&$mp\[cgg\]\"" \
-            "echo \"fig: g14_$index = \$conductance$index\""
+            "echo \"fig: gmp_$index = \$&$mp\[gm\]\"" \
+            "echo \"fig: gdsp_$index = \$&$mp\[gds\]\"" \
+            "echo \"fig: g14_$index = \$conductance$index\"" \
+            "ac dec 50 100 10g" \
+            "let admittance = mag(i(vgate))" \
+            "let knee = 1.41421356 * admittance\[0\]" \
+            "set knee$index = \"\$&knee\"" \
+            "meas ac pole_$index when admittance=\$knee$index cross=1" \
+            "echo \"fig: pole_$index = \$&pole_$index\""
         incr index
     }
     lappend lines ".endc" ".end"
@@ -78,7 +87,7 @@ proc sizer::pass::mirror_row {name text} {
     variable loads
     set names {}
     foreach index {0 1} {
-        lappend names imp_$index i13_$index vsg_$index vdsat_$index cgg_$index g14_$index
+        lappend names imp_$index i13_$index vsg_$index vdsat_$index gmp_$index gdsp_$index g14_$index pole_$index
     }
     set figures [sizer::spice::figures $text $names "mirror run $name"]
     set row [dict create corner $name]
@@ -91,12 +100,16 @@ proc sizer::pass::mirror_row {name text} {
         if {$i13 <= 0} {
             error "mirror run $name: I13 is $i13 A at $load A"
         }
+        foreach key {gmp gdsp g14 pole} {
+            if {[dict get $figures ${key}_$index] <= 0} {
+                error "mirror run $name: $key is [dict get $figures ${key}_$index] at $load A"
+            }
+        }
         dict set row ratio_$index [expr {$imp / $i13}]
         dict set row i13_$index $i13
-        dict set row vsg_$index [dict get $figures vsg_$index]
-        dict set row vdsat_$index [dict get $figures vdsat_$index]
-        dict set row cgg_$index [expr {abs([dict get $figures cgg_$index])}]
-        dict set row g14_$index [dict get $figures g14_$index]
+        foreach key {vsg vdsat gmp gdsp g14 pole} {
+            dict set row ${key}_$index [dict get $figures ${key}_$index]
+        }
     }
     return $row
 }
@@ -259,7 +272,7 @@ proc sizer::pass::report {kit cell rows edges spread command choices} {
     set low [worst $rows i13_0 min]
     set width [expr {[dict get $choices mp_finger_w] * [dict get $choices mp_fingers]}]
     set m14 [expr {[dict get $choices m14_w] / double([dict get $choices m14_stack])}]
-    set rest [sizer::size::rest_current $choices ss_cold]
+    set rest [sizer::size::rest_current $choices [dict get $choices bias_spread]]
 
     lappend text "# Pass device and subtractor mirror ($kit)" ""
     lappend text "MP is a pfet at minimum L, [format %.0f $width] um wide\

@@ -3,7 +3,8 @@ namespace eval sizer::size {
         mp_l mp_finger_w m14_stack unit_w unit_l pair_series load_series m11_series min_intrinsic_gain
         ib1 branch ib2 bias_core bias_legs bias_spread
         gmid_pair gmid_source gmid_cascode gmid_stage2
-        headroom_margin sink_margin i13_target i13_budget
+        m12_series stage2_gain_min i13_samples
+        headroom_margin i13_target i13_budget
         offset_budget offset_systematic offset_sigma offset_pair offset_loads noise_pair noise_loads
     }
 }
@@ -43,23 +44,39 @@ proc sizer::size::choices {kit {path ""}} {
     return $choices
 }
 
-# Bias, stage 1 and stage 2: the tt currents, with the bias spread on other corners.
-proc sizer::size::rest_current {choices corner} {
-    set total 0.0
-    foreach key {bias_core bias_legs ib1 ib2} {
-        set total [expr {$total + [dict get $choices $key]}]
+# Choices changed for a study, as name=value pairs. Only a known choice can change,
+# and only to a number.
+proc sizer::size::change {choices changes} {
+    variable required
+    foreach change $changes {
+        if {![regexp {^([a-z0-9_]+)=(.+)$} $change -> key value]} {
+            error "a change is name=value: $change"
+        }
+        if {$key ni $required} {
+            error "no choice named $key"
+        }
+        if {![string is double -strict $value]} {
+            error "$key is not a number: $value"
+        }
+        dict set choices $key $value
     }
-    set total [expr {$total + 2 * [dict get $choices branch]}]
-    if {$corner ne "tt"} {
-        set total [expr {$total * [dict get $choices bias_spread]}]
-    }
-    return $total
+    return $choices
 }
 
 # DEVICES FROM THE TABLES
+# Tables are read once a run, since the stage-3 search looks devices up thousands of times.
+proc sizer::size::table {kit corner kind l} {
+    variable tables
+    set key [list $kit $corner $kind $l]
+    if {![info exists tables] || ![dict exists $tables $key]} {
+        dict set tables $key [sizer::table::get $kit $corner $kind $l]
+    }
+    dict get $tables $key
+}
+
 # A device of the given width and length carrying $current, read from its table.
 proc sizer::size::operating {kit corner kind l width current} {
-    set table [sizer::table::get $kit $corner $kind $l]
+    set table [table $kit $corner $kind $l]
     set point [sizer::table::lookup $table id_w [expr {$current / $width}]]
     set gm [expr {[dict get $point gm_id] * $current}]
     dict create kind $kind current $current width $width vgs [dict get $point vgs] \
@@ -71,18 +88,15 @@ proc sizer::size::operating {kit corner kind l width current} {
 # The intrinsic gain of both kinds at the unit L and each gm/ID target.
 proc sizer::size::unit_check {kit choices} {
     set l [dict get $choices unit_l]
-    set least ""
+    set entries {}
     foreach kind {nfet pfet} {
-        set table [sizer::table::get $kit tt $kind $l]
+        set table [table $kit tt $kind $l]
         foreach key {gmid_pair gmid_source gmid_cascode gmid_stage2} {
             set point [sizer::table::lookup $table gm_id [dict get $choices $key]]
-            set gain [dict get $point gm_gds]
-            if {$least eq "" || $gain < [lindex $least 0]} {
-                set least [list $gain $kind $key [dict get $point id_w]]
-            }
+            lappend entries [list [dict get $point gm_gds] $kind $key [dict get $point id_w]]
         }
     }
-    return $least
+    least $entries 0
 }
 
 # EDGE OF SATURATION FROM THE VDS TABLE
@@ -102,9 +116,15 @@ proc sizer::size::pass_width {kit choices current} {
     }
     set widest [greatest $widths 1]
     set finger [dict get $choices mp_finger_w]
-    set fingers [expr {int(ceil([lindex $widest 1] / $finger - 1e-9))}]
+    set fingers [fingers [lindex $widest 1] $finger]
     dict create widths $widths corner [lindex $widest 0] need [lindex $widest 1] fingers $fingers \
         width [expr {$fingers * $finger}]
+}
+
+# Fingers that reach a width, rounded up; a need that rounding left a hair over a
+# whole count takes that count.
+proc sizer::size::fingers {need finger} {
+    expr {int(ceil($need / $finger - 1e-9))}
 }
 
 # PICKS
@@ -134,6 +154,10 @@ proc sizer::size::headroom_ok {vds vdsat margin} {
 
 proc sizer::size::at_most {value limit} {
     expr {$value <= $limit + 1e-15}
+}
+
+proc sizer::size::at_least {value limit} {
+    expr {$value >= $limit - 1e-15}
 }
 
 # PASS DEVICE AND M14 PAIR
@@ -196,7 +220,7 @@ proc sizer::size::m14_width {kit choices fingers work jobs} {
     set width [expr {$fingers * [dict get $choices mp_finger_w] * $stack / 1500.0}]   ;# a drawn K of 1,500 to start
     for {set step 0} {$step < 4} {incr step} {
         set rows [pair_rows $kit $choices $fingers $width $work $jobs]
-        set worst [sizer::pass::worst $rows ratio_1 min]
+        set worst [i13_worst $rows]
         set width [expr {round(100 * $width * $target / [dict get $worst i13_1]) / 100.0}]
     }
     set rows [pair_rows $kit $choices $fingers $width $work $jobs]
@@ -253,23 +277,81 @@ proc sizer::size::parallel_units {kit kind choices series current gmid} {
     expr {max(1, int(round($current / ([dict get $point id_w] * [dict get $choices unit_w]))))}
 }
 
+# PICKS OF THE FLOW
+# The lowest effective ratio at 10 mA draws the most I13.
+proc sizer::size::i13_worst {rows} {
+    sizer::pass::worst $rows ratio_1 min
+}
+
+# The least gate pole at 0.5 mA, as corner and frequency.
+proc sizer::size::gate_pole {rows} {
+    set row [sizer::pass::worst $rows pole_0 min]
+    list [dict get $row corner] [dict get $row pole_0]
+}
+
+# The budget point with the highest quiescent current at either load.
+proc sizer::size::iq_worst {points} {
+    set entries {}
+    foreach point $points {
+        foreach index {0 1} load {0.5e-3 10e-3} {
+            lappend entries [list [dict get $point corner] [dict get $point bias] $load \
+                [lindex [dict get $point iq] $index]]
+        }
+    }
+    greatest $entries 3
+}
+
+# OFFSET AND NOISE REFERRED TO THE INPUT
+# Each load's own figure, times its gm over gm1, adds in power to the pair's.
+# Loads are given as a list of figure and gm.
+proc sizer::size::referred {gm1 loads {sides 1}} {
+    set sum 0.0
+    foreach {figure gm} $loads {
+        set sum [expr {$sum + $sides * ($figure * $gm / $gm1) ** 2}]
+    }
+    expr {sqrt($sum)}
+}
+
+# DC PSR
+# Eq. (4) to (6) with an ideal current load and no divider, so R_OUT is roP. The
+# error amplifier's gain is taken from vref to the MP gate, which is negative here:
+# stage 1 does not invert from vfb to x1, and stages 2 and 3 both invert.
+proc sizer::size::dc_psr {gmp gdsp beta amplifier subtractor} {
+    set rop [expr {1.0 / $gdsp}]
+    set rout [sizer::eq::parallel $rop]
+    lassign [sizer::eq::pass_gains $gmp $rop $rout] apdd ap
+    set aea [expr {-abs($amplifier)}]
+    set psr [sizer::eq::psr_dc $gmp $rop $rout $beta $aea $subtractor]
+    dict create apdd $apdd ap $ap aea $aea psr $psr psr_db [expr {20 * log10(abs($psr))}]
+}
+
 # SIZING
 # Returns a dict of sizes, predicted figures and budget verdicts for one kit.
-proc sizer::size::run {kit jobs} {
-    set choices [choices $kit]
-    set work [file join $sizer::root build size $kit]
+proc sizer::size::run {kit jobs {changes {}} {work ""}} {
+    set choices [change [choices $kit] $changes]
+    if {$work eq ""} {
+        set work [file join $sizer::root build size $kit]
+    }
     file mkdir $work
     set w [dict get $choices unit_w]
     set l [dict get $choices unit_l]
     set vout [sizer::kit::get $kit vout]
     set limits [file join $sizer::root signoff [sizer::kit::get $kit limits].limits.toml]
     set iq_limit [sizer::limits::spec_value $limits quiescent_current max]
+    set vref [dict get [sizer::limits::corner [sizer::limits::corners $limits] tt] params vref]
     set result [dict create kit $kit choices $choices checks {}]
+
+    # output voltage, eq. (1) at unity feedback
+    set beta 1.0
+    set predicted [sizer::eq::output_voltage $vref $beta]
+    dict set result vout $predicted
+    check result output_voltage [expr {abs($predicted - $vout) < 1e-9}] \
+        [format "eq. (1) gives %.3f V from %.3f V at beta %g, the kit's output is %.3f V" $predicted $vref $beta $vout]
 
     # unit transistor
     lassign [unit_check $kit $choices] gain kind key density
     dict set result unit [dict create w $w l $l least_gain $gain least_kind $kind least_at $key]
-    check result intrinsic_gain [expr {$gain >= [dict get $choices min_intrinsic_gain]}] \
+    check result intrinsic_gain [at_least $gain [dict get $choices min_intrinsic_gain]] \
         [format "least gm/gds %.1f (%s at %s), at least %s" $gain $kind $key [dict get $choices min_intrinsic_gain]]
 
     # name, kind, current at tt, gm/ID target, units in series
@@ -286,7 +368,7 @@ proc sizer::size::run {kit jobs} {
         M5 pfet $branch gmid_cascode 1         M6 pfet $branch gmid_cascode 1 \
         M7 nfet $branch gmid_cascode 1         M8 nfet $branch gmid_cascode 1 \
         M9 nfet $branch gmid_source $load      M10 nfet $branch gmid_source $load \
-        M11 nfet [expr {$ib2 / 2.0}] gmid_stage2 [dict get $choices m11_series]  M12 nfet $ib2 gmid_stage2 1 \
+        M11 nfet [expr {$ib2 / 2.0}] gmid_stage2 [dict get $choices m11_series] \
         MB2 pfet $ib2 gmid_source $load \
         MB1 nfet [dict get $choices bias_core] gmid_source $load \
         MB3 pfet [dict get $choices bias_core] gmid_source $load]
@@ -314,7 +396,7 @@ proc sizer::size::run {kit jobs} {
     dict set shapes M2 parallel $pair_count
     dict set result pair_needs [dict create gmid $need offset $offset_count noise $pair_count]
 
-    # pass device and the M14 stack
+    # pass device, the M14 stack and the spread of I13
     set pass [pass_width $kit $choices 10e-3]
     dict set result pass $pass
     lassign [m14_width $kit $choices [dict get $pass fingers] [file join $work pair] $jobs] m14 rows
@@ -322,25 +404,41 @@ proc sizer::size::run {kit jobs} {
     dict set result m14_width $m14
     dict set result k [expr {[dict get $pass width] * $stack / $m14}]
     dict set result rows $rows
-    set worst [sizer::pass::worst $rows ratio_1 min]
+    set spread [i13_spread $kit $choices [dict get $pass fingers] $m14 $rows \
+        [expr {int([dict get $choices i13_samples])}] [file join $work spread] $jobs]
+    dict set result spread $spread
+    set worst [i13_worst $rows]
     dict set result worst $worst
-    check result i13_budget [at_most [dict get $worst i13_1] [dict get $choices i13_budget]] \
-        [format "I13 at 10 mA %.2f uA at %s, at most %.2f uA" [expr {[dict get $worst i13_1] * 1e6}] \
+    set high [expr {[dict get $worst i13_1] * (1 + 3 * [dict get $spread relative_1])}]
+    check result i13_budget [at_most $high [dict get $choices i13_budget]] \
+        [format "I13 at 10 mA %.2f uA at %s and +3 sigma, at most %.2f uA" [expr {$high * 1e6}] \
             [dict get $worst corner] [expr {[dict get $choices i13_budget] * 1e6}]]
 
-    # stage 3: largest sink current from the M12 and M13 mirror
-    set ss_cold [lindex $rows [lsearch -index 1 $rows ss_cold]]
-    set sink [expr {[dict get $choices sink_margin] * [dict get $ss_cold i13_1]}]
-    set n12 [dict get $shapes M12 parallel]
-    dict set shapes M13 [shape nfet [expr {max(1, int(round($sink / $ib2 * $n12)))}] 1]
-    set sink_max [expr {$ib2 * [dict get $shapes M13 parallel] / double($n12)}]
-    dict set result sink_max $sink_max
-    foreach row $rows {
-        check result sink_[dict get $row corner] [expr {[dict get $row i13_1] < $sink_max}] \
-            [format "I13 at 10 mA %.2f uA below the largest sink %.2f uA" \
-                [expr {[dict get $row i13_1] * 1e6}] [expr {$sink_max * 1e6}]]
-    }
+    # stages 2 and 3: sink, standing current of M11 and quiescent current together
+    set stage3 [stage3 $kit $choices $shapes $rows $spread]
+    set series [dict get $choices m12_series]
+    dict set shapes M12 [shape nfet [dict get $stage3 n12] $series]
+    dict set shapes M13 [shape nfet [expr {[dict get $stage3 n12] * [dict get $stage3 ratio]}] $series]
     dict set result shapes $shapes
+    dict set result stage3 $stage3
+    set floor [dict get $choices stage2_gain_min]
+    foreach point [dict get $stage3 points] {
+        set name [dict get $point corner]_[dict get $point bias]
+        check result sink_$name [expr {[dict get $point sink] >= [dict get $point need]}] \
+            [format "largest sink %.2f uA at -3 sigma, I13 %.2f uA at +3 sigma" \
+                [expr {[dict get $point sink] * 1e6}] [expr {[dict get $point need] * 1e6}]]
+        check result stage2_gain_$name [at_least [dict get $point gain] $floor] \
+            [format "stage-2 gain at 10 mA %.2f with M11 at %.2f uA, at least %g" \
+                [dict get $point gain] [expr {[dict get $point i11] * 1e6}] $floor]
+    }
+    dict set result stage2 [dict get $stage3 nominal]
+
+    # quiescent current on every corner, bias end and load
+    set highest [iq_worst [dict get $stage3 points]]
+    dict set result iq_worst $highest
+    check result quiescent_current [iq_ok [lindex $highest 3] $iq_limit] \
+        [format "%.2f uA at %s, %s bias and %g mA, at most %g uA" [expr {[lindex $highest 3] * 1e6}] \
+            [lindex $highest 0] [lindex $highest 1] [expr {[lindex $highest 2] * 1e3}] $iq_limit]
 
     # operating points at tt
     set op [dict create]
@@ -348,44 +446,46 @@ proc sizer::size::run {kit jobs} {
         dict set op $name [device $kit tt $choices $shapes $name [dict get $currents $name]]
     }
 
-    # stage gains at tt and 10 mA
+    # stage gains and DC PSR at tt, eq. (4) to (7)
     set tt [lindex $rows [lsearch -index 1 $rows tt]]
-    set i12 [expr {[dict get $tt i13_1] * $n12 / double([dict get $shapes M13 parallel])}]
-    set m11 [device $kit tt $choices $shapes M11 [expr {$ib2 - $i12}]]
-    set m12 [device $kit tt $choices $shapes M12 $i12]
-    set m13 [device $kit tt $choices $shapes M13 [dict get $tt i13_1]]
     set first [sizer::eq::folded_cascode_gain [dict get $op M1 gm] [expr {1 / [dict get $op M2 gds]}] \
         [expr {1 / [dict get $op M4 gds]}] [dict get $op M6 gm] [expr {1 / [dict get $op M6 gds]}] \
         [dict get $op M8 gm] [expr {1 / [dict get $op M8 gds]}] [expr {1 / [dict get $op M10 gds]}]]
-    set cout [expr {[dict get $m12 cgg] + [dict get $m13 cgg]}]
-    lassign [sizer::eq::wideband_stage [dict get $m11 gm] [dict get $m12 gm] \
-        [expr {[dict get $m11 gds] + [dict get $op MB2 gds]}] $cout] second second_pole
-    set subtractor [sizer::eq::subtractor_gain [expr {1 / [dict get $m13 gds]}] [dict get $tt g14_1]]
-    dict set result gains [dict create stage1 $first stage2 $second stage2_pole $second_pole \
-        subtractor $subtractor]
+    set ratio [dict get $stage3 ratio]
+    set gains [dict create stage1 $first gm1 [dict get $op M1 gm]]
+    foreach index {0 1} {
+        set i13 [dict get $tt i13_$index]
+        set second [stage2 $kit tt $choices $shapes $ib2 [expr {$i13 / $ratio}]]
+        set m13 [device $kit tt $choices $shapes M13 $i13]
+        set g14 [dict get $tt g14_$index]
+        set ro13 [expr {1 / [dict get $m13 gds]}]
+        set third [expr {[dict get $m13 gm] / ($g14 + [dict get $m13 gds])}]
+        set subtractor [sizer::eq::subtractor_gain $ro13 $g14]
+        set psr [dc_psr [dict get $tt gmp_$index] [dict get $tt gdsp_$index] $beta \
+            [expr {$first * [dict get $second gain] * $third}] $subtractor]
+        dict set gains $index [dict merge $psr [dict create stage2 [dict get $second gain] \
+            stage2_pole [dict get $second pole] stage3 $third subtractor $subtractor]]
+    }
+    dict set result gains $gains
 
     # gate pole at 0.5 mA, least over the corners
-    set poles {}
-    foreach row $rows {
-        lappend poles [list [dict get $row corner] [sizer::eq::pole [dict get $row g14_0] [dict get $row cgg_0]]]
-    }
-    dict set result gate_pole [least $poles 1]
+    dict set result gate_pole [gate_pole $rows]
 
     # headroom at the lowest input, ss_cold and ff_hot
     foreach corner {ss_cold ff_hot} {
-        headroom result $kit $corner $choices $shapes $currents $rows $vout
+        headroom result $kit $corner $choices $shapes $currents $rows $vout $work
     }
 
     # offset
     set gm1 [dict get $op M1 gm]
     set pair_sigma [expr {[sizer::mismatch::sigma $kit nfet [area $choices $shapes M1]] * 1e-3}]
-    set loads 0.0
+    set terms {}
     foreach {name kind} {M3 pfet M9 nfet} {
-        set sigma [expr {[sizer::mismatch::sigma $kit $kind [area $choices $shapes $name]] * 1e-3}]
-        set loads [expr {$loads + ($sigma * [dict get $op $name gm] / $gm1) ** 2}]
+        lappend terms [expr {[sizer::mismatch::sigma $kit $kind [area $choices $shapes $name]] * 1e-3}] \
+            [dict get $op $name gm]
     }
-    set loads [expr {sqrt($loads)}]
-    set total [expr {sqrt($pair_sigma ** 2 + $loads ** 2)}]
+    set loads [referred $gm1 $terms]
+    set total [expr {hypot($pair_sigma, $loads)}]
     dict set result offset [dict create pair $pair_sigma loads $loads sigma $total \
         bound [expr {[dict get $choices offset_systematic] + 3 * $total}]]
     check result offset_pair [at_most $pair_sigma [dict get $choices offset_pair]] \
@@ -399,34 +499,20 @@ proc sizer::size::run {kit jobs} {
         [format "systematic plus 3 sigma %.2f mV, at most %.2f mV" [expr {$bound * 1e3}] \
             [expr {[dict get $choices offset_budget] * 1e3}]]
 
-    # noise of the loads referred to the input
-    set load_noise 0.0
+    # noise of the loads referred to the input; each load is a pair of devices
+    set terms {}
     foreach {name kind} {M3 pfet M9 nfet} {
         set shape [dict get $shapes $name]
-        set device [noise $kit $kind [expr {[dict get $shape parallel] * $w}] \
-            [expr {[dict get $shape series] * $l}] [dict get $currents $name] $work $jobs]
-        set load_noise [expr {$load_noise + 2 * ($device * [dict get $op $name gm] / $gm1) ** 2}]
+        lappend terms [noise $kit $kind [expr {[dict get $shape parallel] * $w}] \
+            [expr {[dict get $shape series] * $l}] [dict get $currents $name] $work $jobs] \
+            [dict get $op $name gm]
     }
-    set load_noise [expr {sqrt($load_noise)}]
+    set load_noise [referred $gm1 $terms 2]
     dict set result noise [dict create pair $pair_noise loads $load_noise]
     check result noise_pair [at_most $pair_noise [dict get $choices noise_pair]] \
         [format "pair %.1f uV, at most %.1f uV" [expr {$pair_noise * 1e6}] [expr {[dict get $choices noise_pair] * 1e6}]]
     check result noise_loads [at_most $load_noise [dict get $choices noise_loads]] \
         [format "loads %.1f uV, at most %.1f uV" [expr {$load_noise * 1e6}] [expr {[dict get $choices noise_loads] * 1e6}]]
-
-    # quiescent current on every corner at both loads
-    set iq {}
-    foreach row $rows {
-        set corner [dict get $row corner]
-        foreach index {0 1} load {0.5e-3 10e-3} {
-            lappend iq [list $corner $load [expr {[rest_current $choices $corner] + [dict get $row i13_$index]}]]
-        }
-    }
-    dict set result iq $iq
-    set highest [greatest $iq 2]
-    check result quiescent_current [iq_ok [lindex $highest 2] $iq_limit] \
-        [format "%.2f uA at %s and %g mA, at most %g uA" [expr {[lindex $highest 2] * 1e6}] \
-            [lindex $highest 0] [expr {[lindex $highest 1] * 1e3}] [expr {$iq_limit}]]
     return $result
 }
 
@@ -462,7 +548,7 @@ proc sizer::size::tail_voltage {kit corner choices shapes current vref work} {
 # from its own operating point. The bias block is taken to
 # place the folding node and the mirror drains exactly one margin above their least
 # value, so M3 and M9 sit on the margin and the stages above them get the rest.
-proc sizer::size::headroom {resultVar kit corner choices shapes currents rows vout} {
+proc sizer::size::headroom {resultVar kit corner choices shapes currents rows vout work} {
     upvar 1 $resultVar result
     set m [dict get $choices headroom_margin]
     set vin [dict get [sizer::kit::corner $kit $corner] vdd]
@@ -472,7 +558,7 @@ proc sizer::size::headroom {resultVar kit corner choices shapes currents rows vo
     }
 
     set tail [tail_voltage $kit $corner $choices $shapes [dict get $currents M1] $vout \
-        [file join $sizer::root build size $kit]]
+        $work]
     set fold [expr {$vin - [dict get $op(M3) vdsat] - $m}]
     set drain10 [expr {[dict get $op(M9) vdsat] + $m}]
     set entries [list \
@@ -504,13 +590,24 @@ proc sizer::size::headroom {resultVar kit corner choices shapes currents rows vo
             MB2_${load}mA [expr {$vin - $out2}] [dict get $op(MB2) vdsat] \
             M13_${load}mA $gate [dict get $m13 vdsat]
     }
+    lassign [headroom_verdicts $entries $m] verdicts spare
+    foreach {name ok text} $verdicts {
+        check result headroom_${corner}_$name $ok $text
+    }
+    dict set result headroom $corner $spare
+}
+
+# Each entry (name, VDS, VDSsat) against VDSsat plus the margin. Returns the
+# verdicts (name, met, text) and the least spare as name and volts.
+proc sizer::size::headroom_verdicts {entries margin} {
+    set verdicts {}
     set spares {}
     foreach {name vds vdsat} $entries {
-        check result headroom_${corner}_$name [headroom_ok $vds $vdsat $m] \
-            [format "VDS %.3f V, VDSsat %.3f V plus %.3f V" $vds $vdsat $m]
-        lappend spares [list $name [expr {$vds - $vdsat - $m}]]
+        lappend verdicts $name [headroom_ok $vds $vdsat $margin] \
+            [format "VDS %.3f V, VDSsat %.3f V plus %.3f V" $vds $vdsat $margin]
+        lappend spares [list $name [expr {$vds - $vdsat - $margin}]]
     }
-    dict set result headroom $corner [least $spares 1]
+    list $verdicts [least $spares 1]
 }
 
 # REPORT
@@ -519,6 +616,7 @@ proc sizer::size::report {result} {
     set choices [dict get $result choices]
     set unit [dict get $result unit]
     set pass [dict get $result pass]
+    set ua 1e6
     set lines [list "SIZES AND PREDICTED FIGURES, $kit"]
     lappend lines [format "unit transistor: W %.2f um, L %.2f um" [dict get $unit w] [dict get $unit l]]
     lappend lines "devices (units in parallel x in series):"
@@ -537,23 +635,73 @@ proc sizer::size::report {result} {
         [dict get $choices mp_finger_w] [dict get $pass width]]
     lappend lines [format "M14: %d in series of %.2f um, drawn K %.0f" [dict get $choices m14_stack] \
         [dict get $result m14_width] [dict get $result k]]
-    lappend lines [format "largest stage-3 sink: %.2f uA" [expr {[dict get $result sink_max] * 1e6}]]
-    lappend lines "corner   ratio@0.5mA ratio@10mA  I13@0.5mA(uA) I13@10mA(uA) VSG@10mA(V) VDSsat@10mA(V)"
+    lappend lines "corner   ratio@0.5mA ratio@10mA  I13@0.5mA(uA) I13@10mA(uA) VSG@10mA(V) VDSsat@10mA(V) gmP*roP@10mA gate pole@0.5mA(Hz)"
     foreach row [dict get $result rows] {
-        lappend lines [format "%-8s %11.0f %10.0f %14.3f %12.2f %11.3f %14.3f" [dict get $row corner] \
-            [dict get $row ratio_0] [dict get $row ratio_1] [expr {[dict get $row i13_0] * 1e6}] \
-            [expr {[dict get $row i13_1] * 1e6}] [dict get $row vsg_1] [dict get $row vdsat_1]]
+        lappend lines [format "%-8s %11.0f %10.0f %14.3f %12.2f %11.3f %14.3f %12.2f %18.3g" [dict get $row corner] \
+            [dict get $row ratio_0] [dict get $row ratio_1] [expr {[dict get $row i13_0] * $ua}] \
+            [expr {[dict get $row i13_1] * $ua}] [dict get $row vsg_1] [dict get $row vdsat_1] \
+            [expr {[dict get $row gmp_1] / [dict get $row gdsp_1]}] [dict get $row pole_0]]
     }
-    lappend lines "quiescent current (uA):"
-    foreach entry [dict get $result iq] {
-        lassign $entry corner load iq
-        lappend lines [format "  %-8s %5.1f mA %6.2f" $corner [expr {$load * 1e3}] [expr {$iq * 1e6}]]
-    }
-    set gains [dict get $result gains]
-    lappend lines [format "stage gains at tt, 10 mA: stage 1 %.0f, stage 2 %.2f (pole %.3g Hz), subtractor %.5f" \
-        [dict get $gains stage1] [dict get $gains stage2] [dict get $gains stage2_pole] [dict get $gains subtractor]]
+    set spread [dict get $result spread]
+    lappend lines [format "I13 over %d mismatch samples at tt: sigma %.1f %% at 0.5 mA, %.1f %% at 10 mA" \
+        [dict get $spread count] [expr {100 * [dict get $spread relative_0]}] [expr {100 * [dict get $spread relative_1]}]]
     lassign [dict get $result gate_pole] corner pole
-    lappend lines [format "gate pole at 0.5 mA: least %.3g Hz at %s" $pole $corner]
+    lappend lines [format "gate pole at 0.5 mA with vout held: least %.3g Hz at %s" $pole $corner]
+
+    set stage3 [dict get $result stage3]
+    lappend lines [format "M13:M12 ratio %d (M12 %d x %d, M13 %d x %d), stage-2 gain floor at 10 mA %g%s" \
+        [dict get $stage3 ratio] [dict get $stage3 n12] [dict get $choices m12_series] \
+        [expr {[dict get $stage3 n12] * [dict get $stage3 ratio]}] [dict get $choices m12_series] \
+        [dict get $choices stage2_gain_min] [expr {[dict get $stage3 holds] ? "" : " (no drawing holds it)"}]]
+    lappend lines "stage 2 at the nominal bias, no mismatch:"
+    lappend lines "  corner   load(mA)  I12(uA)  I11(uA)   gain  out2 pole(Hz)  M13 into M14  gmP*roP  inner loop"
+    foreach entry [dict get $result stage2] {
+        lappend lines [format "  %-8s %8.1f %8.3f %8.3f %6.2f %14.3g %13.2f %8.2f %11.1f" [dict get $entry corner] \
+            [expr {[dict get $entry load] ? 10.0 : 0.5}] [expr {[dict get $entry i12] * $ua}] \
+            [expr {[dict get $entry i11] * $ua}] [dict get $entry gain] [dict get $entry pole] \
+            [dict get $entry stage3] [dict get $entry pass] [dict get $entry inner]]
+    }
+    lappend lines "budget points at 10 mA: I13 at +3 sigma, the M13:M12 mirror at -3 sigma:"
+    lappend lines "  corner   bias     factor  IB2(uA)  need(uA)  sink(uA)  mirror sigma  I12(uA)  M11 standing(uA)  gain  Iq@0.5mA(uA)  Iq@10mA(uA)"
+    foreach point [dict get $stage3 points] {
+        lappend lines [format "  %-8s %-8s %6.3f %8.2f %9.2f %9.2f %12.1f%% %8.3f %17.3f %5.2f %13.2f %12.2f" \
+            [dict get $point corner] [dict get $point bias] [dict get $point factor] \
+            [expr {[dict get $point ib2] * $ua}] [expr {[dict get $point need] * $ua}] \
+            [expr {[dict get $point sink] * $ua}] [expr {100 * [dict get $point mirror_sigma]}] \
+            [expr {[dict get $point i12] * $ua}] [expr {[dict get $point i11] * $ua}] [dict get $point gain] \
+            [expr {[lindex [dict get $point iq] 0] * $ua}] [expr {[lindex [dict get $point iq] 1] * $ua}]]
+    }
+
+    # current table at the highest quiescent current
+    lassign [dict get $result iq_worst] corner bias load iq
+    foreach point [dict get $stage3 points] {
+        if {[dict get $point corner] eq $corner && [dict get $point bias] eq $bias} { set at $point }
+    }
+    set factor [dict get $at factor]
+    set index [expr {$load > 1e-3}]
+    set i13 [expr {$iq - [rest_current $choices $factor]}]
+    set i12 [expr {$i13 / [dict get $stage3 ratio]}]
+    lappend lines [format "current at the highest quiescent current, %s, %s bias, %g mA (uA):" $corner $bias [expr {$load * 1e3}]]
+    foreach {name value} [list \
+            "bias core and start-up" [expr {$factor * [dict get $choices bias_core]}] \
+            "bias legs" [expr {$factor * [dict get $choices bias_legs]}] \
+            "stage 1" [expr {$factor * ([dict get $choices ib1] + 2 * [dict get $choices branch])}] \
+            "stage 2, M12" $i12 \
+            "stage 2, M11 standing" [expr {$factor * [dict get $choices ib2] - $i12}] \
+            "stage 3, I13 at +3 sigma" $i13 \
+            "total" $iq] {
+        lappend lines [format "  %-26s %6.2f" $name [expr {$value * $ua}]]
+    }
+
+    set gains [dict get $result gains]
+    lappend lines [format "predicted at tt: vout %.3f V (eq. (1)), stage 1 gain %.0f with gm1 %.1f uS" [dict get $result vout] [dict get $gains stage1] [expr {[dict get $gains gm1] * 1e6}]]
+    foreach index {0 1} load {0.5 10} {
+        set entry [dict get $gains $index]
+        lappend lines [format "  at %4.1f mA: stage 2 %.2f (out2 pole %.3g Hz), M13 into M14 %.2f, subtractor (eq. (7)) %.5f,\
+            A_Pdd %.2f, A_P %.2f (eq. (4), (5)), DC PSR %.1f dB (eq. (6))" $load \
+            [dict get $entry stage2] [dict get $entry stage2_pole] [dict get $entry stage3] [dict get $entry subtractor] \
+            [dict get $entry apdd] [dict get $entry ap] [dict get $entry psr_db]]
+    }
     set offset [dict get $result offset]
     lappend lines [format "offset sigma: pair %.3f mV, loads %.3f mV, total %.3f mV; systematic plus 3 sigma %.2f mV" \
         [expr {[dict get $offset pair] * 1e3}] [expr {[dict get $offset loads] * 1e3}] \
@@ -578,6 +726,30 @@ proc sizer::size::unmet {result} {
         if {[lindex $check 1] ne "met"} { lappend names [lindex $check 0] }
     }
     return $names
+}
+
+# VERDICT
+# Unmet budgets against the list of known misses. A listed miss that is met now is
+# stale and fails, so that the list only shrinks with the design. Returns the exit
+# status and the lines to print, each with its stream.
+proc sizer::size::verdict {kit unmet known {listing "the list of known misses"}} {
+    set status 0
+    set lines {}
+    foreach name $unmet {
+        if {$name in $known} {
+            lappend lines stdout "known miss: $name"
+        } else {
+            lappend lines stderr "size_ldo: budget not met for $kit: $name"
+            set status 1
+        }
+    }
+    foreach name $known {
+        if {$name ni $unmet} {
+            lappend lines stderr "size_ldo: $name is listed in $listing but is met: remove it"
+            set status 1
+        }
+    }
+    list $status $lines
 }
 
 # Budgets known to stay unmet: one name a line, each with its reason after it.

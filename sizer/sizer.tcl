@@ -6,6 +6,6 @@ namespace eval sizer {
     variable root [file dirname $home]
 }
 
-foreach part {limits kit spice pass tables mismatch equations size} {
+foreach part {limits kit spice pass tables mismatch equations size stages} {
     source [file join $sizer::home $part.tcl]
 }

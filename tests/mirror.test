@@ -28,7 +28,7 @@ test mirror-nan {a figure of nan is refused} -body {
 test mirror-wrong-current {a run whose MP current missed the load is refused} -body {
     set text ""
     foreach index {0 1} imp {5.2e-4 1e-2} {
-        append text "fig: imp_$index = $imp\nfig: i13_$index = 1e-6\nfig: vsg_$index = 1\nfig: vdsat_$index = 0.2\nfig: cgg_$index = 1e-12\nfig: g14_$index = 1e-5\n"
+        append text "fig: imp_$index = $imp\nfig: i13_$index = 1e-6\nfig: vsg_$index = 1\nfig: vdsat_$index = 0.2\nfig: gmp_$index = 0.1\nfig: gdsp_$index = 0.01\nfig: g14_$index = 1e-5\nfig: pole_$index = 5e5\n"
     }
     sizer::pass::mirror_row tt $text
 } -returnCodes error -match glob -result {*not 0.5e-3 A*}
@@ -38,7 +38,7 @@ test mirror-wrong-current {a run whose MP current missed the load is refused} -b
 proc mirror_text {imp_0 imp_1 {i13_0 5e-7} {i13_1 1e-5}} {
     set text ""
     foreach index {0 1} imp [list $imp_0 $imp_1] i13 [list $i13_0 $i13_1] {
-        append text "fig: imp_$index = $imp\nfig: i13_$index = $i13\nfig: vsg_$index = 1\nfig: vdsat_$index = 0.2\nfig: cgg_$index = 1e-12\nfig: g14_$index = 1e-5\n"
+        append text "fig: imp_$index = $imp\nfig: i13_$index = $i13\nfig: vsg_$index = 1\nfig: vdsat_$index = 0.2\nfig: gmp_$index = 0.1\nfig: gdsp_$index = 0.01\nfig: g14_$index = 1e-5\nfig: pole_$index = 5e5\n"
     }
     return $text
 }
@@ -78,6 +78,10 @@ test mirror-zero-i13-light {an I13 of zero at 0.5 mA is refused} -body {
 test mirror-zero-i13-heavy {an I13 of zero at 10 mA is refused} -body {
     sizer::pass::mirror_row tt [mirror_text 5e-4 10e-3 5e-7 0.0]
 } -returnCodes error -result {mirror run tt: I13 is 0.0 A at 10e-3 A}
+
+test mirror-zero-pole {a gate pole of zero from the .ac run is refused} -body {
+    sizer::pass::mirror_row tt [string map {"pole_1 = 5e5" "pole_1 = 0"} [mirror_text 5e-4 10e-3]]
+} -returnCodes error -result {mirror run tt: pole is 0 at 10e-3 A}
 
 # SAMPLES
 test mirror-sample-garbled {a mismatch sample with a value missing is refused} -body {

@@ -38,6 +38,22 @@ test choices-no-commands {a choices file can't run commands} -body {
     sizer::size::choices sky130 [write_choices exec "exec true\n"]
 } -returnCodes error -match glob -result {choices file * does not read*}
 
+test change-choice {a study changes a known choice to a number} -body {
+    dict get [sizer::size::change $sky130 {ib2=2.5e-6 m12_series=2}] ib2
+} -result 2.5e-6
+
+test change-unknown {a change of a choice that does not exist fails} -body {
+    sizer::size::change $sky130 {ib3=2e-6}
+} -returnCodes error -result {no choice named ib3}
+
+test change-garbled {a change without a value fails} -body {
+    sizer::size::change $sky130 {ib2}
+} -returnCodes error -result {a change is name=value: ib2}
+
+test change-not-a-number {a change to a word fails} -body {
+    sizer::size::change $sky130 {ib2=three}
+} -returnCodes error -result {ib2 is not a number: three}
+
 test size-nokit {size_ldo refuses an unknown kit} -body {
     exec tclsh [file join $root bin size_ldo] --kit nokit
 } -returnCodes error -match glob -result {*unknown kit: nokit*}
@@ -91,15 +107,22 @@ test least-headroom-orders {the least headroom spare, in both orders} -body {
          [lindex [sizer::size::least {{M8 0.07} {M5 0.30}} 1] 0]
 } -result {M8 M8}
 
+test least-pick-empty {a least pick from nothing fails} -body {
+    sizer::size::least {} 1
+} -returnCodes error -result {nothing to pick from}
+
 test pick-empty {a pick from nothing fails} -body {
     sizer::size::greatest {} 1
 } -returnCodes error -result {nothing to pick from}
 
 test pass-width-slow-corners {MP takes the wider need of ss_cold and ss_hot} -body {
-    set pass [sizer::size::pass_width sky130 $sky130 10e-3]
-    list [dict get $pass corner] [expr {[dict get $pass width] >= [dict get $pass need]}] \
-         [expr {[dict get $pass width] - [dict get $pass need] < [dict get $sky130 mp_finger_w]}]
-} -result {ss_hot 1 1}
+    dict get [sizer::size::pass_width sky130 $sky130 10e-3] corner
+} -result ss_hot
+
+test fingers-hand {fingers round the need up, and a whole count stays} -body {
+    # 2202.3 / 5 = 440.46 -> 441; 2205 / 5 = 441 exactly; 2205.01 / 5 -> 442
+    list [sizer::size::fingers 2202.3 5.0] [sizer::size::fingers 2205.0 5.0] [sizer::size::fingers 2205.01 5.0]
+} -result {441 441 442}
 
 test pass-width-drawn {the drawn MP has the sizer's finger count} -body {
     expr {[dict get [sizer::size::pass_width sky130 $sky130 10e-3] fingers] == [dict get $sky130 mp_fingers]}
@@ -148,4 +171,160 @@ test pair-noise-direct {predicted pair noise against a .noise run of the pair} -
     near $predicted $pair 0.2
 } -result 1
 
+# LIMITS OF THE FLOW
+test intrinsic-gain-limit {a least gm/gds just under the floor fails, just over passes} -body {
+    list [sizer::size::at_least 49.99 50] [sizer::size::at_least 50.01 50]
+} -result {0 1}
+
+test budget-gain-limit {a stage-2 gain just under the floor fails the budget point} -body {
+    list [sizer::size::budget_ok {sink 12e-6 need 11e-6 gain 0.999} 1.0] \
+         [sizer::size::budget_ok {sink 12e-6 need 11e-6 gain 1.001} 1.0]
+} -result {0 1}
+
+test budget-sink-limit {a sink just under the need fails the budget point} -body {
+    list [sizer::size::budget_ok {sink 10.99e-6 need 11e-6 gain 2} 1.0] \
+         [sizer::size::budget_ok {sink 11.01e-6 need 11e-6 gain 2} 1.0]
+} -result {0 1}
+
+# PICKS OF THE FLOW IN BOTH ORDERS
+test i13-worst-orders {the I13 budget takes the least effective ratio, in both orders} -body {
+    set a {corner ss_cold ratio_1 1040 i13_1 9.61e-6}
+    set b {corner tt ratio_1 1193 i13_1 8.38e-6}
+    list [dict get [sizer::size::i13_worst [list $a $b]] corner] \
+         [dict get [sizer::size::i13_worst [list $b $a]] corner]
+} -result {ss_cold ss_cold}
+
+test gate-pole-orders {the least gate pole at 0.5 mA, in both orders} -body {
+    set a {corner ff_cold pole_0 3.12e5}
+    set b {corner ss_cold pole_0 8.5e5}
+    list [sizer::size::gate_pole [list $a $b]] [sizer::size::gate_pole [list $b $a]]
+} -result {{ff_cold 3.12e5} {ff_cold 3.12e5}}
+
+test iq-worst-orders {the highest quiescent current of every point and load, in both orders} -body {
+    set a {corner ss_cold bias high iq {18.6e-6 29.1e-6}}
+    set b {corner tt bias nominal iq {13.6e-6 22.8e-6}}
+    set c {corner ff_hot bias high iq {31.0e-6 28.0e-6}}
+    list [lrange [sizer::size::iq_worst [list $a $b]] 0 2] [lrange [sizer::size::iq_worst [list $b $a]] 0 2] \
+         [lrange [sizer::size::iq_worst [list $a $c]] 0 2] [lrange [sizer::size::iq_worst [list $c $a]] 0 2]
+} -result {{ss_cold high 10e-3} {ss_cold high 10e-3} {ff_hot high 0.5e-3} {ff_hot high 0.5e-3}}
+
+test headroom-least-orders {the least headroom spare of the verdicts, in both orders} -body {
+    set a {M5 0.600 0.120}
+    set b {M8 0.200 0.096}
+    set first [lindex [sizer::size::headroom_verdicts [concat $a $b] 0.05] 1]
+    set second [lindex [sizer::size::headroom_verdicts [concat $b $a] 0.05] 1]
+    list [lindex $first 0] [format %.3f [lindex $first 1]] [lindex $second 0] [format %.3f [lindex $second 1]]
+} -result {M8 0.054 M8 0.054}
+
+test headroom-verdicts {a VDS 1 mV under VDSsat plus the margin fails, 1 mV over passes} -body {
+    set verdicts [lindex [sizer::size::headroom_verdicts {M1 0.249 0.200 M7 0.251 0.200} 0.05] 0]
+    list [lindex $verdicts 1] [lindex $verdicts 4]
+} -result {0 1}
+
+# CURRENTS BY HAND
+# The choices of the first sizing: 1 + 1 + 4 + 2 + 2 x 2 = 12 uA at tt, times 1.375
+# is 16.5 uA at the high end of the bias and 8.727 uA at the low end.
+set first_choices {bias_core 1e-6 bias_legs 1e-6 ib1 4e-6 ib2 2e-6 branch 2e-6 bias_spread 1.375}
+
+test rest-current-hand {rest current at tt and both ends of the bias spread} -body {
+    set currents {}
+    foreach corner {tt ss_cold} {
+        foreach {bias factor} [sizer::size::bias_points $first_choices $corner] {
+            lappend currents $bias [format %.3f [expr {[sizer::size::rest_current $first_choices $factor] * 1e6}]]
+        }
+    }
+    set currents
+} -result {nominal 12.000 low 8.727 high 16.500}
+
+test mirror-sigma-hand {the M13:M12 mirror sigma from the committed sky130 table} -body {
+    # 1 um2 on both sides: pair 6.498 mV, so 6.498 mV for two single devices, times 20
+    # 4 and 16 um2: 2.671 / sqrt 2 and 1.178 / sqrt 2 give 2.0642 mV, times 20
+    list [format %.4f [sizer::size::mirror_sigma sky130 20 1 1]] \
+         [format %.4f [sizer::size::mirror_sigma sky130 20 4 16]]
+} -result {0.1300 0.0413}
+
+test referred-hand {offset and noise of the loads referred to the input} -body {
+    # 1 mV at 20 uS and 2 mV at 10 uS over gm1 of 50 uS: 0.4 mV each, 0.5657 mV;
+    # as pairs of devices, twice the power: 0.8 mV
+    list [format %.4f [expr {[sizer::size::referred 50e-6 {1e-3 20e-6 2e-3 10e-6}] * 1e3}]] \
+         [format %.4f [expr {[sizer::size::referred 50e-6 {1e-3 20e-6 2e-3 10e-6} 2] * 1e3}]]
+} -result {0.5657 0.8000}
+
+test dc-psr-hand {DC PSR from eq. (4) to (6) at unity feedback} -body {
+    # gmP 0.1 S, gdsP 12.5 mS (roP 80 ohm), amplifier 4000, A_EAdd 0.99:
+    # 80 (0.0125 + 0.1 x 0.01) / (1 + 0.1 x 80 x 4000) = 1.08 / 32001
+    set psr [sizer::size::dc_psr 0.1 0.0125 1.0 4000 0.99]
+    list [format %.4e [dict get $psr psr]] [format %.2f [dict get $psr apdd]] [format %.2f [dict get $psr ap]]
+} -result {3.3749e-05 9.00 -8.00}
+
+test budget-point-hand {need, split and sink of one budget point follow the spread and the mirror} -body {
+    # I13 9.61 uA at +3 x 5.5 % is 11.196 uA; IB2 3 uA at the low end is 2.182 uA;
+    # the rest, 13 uA at tt, is 9.455 uA there, so the quiescent current is 20.65 uA
+    set shapes [dict create M11 {kind nfet parallel 2 series 4} M12 {kind nfet parallel 1 series 1} \
+        M13 {kind nfet parallel 17 series 1} MB2 {kind pfet parallel 11 series 4}]
+    set choices [dict merge $sky130 $first_choices {ib2 3e-6 unit_w 1.0 unit_l 1.0}]
+    set row {corner ss_cold i13_0 0.545e-6 i13_1 9.61e-6}
+    set point [sizer::size::budget_point sky130 $choices $shapes $row {relative_0 0.096 relative_1 0.055} \
+        low [expr {1 / 1.375}]]
+    set low [expr {1 - 3 * [dict get $point mirror_sigma]}]
+    list [format %.3f [expr {[dict get $point need] * 1e6}]] [format %.3f [expr {[dict get $point ib2] * 1e6}]] \
+        [near [dict get $point i12] [expr {11.196e-6 / (17 * $low)}] 1e-3] \
+        [near [expr {[dict get $point i11] + [dict get $point i12]}] [dict get $point ib2] 1e-9] \
+        [near [dict get $point sink] [expr {[dict get $point ib2] * 17 * $low}] 1e-9] \
+        [format %.2f [expr {[lindex [dict get $point iq] 1] * 1e6}]]
+} -result {11.196 2.182 1 1 1 20.65}
+
+# VERDICT OF SIZE_LDO
+test verdict-listed {an unmet budget on the list prints as a known miss} -body {
+    sizer::size::verdict sky130 {noise_loads} {noise_loads}
+} -result {0 {stdout {known miss: noise_loads}}}
+
+test verdict-not-listed {an unmet budget not on the list fails} -body {
+    lindex [sizer::size::verdict sky130 {noise_loads quiescent_current} {noise_loads}] 0
+} -result 1
+
+test verdict-stale {a listed miss that is met now fails} -body {
+    sizer::size::verdict sky130 {} {noise_loads} design/sky130.unmet
+} -result {1 {stderr {size_ldo: noise_loads is listed in design/sky130.unmet but is met: remove it}}}
+
+# SECOND SIMULATIONS OF STAGE 2 AND THE GATE POLE
+# Stage 2 at tt with M12 at 0.5 uA of an ideal 3 uA IB2: the gate of M11 is swept
+# until M12 carries that current, and gain and out2 pole come from .ac there.
+test stage2-direct {predicted stage-2 gain and out2 pole against a direct run} -body {
+    set shapes [dict create M11 {kind nfet parallel 2 series 4} M12 {kind nfet parallel 1 series 1} \
+        M13 {kind nfet parallel 17 series 1} MB2 {kind pfet parallel 11 series 4}]
+    set choices [dict merge $sky130 {unit_w 1.0 unit_l 1.0}]
+    set predicted [sizer::size::stage2 sky130 tt $choices $shapes 3e-6 0.5e-6]
+    set dir [scratch stage2]
+    sizer::spice::prepare $dir sky130 [join [list "* stage 2 direct" [sizer::kit::models sky130 tt] ".temp 27" \
+        "vdd vdd 0 1.8" "ib vdd out2 3u" "vgate gate 0 0.9" "vx1 x1 0 dc 0.5 ac 1" "v12 out2 d12 0" \
+        "x12 d12 out2 0 0 [sizer::kit::instance sky130 nfet 1 1]" \
+        "x11 out2 x1 0 0 [sizer::kit::instance sky130 nfet 2 4]" \
+        "x13 gate out2 0 0 [sizer::kit::instance sky130 nfet 17 1]" \
+        ".control" "dc vx1 0.2 1.0 0.5m" "meas dc bias when i(v12)=0.5u" \
+        "alter vx1 dc = \$&bias" "op" "echo \"fig: i12 = \$&i(v12)\"" \
+        "ac dec 50 100 1g" "let gain = mag(v(out2))" "let knee = gain\[0\] / 1.41421356" \
+        "set knee = \"\$&knee\"" "meas ac pole when gain=\$knee cross=1" \
+        "let flat = gain\[0\]" "echo \"fig: gain = \$&flat\"" "echo \"fig: pole = \$&pole\"" ".endc" ".end"] \n]\n
+    set figures [sizer::spice::figures [dict get [sizer::spice::run [list $dir]] $dir] {i12 gain pole}]
+    list [near [dict get $figures i12] 0.5e-6 0.02] [near [dict get $predicted gain] [dict get $figures gain] 0.15] \
+        [near [dict get $predicted pole] [dict get $figures pole] 0.35]
+} -result {1 1 1}
+
+# The gate pole of the mirror run at ff_cold and 0.5 mA, against an .ac run in which
+# an ideal sink draws the found I13 from the M14 stack and injects the test current.
+test gate-pole-direct {predicted gate pole at ff_cold and 0.5 mA against a direct .ac run} -body {
+    set work [scratch gate_pole]
+    set rows [sizer::size::pair_rows sky130 $sky130 [dict get $sky130 mp_fingers] [dict get $sky130 m14_w] $work 2]
+    set row [lindex $rows [lsearch -index 1 $rows ff_cold]]
+    set dir [file join $work direct]
+    sizer::spice::prepare $dir sky130 [join [list "* gate pole direct" [sizer::kit::models sky130 ff] \
+        ".include [file join $work pair.spice]" ".temp -40" "vin vin 0 1.98" "vout vout 0 1.5" \
+        "isink gate 0 dc [dict get $row i13_0] ac 1" "xdut vin gate vout ldo_pass_sky130" ".control" "op" \
+        "echo \"fig: imp = \$&i(vout)\"" "ac dec 50 100 1g" "let z = mag(v(gate))" \
+        "let knee = z\[0\] / 1.41421356" "set knee = \"\$&knee\"" "meas ac pole when z=\$knee cross=1" \
+        "echo \"fig: pole = \$&pole\"" ".endc" ".end"] \n]\n
+    set figures [sizer::spice::figures [dict get [sizer::spice::run [list $dir]] $dir] {imp pole}]
+    list [near [dict get $figures imp] 0.5e-3 0.03] [near [dict get $row pole_0] [dict get $figures pole] 0.10]
+} -result {1 1}
 cleanupTests

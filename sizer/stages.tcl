@@ -1,0 +1,228 @@
+# BIAS POINTS
+# tt runs at the nominal bias. Every other corner takes both ends of the bias
+# spread, since the bias block is not simulated yet and its current may sit
+# anywhere between them there.
+proc sizer::size::bias_points {choices corner} {
+    if {$corner eq "tt"} {
+        return {nominal 1.0}
+    }
+    set spread [dict get $choices bias_spread]
+    list low [expr {1.0 / $spread}] high $spread
+}
+
+# Bias, stage 1 and stage 2 at tt, times the bias factor.
+proc sizer::size::rest_current {choices {factor 1.0}} {
+    set total 0.0
+    foreach key {bias_core bias_legs ib1 ib2} {
+        set total [expr {$total + [dict get $choices $key]}]
+    }
+    set total [expr {$total + 2 * [dict get $choices branch]}]
+    expr {$total * $factor}
+}
+
+# MIRROR OF M12 AND M13
+# Relative sigma of the M13 current against M12's: the gate-voltage sigma of each
+# side, times gm/ID at the mirror's point. The mismatch table holds pairs, so one
+# device has its pair's sigma over the square root of two.
+proc sizer::size::mirror_sigma {kit gm_id area12 area13} {
+    set single12 [expr {[sizer::mismatch::sigma $kit nfet $area12] / sqrt(2)}]
+    set single13 [expr {[sizer::mismatch::sigma $kit nfet $area13] / sqrt(2)}]
+    expr {$gm_id * hypot($single12, $single13) * 1e-3}
+}
+
+# Largest nfet gate area of the kit's mismatch table.
+proc sizer::size::mirror_area_limit {kit} {
+    set largest 0.0
+    foreach row [sizer::mismatch::load $kit] {
+        if {[dict get $row device] eq "nfet"} {
+            set largest [expr {max($largest, [dict get $row area_um2])}]
+        }
+    }
+    return $largest
+}
+
+# STAGE 2 AT ONE POINT
+# IB2 splits into the diode M12, which carries I13 over the mirror ratio, and M11,
+# which keeps the rest. Gain and out2 pole follow Section IV-B of the reference
+# paper, with M13's gate on out2.
+proc sizer::size::stage2 {kit corner choices shapes ib2 i12} {
+    set i11 [expr {$ib2 - $i12}]
+    set point [dict create ib2 $ib2 i12 $i12 i11 $i11 gain 0.0 pole 0.0 gm_id12 0.0]
+    set m12 [device $kit $corner $choices $shapes M12 $i12]
+    dict set point gm_id12 [dict get $m12 gm_id]
+    if {$i11 <= 0} {
+        return $point
+    }
+    set ratio [expr {[dict get $shapes M13 parallel] / double([dict get $shapes M12 parallel])}]
+    set m11 [device $kit $corner $choices $shapes M11 $i11]
+    set m13 [device $kit $corner $choices $shapes M13 [expr {$i12 * $ratio}]]
+    set mb2 [device $kit $corner $choices $shapes MB2 $ib2]
+    lassign [sizer::eq::wideband_stage [dict get $m11 gm] [dict get $m12 gm] \
+        [expr {[dict get $m11 gds] + [dict get $mb2 gds]}] \
+        [expr {[dict get $m12 cgg] + [dict get $m13 cgg]}]] gain pole
+    dict merge $point [dict create gain $gain pole $pole]
+}
+
+# BUDGET POINT
+# One corner at one bias factor, at 10 mA: I13 at +3 sigma of the mirror run's
+# spread, and the M13:M12 mirror at -3 sigma, so M12 takes the most of IB2 that it
+# can. The largest sink is IB2 times the ratio, with the mirror's error.
+proc sizer::size::budget_point {kit choices shapes row spread bias factor} {
+    set corner [dict get $row corner]
+    set ratio [expr {[dict get $shapes M13 parallel] / double([dict get $shapes M12 parallel])}]
+    set ib2 [expr {$factor * [dict get $choices ib2]}]
+    set need [expr {[dict get $row i13_1] * (1 + 3 * [dict get $spread relative_1])}]
+
+    set guess [stage2 $kit $corner $choices $shapes $ib2 [expr {$need / $ratio}]]
+    set sigma [mirror_sigma $kit [dict get $guess gm_id12] [area $choices $shapes M12] [area $choices $shapes M13]]
+    set low [expr {1 - 3 * $sigma}]
+    if {$low <= 0} {
+        error "the M13:M12 mirror's sigma of [format %.3f $sigma] leaves no current at -3 sigma"
+    }
+    set point [stage2 $kit $corner $choices $shapes $ib2 [expr {$need / ($ratio * $low)}]]
+    set iq {}
+    foreach index {0 1} {
+        lappend iq [expr {[rest_current $choices $factor] \
+            + [dict get $row i13_$index] * (1 + 3 * [dict get $spread relative_$index])}]
+    }
+    dict merge $point [dict create corner $corner bias $bias factor $factor need $need \
+        sink [expr {$ib2 * $ratio * $low}] mirror_sigma $sigma iq $iq]
+}
+
+proc sizer::size::budget_points {kit choices shapes rows spread} {
+    set points {}
+    foreach row $rows {
+        foreach {bias factor} [bias_points $choices [dict get $row corner]] {
+            lappend points [budget_point $kit $choices $shapes $row $spread $bias $factor]
+        }
+    }
+    return $points
+}
+
+proc sizer::size::budget_ok {point floor} {
+    expr {[dict get $point sink] >= [dict get $point need] && [dict get $point gain] >= $floor}
+}
+
+# STAGE 3
+# M12 and M13 are stacks of the same series count. For each M12 count the ratio
+# rises until every budget point meets the sink and the stage-2 gain floor; the
+# gain rises with the ratio, so the first ratio that holds is that count's best.
+# Of those, the drawing with the highest least out2 pole at 0.5 mA is taken,
+# because M12 carries only I13 over the ratio there and M13's gate loads out2.
+# Without a drawing that holds, the one with the highest least gain is returned,
+# marked as not holding.
+proc sizer::size::stage3 {kit choices shapes rows spread} {
+    set series [dict get $choices m12_series]
+    set floor [dict get $choices stage2_gain_min]
+    set limit [mirror_area_limit $kit]
+    set unit [expr {[dict get $choices unit_w] * [dict get $choices unit_l]}]
+    set best ""
+    set fallback ""
+    set below 0
+    for {set n12 1} {$n12 <= 8} {incr n12} {
+        for {set ratio 2} {$n12 * $ratio * $series * $unit <= $limit} {incr ratio} {
+            dict set shapes M12 [shape nfet $n12 $series]
+            dict set shapes M13 [shape nfet [expr {$n12 * $ratio}] $series]
+            set candidate [drawing $kit $choices $shapes $rows $spread $floor]
+            if {$candidate eq ""} {
+                incr below
+                continue
+            }
+            dict set candidate n12 $n12
+            dict set candidate ratio $ratio
+            if {[dict get $candidate holds]} {
+                if {$best eq "" || [dict get $candidate pole] > [dict get $best pole]} {
+                    set best $candidate
+                }
+                break
+            }
+            if {$fallback eq "" || [dict get $candidate least_gain] > [dict get $fallback least_gain]} {
+                set fallback $candidate
+            }
+        }
+    }
+    if {$best ne ""} {
+        return $best
+    }
+    if {$fallback eq ""} {
+        error "no M13:M12 drawing of the $kit mismatch table keeps M12 inside its tables ($below tried)"
+    }
+    return $fallback
+}
+
+# One drawing of M12 and M13 at every budget point and at the nominal bias. A
+# drawing that puts M12 below its table (under the current the device leaks at
+# VGS = 0 on a hot corner, where the diode can't hold out2) returns nothing.
+proc sizer::size::drawing {kit choices shapes rows spread floor} {
+    if {[catch {
+        set points [budget_points $kit $choices $shapes $rows $spread]
+        set nominal [stage2_nominal $kit $choices $shapes $rows]
+    } message options]} {
+        if {[string match "point outside the table*" $message]} {
+            return ""
+        }
+        return -options $options $message
+    }
+    set holds 1
+    foreach point $points {
+        if {![budget_ok $point $floor]} { set holds 0 }
+    }
+    set poles {}
+    foreach entry $nominal {
+        if {[dict get $entry load] == 0} { lappend poles [dict get $entry pole] }
+    }
+    dict create points $points nominal $nominal holds $holds \
+        least_gain [tcl::mathfunc::min {*}[lmap point $points {dict get $point gain}]] \
+        pole [tcl::mathfunc::min {*}$poles]
+}
+
+# Stage 2 at the nominal bias and no mismatch, both loads, every corner, with the
+# inner loop that it closes at 10 mA: stage 2, M13 into the M14 diode, and MP's gm
+# into its own ro.
+proc sizer::size::stage2_nominal {kit choices shapes rows} {
+    set ratio [expr {[dict get $shapes M13 parallel] / double([dict get $shapes M12 parallel])}]
+    set entries {}
+    foreach row $rows {
+        set corner [dict get $row corner]
+        foreach index {0 1} {
+            set i13 [dict get $row i13_$index]
+            set point [stage2 $kit $corner $choices $shapes [dict get $choices ib2] [expr {$i13 / $ratio}]]
+            set m13 [device $kit $corner $choices $shapes M13 $i13]
+            set third [expr {[dict get $m13 gm] / ([dict get $row g14_$index] + [dict get $m13 gds])}]
+            set pass [expr {[dict get $row gmp_$index] / [dict get $row gdsp_$index]}]
+            lappend entries [dict merge $point [dict create corner $corner load $index stage3 $third \
+                pass $pass inner [expr {[dict get $point gain] * $third * $pass}]]]
+        }
+    }
+    return $entries
+}
+
+# SPREAD OF I13
+# Mismatch samples of the MP and M14 pair at tt, in fixed chunks with fixed seeds,
+# so the draw does not depend on the jobs. Returns the mean and the relative sigma
+# at both loads.
+proc sizer::size::i13_spread {kit choices fingers m14_width rows samples work jobs} {
+    set netlist [pair_netlist $kit $choices $fingers $m14_width [file join $work pair.spice]]
+    set row [lindex $rows [lsearch -index 1 $rows tt]]
+    set corner [dict merge [sizer::kit::corner $kit tt] [dict create name tt]]
+    set chunk 25
+    set dirs {}
+    for {set first 0} {$first < $samples} {incr first $chunk} {
+        set dir [file join $work mismatch_[expr {$first / $chunk}]]
+        file delete -force $dir
+        sizer::spice::prepare $dir $kit [sizer::pass::mismatch_deck $kit $corner $netlist \
+            [sizer::kit::get $kit vout] [dict get $row vsg_0] [dict get $row vsg_1] \
+            [expr {min($chunk, $samples - $first)}] [expr {1000 + $first / $chunk}]]
+        lappend dirs $dir
+    }
+    set outputs [sizer::spice::run $dirs $jobs]
+    set drawn {}
+    foreach dir $dirs {
+        lappend drawn {*}[sizer::pass::mismatch_samples [dict get $outputs $dir] "mismatch run [file tail $dir]"]
+    }
+    set spread [sizer::pass::spread $drawn]
+    foreach index {0 1} {
+        dict set spread relative_$index [expr {[dict get $spread sigma_$index] / [dict get $spread mean_$index]}]
+    }
+    return $spread
+}
