@@ -5,7 +5,9 @@ The findings below were raised against the plan of the regulator. Each row names
 case that fails, how severe it is, what was changed (or why nothing was), and the test,
 run or sign-off row that covers it. Rows R1 to R7 come from the design review of the
 architecture. Rows S1 to S3 come from the second review of the plan, whose cases were
-first found by reading and then simulated here where the part exists.
+first found by reading and then simulated here where the part exists. Rows T1 to T10
+come from the review of the sized design before the schematic: its equations, budgets,
+re-simulated figures and tests.
 
 .. list-table::
    :header-rows: 1
@@ -100,3 +102,118 @@ first found by reading and then simulated here where the part exists.
      - Not built yet. A start-up run with a 10 ms ramp on every corner, outside the
        short sign-off form, with the same 1 % limit; any failure is listed as a miss.
      - The start_up rows, whose open items carry the slow-ramp run.
+   * - T1. The stage-3 sink was checked at nominal IB2 with no mismatch
+     - SKY130, ss_cold, 10 mA: the need was 9.61 uA against a sink of 12.0 uA from a 1:6
+       mirror on 2 uA. At the low end of the bias spread the sink is 8.7 uA, below the
+       need before any mismatch, so MP can't reach 10 mA there.
+     - high
+     - The sink is checked at both ends of the bias spread on every corner, with I13 at
+       +3 sigma of 200 mismatch samples of the pair and the M13:M12 mirror at -3 sigma
+       of its own mismatch. The ratio is rounded up by a search over M12 counts and
+       ratios. The drawn SKY130 sink at the worst point is 26.2 uA against 11.2 uA
+       (doc/sizing.md).
+     - ``sink_CORNER_BIAS`` budgets of ``make sizes``; tests budget-sink-limit,
+       budget-point-hand and mirror-sigma-hand in tests/size.test.
+   * - T2. Stage 2 starved at full load
+     - M11 was sized for IB2/2, but at 10 mA M12 took I13/6 and left M11 0.4 uA to
+       0.6 uA, so the stage-2 gain fell to 0.26 to 0.37 against 16 at 0.5 mA, while the
+       PSR at 10 kHz and 10 mA rests on the inner loop through stage 2.
+     - high
+     - M11 keeps a standing current at full load. The sizer holds the stage-2 gain at
+       10 mA to a floor of 1.0 in design/KIT.tcl, derived from the PSR at 10 kHz, at the
+       worst point of every corner, and reports the gain at both loads on every corner.
+       The sink, the floor and the quiescent current are checked at the same bias
+       points; with IB2 = 3 uA all three close (29.09 uA on SKY130, 28.83 uA on SG13G2),
+       and the attempts are in doc/sizing.md. K was left as drawn.
+     - ``stage2_gain_CORNER_BIAS`` and ``quiescent_current`` budgets; tests
+       budget-gain-limit, iq-worst-orders, rest-current-hand and stage2-direct (a
+       second simulation of stage 2: gain 2.48 against 2.54, out2 pole 17.6 MHz against
+       15.5 MHz). Later the prediction tests against the schematic.
+   * - T3. The gate pole left out the Miller part and M14
+     - SKY130, ff_cold, 0.5 mA: 373 kHz from MP's Cgg alone, against 312 kHz from
+       ``.ac`` of the pass cell with vout held and about 280 kHz with 100 pF.
+     - medium
+     - The mirror run takes the pole from an ``.ac`` run of the pass cell with vout
+       held (the gate source's admittance up by 3 dB), so MP's whole gate capacitance
+       and the M14 stack count. It now reads 312 kHz. The 100 pF case belongs to the
+       loop-gain bench.
+     - Test gate-pole-direct in tests/size.test (an ideal sink with an injected test
+       current: 312.26 kHz against 312.20 kHz); test mirror-zero-pole.
+   * - T4. SG13G2 tables gave Cgg per width 3 to 4 times low at minimum L
+     - The tables took the model's intrinsic ``cgg`` only. For sg13_lv_nmos at 0.13 um
+       the overlap adds 3.2 fF and 3.0 fF to 1.9 fF; SKY130 misses 2.5 fF of overlap
+       on 3.7 fF at 0.15 um.
+     - medium
+     - The Cgg column is the sum of the kit's ``gate_caps`` (cgg with cgso and cgdo on
+       SKY130, cgsol and cgdol on SG13G2). The tables were rebuilt.
+     - Tests table-direct-sky130 and table-direct-ihp compare ID/W, gm/ID, gm/gds,
+       VDSsat and Cgg/W at one point per kit with a direct run (Cgg/W within 0.6 %);
+       table-convert-hand and table-deck-gate-caps.
+   * - T5. No DC PSR prediction
+     - The sizer never called eq. (1) or eq. (4) to (6).
+     - medium
+     - The sizer gives vout from eq. (1) at beta = 1, A_Pdd and A_P from eq. (4) and
+       (5), and the DC PSR from eq. (6) at tt at both loads, with A_EAdd from eq. (7)
+       and A_EA from the three stage gains.
+     - Budget ``output_voltage``; test dc-psr-hand. The comparison with ``.ac`` at 10 Hz
+       comes with the schematic.
+   * - T6. The eq. (7) comment was inverted
+     - The comment gave the paper's v_in / v_out3, while the code returns the gate
+       ripple over the input ripple.
+     - low
+     - The comment now states v_out3 / v_in.
+     - Tests eq7-hand and eq7-limit.
+   * - T7. The test runner passed errors and some failures
+     - tests/all.tcl exited 0 when a test file raised an error after ``cleanupTests`` and
+       when a failing test had a space in its name.
+     - high
+     - The runner fails on a child's non-zero exit and on any difference between the
+       Failed count and the failure names it reads, and takes a folder, so that it can
+       be tested on cases.
+     - tests/runner.test on the cases in tests/cases/runner (error and exit after
+       cleanupTests, a name with a space, a name with a line break, a stray report,
+       skipped tests, no summary, misses with and without reasons).
+   * - T8. No test called the sizing flow
+     - Stage gains, poles, load offset and noise, the current sum, the sink and the
+       worst-corner picks were untested.
+     - high
+     - The picks are procs of their own (i13_worst, gate_pole, iq_worst,
+       headroom_verdicts) that the flow calls, and the offset and noise of the loads go
+       through one proc.
+     - Tests i13-worst-orders, gate-pole-orders, iq-worst-orders and
+       headroom-least-orders (unequal values in both orders), rest-current-hand (12 uA
+       at tt, 16.5 uA at the high end of the spread), referred-hand, budget-point-hand
+       and stage2-direct. The mutation of the I13 pick from least to greatest fails
+       i13-worst-orders.
+   * - T9. Limits without a case
+     - The unit transistor's least gm/gds, the mirror row's 1 % current match, short or
+       zero sample lists, tables without a header or with one point, look-ups below
+       the range, the gm/ID peak off the first row, bad mismatch rows, the limits
+       reader's garbled lines, the spec value's missing file and bad number, and a
+       stale or unlisted known miss of ``bin/size_ldo``.
+     - medium
+     - A case for each. Three faults came out and were mended: an empty sweep file gave
+       an empty table, a mismatch run asked for no samples gave empty lists, and a row
+       whose ``name`` follows its values read as missing its key.
+     - intrinsic-gain-limit, verdict-listed, verdict-not-listed, verdict-stale,
+       change-* (tests/size.test); mirror-light-over and its siblings,
+       mirror-zero-i13-light and -heavy, mirror-spread-empty and -one (tests/mirror.test);
+       mismatch-sigma-empty, -one and -zero-value, mismatch-duplicate-row,
+       mismatch-zero-sigma (tests/mismatch.test); table-no-header, table-one-point,
+       table-outside-low, table-gmid-peak-second and -third (tests/tables.test);
+       limits-garbled-key, spec-value-no-file, spec-value-bad-number
+       (tests/limits.test).
+   * - T10. Tests that could not fail or could not see a factor of 2
+     - Hand cases with equal values (folded cascode, wideband stage at gout = 0, eq. (6)
+       at beta = 1), assertions true by construction, wide ranges, and four mutations of
+       product code that passed the whole suite.
+     - medium
+     - Each case now has unequal hand values (10995 for the folded cascode, 2.000 and
+       2.3873e7 Hz for the wideband stage, beta = 0.4 for eq. (6)); the range and
+       ``> 1.25`` checks compare with direct runs at 2 %; the sign test compares gm/ID
+       with the slope of ln(ID/W). tests/cases/small_ihp.tbl is used.
+     - The mutations (I13 pick, Cgg not divided by width, gout doubled, lower branch
+       fed gm6 and ro6) each fail at least one test when planted in a copy. The new
+       case table-gmid-terminal fails on SKY130 at 0.15 um (the model's gm runs 2.3 %
+       to 2.8 % above the slope of its current) and stays as a listed miss in
+       tests/misses.

@@ -22,6 +22,7 @@ empty HOME. Other targets:
 |---|---|
 | `make tables` | gm/ID, intrinsic-gain and current-density tables of both kits and every corner, into build/tables/ |
 | `make sizes` | `bin/size_ldo` for both kits; budgets listed in design/KIT.unmet print as known misses |
+| `tclsh bin/size_ldo --kit KIT --set ib2=2.5e-6 --report FILE --work DIR` | a sizing study with choices changed, as recorded in doc/sizing.md |
 | `make mirror` | the mirror study of the drawn pass device, rewriting doc/pass_device.md |
 | `make mismatch` | the mismatch tables in tables/KIT/mismatch.txt (committed, not run by CI) |
 

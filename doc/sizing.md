@@ -2,8 +2,9 @@
 
 `bin/size_ldo` sizes every device of the regulator from the gm/ID tables of each kit and
 the choices in design/KIT.tcl. The figures below come from `make sizes` at commit
-2596d0e (`tclsh bin/size_ldo --kit sky130 --jobs 8` and the same for ihp), whose full
-output is build/KIT/sizes.txt.
+9b75bf5 (`tclsh bin/size_ldo --kit sky130 --jobs 8` and the same for ihp), whose full
+output is build/KIT/sizes.txt. The tables of that run include the gate overlap
+capacitance in Cgg.
 
 ## Method
 
@@ -18,15 +19,47 @@ output is build/KIT/sizes.txt.
 - MP is sized at the edge of saturation from the pfet swept in VDS: at VSD = 0.2 V the
   width for 10 mA where VDSsat reaches 0.2 V, on ss_cold and ss_hot, keeping the larger.
 - The M14 stack is rescaled until the worst corner's I13 at 10 mA meets the target of
-  design/KIT.tcl, from operating points of the MP and M14 pair on all five corners.
-- M13 is a mirror of M12 whose ratio gives a largest sink of 1.3 times the ss_cold need
-  at 10 mA, with all of IB2 in M12.
+  design/KIT.tcl, from operating points of the MP and M14 pair on all five corners. The
+  same runs give MP's gm and gds at both loads and, from an `.ac` run of the pass cell
+  with vout held, the gate pole: the frequency at which the admittance seen by the gate
+  source has risen by 3 dB.
+- The spread of I13 comes from 200 mismatch samples of the pair at tt (fixed seeds).
+  Its relative sigma is applied at every corner.
+- Stages 2 and 3 are sized together with the quiescent current (see below).
 - Headroom is judged at the lowest input on ss_cold and ff_hot, every VDS against
   VDSsat plus 50 mV. The tail node comes from an operating point of one pair device with
   its body at ground, since the tables hold VSB = 0 only.
-- The quiescent current adds I13 from the pair runs to the bias, stage-1 and stage-2
-  currents. Until the bias block is simulated, every corner but tt takes the plan's
-  worst bias spread of 1.375.
+- The DC PSR at tt follows eq. (4) to (6) of the reference paper (Design and Comparison
+  of Two High Power-Supply Rejection Capacitor-less Low-Dropout Regulators Using a
+  Voltage Subtractor Stage, Section III), with R_OUT equal to roP (ideal current load,
+  unity feedback), A_EA as the product of the three stage gains and A_EAdd from
+  eq. (7). The output voltage comes from eq. (1) at beta = 1.
+
+## Stages 2 and 3 and the quiescent current
+
+At 10 mA the diode M12 carries I13 over the M13:M12 ratio, and M11 keeps the rest of
+IB2. The first sizing drew a 1:6 mirror on IB2 = 2 uA and checked its largest sink at
+nominal IB2 only, so M11 was left with 0.4 uA to 0.6 uA at full load and a stage-2 gain
+near 0.3. The sizer now checks three things at the same bias point: the largest sink
+against I13, a standing current in M11 that holds the stage-2 gain at 10 mA to the
+floor of design/KIT.tcl, and the quiescent current against the 30 uA row.
+
+- tt runs at the nominal bias. The other corners take both ends of the bias spread
+  (1/1.375 and 1.375 of the tt currents), because the bias block is not simulated yet.
+- At each point I13 at 10 mA is taken at +3 sigma, and the M13:M12 mirror at -3 sigma
+  of its own mismatch (gm/ID of M12 times the gate-voltage sigma of both sides from the
+  mismatch table). The sink is IB2 times the ratio at -3 sigma.
+- For each M12 count the ratio rises until every point holds the sink and the gain
+  floor. Of those drawings the one with the highest least out2 pole at 0.5 mA is kept,
+  because M12 carries only tens of nA there and M13's gate loads out2.
+- The quiescent current adds I13 at +3 sigma to the rest at the same bias point.
+
+The floor of 1.0 follows from the PSR at 10 kHz and 10 mA. The outer loop gives gm1 over
+2 pi f Cc, about 32 dB with gm1 of 47.5 uS (SKY130) or 50.0 uS (SG13G2) and Cc at
+the plan's 20 pF bound. The inner loop multiplies the rejection by one plus stage 2
+times M13 into the M14 diode times gmP roP. The least of the last two products is 6.2
+(SKY130, ff_hot) and 7.8 (SG13G2, ss_hot), so a stage-2 gain of 1 at the worst point
+keeps the estimate near -49 dB against the -40 dB row.
 
 ## Results
 
@@ -37,21 +70,78 @@ output is build/KIT/sizes.txt.
 | MP | 441 fingers of 5 um, 2,205 um (ss_hot needs 2,202 um, ss_cold 1,036 um) | 446 fingers of 5 um, 2,230 um (ss_hot needs 2,230 um, ss_cold 745 um) |
 | M14 | two of 2.80 um in series, drawn K 1,575 | two of 3.96 um in series, drawn K 1,126 |
 | Worst I13 at 10 mA | 9.61 uA at ss_cold | 10.01 uA at ss_cold |
-| Largest stage-3 sink | 12.0 uA | 14.0 uA |
+| Sigma of I13 at 10 mA (tt, 200 samples) | 5.5 % | 3.2 % |
+| IB2 at tt | 3.0 uA | 3.0 uA |
+| M11, M12, M13 (units) | 2 x 4, 1 x 1, 17 x 1 | 2 x 4, 1 x 2, 13 x 2 |
+| M13:M12 ratio | 17 | 13 |
+| Least stage-2 gain at 10 mA, worst point | 1.03 (ss_cold, low bias) | 1.08 (ss_cold, low bias) |
+| Standing current of M11 there | 1.25 uA | 1.17 uA |
+| Largest sink there, against I13 at +3 sigma | 26.2 uA against 11.2 uA | 23.6 uA against 11.0 uA |
+| Least out2 pole at 0.5 mA (nominal) | 1.08 MHz at ff_cold | 2.82 MHz at ff_hot |
+| Least gate pole at 0.5 mA, vout held | 312 kHz at ff_cold | 505 kHz at ff_hot |
+| DC PSR at tt, 0.5 mA and 10 mA | -143 dB and -121 dB | -120 dB and -95 dB |
 | Offset sigma (pair, loads, total) | 0.62, 1.22, 1.37 mV | 0.98, 1.06, 1.44 mV |
 | Systematic plus 3 sigma | 5.61 mV | 5.83 mV |
 | Noise of pair and loads | 19.4 uV and 24.6 uV | 10.9 uV and 18.7 uV |
-| Least gate pole at 0.5 mA | 373 kHz at ff_cold | 3.6 MHz at ff_hot |
 
-Predicted quiescent current (uA):
+Stage 2 at the nominal bias and no mismatch:
 
-| Corner | SKY130 at 0.5 mA | SKY130 at 10 mA | SG13G2 at 0.5 mA | SG13G2 at 10 mA |
+| Corner | SKY130 gain at 0.5 mA / 10 mA | SKY130 out2 pole at 0.5 mA | SG13G2 gain at 0.5 mA / 10 mA | SG13G2 out2 pole at 0.5 mA |
 |---|---|---|---|---|
-| tt | 12.45 | 20.38 | 12.45 | 21.80 |
-| ss_cold | 17.05 | 26.11 | 16.96 | 26.51 |
-| ss_hot | 16.99 | 25.21 | 16.95 | 26.49 |
-| ff_hot | 16.94 | 25.17 | 16.93 | 26.05 |
-| ff_cold | 16.72 | 21.99 | 16.88 | 24.73 |
+| tt | 34.8 / 2.51 | 1.52 MHz | 17.1 / 1.93 | 3.90 MHz |
+| ss_cold | 29.2 / 2.25 | 2.01 MHz | 16.8 / 1.90 | 4.90 MHz |
+| ss_hot | 33.6 / 2.44 | 1.34 MHz | 16.1 / 1.89 | 3.00 MHz |
+| ff_hot | 37.1 / 2.48 | 1.24 MHz | 17.0 / 1.97 | 2.82 MHz |
+| ff_cold | 59.6 / 3.83 | 1.08 MHz | 19.4 / 2.24 | 4.39 MHz |
+
+Predicted quiescent current at 10 mA (uA), with I13 at +3 sigma:
+
+| Corner | SKY130, low bias | SKY130, high bias | SG13G2, low bias | SG13G2, high bias |
+|---|---|---|---|---|
+| tt (nominal) | 22.78 | 22.78 | 23.74 | 23.74 |
+| ss_cold | 20.67 | 29.09 | 20.41 | 28.83 |
+| ss_hot | 19.62 | 28.04 | 20.40 | 28.82 |
+| ff_hot | 19.57 | 27.99 | 19.91 | 28.33 |
+| ff_cold | 15.86 | 24.28 | 18.47 | 26.89 |
+
+At the highest point (ss_cold, high bias) the SKY130 current splits as 1.38 uA for the
+bias core, 1.38 uA for the bias legs, 11.00 uA for stage 1, 0.66 uA in M12, 3.47 uA
+standing in M11 and 11.21 uA in stage 3.
+
+With the floor held by a standing current, the largest sink at nominal bias (IB2 times
+the ratio) is 51 uA on SKY130 and 39 uA on SG13G2, 5.3 and 3.9 times the ss_cold need,
+not the 1.3 times of the plan. It no longer bounds the ground current in dropout below
+the lowest input of the specification, where the loop would drive M13 to its largest
+sink (70 uA on SKY130 at the high end of the bias). No row of the specification is
+judged there.
+
+## Attempts on stages 2 and 3
+
+Each attempt is a run of `tclsh bin/size_ldo --kit KIT --jobs 2 --set CHANGES --report
+build/study/NAME.txt --work build/study/work_NAME` at commit 9b75bf5, with the choices
+changed as listed. All close the sink, the gain floor and the quiescent current on
+SKY130; they differ in the out2 pole at 0.5 mA and in the margin to 30 uA.
+
+| Kit | IB2 | M12 series | I13 target | Ratio | Least out2 pole at 0.5 mA | Highest Iq |
+|---|---|---|---|---|---|---|
+| SKY130 | 2.0 uA | 2 | 9.6 uA | 24 | 266 kHz | 27.71 uA |
+| SKY130 | 2.0 uA | 1 | 9.6 uA | 31 | 369 kHz | 27.71 uA |
+| SKY130 | 2.5 uA | 1 | 9.6 uA | 20 | 805 kHz | 28.40 uA |
+| SKY130 | 3.0 uA | 2 | 9.6 uA | 13 | 795 kHz | 29.09 uA |
+| SKY130 | 3.0 uA | 1 | 9.6 uA | 17 | 1.08 MHz | 29.09 uA (drawn) |
+| SKY130 | 3.4 uA | 1 | 9.6 uA | 15 | 1.34 MHz | 29.64 uA |
+| SKY130 | 3.0 uA | 1 | 8.0 uA (K lever) | 14 | 1.35 MHz | 27.31 uA |
+| SG13G2 | 2.5 uA | 2 | 10 uA | 16, floor not held | 1.85 MHz | 28.15 uA |
+| SG13G2 | 3.0 uA | 1 | 10 uA | 11, floor not held | 6.52 MHz | 28.83 uA |
+| SG13G2 | 3.0 uA | 2 | 10 uA | 13 | 2.82 MHz | 28.83 uA (drawn) |
+
+At IB2 = 2 uA the floor needs a ratio above 20, and M12 carries 7 nA to 23 nA at
+0.5 mA, which brings the out2 pole down to the gate pole. IB2 = 3 uA keeps 0.9 uA of
+margin on SKY130 and 1.2 uA on SG13G2. The K lever (a smaller M14) gave 1.8 uA more
+margin and the out2 pole of IB2 = 3.4 uA, but its sigma of I13 rose to 6.0 % and the
+gate pole at 0.5 mA fell from 312 kHz to 279 kHz, so K stays. On SG13G2 a ratio above
+16 leaves M12 at 0.5 mA under the current that the lv nmos leaks at VGS = 0 on ff_hot,
+so the search rejects it.
 
 ## Budgets that do not close
 
@@ -63,12 +153,13 @@ misses. No limit was changed for them.
   length. The four configurations tried were loads of 2 um units in parallel (50.9 uV),
   stacks of four with gm/ID targets of 8 (26.2 uV), 6 (26.2 uV) and 10 (24.6 uV). A
   target of 12 makes M3 larger than the mismatch table's 64 um2, which the sizer refuses.
-- SG13G2, headroom at ff_hot and at ss_cold with full load (seven checks). At 125 C the
-  lv devices' thresholds are low. The pair's VGS falls to about 0.1 V, so its source
-  rises to 0.9 V under a folding node that can't go above about 0.95 V, and the M12 diode
-  at 60 nA holds the stage-2 output near 20 mV at 0.5 mA. The configurations tried were
-  stacks of 1, 2 and 4 for the loads with gm/ID targets of 8 to 16, cascode targets of
-  12, 16 and 20, M11 stacks of 2 and 4, and pair stacks of 1, 2 and 4. The pair stack of
-  two took the VDS of M1 from -0.01 V to 0.05 V, still short of its 0.20 V need. The
-  remaining levers are in the schematic: a wide-swing bias for the NMOS mirror, a
-  standing current in M12, and a stage-2 output that does not rest on one diode.
+- SG13G2, headroom at ff_hot (six checks). At 125 C the lv devices' thresholds are low.
+  The pair's VGS falls to about 0.1 V, so its source rises to 0.9 V under a folding node
+  that can't go above about 0.95 V, and the M12 diode at tens of nA holds the stage-2
+  output near 20 mV at 0.5 mA. The configurations tried were stacks of 1, 2 and 4 for
+  the loads with gm/ID targets of 8 to 16, cascode targets of 12, 16 and 20, M11 stacks
+  of 2 and 4, and pair stacks of 1, 2 and 4. The pair stack of two took the VDS of M1
+  from -0.01 V to 0.05 V, still short of its 0.20 V need. The check of M8 at ss_cold and
+  10 mA closes now that M11 keeps a standing current. The remaining levers are in the
+  schematic: a wide-swing bias for the NMOS mirror, a standing current in M12, and a
+  stage-2 output that does not rest on one diode.
