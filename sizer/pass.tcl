@@ -233,6 +233,32 @@ proc sizer::pass::mismatch_samples {text where} {
     return $samples
 }
 
+# Spread of I13 over mismatch at one corner, around the gate voltages of its mirror
+# row. Samples come in fixed chunks with fixed seeds, so the draw does not depend on
+# the jobs. Returns mean, sigma and relative sigma at both loads.
+proc sizer::pass::mismatch_spread {kit corner netlist vout row samples work jobs} {
+    set chunk 25
+    set dirs {}
+    for {set first 0} {$first < $samples} {incr first $chunk} {
+        set dir [file join $work mismatch_[expr {$first / $chunk}]]
+        file delete -force $dir
+        sizer::spice::prepare $dir $kit [mismatch_deck $kit $corner $netlist $vout \
+            [dict get $row vsg_0] [dict get $row vsg_1] [expr {min($chunk, $samples - $first)}] \
+            [expr {1000 + $first / $chunk}]]
+        lappend dirs $dir
+    }
+    set outputs [sizer::spice::run $dirs $jobs]
+    set drawn {}
+    foreach dir $dirs {
+        lappend drawn {*}[mismatch_samples [dict get $outputs $dir] "mismatch run [file tail $dir]"]
+    }
+    set result [spread $drawn]
+    foreach index {0 1} {
+        dict set result relative_$index [expr {[dict get $result sigma_$index] / [dict get $result mean_$index]}]
+    }
+    return $result
+}
+
 # Mean and sigma of I13 at each load.
 proc sizer::pass::spread {samples} {
     set count [llength $samples]

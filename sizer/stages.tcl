@@ -198,31 +198,10 @@ proc sizer::size::stage2_nominal {kit choices shapes rows} {
 }
 
 # SPREAD OF I13
-# Mismatch samples of the MP and M14 pair at tt, in fixed chunks with fixed seeds,
-# so the draw does not depend on the jobs. Returns the mean and the relative sigma
-# at both loads.
+# Mismatch samples of the MP and M14 pair at tt.
 proc sizer::size::i13_spread {kit choices fingers m14_width rows samples work jobs} {
     set netlist [pair_netlist $kit $choices $fingers $m14_width [file join $work pair.spice]]
     set row [lindex $rows [lsearch -index 1 $rows tt]]
     set corner [dict merge [sizer::kit::corner $kit tt] [dict create name tt]]
-    set chunk 25
-    set dirs {}
-    for {set first 0} {$first < $samples} {incr first $chunk} {
-        set dir [file join $work mismatch_[expr {$first / $chunk}]]
-        file delete -force $dir
-        sizer::spice::prepare $dir $kit [sizer::pass::mismatch_deck $kit $corner $netlist \
-            [sizer::kit::get $kit vout] [dict get $row vsg_0] [dict get $row vsg_1] \
-            [expr {min($chunk, $samples - $first)}] [expr {1000 + $first / $chunk}]]
-        lappend dirs $dir
-    }
-    set outputs [sizer::spice::run $dirs $jobs]
-    set drawn {}
-    foreach dir $dirs {
-        lappend drawn {*}[sizer::pass::mismatch_samples [dict get $outputs $dir] "mismatch run [file tail $dir]"]
-    }
-    set spread [sizer::pass::spread $drawn]
-    foreach index {0 1} {
-        dict set spread relative_$index [expr {[dict get $spread sigma_$index] / [dict get $spread mean_$index]}]
-    }
-    return $spread
+    sizer::pass::mismatch_spread $kit $corner $netlist [sizer::kit::get $kit vout] $row $samples $work $jobs
 }
