@@ -3,24 +3,32 @@ export PDK_ROOT
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS     ?= $(shell nproc)
 
+KITS = sky130 ihp
 SKY130_CELLS = ldo_pass_sky130 ldo_cc_sky130
-NETLISTS = $(SKY130_CELLS:%=build/netlist/%.spice)
+CELLS    = $(foreach kit,$(KITS),ldo_$(kit) ldo_pass_$(kit) ldo_cc_$(kit) ldo_bias_$(kit))
+NETLISTS = $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/sim/%.spice)
 LAYOUTS  = $(SKY130_CELLS:%=build/gds/%.gds)
+PARAMS   = $(KITS:%=design/%.params.tcl)
 
-.PHONY: all netlists layouts tables sizes test unit signoff pending mirror mismatch clean
+.PHONY: all netlists layouts tables sizes schematics op test unit signoff pending mirror mismatch clean
 
-all: tables sizes netlists layouts
+all: tables sizes netlists layouts op
 
-netlists: $(NETLISTS) $(SKY130_CELLS:%=build/netlist/sim/%.spice)
+netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc design/sky130.tcl
+# The schematics are typed out from the parameter files and committed; a test
+# draws them again and compares.
+schematics:
+	for kit in $(KITS); do tclsh xschem/draw.tcl $$kit design/$$kit.params.tcl xschem || exit 1; done
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(PARAMS) $(wildcard xschem/*.sym)
 	bash bin/netlist $< $@
 
-build/netlist/sim/%.spice: xschem/%.sch xschem/xschemrc design/sky130.tcl
+build/netlist/sim/%.spice: xschem/%.sch xschem/xschemrc $(PARAMS) $(wildcard xschem/*.sym)
 	bash bin/netlist $< $@ sim
 
-build/gds/%.gds: layout/sky130/%.tcl layout/sky130/build.tcl layout/sky130/paint.tcl design/sky130.tcl
+build/gds/%.gds: layout/sky130/%.tcl layout/sky130/build.tcl layout/sky130/paint.tcl design/sky130.params.tcl
 	@mkdir -p build/gds build/log
 	rm -f $@
 	CELL=$* GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/sky130/build.tcl \
@@ -34,13 +42,23 @@ build/tables/.done: bin/make_tables sizer/tables.tcl sizer/kit.tcl sizer/spice.t
 	tclsh bin/make_tables --jobs $(JOBS)
 	@touch $@
 
-# sizes of every device on both kits; budgets listed in design/KIT.unmet are known misses
+# sizes of every device on both kits, into build/KIT/params.tcl, which a test
+# compares with the committed design/KIT.params.tcl; budgets listed in
+# design/KIT.unmet are known misses
 sizes: build/sizes.done
 
-build/sizes.done: build/tables/.done bin/size_ldo $(wildcard sizer/*.tcl design/*.tcl design/*.unmet tables/*/mismatch.txt)
+build/sizes.done: build/tables/.done bin/size_ldo xschem/draw.tcl $(wildcard sizer/*.tcl design/sky130.tcl design/ihp.tcl design/*.unmet tables/*/mismatch.txt)
 	@rm -f $@
-	tclsh bin/size_ldo --kit sky130 --jobs $(JOBS) --known design/sky130.unmet
-	tclsh bin/size_ldo --kit ihp --jobs $(JOBS) --known design/ihp.unmet
+	for kit in $(KITS); do \
+	    tclsh bin/size_ldo --kit $$kit --jobs $(JOBS) --known design/$$kit.unmet --params build/$$kit/params.tcl || exit 1; \
+	done
+	@touch $@
+
+# closed-loop operating point of both regulators on every corner, into doc/operating_point.md
+op: build/op/.done
+
+build/op/.done: bin/op_run sizer/op.tcl $(KITS:%=build/netlist/sim/ldo_%.spice)
+	tclsh bin/op_run --jobs $(JOBS) --doc doc/operating_point.md > /dev/null
 	@touch $@
 
 # mirror of MP and M14 on every corner, written to doc/pass_device.md
@@ -57,6 +75,7 @@ unit: all
 
 signoff: all
 	signoff run signoff/ldo_sky130.toml
+	signoff run signoff/ldo_ihp.toml
 
 pending:
 	@echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending
@@ -64,7 +83,7 @@ pending:
 test: all
 	tclsh tests/all.tcl
 	@start=$$(date +%s); status=0; \
-	signoff run signoff/ldo_sky130.toml || status=$$?; \
+	for kit in $(KITS); do signoff run signoff/ldo_$$kit.toml || status=1; done; \
 	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -3,6 +3,12 @@ set choice(mp_l)           0.13
 set choice(mp_finger_w)    5.0
 set choice(m14_stack)      2
 
+# MILLER CAPACITOR
+# The estimate stands until the sweep at minimum load chooses Cc.
+set choice(cc_unit_w)      25.0
+set choice(cc_unit_l)      25.0
+set choice(cc_estimate)    10e-12
+
 # UNIT TRANSISTOR
 # One W and L for every error-amplifier device, NMOS and PMOS. The lv devices of
 # this kit have a low intrinsic gain, so the unit takes 1 um rather than the

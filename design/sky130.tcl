@@ -4,17 +4,17 @@
 # needs the larger width because its VDSsat reaches 0.2 V at a lower current density.
 set choice(mp_l)           0.15
 set choice(mp_finger_w)    5.0
-set choice(mp_fingers)     441
 
 # M14 is a series stack of equal devices at the same L as MP, so that it carries
-# the same current as one narrow device with several times the gate area.
-set choice(m14_w)          2.8
-set choice(m14_stack)      2        ;# the schematic draws this many devices
+# the same current as one narrow device with several times the gate area. The
+# sizer sets their width; two keep the mismatch of I13 near 5 %.
+set choice(m14_stack)      2
 
 # MILLER CAPACITOR
+# The estimate stands until the sweep at minimum load chooses Cc.
 set choice(cc_unit_w)      25.0
 set choice(cc_unit_l)      25.0
-set choice(cc_units)       8
+set choice(cc_estimate)    10e-12
 
 # UNIT TRANSISTOR
 # One W and L for every error-amplifier device, NMOS and PMOS. The current sources

@@ -11,6 +11,7 @@ namespace eval sizer::kit {
     dict set facts sky130 probe    {m {id gm gds vdsat cgg}}
     dict set facts sky130 gate_caps {cgg cgso cgdo}        ;# summed, cgg has no overlap
     dict set facts sky130 unit     ""
+    dict set facts sky130 mim      {2.0e-15 0.19e-15}      ;# F/um2 and F/um, cap_mim_m3_1 typical
     dict set facts sky130 vout     1.5
     dict set facts sky130 vin      {1.7 1.98}
     dict set facts sky130 corners {
@@ -31,6 +32,7 @@ namespace eval sizer::kit {
     dict set facts ihp probe       {n {ids gm gds vdss cgg}}
     dict set facts ihp gate_caps   {cgg cgsol cgdol}
     dict set facts ihp unit        u
+    dict set facts ihp mim         {1.5e-15 0.04e-15}      ;# cap_cmim typical
     dict set facts ihp vout        1.0
     dict set facts ihp vin         {1.2 1.32}
     dict set facts ihp corners {

@@ -1,6 +1,6 @@
 namespace eval sizer::size {
     variable required {
-        mp_l mp_finger_w m14_stack unit_w unit_l pair_series load_series m11_series min_intrinsic_gain
+        mp_l mp_finger_w m14_stack cc_unit_w cc_unit_l cc_estimate unit_w unit_l pair_series load_series m11_series min_intrinsic_gain
         ib1 branch ib2 bias_core bias_legs bias_spread
         gmid_pair gmid_source gmid_cascode gmid_stage2
         m12_series stage2_gain_min i13_samples
@@ -161,39 +161,28 @@ proc sizer::size::at_least {value limit} {
 }
 
 # PASS DEVICE AND M14 PAIR
-# A netlist of MP and the M14 stack for the pair runs, in the kit's own units.
-proc sizer::size::pair_netlist {kit choices fingers m14_width path} {
-    set pfet [sizer::kit::get $kit pfet]
-    set unit [sizer::kit::get $kit unit]
-    set l [dict get $choices mp_l]$unit
-    set finger [dict get $choices mp_finger_w]$unit
-    set w14 [format %.3f $m14_width]$unit
-    if {$kit eq "sky130"} {
-        set mp "W=$finger L=$l nf=1 mult=$fingers m=$fingers"
-        set m14 "W=$w14 L=$l nf=1 mult=1 m=1"
-    } else {
-        set mp "w=$finger l=$l ng=1 m=$fingers"
-        set m14 "w=$w14 l=$l ng=1 m=1"
+# The pair runs simulate the pass cell's own schematic: a candidate parameter file
+# is written, the schematic drawn from it and netlisted, as the build does.
+proc sizer::size::pair_netlist {kit choices fingers m14_width stack path} {
+    set folder [file dirname $path]
+    file mkdir $folder
+    set params [dict create kit $kit mp_l [dict get $choices mp_l] mp_finger_w [dict get $choices mp_finger_w] \
+        mp_fingers $fingers m14_w [format %.3f $m14_width] m14_stack $stack]
+    set file [sizer::params::write [file join $folder params.tcl] "the sizer's pair run" $params {}]
+    set cell ldo_pass_$kit
+    exec tclsh [file join $sizer::root xschem draw.tcl] $kit $file $folder $cell
+    set ::env(LDO_PARAMS) $file
+    set code [catch {exec bash [file join $sizer::root bin netlist] [file join $folder $cell.sch] $path sim} message]
+    unset ::env(LDO_PARAMS)
+    if {$code} {
+        error "netlist of the pass cell failed: $message"
     }
-    set lines [list ".subckt ldo_pass_$kit vin gate vout" "XMP vout gate vin vin $pfet $mp"]
-    set stack [expr {int([dict get $choices m14_stack])}]
-    set previous vin
-    for {set index 1} {$index <= $stack} {incr index} {
-        set next [expr {$index == $stack ? "gate" : "mid14_$index"}]
-        lappend lines "XM14_$index $next gate $previous vin $pfet $m14"
-        set previous $next
-    }
-    lappend lines ".ends"
-    file mkdir [file dirname $path]
-    set fh [open $path w]
-    puts $fh [join $lines \n]
-    close $fh
     return $path
 }
 
 # Mirror rows of the pair on every corner.
-proc sizer::size::pair_rows {kit choices fingers m14_width work jobs} {
-    set netlist [pair_netlist $kit $choices $fingers $m14_width [file join $work pair.spice]]
+proc sizer::size::pair_rows {kit choices fingers m14_width stack work jobs} {
+    set netlist [pair_netlist $kit $choices $fingers $m14_width $stack [file join $work pair.spice]]
     set vout [sizer::kit::get $kit vout]
     set dirs {}
     set names [dict keys [sizer::kit::get $kit corners]]
@@ -214,17 +203,27 @@ proc sizer::size::pair_rows {kit choices fingers m14_width work jobs} {
 
 # The M14 width that puts the worst corner's I13 at 10 mA on the target. I13 is
 # close to proportional to the width, so a few rescaling steps settle it.
-proc sizer::size::m14_width {kit choices fingers work jobs} {
+proc sizer::size::m14_width {kit choices fingers stack work jobs} {
     set target [dict get $choices i13_target]
-    set stack [dict get $choices m14_stack]
     set width [expr {$fingers * [dict get $choices mp_finger_w] * $stack / 1500.0}]   ;# a drawn K of 1,500 to start
     for {set step 0} {$step < 4} {incr step} {
-        set rows [pair_rows $kit $choices $fingers $width $work $jobs]
+        set rows [pair_rows $kit $choices $fingers $width $stack $work $jobs]
         set worst [i13_worst $rows]
         set width [expr {round(100 * $width * $target / [dict get $worst i13_1]) / 100.0}]
     }
-    set rows [pair_rows $kit $choices $fingers $width $work $jobs]
+    set rows [pair_rows $kit $choices $fingers $width $stack $work $jobs]
     return [list $width $rows]
+}
+
+# MILLER CAPACITOR
+# Units of the kit's MIM for the estimate of Cc, at the nominal area and fringe
+# capacitance, rounded up.
+proc sizer::size::cc_units {kit choices} {
+    lassign [sizer::kit::get $kit mim] area fringe
+    set w [dict get $choices cc_unit_w]
+    set l [dict get $choices cc_unit_l]
+    set unit [expr {$area * $w * $l + 2 * $fringe * ($w + $l)}]
+    list [fingers [dict get $choices cc_estimate] $unit] $unit
 }
 
 # NOISE
@@ -399,12 +398,13 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
     # pass device, the M14 stack and the spread of I13
     set pass [pass_width $kit $choices 10e-3]
     dict set result pass $pass
-    lassign [m14_width $kit $choices [dict get $pass fingers] [file join $work pair] $jobs] m14 rows
-    set stack [dict get $choices m14_stack]
+    set stack [expr {int([dict get $choices m14_stack])}]
+    lassign [m14_width $kit $choices [dict get $pass fingers] $stack [file join $work pair] $jobs] m14 rows
+    dict set result m14_stack $stack
     dict set result m14_width $m14
     dict set result k [expr {[dict get $pass width] * $stack / $m14}]
     dict set result rows $rows
-    set spread [i13_spread $kit $choices [dict get $pass fingers] $m14 $rows \
+    set spread [i13_spread $kit $choices [dict get $pass fingers] $m14 $stack $rows \
         [expr {int([dict get $choices i13_samples])}] [file join $work spread] $jobs]
     dict set result spread $spread
     set worst [i13_worst $rows]
@@ -470,6 +470,16 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
 
     # gate pole at 0.5 mA, least over the corners
     dict set result gate_pole [gate_pole $rows]
+
+    # Miller capacitor estimate
+    dict set result cc [cc_units $kit $choices]
+
+    # supply and the current of the bias, stage 1 and stage 2 on each corner, at the nominal bias
+    foreach row $rows {
+        set corner [dict get $row corner]
+        dict set result vin $corner [dict get [sizer::kit::corner $kit $corner] vdd]
+        dict set result rest $corner [rest_current $choices]
+    }
 
     # headroom at the lowest input, ss_cold and ff_hot
     foreach corner {ss_cold ff_hot} {
@@ -633,8 +643,11 @@ proc sizer::size::report {result} {
     }
     lappend lines [format "MP: %d fingers of %.2f um, %.0f um" [dict get $pass fingers] \
         [dict get $choices mp_finger_w] [dict get $pass width]]
-    lappend lines [format "M14: %d in series of %.2f um, drawn K %.0f" [dict get $choices m14_stack] \
+    lappend lines [format "M14: %d in series of %.2f um, drawn K %.0f" [dict get $result m14_stack] \
         [dict get $result m14_width] [dict get $result k]]
+    lassign [dict get $result cc] units unit
+    lappend lines [format "Cc estimate: %d units of %.0f x %.0f um, %.2f pF at the typical MIM" $units \
+        [dict get $choices cc_unit_w] [dict get $choices cc_unit_l] [expr {$units * $unit * 1e12}]]
     lappend lines "corner   ratio@0.5mA ratio@10mA  I13@0.5mA(uA) I13@10mA(uA) VSG@10mA(V) VDSsat@10mA(V) gmP*roP@10mA gate pole@0.5mA(Hz)"
     foreach row [dict get $result rows] {
         lappend lines [format "%-8s %11.0f %10.0f %14.3f %12.2f %11.3f %14.3f %12.2f %18.3g" [dict get $row corner] \

@@ -163,10 +163,10 @@ test mirror-ratio-direct {effective ratio at tt against two direct operating poi
     set imp [dict get [sizer::spice::figures [dict get [sizer::spice::run [list $direct]] $direct] imp] imp]
     set ratio [expr {$imp / $i13}]
 
-    set choices [sizer::size::choices sky130]
+    set choices [dict get [sizer::params::read [file join $root design sky130.params.tcl]] param]
     set l [dict get $choices mp_l]
     set stack [expr {int([dict get $choices m14_stack])}]
-    set lines [list "* MP and M14 from the design choices" [sizer::kit::models sky130 tt] ".temp 27" \
+    set lines [list "* MP and M14 from the parameter file" [sizer::kit::models sky130 tt] ".temp 27" \
         "vin vin 0 1.8" "vout vout 0 1.5" "vgate gate 0 [expr {1.8 - [dict get $row vsg_1]}]" \
         "xmp vout gate vin vin [sizer::kit::instance sky130 pfet [dict get $choices mp_finger_w] $l] m=[dict get $choices mp_fingers]"]
     set top vin

@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 set cases [file join $root tests cases]
 set sky130 [sizer::size::choices sky130]
+set drawn [dict get [sizer::params::read [file join $root design sky130.params.tcl]] param]
 
 proc write_choices {name text} {
     set file [file join [scratch choices_$name] $name.tcl]
@@ -124,21 +125,12 @@ test fingers-hand {fingers round the need up, and a whole count stays} -body {
     list [sizer::size::fingers 2202.3 5.0] [sizer::size::fingers 2205.0 5.0] [sizer::size::fingers 2205.01 5.0]
 } -result {441 441 442}
 
-test pass-width-drawn {the drawn MP has the sizer's finger count} -body {
-    expr {[dict get [sizer::size::pass_width sky130 $sky130 10e-3] fingers] == [dict get $sky130 mp_fingers]}
-} -result 1
-
-test m14-drawn {the drawn M14 width is the sizer's, within one grid step} -body {
-    lassign [sizer::size::m14_width sky130 $sky130 [dict get $sky130 mp_fingers] [scratch m14] 2] width
-    expr {abs($width - [dict get $sky130 m14_w]) <= 0.01 + 1e-9}
-} -result 1
-
 # SECOND SIMULATIONS
 # The sizer's pair at ss_cold against an operating point in which an ideal sink draws
 # the predicted I13 from the M14 stack: MP must then carry the 10 mA.
 test pair-ss-cold-direct {predicted I13 at ss_cold and 10 mA against a direct run} -body {
     set work [scratch pair]
-    set rows [sizer::size::pair_rows sky130 $sky130 [dict get $sky130 mp_fingers] [dict get $sky130 m14_w] $work 2]
+    set rows [sizer::size::pair_rows sky130 $sky130 [dict get $drawn mp_fingers] [dict get $drawn m14_w] [dict get $drawn m14_stack] $work 2]
     set row [lindex $rows [lsearch -index 1 $rows ss_cold]]
     set i13 [dict get $row i13_1]
     set dir [file join $work direct]
@@ -315,7 +307,7 @@ test stage2-direct {predicted stage-2 gain and out2 pole against a direct run} -
 # an ideal sink draws the found I13 from the M14 stack and injects the test current.
 test gate-pole-direct {predicted gate pole at ff_cold and 0.5 mA against a direct .ac run} -body {
     set work [scratch gate_pole]
-    set rows [sizer::size::pair_rows sky130 $sky130 [dict get $sky130 mp_fingers] [dict get $sky130 m14_w] $work 2]
+    set rows [sizer::size::pair_rows sky130 $sky130 [dict get $drawn mp_fingers] [dict get $drawn m14_w] [dict get $drawn m14_stack] $work 2]
     set row [lindex $rows [lsearch -index 1 $rows ff_cold]]
     set dir [file join $work direct]
     sizer::spice::prepare $dir sky130 [join [list "* gate pole direct" [sizer::kit::models sky130 ff] \

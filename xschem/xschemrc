@@ -1,10 +1,11 @@
 set XSCHEM_LIBRARY_PATH {}
 append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
 append XSCHEM_LIBRARY_PATH :$env(PDK_ROOT)/sky130A/libs.tech/xschem
+append XSCHEM_LIBRARY_PATH :$env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
 append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
 set netlist_type spice
 set lvs_netlist 1
 set top_is_subckt 1
 set spiceprefix 1
-# the kit's design choices, read by tcleval() attributes
-source [file join [file dirname [info script]] .. design sky130.tcl]
+# the parameter file of the kit being netlisted, named by bin/netlist
+source $env(LDO_PARAMS)

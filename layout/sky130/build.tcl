@@ -4,7 +4,7 @@ set gdsout $env(GDS_OUT)
 set here   [file dirname [file normalize [info script]]]
 
 if {[catch {
-    source [file join $here .. .. design sky130.tcl]
+    source [file join $here .. .. design sky130.params.tcl]
     source [file join $here paint.tcl]
     source [file join $here $cell.tcl]
 

@@ -1,8 +1,8 @@
 proc draw_ldo_cc_sky130 {} {
-    global choice
-    set unit_w $choice(cc_unit_w)
-    set unit_l $choice(cc_unit_l)
-    set units  $choice(cc_units)
+    global param
+    set unit_w $param(cc_unit_w)
+    set unit_l $param(cc_unit_l)
+    set units  $param(cc_units)
 
     set gap      1.5    ;# between top plates, met3 fills it
     set cc_inset 0.2    ;# capm past the mimcc area, as the kit draws it

@@ -1,10 +1,10 @@
 proc draw_ldo_pass_sky130 {} {
-    global choice rule
-    set length  $choice(mp_l)
-    set width   $choice(mp_finger_w)
-    set fingers $choice(mp_fingers)
-    set m14_width $choice(m14_w)
-    set m14_stack $choice(m14_stack)
+    global param rule
+    set length  $param(mp_l)
+    set width   $param(mp_finger_w)
+    set fingers $param(mp_fingers)
+    set m14_width $param(m14_w)
+    set m14_stack $param(m14_stack)
 
     set spine      4.0    ;# vin and vout met2 spines
     set gate_spine 1.0

@@ -1,0 +1,384 @@
+namespace eval sizer::op {}
+
+# DEVICES OF A NETLIST
+# Every kit transistor under the cell, with its instance path as ngspice names it
+# inside xdut (xdut.xpass.xmp) and its model. Subcircuits that are not defined in
+# the netlist must be kit devices; any other is an error.
+proc sizer::op::devices {netlist cell kit} {
+    if {![file readable $netlist]} {
+        error "netlist not found: $netlist"
+    }
+    set fh [open $netlist]
+    set text [::read $fh]
+    close $fh
+
+    # join continuation lines, then collect the subcircuits
+    regsub -all {\n\+} $text { } text
+    set cells [dict create]
+    set current ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set current [string tolower $name]
+            dict set cells $current {}
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set current ""
+        } elseif {$current ne "" && [regexp -nocase {^x\S*\s} $line]} {
+            dict lappend cells $current $line
+        }
+    }
+    set models [list [sizer::kit::get $kit nfet] [sizer::kit::get $kit pfet]]
+    set cell [string tolower $cell]
+    if {![dict exists $cells $cell]} {
+        error "netlist $netlist has no subcircuit $cell"
+    }
+    walk $cells $cell xdut $models 0
+}
+
+proc sizer::op::walk {cells cell path models depth} {
+    if {$depth > 8} {
+        error "subcircuits nest too deep at $path"
+    }
+    set found {}
+    foreach line [dict get $cells $cell] {
+        set words [regexp -all -inline {\S+} $line]
+        set name [string tolower [lindex $words 0]]
+        set subcircuit ""
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} break
+            set subcircuit [string tolower $word]
+        }
+        if {$subcircuit in $models} {
+            lappend found [list $path.$name $subcircuit]
+        } elseif {[dict exists $cells $subcircuit]} {
+            lappend found {*}[walk $cells $subcircuit $path.$name $models [expr {$depth + 1}]]
+        } elseif {![string match *cap* $subcircuit]} {
+            error "instance $path.$name is of $subcircuit, which is neither defined nor a kit transistor"
+        }
+    }
+    return $found
+}
+
+# The probe of one device parameter, as ngspice names it.
+proc sizer::op::probe {kit path model parameter} {
+    set letter [lindex [sizer::kit::get $kit probe] 0]
+    return "@$letter.$path.$letter$model\[$parameter\]"
+}
+
+# OPERATING-POINT DECK
+# The regulator closed (vfb on vout) with an ideal reference and load. Each device
+# prints "fig: device = index vds vdsat id", with the kit's names of those values.
+proc sizer::op::deck {kit corner netlist cell load devices} {
+    lassign [lindex [sizer::kit::get $kit probe] 1] id - - vdsat
+    set vref [dict get $corner params vref]
+    set lines [list "* operating point of $cell, [dict get $corner name], [format %g [expr {$load * 1e3}]] mA" \
+        [sizer::kit::models $kit [dict get $corner process]] \
+        ".include [file normalize $netlist]" \
+        ".temp [dict get $corner temp]" \
+        "vin vin 0 [dict get $corner vdd]" \
+        "vref vref 0 $vref" \
+        "iload vout 0 $load" \
+        "xdut vin vout vout vref 0 $cell" \
+        ".control" "op" \
+        "echo \"fig: vout = \$&v(vout)\"" \
+        "let iq = -i(vin) - $load" \
+        "echo \"fig: iq = \$&iq\"" \
+        "echo \"fig: gate = \$&v(xdut.gate)\"" \
+        "echo \"fig: x1 = \$&v(xdut.x1)\"" \
+        "echo \"fig: out2 = \$&v(xdut.out2)\""]
+    set index 0
+    foreach device $devices {
+        lassign $device path model
+        set names {}
+        foreach parameter [list vds $vdsat $id] {
+            lappend lines "let p$parameter = [probe $kit $path $model $parameter]"
+            lappend names "\$&p$parameter"
+        }
+        lappend lines "echo \"fig: device = $index [join $names { }]\""
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Figures of one run: a dict with vout, iq, gate, x1, out2 and devices, a list of
+# {vds vdsat id} in the order of the deck's devices.
+proc sizer::op::parse {text count where} {
+    set scalars {}
+    set records {}
+    foreach line [split $text \n] {
+        if {[string match "fig: device =*" $line]} {
+            lappend records $line
+        } else {
+            lappend scalars $line
+        }
+    }
+    set figures [sizer::spice::figures [join $scalars \n] {vout iq gate x1 out2} $where]
+    set devices [lrepeat $count ""]
+    foreach record [sizer::spice::records [join $records \n] device 4 $where] {
+        lassign $record index vds vdsat id
+        if {![string is integer -strict $index] || $index < 0 || $index >= $count} {
+            error "$where: device index $index out of range"
+        }
+        lset devices $index [list $vds $vdsat $id]
+    }
+    foreach entry $devices {
+        if {$entry eq ""} {
+            error "$where: a device printed nothing"
+        }
+    }
+    dict set figures devices $devices
+    return $figures
+}
+
+# SATURATION
+# The top device of a series stack is judged; devices inside a stack run with a
+# small VDS by design. Signs follow the device, so a pfet compares magnitudes.
+proc sizer::op::spare {vds vdsat} {
+    expr {abs($vds) - abs($vdsat)}
+}
+
+# The instance at the drain end of each stack and every single device, by name.
+# Stacks are named NAME_1 to NAME_n from the drain down.
+proc sizer::op::judged {path} {
+    set name [lindex [split $path .] end]
+    if {[regexp {^(x.*)_([0-9]+)$} $name -> base position]} {
+        return [expr {$position == 1}]
+    }
+    return 1
+}
+
+# The least spare over the runs of each judged device. Runs is a list of
+# {corner load figures}. Returns {path spare corner load vds vdsat} a device.
+proc sizer::op::least_spares {devices runs} {
+    set rows {}
+    set index 0
+    foreach device $devices {
+        set path [lindex $device 0]
+        if {[judged $path]} {
+            set best ""
+            foreach run $runs {
+                lassign $run corner load figures
+                lassign [lindex [dict get $figures devices] $index] vds vdsat
+                set spare [spare $vds $vdsat]
+                if {$best eq "" || $spare < [lindex $best 1]} {
+                    set best [list $path $spare $corner $load $vds $vdsat]
+                }
+            }
+            lappend rows $best
+        }
+        incr index
+    }
+    return $rows
+}
+
+# RESULTS FILE
+# One line a run and one a judged device, each a list of a kind and key-value pairs.
+proc sizer::op::i13 {devices figures} {
+    set index 0
+    foreach device $devices {
+        if {[lindex $device 0] in {xdut.xm13 xdut.xm13_1}} {
+            return [lindex [dict get $figures devices] $index 2]
+        }
+        incr index
+    }
+    error "no M13 among the devices"
+}
+
+proc sizer::op::write {path devices results {small {}}} {
+    set lines {}
+    foreach entry $small {
+        lassign $entry corner load figures
+        lappend lines [list ac $corner $load {*}$figures]
+    }
+    foreach result $results {
+        lassign $result corner load figures
+        set line [list run $corner $load]
+        foreach key {vout iq gate x1 out2} {
+            lappend line $key [dict get $figures $key]
+        }
+        lappend line i13 [i13 $devices $figures]
+        lappend lines $line
+    }
+    foreach row [least_spares $devices $results] {
+        lassign $row device spare corner load vds vdsat
+        lappend lines [list device $device spare $spare corner $corner load $load vds $vds vdsat $vdsat]
+    }
+    file mkdir [file dirname $path]
+    set fh [open $path w]
+    puts $fh [join $lines \n]
+    close $fh
+}
+
+# Runs are keyed by corner and load, the load written as %g.
+proc sizer::op::key {corner load} {
+    if {![string is double -strict $load]} {
+        error "load is not a number: $load"
+    }
+    list $corner [format %g $load]
+}
+
+# Reads a results file into {runs devices ac}: runs and ac as dicts of "corner
+# load" to figures, devices as a dict of path to its least spare and where.
+proc sizer::op::read {path} {
+    if {![file readable $path]} {
+        error "operating-point results not found: $path"
+    }
+    set fh [open $path]
+    set lines [split [::read $fh] \n]
+    close $fh
+    set runs [dict create]
+    set devices [dict create]
+    set small [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {[catch {llength $line} count] || $count < 3} {
+            error "$path:$number: garbled line"
+        }
+        switch -- [lindex $line 0] {
+            run {
+                set values [lrange $line 3 end]
+                if {[llength $values] % 2 || [llength $values] != 12} {
+                    error "$path:$number: garbled run line"
+                }
+                foreach {key value} $values {
+                    if {![string is double -strict $value]} {
+                        error "$path:$number: $key is not a number: $value"
+                    }
+                }
+                dict set runs [key {*}[lrange $line 1 2]] [dict create {*}$values]
+            }
+            ac {
+                set values [lrange $line 3 end]
+                if {![llength $values] || [llength $values] % 2} {
+                    error "$path:$number: garbled ac line"
+                }
+                foreach {key value} $values {
+                    if {![string is double -strict $value]} {
+                        error "$path:$number: $key is not a number: $value"
+                    }
+                }
+                dict set small [key {*}[lrange $line 1 2]] [dict create {*}$values]
+            }
+            device {
+                set values [lrange $line 2 end]
+                if {[llength $values] != 10} {
+                    error "$path:$number: garbled device line"
+                }
+                dict set devices [lindex $line 1] [dict create {*}$values]
+            }
+            default {
+                error "$path:$number: unknown line kind [lindex $line 0]"
+            }
+        }
+    }
+    if {![dict size $runs] || ![dict size $devices]} {
+        error "$path: no runs or no devices"
+    }
+    list $runs $devices $small
+}
+
+# REPORT
+proc sizer::op::section {kit devices results} {
+    set vin {}
+    set text [list "## $kit (ldo_$kit)" "" \
+        "| Corner | Load (mA) | vout (V) | Iq (uA) | I13 (uA) | MP gate (V) | x1 (V) | out2 (V) |" \
+        "|---|---|---|---|---|---|---|---|"]
+    foreach result $results {
+        lassign $result corner load figures
+        lappend text [format "| %s | %g | %.4f | %.2f | %.2f | %.3f | %.3f | %.3f |" $corner [expr {$load * 1e3}] \
+            [dict get $figures vout] [expr {[dict get $figures iq] * 1e6}] \
+            [expr {[i13 $devices $figures] * 1e6}] [dict get $figures gate] [dict get $figures x1] [dict get $figures out2]]
+    }
+    lappend text "" "Each device below is the single device or the drain end of a series stack, at the run where\
+        VDS is least above VDSsat. Magnitudes are given for pfets." "" \
+        "| Device | VDS (V) | VDSsat (V) | Spare (mV) | Corner | Load (mA) | Saturated |" "|---|---|---|---|---|---|---|"
+    set unsaturated {}
+    foreach row [least_spares $devices $results] {
+        lassign $row device spare corner load vds vdsat
+        set name [string toupper [string range [lindex [split $device .] end] 1 end]]
+        set path [join [lrange [split $device .] 1 end-1] /]
+        if {$path ne ""} { set name $path/$name }
+        set saturated [expr {$spare >= 0 ? "yes" : "no"}]
+        if {$spare < 0} { lappend unsaturated $name }
+        lappend text [format "| %s | %.3f | %.3f | %.0f | %s | %g | %s |" $name [expr {abs($vds)}] [expr {abs($vdsat)}] \
+            [expr {$spare * 1e3}] $corner [expr {$load * 1e3}] $saturated]
+    }
+    lappend text ""
+    if {[llength $unsaturated]} {
+        lappend text "Not saturated in at least one run: [join $unsaturated {, }]." ""
+    } else {
+        lappend text "Every judged device is saturated in every run." ""
+    }
+    join $text \n
+}
+
+proc sizer::op::document {sections command commit} {
+    set text [list "# Operating point of the regulators" "" \
+        "Each regulator runs closed loop (vfb on vout) with an ideal reference at the output voltage and an\
+        ideal load current, on every corner of its limits file at 0.5 mA and 10 mA. The quiescent current\
+        is the input current less the load. This file is generated by `$command` at commit $commit;\
+        do not edit it." ""]
+    join [concat $text $sections] \n
+}
+
+# SMALL-SIGNAL DECKS AT ONE CORNER
+# Three benches around the same operating point, each with ideal elements in the
+# bench only:
+#   gains       vout held by a large capacitor, the loop closed at DC through a
+#               large inductor and opened at AC, a source on vfb: the gain of each
+#               stage from node ratios at 1 mHz, and the gate pole where the gain
+#               of stage 3 falls by 3 dB
+#   subtractor  out2 and vout held, a source on vin: the MP gate over vin at 1 Hz
+#   psr         closed loop, a source on vin: vout over vin at 10 Hz
+proc sizer::op::ac_deck {kit corner netlist cell load bench} {
+    set lines [list "* $bench of $cell, [dict get $corner name], [format %g [expr {$load * 1e3}]] mA" \
+        [sizer::kit::models $kit [dict get $corner process]] \
+        ".include [file normalize $netlist]" \
+        ".temp [dict get $corner temp]" \
+        "vref vref 0 [dict get $corner params vref]" \
+        "iload vout 0 $load"]
+    set vdd [dict get $corner vdd]
+    switch -- $bench {
+        gains {
+            lappend lines "vin vin 0 $vdd" "chold vout 0 1" "lloop vout vfb 1e9" "cinject vfb inject 1" \
+                "vinject inject 0 dc 0 ac 1" "xdut vin vout vfb vref 0 $cell" ".control" \
+                "ac dec 20 1e-3 1e9" \
+                "let stage1 = mag(v(xdut.x1) / v(vfb))" \
+                "let stage2 = mag(v(xdut.out2) / v(xdut.x1))" \
+                "let stage3 = mag(v(xdut.gate) / v(xdut.out2))" \
+                "let s1 = stage1\[0\]" "let s2 = stage2\[0\]" "let s3 = stage3\[0\]" \
+                "let knee = s3 / sqrt(2)" \
+                "echo \"fig: stage1_gain = \$&s1\"" \
+                "echo \"fig: stage2_gain = \$&s2\"" \
+                "echo \"fig: stage3_gain = \$&s3\"" \
+                "meas ac gate_pole when stage3=knee fall=1" \
+                "echo \"fig: gate_pole = \$&gate_pole\""
+        }
+        subtractor {
+            lappend lines "vin vin 0 dc $vdd ac 1" "chold vout 0 1e3" "chold2 xdut.out2 0 1e3" \
+                "xdut vin vout vout vref 0 $cell" ".control" \
+                "ac dec 10 1 10" \
+                "let ratio = mag(v(xdut.gate) / v(vin))" "let r = ratio\[0\]" \
+                "echo \"fig: subtractor_gain = \$&r\""
+        }
+        psr {
+            lappend lines "vin vin 0 dc $vdd ac 1" "xdut vin vout vout vref 0 $cell" ".control" \
+                "ac dec 10 10 100" \
+                "let psr = db(mag(v(vout) / v(vin)))" "let p = psr\[0\]" \
+                "echo \"fig: dc_psr_db = \$&p\""
+        }
+        default {
+            error "no bench $bench"
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# The figures that each small-signal bench prints.
+proc sizer::op::ac_figures {bench} {
+    dict get {gains {stage1_gain stage2_gain stage3_gain gate_pole} subtractor subtractor_gain psr dc_psr_db} $bench
+}

@@ -1,0 +1,84 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# PREDICTIONS AGAINST THE SCHEMATIC
+# The sizer's predicted figures (design/KIT.params.tcl) against make op, which runs
+# the regulator's schematic closed loop on every corner and three small-signal
+# benches at tt (build/op/KIT/op.txt). Ratios and currents hold within a factor of
+# 1.5, voltages within 10 %, so that a factor of 2 fails either way.
+proc within {measured predicted factor} {
+    if {$measured == 0 || $predicted == 0 || ($measured > 0) != ($predicted > 0)} {
+        return 0
+    }
+    set ratio [expr {$measured / double($predicted)}]
+    expr {$ratio <= $factor && $ratio >= 1.0 / $factor}
+}
+
+proc verdict {what measured predicted factor} {
+    if {[within $measured $predicted $factor]} {
+        return holds
+    }
+    format "%s: measured %.4g, predicted %.4g" $what $measured $predicted
+}
+
+test within-edges {a ratio just past the factor fails on either side} -body {
+    list [within 1.49 1.0 1.5] [within 1.51 1.0 1.5] [within 0.67 1.0 1.5] [within 0.66 1.0 1.5] \
+        [within -1.0 1.0 1.5] [within 0.0 1.0 1.5]
+} -result {1 0 1 0 0 0}
+
+foreach kit {sky130 ihp} {
+    set loaded [catch {
+        set predicted [dict get [sizer::params::read [file join $root design $kit.params.tcl]] predicted]
+        lassign [sizer::op::read [file join $root build op $kit op.txt]] runs devices small
+    } message]
+
+    test predict-$kit-read "the $kit predictions and the operating-point results read" -body {
+        if {$loaded} { error $message }
+        return read
+    } -result read
+    if {$loaded} continue
+
+    set limits [sizer::limits::corners [file join $root signoff [sizer::kit::get $kit limits].limits.toml]]
+
+    # stage gains, eq. (6) and (7) at tt, both loads
+    foreach load {0.5e-3 10e-3} name {0.5mA 10mA} {
+        set figures [dict get $small [sizer::op::key tt $load]]
+        test predict-$kit-stage1-$name "stage-1 gain at $name, tt" -body {
+            verdict stage1_gain [dict get $figures stage1_gain] [dict get $predicted stage1_gain] 1.5
+        } -result holds
+        foreach figure {stage2_gain stage3_gain subtractor_gain} {
+            test predict-$kit-$figure-$name "$figure at $name, tt" -body {
+                verdict $figure [dict get $figures $figure] [dict get $predicted ${figure}_$name] 1.5
+            } -result holds
+        }
+        test predict-$kit-psr-$name "DC PSR of eq. (6) at $name against .ac at 10 Hz, tt" -body {
+            verdict "dc_psr (linear)" [expr {10 ** ([dict get $figures dc_psr_db] / 20.0)}] \
+                [expr {10 ** ([dict get $predicted dc_psr_db_$name] / 20.0)}] 1.5
+        } -result holds
+    }
+    test predict-$kit-gate-pole "gate pole at 0.5 mA, tt, against .ac" -body {
+        verdict gate_pole [dict get $small [sizer::op::key tt 0.5e-3] gate_pole] [dict get $predicted gate_pole_0.5mA_tt] 1.5
+    } -result holds
+
+    # MP at 10 mA on ss_cold
+    set run [dict get $runs [sizer::op::key ss_cold 10e-3]]
+    set vin [dict get [sizer::limits::corner $limits ss_cold] vdd]
+    test predict-$kit-mp-vsd "MP VSD at 10 mA, ss_cold" -body {
+        verdict mp_vsd [expr {$vin - [dict get $run vout]}] [dict get $predicted mp_vsd_10mA_ss_cold] 1.1
+    } -result holds
+    test predict-$kit-mp-gate "MP gate voltage at 10 mA, ss_cold" -body {
+        verdict mp_gate [dict get $run gate] [dict get $predicted mp_gate_10mA_ss_cold] 1.1
+    } -result holds
+
+    # I13 and the quiescent current at 10 mA on every corner
+    foreach corner [lmap entry $limits {dict get $entry name}] {
+        set run [dict get $runs [sizer::op::key $corner 10e-3]]
+        test predict-$kit-i13-$corner "I13 at 10 mA, $corner" -body {
+            verdict i13 [dict get $run i13] [dict get $predicted i13_10mA_$corner] 1.5
+        } -result holds
+        test predict-$kit-iq-$corner "quiescent current at 10 mA, $corner" -body {
+            verdict iq [dict get $run iq] [dict get $predicted iq_10mA_$corner] 1.5
+        } -result holds
+    }
+}
+
+cleanupTests

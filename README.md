@@ -12,8 +12,8 @@ Low-Dropout Regulators Using a Voltage Subtractor Stage (Section IV), drawn on t
 
 ## Commands
 
-    make          # tables, sizes of both kits, netlists and layouts, from source, into build/
-    make test     # tcltest suite, then the sign-off run, then the open items
+    make          # tables, sizes, netlists, layouts and operating points of both kits, into build/
+    make test     # tcltest suite, then the sign-off runs of both kits, then the open items
 
 `bash .ci/run` installs the Debian packages the project uses and calls both with an
 empty HOME. Other targets:
@@ -21,8 +21,11 @@ empty HOME. Other targets:
 | Target | Does |
 |---|---|
 | `make tables` | gm/ID, intrinsic-gain and current-density tables of both kits and every corner, into build/tables/ |
-| `make sizes` | `bin/size_ldo` for both kits; budgets listed in design/KIT.unmet print as known misses |
-| `tclsh bin/size_ldo --kit KIT --set ib2=2.5e-6 --report FILE --work DIR` | a sizing study with choices changed, as recorded in doc/sizing.md |
+| `make sizes` | `bin/size_ldo` for both kits into build/KIT/params.tcl; budgets listed in design/KIT.unmet print as known misses |
+| `tclsh bin/size_ldo --kit KIT --jobs 8` | sizes one kit and writes its parameter file design/KIT.params.tcl, to be committed |
+| `make schematics` | types out the schematics and symbols in xschem/ from the parameter files (`xschem/draw.tcl`), to be committed |
+| `make op` | closed-loop operating point of both regulators on every corner and the small-signal benches at tt, written to doc/operating_point.md |
+| `tclsh bin/size_ldo --kit KIT --set ib2=2.5e-6 --report FILE --work DIR` | a sizing study with choices changed, as recorded in doc/sizing.md; its parameter file goes to build/KIT/study.params.tcl |
 | `make mirror` | the mirror study of the drawn pass device, rewriting doc/pass_device.md |
 | `make mismatch` | the mismatch tables in tables/KIT/mismatch.txt (committed, not run by CI) |
 
@@ -31,17 +34,17 @@ empty HOME. Other targets:
 The project needs, on PATH: tclsh 8.6, make, ngspice, xschem, Magic, netgen, KLayout
 and `signoff`, with the kits under $PDK_ROOT (sky130A and ihp-sg13g2).
 
-`signoff` is the project's sign-off. `signoff run signoff/ldo_sky130.toml` judges the
-layouts, netlists and specification rows, and its last line is the verdict. Only a last
-line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+`signoff` is the project's sign-off. `signoff run signoff/ldo_sky130.toml` and
+`signoff run signoff/ldo_ihp.toml` judge the layouts, netlists and specification rows,
+and the last line of each is its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, the open items, which CI prints on every run.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| design/ | choices per kit (sizes, counts, budgets), read by the schematics and the layout scripts |
-| xschem/ | schematics, netlisted in the build through `tcleval()` attributes |
+| design/ | choices per kit (design/KIT.tcl) and the parameter files that the sizer writes from them (design/KIT.params.tcl), which the schematics and the layout scripts read |
+| xschem/ | schematics and symbols typed out by draw.tcl, netlisted in the build through `tcleval()` attributes |
 | layout/sky130/ | Magic Tcl scripts that draw the SKY130 cells into GDS |
 | sizer/ | the Tcl package `sizer` |
 | bin/ | command-line entries |
