@@ -30,14 +30,14 @@ build/gds/%.gds: layout/sky130/%.tcl layout/sky130/build.tcl layout/sky130/paint
 # gm/ID tables of both kits at every corner
 tables: build/tables/.done
 
-build/tables/.done: bin/make_tables sizer/tables.tcl sizer/kit.tcl sizer/spice.tcl
+build/tables/.done: bin/make_tables sizer/tables.tcl sizer/kit.tcl sizer/spice.tcl sizer/limits.tcl $(wildcard signoff/*.limits.toml)
 	tclsh bin/make_tables --jobs $(JOBS)
 	@touch $@
 
 # sizes of every device on both kits; budgets listed in design/KIT.unmet are known misses
 sizes: build/sizes.done
 
-build/sizes.done: build/tables/.done bin/size_ldo $(wildcard sizer/*.tcl design/*.tcl design/*.unmet tables/*/mismatch.txt)
+build/sizes.done: build/tables/.done bin/size_ldo $(wildcard sizer/*.tcl design/*.tcl design/*.unmet tables/*/mismatch.txt signoff/*.limits.toml)
 	@rm -f $@
 	tclsh bin/size_ldo --kit sky130 --jobs $(JOBS) --known design/sky130.unmet
 	tclsh bin/size_ldo --kit ihp --jobs $(JOBS) --known design/ihp.unmet

@@ -13,13 +13,7 @@ namespace eval sizer::kit {
     dict set facts sky130 unit     ""
     dict set facts sky130 vout     1.5
     dict set facts sky130 vin      {1.7 1.98}
-    dict set facts sky130 corners {
-        tt      {process tt temp 27  vdd 1.8}
-        ss_cold {process ss temp -40 vdd 1.7}
-        ss_hot  {process ss temp 125 vdd 1.7}
-        ff_hot  {process ff temp 125 vdd 1.7}
-        ff_cold {process ff temp -40 vdd 1.98}
-    }
+    dict set facts sky130 passives {low nom high}
 
     # SG13G2
     dict set facts ihp limits      ldo_ihp
@@ -33,13 +27,7 @@ namespace eval sizer::kit {
     dict set facts ihp unit        u
     dict set facts ihp vout        1.0
     dict set facts ihp vin         {1.2 1.32}
-    dict set facts ihp corners {
-        tt      {process tt temp 27  vdd 1.2}
-        ss_cold {process ss temp -40 vdd 1.2}
-        ss_hot  {process ss temp 125 vdd 1.2}
-        ff_hot  {process ff temp 125 vdd 1.2}
-        ff_cold {process ff temp -40 vdd 1.32}
-    }
+    dict set facts ihp passives    {typ bcs wcs}
 }
 
 proc sizer::kit::get {kit args} {
@@ -50,28 +38,55 @@ proc sizer::kit::get {kit args} {
     return [dict get $facts $kit {*}$args]
 }
 
-proc sizer::kit::corner {kit name} {
-    set corners [get $kit corners]
-    if {![dict exists $corners $name]} {
-        error "kit $kit has no corner $name"
+# MODELS
+# The section of the MOS models at a process, with or without mismatch.
+proc sizer::kit::section {kit process {mismatch 0}} {
+    switch -- [get $kit limits] {
+        ldo_sky130 { expr {$mismatch ? "${process}_mm" : $process} }
+        ldo_ihp    { expr {$mismatch ? "mos_${process}_mismatch" : "mos_$process"} }
     }
-    return [dict get $corners $name]
 }
 
-# Lines that load the models of one corner, with or without mismatch.
-proc sizer::kit::models {kit process {mismatch 0}} {
+# The res or cap corner that a corner of the limits file names, or "" without one.
+proc sizer::kit::passive {kit corner kind} {
+    if {![dict exists $corner $kind]} { return "" }
+    set name [dict get $corner $kind]
+    if {$name ni [get $kit passives]} {
+        error "kit $kit has no $kind corner $name (known: [join [get $kit passives] {, }])"
+    }
+    return $name
+}
+
+# Lines that load the models of a corner of the limits file, with its passive corner.
+proc sizer::kit::models {kit corner {mismatch 0}} {
     global env
     set root $env(PDK_ROOT)
+    set section [section $kit [dict get $corner process] $mismatch]
     switch -- [get $kit limits] {
         ldo_sky130 {
-            set section [expr {$mismatch ? "${process}_mm" : $process}]
-            return ".lib $root/sky130A/libs.tech/combined/sky130.lib.spice $section"
+            # The combined library pairs ss and ff with nominal passives only, so the
+            # passive corner's parameter files are read after the section: ngspice
+            # keeps the last .param of a name.
+            set library $root/sky130A/libs.tech/combined
+            set lines [list ".lib $library/sky130.lib.spice $section"]
+            foreach kind {res cap} {
+                set name [passive $kit $corner $kind]
+                if {$name ne ""} {
+                    lappend lines ".include $library/continuous/parameters_${kind}_$name.spice"
+                }
+            }
         }
         ldo_ihp {
-            set section [expr {$mismatch ? "mos_${process}_mismatch" : "mos_$process"}]
-            return ".lib $root/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib $section"
+            set library $root/ihp-sg13g2/libs.tech/ngspice/models
+            set lines [list ".lib $library/cornerMOSlv.lib $section"]
+            foreach kind {res cap} file {cornerRES.lib cornerCAP.lib} {
+                set name [passive $kit $corner $kind]
+                if {$name eq ""} { set name typ }
+                lappend lines ".lib $library/$file ${kind}_$name[expr {$mismatch ? "_mismatch" : ""}]"
+            }
         }
     }
+    join $lines \n
 }
 
 # ngspice start-up lines that a kit needs in every deck's folder (.spiceinit).

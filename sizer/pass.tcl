@@ -1,19 +1,19 @@
-namespace eval sizer::pass {
-    variable loads {0.5e-3 10e-3}
-}
+namespace eval sizer::pass {}
 
 # The lines that hold vout at the output voltage, vin at the corner's supply and the
 # MP gate on a source, around the pass cell of the netlist.
-proc sizer::pass::pair_lines {kit corner netlist vout title mismatch} {
+proc sizer::pass::pair_circuit {corner netlist vout} {
     set vin [dict get $corner vdd]
-    list "* $title, [dict get $corner name]" \
-        [sizer::kit::models $kit [dict get $corner process] $mismatch] \
-        ".include [file normalize $netlist]" \
-        ".temp [dict get $corner temp]" \
+    list ".include [file normalize $netlist]" \
         "vin vin 0 $vin" \
         "vout vout 0 $vout" \
         "vgate gate 0 dc [expr {$vin / 2.0}] ac 1" \
         "xdut vin gate vout [cellname $netlist]"
+}
+
+# A load current in mA as the reports print it.
+proc sizer::pass::milliamps {load} {
+    format %g [expr {$load * 1e3}]
 }
 
 # MIRROR DECK
@@ -23,19 +23,18 @@ proc sizer::pass::pair_lines {kit corner netlist vout title mismatch} {
 # .ac run of the source's admittance gives the gate pole with vout held: the
 # frequency where the admittance has risen by 3 dB from its low-frequency value.
 proc sizer::pass::mirror_deck {kit corner netlist vout} {
-    variable loads
     set vin [dict get $corner vdd]
     set pfet [sizer::kit::get $kit pfet]
     lassign [sizer::kit::get $kit probe] letter params
     set mp "@$letter.xdut.xmp.$letter$pfet"
     set vdsat [lindex $params 3]
-    set lines [pair_lines $kit $corner $netlist $vout "mirror of MP and M14" 0]
-    lappend lines ".control" \
+    set loads [sizer::limits::kit_loads $kit]
+    set control [list \
         "dc vgate 0 $vin 1m" \
-        "let g14 = abs(deriv(i(vgate)))"
+        "let g14 = abs(deriv(i(vgate)))"]
     set index 0
     foreach load $loads {
-        lappend lines \
+        lappend control \
             "meas dc vg$index when i(vout)=$load" \
             "meas dc i13_$index find i(vgate) when i(vout)=$load" \
             "meas dc g14_$index find g14 when i(vout)=$load" \
@@ -45,7 +44,7 @@ proc sizer::pass::mirror_deck {kit corner netlist vout} {
     }
     set index 0
     foreach load $loads {
-        lappend lines \
+        lappend control \
             "alter vgate dc = \$gate$index" \
             "op" \
             "echo \"fig: imp_$index = \$&i(vout)\"" \
@@ -64,8 +63,8 @@ proc sizer::pass::mirror_deck {kit corner netlist vout} {
             "echo \"fig: pole_$index = \$&pole_$index\""
         incr index
     }
-    lappend lines ".endc" ".end"
-    return [join $lines \n]\n
+    sizer::spice::deck "mirror of MP and M14, [dict get $corner name]" $kit $corner 0 \
+        [pair_circuit $corner $netlist $vout] $control
 }
 
 # The first .subckt of a netlist names the cell.
@@ -83,8 +82,8 @@ proc sizer::pass::cellname {netlist} {
 }
 
 # Figures of one corner's run, as a row of the table.
-proc sizer::pass::mirror_row {name text} {
-    variable loads
+proc sizer::pass::mirror_row {kit name text} {
+    set loads [sizer::limits::kit_loads $kit]
     set names {}
     foreach index {0 1} {
         lappend names imp_$index i13_$index vsg_$index vdsat_$index gmp_$index gdsp_$index g14_$index pole_$index
@@ -115,7 +114,7 @@ proc sizer::pass::mirror_row {name text} {
 }
 
 # WORST CORNER
-# The lowest effective ratio at 10 mA draws the most I13.
+# The lowest effective ratio at the heavy load draws the most I13.
 proc sizer::pass::worst {rows key {sense min}} {
     if {![llength $rows]} {
         error "no rows to pick a worst $key from"
@@ -136,7 +135,7 @@ proc sizer::pass::worst {rows key {sense min}} {
 }
 
 # EDGE OF SATURATION
-# One finger at VSD = 0.2 V and VSB = 0, swept in VSG. The width for 10 mA is taken
+# One finger at VSD = 0.2 V and VSB = 0, swept in VSG. The width for the heavy load is taken
 # where the model's VDSsat reaches 0.2 V.
 proc sizer::pass::edge_deck {kit corner width} {
     set vin [dict get $corner vdd]
@@ -144,23 +143,20 @@ proc sizer::pass::edge_deck {kit corner width} {
     set lmin [sizer::kit::get $kit lmin]
     lassign [sizer::kit::get $kit probe] letter params
     set mp "@$letter.xmp.$letter$pfet"
-    set lines [list "* edge of saturation, [dict get $corner name]" \
-        [sizer::kit::models $kit [dict get $corner process]] \
-        ".temp [dict get $corner temp]" \
+    set circuit [list \
         "vs s 0 $vin" \
         "vd d 0 [expr {$vin - 0.2}]" \
         "vg g 0 [expr {$vin - 0.8}]" \
-            "xmp d g s s [sizer::kit::instance $kit pfet $width $lmin]" \
-        ".control" \
+        "xmp d g s s [sizer::kit::instance $kit pfet $width $lmin]"]
+    set control [list \
         "let vsg = 0.3" \
         "while vsg < [expr {$vin - 0.05}]" \
         "  alter vg dc = $vin - vsg" \
         "  op" \
         "  echo \"fig: point = \$&vsg \$&i(vd) \$&$mp\[[lindex $params 3]\]\"" \
         "  let vsg = vsg + 0.01" \
-        "end" \
-        ".endc" ".end"]
-    return [join $lines \n]\n
+        "end"]
+    sizer::spice::deck "edge of saturation, [dict get $corner name]" $kit $corner 0 $circuit $control
 }
 
 # Width for $current at VDSsat = 0.2 V, from the points (vsg id vdsat) of one finger.
@@ -196,28 +192,27 @@ proc sizer::pass::edge_points {text where} {
 # Each sample redraws the mismatch of every device (reset), sweeps the gate over a
 # window around the nominal points and finds I13 at both loads.
 proc sizer::pass::mismatch_deck {kit corner netlist vout vsg_low vsg_high count seed} {
-    variable loads
     set vin [dict get $corner vdd]
     set from [format %.3f [expr {max(0.0, $vin - $vsg_high - 0.15)}]]
     set to [format %.3f [expr {$vin - $vsg_low + 0.15}]]
-    set lines [pair_lines $kit $corner $netlist $vout "mirror of MP and M14 over mismatch" 1]
-    lappend lines ".control" \
+    set control [list \
         "setseed $seed" \
         "let sample = 0" \
         "while sample < $count" \
         "  reset" \
-        "  dc vgate $from $to 1m"
+        "  dc vgate $from $to 1m"]
     set index 0
-    foreach load $loads {
-        lappend lines "  meas dc i13_$index find i(vgate) when i(vout)=$load"
+    foreach load [sizer::limits::kit_loads $kit] {
+        lappend control "  meas dc i13_$index find i(vgate) when i(vout)=$load"
         incr index
     }
-    lappend lines \
+    lappend control \
         "  echo \"fig: sample = \$&i13_0 \$&i13_1\"" \
         "  destroy all" \
         "  let sample = sample + 1" \
-        "end" ".endc" ".end"
-    return [join $lines \n]\n
+        "end"
+    sizer::spice::deck "mirror of MP and M14 over mismatch, [dict get $corner name]" $kit $corner 1 \
+        [pair_circuit $corner $netlist $vout] $control
 }
 
 proc sizer::pass::mismatch_samples {text where} {
@@ -294,6 +289,7 @@ proc sizer::pass::commit {} {
 
 proc sizer::pass::report {kit cell rows edges spread command choices} {
     set ua 1e6
+    lassign [lmap load [sizer::limits::kit_loads $kit] {format "%s mA" [milliamps $load]}] light heavy
     set worst [worst $rows ratio_1 min]
     set low [worst $rows i13_0 min]
     set width [expr {[dict get $choices mp_finger_w] * [dict get $choices mp_fingers]}]
@@ -308,7 +304,7 @@ proc sizer::pass::report {kit cell rows edges spread command choices} {
         Each corner holds vout at the output voltage and vin at the corner's supply, and sweeps the MP gate.\
         At each load the sweep gives the gate voltage at which MP carries the load current, and I13 is the\
         current of the M14 stack at that gate voltage. The effective ratio is the load current over I13." ""
-    lappend text "| Corner | vin (V) | Ratio at 0.5 mA | Ratio at 10 mA | MP VSG at 10 mA (V) | MP VDSsat at 10 mA (V) | I13 at 0.5 mA (uA) | I13 at 10 mA (uA) |"
+    lappend text "| Corner | vin (V) | Ratio at $light | Ratio at $heavy | MP VSG at $heavy (V) | MP VDSsat at $heavy (V) | I13 at $light (uA) | I13 at $heavy (uA) |"
     lappend text "|---|---|---|---|---|---|---|---|"
     foreach row $rows {
         lappend text [format "| %s | %.2f | %.0f | %.0f | %.3f | %.3f | %.2f | %.2f |" \
@@ -318,9 +314,9 @@ proc sizer::pass::report {kit cell rows edges spread command choices} {
     }
     lappend text ""
     set i13 [dict get $worst i13_1]
-    lappend text [format "The worst effective ratio at 10 mA is %.0f at %s, where I13 is %.2f uA.\
-        With the other branches at their worst-corner budget of %.1f uA, the quiescent current at 10 mA\
-        is about %.1f uA. The least I13 at 0.5 mA is %.2f uA at %s, which sets the lowest gate pole." \
+    lappend text [format "The worst effective ratio at $heavy is %.0f at %s, where I13 is %.2f uA.\
+        With the other branches at their worst-corner budget of %.1f uA, the quiescent current at $heavy\
+        is about %.1f uA. The least I13 at $light is %.2f uA at %s, which sets the lowest gate pole." \
         [dict get $worst ratio_1] [dict get $worst corner] [expr {$i13 * $ua}] [expr {$rest * $ua}] \
         [expr {($i13 + $rest) * $ua}] [expr {[dict get $low i13_0] * $ua}] [dict get $low corner]]
     lappend text ""
@@ -328,18 +324,18 @@ proc sizer::pass::report {kit cell rows edges spread command choices} {
     lappend text "## Mismatch" ""
     set relative [expr {[dict get $spread sigma_1] / [dict get $spread mean_1]}]
     set three [expr {$i13 * (1 + 3 * $relative)}]
-    lappend text [format "At tt, %d mismatch samples (fixed seeds, chunks of 25) give I13 at 10 mA of %.2f uA mean\
-        with a sigma of %.2f uA (%.1f %%), and at 0.5 mA %.3f uA with a sigma of %.3f uA.\
-        Scaled to the worst corner, I13 at 10 mA reaches %.2f uA at 3 sigma, and the quiescent current about %.1f uA." \
+    lappend text [format "At tt, %d mismatch samples (fixed seeds, chunks of 25) give I13 at $heavy of %.2f uA mean\
+        with a sigma of %.2f uA (%.1f %%), and at $light %.3f uA with a sigma of %.3f uA.\
+        Scaled to the worst corner, I13 at $heavy reaches %.2f uA at 3 sigma, and the quiescent current about %.1f uA." \
         [dict get $spread count] [expr {[dict get $spread mean_1] * $ua}] [expr {[dict get $spread sigma_1] * $ua}] \
         [expr {100 * $relative}] [expr {[dict get $spread mean_0] * $ua}] [expr {[dict get $spread sigma_0] * $ua}] \
         [expr {$three * $ua}] [expr {($three + $rest) * $ua}]]
     lappend text ""
 
     lappend text "## Edge of saturation" ""
-    lappend text "One finger at VSD = 0.2 V and VSB = 0 is swept in VSG. The width that carries 10 mA where the\
+    lappend text "One finger at VSD = 0.2 V and VSB = 0 is swept in VSG. The width that carries $heavy where the\
         model's VDSsat reaches 0.2 V is:" ""
-    lappend text "| Corner | VSG at the edge (V) | Width for 10 mA (um) |" "|---|---|---|"
+    lappend text "| Corner | VSG at the edge (V) | Width for $heavy (um) |" "|---|---|---|"
     set need 0
     dict for {name edge} $edges {
         lassign $edge needed vsg

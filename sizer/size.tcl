@@ -100,7 +100,7 @@ proc sizer::size::unit_check {kit choices} {
 }
 
 # EDGE OF SATURATION FROM THE VDS TABLE
-# MP at VSD = 0.2 V: the width for 10 mA where the model's VDSsat reaches 0.2 V.
+# MP at VSD = 0.2 V: the width for a current where the model's VDSsat reaches 0.2 V.
 proc sizer::size::edge_width {kit corner current} {
     set l [sizer::kit::get $kit lmin]
     set table [sizer::table::at_vds [sizer::table::get $kit $corner pfet $l vds] 0.2]
@@ -196,9 +196,9 @@ proc sizer::size::pair_rows {kit choices fingers m14_width work jobs} {
     set netlist [pair_netlist $kit $choices $fingers $m14_width [file join $work pair.spice]]
     set vout [sizer::kit::get $kit vout]
     set dirs {}
-    set names [dict keys [sizer::kit::get $kit corners]]
+    set names [sizer::limits::corner_names $kit]
     foreach name $names {
-        set corner [dict merge [sizer::kit::corner $kit $name] [dict create name $name]]
+        set corner [sizer::limits::kit_corner $kit $name]
         set dir [file join $work $name]
         file delete -force $dir
         sizer::spice::prepare $dir $kit [sizer::pass::mirror_deck $kit $corner $netlist $vout]
@@ -207,13 +207,13 @@ proc sizer::size::pair_rows {kit choices fingers m14_width work jobs} {
     set outputs [sizer::spice::run $dirs $jobs]
     set rows {}
     foreach name $names dir $dirs {
-        lappend rows [sizer::pass::mirror_row $name [dict get $outputs $dir]]
+        lappend rows [sizer::pass::mirror_row $kit $name [dict get $outputs $dir]]
     }
     return $rows
 }
 
-# The M14 width that puts the worst corner's I13 at 10 mA on the target. I13 is
-# close to proportional to the width, so a few rescaling steps settle it.
+# The M14 width that puts the worst corner's I13 at the heavy load on the target.
+# I13 is close to proportional to the width, so a few rescaling steps settle it.
 proc sizer::size::m14_width {kit choices fingers work jobs} {
     set target [dict get $choices i13_target]
     set stack [dict get $choices m14_stack]
@@ -236,17 +236,16 @@ proc sizer::size::noise_deck {kit kind width l current} {
     set vds [expr {$sign * [lindex [sizer::kit::get $kit vin] 0] / 2.0}]
     set point [sizer::table::lookup [sizer::table::get $kit tt $kind $l] id_w [expr {$current / $width}]]
     set vgs [expr {$sign * [dict get $point vgs]}]
-    join [list "* noise of one $kind, $width x $l" [sizer::kit::models $kit tt] ".temp 27" \
-        "vd d 0 $vds" "vg g 0 dc $vgs ac 1" "hout out 0 vd 1" \
-        "xm d g 0 0 [sizer::kit::instance $kit $kind $width $l]" \
-        ".control" "noise v(out) vg dec 20 100 100k" "setplot noise2" \
-        "echo \"fig: noise = \$&inoise_total\"" ".endc" ".end"] \n
+    sizer::spice::deck "noise of one $kind, $width x $l" $kit [sizer::limits::kit_corner $kit tt] 0 \
+        [list "vd d 0 $vds" "vg g 0 dc $vgs ac 1" "hout out 0 vd 1" \
+            "xm d g 0 0 [sizer::kit::instance $kit $kind $width $l]"] \
+        [list "noise v(out) vg dec 20 100 100k" "setplot noise2" "echo \"fig: noise = \$&inoise_total\""]
 }
 
 proc sizer::size::noise {kit kind width l current work jobs} {
     set dir [file join $work noise_${kind}_[format %.4g $width]]
     file delete -force $dir
-    sizer::spice::prepare $dir $kit [noise_deck $kit $kind $width $l $current]\n
+    sizer::spice::prepare $dir $kit [noise_deck $kit $kind $width $l $current]
     set figures [sizer::spice::figures [dict get [sizer::spice::run [list $dir] $jobs] $dir] noise]
     dict get $figures noise
 }
@@ -278,22 +277,22 @@ proc sizer::size::parallel_units {kit kind choices series current gmid} {
 }
 
 # PICKS OF THE FLOW
-# The lowest effective ratio at 10 mA draws the most I13.
+# The lowest effective ratio at the heavy load draws the most I13.
 proc sizer::size::i13_worst {rows} {
     sizer::pass::worst $rows ratio_1 min
 }
 
-# The least gate pole at 0.5 mA, as corner and frequency.
+# The least gate pole at the light load, as corner and frequency.
 proc sizer::size::gate_pole {rows} {
     set row [sizer::pass::worst $rows pole_0 min]
     list [dict get $row corner] [dict get $row pole_0]
 }
 
 # The budget point with the highest quiescent current at either load.
-proc sizer::size::iq_worst {points} {
+proc sizer::size::iq_worst {points loads} {
     set entries {}
     foreach point $points {
-        foreach index {0 1} load {0.5e-3 10e-3} {
+        foreach index {0 1} load $loads {
             lappend entries [list [dict get $point corner] [dict get $point bias] $load \
                 [lindex [dict get $point iq] $index]]
         }
@@ -336,10 +335,11 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
     set w [dict get $choices unit_w]
     set l [dict get $choices unit_l]
     set vout [sizer::kit::get $kit vout]
-    set limits [file join $sizer::root signoff [sizer::kit::get $kit limits].limits.toml]
-    set iq_limit [sizer::limits::spec_value $limits quiescent_current max]
-    set vref [dict get [sizer::limits::corner [sizer::limits::corners $limits] tt] params vref]
-    set result [dict create kit $kit choices $choices checks {}]
+    set iq_limit [sizer::limits::spec_value [sizer::limits::path $kit] quiescent_current max]
+    set vref [dict get [sizer::limits::kit_corner $kit tt] params vref]
+    set loads [sizer::limits::kit_loads $kit]
+    set heavy [lindex $loads end]
+    set result [dict create kit $kit choices $choices loads $loads checks {}]
 
     # output voltage, eq. (1) at unity feedback
     set beta 1.0
@@ -397,7 +397,7 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
     dict set result pair_needs [dict create gmid $need offset $offset_count noise $pair_count]
 
     # pass device, the M14 stack and the spread of I13
-    set pass [pass_width $kit $choices 10e-3]
+    set pass [pass_width $kit $choices $heavy]
     dict set result pass $pass
     lassign [m14_width $kit $choices [dict get $pass fingers] [file join $work pair] $jobs] m14 rows
     set stack [dict get $choices m14_stack]
@@ -411,8 +411,8 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
     dict set result worst $worst
     set high [expr {[dict get $worst i13_1] * (1 + 3 * [dict get $spread relative_1])}]
     check result i13_budget [at_most $high [dict get $choices i13_budget]] \
-        [format "I13 at 10 mA %.2f uA at %s and +3 sigma, at most %.2f uA" [expr {$high * 1e6}] \
-            [dict get $worst corner] [expr {[dict get $choices i13_budget] * 1e6}]]
+        [format "I13 at %s mA %.2f uA at %s and +3 sigma, at most %.2f uA" [sizer::pass::milliamps $heavy] \
+            [expr {$high * 1e6}] [dict get $worst corner] [expr {[dict get $choices i13_budget] * 1e6}]]
 
     # stages 2 and 3: sink, standing current of M11 and quiescent current together
     set stage3 [stage3 $kit $choices $shapes $rows $spread]
@@ -428,13 +428,13 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
             [format "largest sink %.2f uA at -3 sigma, I13 %.2f uA at +3 sigma" \
                 [expr {[dict get $point sink] * 1e6}] [expr {[dict get $point need] * 1e6}]]
         check result stage2_gain_$name [at_least [dict get $point gain] $floor] \
-            [format "stage-2 gain at 10 mA %.2f with M11 at %.2f uA, at least %g" \
+            [format "stage-2 gain at %s mA %.2f with M11 at %.2f uA, at least %g" [sizer::pass::milliamps $heavy] \
                 [dict get $point gain] [expr {[dict get $point i11] * 1e6}] $floor]
     }
     dict set result stage2 [dict get $stage3 nominal]
 
     # quiescent current on every corner, bias end and load
-    set highest [iq_worst [dict get $stage3 points]]
+    set highest [iq_worst [dict get $stage3 points] $loads]
     dict set result iq_worst $highest
     check result quiescent_current [iq_ok [lindex $highest 3] $iq_limit] \
         [format "%.2f uA at %s, %s bias and %g mA, at most %g uA" [expr {[lindex $highest 3] * 1e6}] \
@@ -468,12 +468,12 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
     }
     dict set result gains $gains
 
-    # gate pole at 0.5 mA, least over the corners
+    # gate pole at the light load, least over the corners
     dict set result gate_pole [gate_pole $rows]
 
     # headroom at the lowest input, ss_cold and ff_hot
     foreach corner {ss_cold ff_hot} {
-        headroom result $kit $corner $choices $shapes $currents $rows $vout $work
+        headroom result $kit $corner $choices $shapes $currents $rows $vout $loads $work
     }
 
     # offset
@@ -529,17 +529,16 @@ proc sizer::size::check {resultVar name ok text} {
 # The input pair's source with its body at ground, from an operating point of one
 # side: the tables hold VSB = 0 only, which would put the tail high by the body effect.
 proc sizer::size::tail_voltage {kit corner choices shapes current vref work} {
-    set facts [sizer::kit::corner $kit $corner]
+    set facts [sizer::limits::kit_corner $kit $corner]
     set shape [dict get $shapes M1]
     set width [expr {[dict get $shape parallel] * [dict get $choices unit_w]}]
     set length [expr {[dict get $shape series] * [dict get $choices unit_l]}]
     set dir [file join $work tail_$corner]
     file delete -force $dir
-    sizer::spice::prepare $dir $kit [join [list "* tail node, $corner" \
-        [sizer::kit::models $kit [dict get $facts process]] ".temp [dict get $facts temp]" \
-        "vd d 0 [dict get $facts vdd]" "vg g 0 $vref" "itail tail 0 $current" \
-        "xm d g tail 0 [sizer::kit::instance $kit nfet $width $length]" \
-        ".control" "op" "echo \"fig: tail = \$&v(tail)\"" ".endc" ".end"] \n]\n
+    sizer::spice::prepare $dir $kit [sizer::spice::deck "tail node, $corner" $kit $facts 0 \
+        [list "vd d 0 [dict get $facts vdd]" "vg g 0 $vref" "itail tail 0 $current" \
+            "xm d g tail 0 [sizer::kit::instance $kit nfet $width $length]"] \
+        [list "op" "echo \"fig: tail = \$&v(tail)\""]]
     dict get [sizer::spice::figures [dict get [sizer::spice::run [list $dir]] $dir] tail "tail run $corner"] tail
 }
 
@@ -548,10 +547,10 @@ proc sizer::size::tail_voltage {kit corner choices shapes current vref work} {
 # from its own operating point. The bias block is taken to
 # place the folding node and the mirror drains exactly one margin above their least
 # value, so M3 and M9 sit on the margin and the stages above them get the rest.
-proc sizer::size::headroom {resultVar kit corner choices shapes currents rows vout work} {
+proc sizer::size::headroom {resultVar kit corner choices shapes currents rows vout loads work} {
     upvar 1 $resultVar result
     set m [dict get $choices headroom_margin]
-    set vin [dict get [sizer::kit::corner $kit $corner] vdd]
+    set vin [dict get [sizer::limits::kit_corner $kit $corner] vdd]
     set ib2 [dict get $choices ib2]
     foreach name {M1 MT M3 M5 M7 M9 MB2} {
         set op($name) [device $kit $corner $choices $shapes $name [dict get $currents $name]]
@@ -569,7 +568,7 @@ proc sizer::size::headroom {resultVar kit corner choices shapes currents rows vo
     set row [lindex $rows [lsearch -index 1 $rows $corner]]
     set n12 [dict get $shapes M12 parallel]
     set n13 [dict get $shapes M13 parallel]
-    foreach index {0 1} load {0.5 10} {
+    foreach index {0 1} load [lmap load $loads {sizer::pass::milliamps $load}] {
         set i13 [dict get $row i13_$index]
         set i12 [expr {$i13 * $n12 / double($n13)}]
         set i11 [expr {$ib2 - $i12}]
@@ -616,6 +615,8 @@ proc sizer::size::report {result} {
     set choices [dict get $result choices]
     set unit [dict get $result unit]
     set pass [dict get $result pass]
+    set loads [dict get $result loads]
+    lassign [lmap load $loads {sizer::pass::milliamps $load}] light heavy
     set ua 1e6
     set lines [list "SIZES AND PREDICTED FIGURES, $kit"]
     lappend lines [format "unit transistor: W %.2f um, L %.2f um" [dict get $unit w] [dict get $unit l]]
@@ -635,7 +636,7 @@ proc sizer::size::report {result} {
         [dict get $choices mp_finger_w] [dict get $pass width]]
     lappend lines [format "M14: %d in series of %.2f um, drawn K %.0f" [dict get $choices m14_stack] \
         [dict get $result m14_width] [dict get $result k]]
-    lappend lines "corner   ratio@0.5mA ratio@10mA  I13@0.5mA(uA) I13@10mA(uA) VSG@10mA(V) VDSsat@10mA(V) gmP*roP@10mA gate pole@0.5mA(Hz)"
+    lappend lines "corner   ratio@${light}mA ratio@${heavy}mA  I13@${light}mA(uA) I13@${heavy}mA(uA) VSG@${heavy}mA(V) VDSsat@${heavy}mA(V) gmP*roP@${heavy}mA gate pole@${light}mA(Hz)"
     foreach row [dict get $result rows] {
         lappend lines [format "%-8s %11.0f %10.0f %14.3f %12.2f %11.3f %14.3f %12.2f %18.3g" [dict get $row corner] \
             [dict get $row ratio_0] [dict get $row ratio_1] [expr {[dict get $row i13_0] * $ua}] \
@@ -643,13 +644,13 @@ proc sizer::size::report {result} {
             [expr {[dict get $row gmp_1] / [dict get $row gdsp_1]}] [dict get $row pole_0]]
     }
     set spread [dict get $result spread]
-    lappend lines [format "I13 over %d mismatch samples at tt: sigma %.1f %% at 0.5 mA, %.1f %% at 10 mA" \
+    lappend lines [format "I13 over %d mismatch samples at tt: sigma %.1f %% at $light mA, %.1f %% at $heavy mA" \
         [dict get $spread count] [expr {100 * [dict get $spread relative_0]}] [expr {100 * [dict get $spread relative_1]}]]
     lassign [dict get $result gate_pole] corner pole
-    lappend lines [format "gate pole at 0.5 mA with vout held: least %.3g Hz at %s" $pole $corner]
+    lappend lines [format "gate pole at $light mA with vout held: least %.3g Hz at %s" $pole $corner]
 
     set stage3 [dict get $result stage3]
-    lappend lines [format "M13:M12 ratio %d (M12 %d x %d, M13 %d x %d), stage-2 gain floor at 10 mA %g%s" \
+    lappend lines [format "M13:M12 ratio %d (M12 %d x %d, M13 %d x %d), stage-2 gain floor at $heavy mA %g%s" \
         [dict get $stage3 ratio] [dict get $stage3 n12] [dict get $choices m12_series] \
         [expr {[dict get $stage3 n12] * [dict get $stage3 ratio]}] [dict get $choices m12_series] \
         [dict get $choices stage2_gain_min] [expr {[dict get $stage3 holds] ? "" : " (no drawing holds it)"}]]
@@ -657,12 +658,12 @@ proc sizer::size::report {result} {
     lappend lines "  corner   load(mA)  I12(uA)  I11(uA)   gain  out2 pole(Hz)  M13 into M14  gmP*roP  inner loop"
     foreach entry [dict get $result stage2] {
         lappend lines [format "  %-8s %8.1f %8.3f %8.3f %6.2f %14.3g %13.2f %8.2f %11.1f" [dict get $entry corner] \
-            [expr {[dict get $entry load] ? 10.0 : 0.5}] [expr {[dict get $entry i12] * $ua}] \
+            [expr {[lindex $loads [dict get $entry load]] * 1e3}] [expr {[dict get $entry i12] * $ua}] \
             [expr {[dict get $entry i11] * $ua}] [dict get $entry gain] [dict get $entry pole] \
             [dict get $entry stage3] [dict get $entry pass] [dict get $entry inner]]
     }
-    lappend lines "budget points at 10 mA: I13 at +3 sigma, the M13:M12 mirror at -3 sigma:"
-    lappend lines "  corner   bias     factor  IB2(uA)  need(uA)  sink(uA)  mirror sigma  I12(uA)  M11 standing(uA)  gain  Iq@0.5mA(uA)  Iq@10mA(uA)"
+    lappend lines "budget points at $heavy mA: I13 at +3 sigma, the M13:M12 mirror at -3 sigma:"
+    lappend lines "  corner   bias     factor  IB2(uA)  need(uA)  sink(uA)  mirror sigma  I12(uA)  M11 standing(uA)  gain  Iq@${light}mA(uA)  Iq@${heavy}mA(uA)"
     foreach point [dict get $stage3 points] {
         lappend lines [format "  %-8s %-8s %6.3f %8.2f %9.2f %9.2f %12.1f%% %8.3f %17.3f %5.2f %13.2f %12.2f" \
             [dict get $point corner] [dict get $point bias] [dict get $point factor] \
@@ -678,7 +679,6 @@ proc sizer::size::report {result} {
         if {[dict get $point corner] eq $corner && [dict get $point bias] eq $bias} { set at $point }
     }
     set factor [dict get $at factor]
-    set index [expr {$load > 1e-3}]
     set i13 [expr {$iq - [rest_current $choices $factor]}]
     set i12 [expr {$i13 / [dict get $stage3 ratio]}]
     lappend lines [format "current at the highest quiescent current, %s, %s bias, %g mA (uA):" $corner $bias [expr {$load * 1e3}]]
@@ -695,7 +695,8 @@ proc sizer::size::report {result} {
 
     set gains [dict get $result gains]
     lappend lines [format "predicted at tt: vout %.3f V (eq. (1)), stage 1 gain %.0f with gm1 %.1f uS" [dict get $result vout] [dict get $gains stage1] [expr {[dict get $gains gm1] * 1e6}]]
-    foreach index {0 1} load {0.5 10} {
+    foreach index {0 1} load $loads {
+        set load [expr {$load * 1e3}]
         set entry [dict get $gains $index]
         lappend lines [format "  at %4.1f mA: stage 2 %.2f (out2 pole %.3g Hz), M13 into M14 %.2f, subtractor (eq. (7)) %.5f,\
             A_Pdd %.2f, A_P %.2f (eq. (4), (5)), DC PSR %.1f dB (eq. (6))" $load \

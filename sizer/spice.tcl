@@ -17,6 +17,15 @@ proc sizer::spice::prepare {dir kit deck} {
     close $fh
 }
 
+# DECKS
+# Every generated deck: title, the models of the corner (a dict of the limits file)
+# with its passive corner, its temperature, then the circuit and the control block.
+proc sizer::spice::deck {title kit corner mismatch circuit control} {
+    set lines [list "* $title" {*}[split [sizer::kit::models $kit $corner $mismatch] \n] \
+        ".temp [dict get $corner temp]" {*}$circuit ".control" {*}$control ".endc" ".end"]
+    return [join $lines \n]\n
+}
+
 # RUNS
 # Runs each folder's deck.sp in batch mode, at most $jobs at once, one thread each.
 # Returns a dict of folder to output; a run that fails raises an error naming it.
@@ -76,22 +85,40 @@ proc sizer::spice::collect {fh dir} {
 }
 
 # FIGURES
-# Decks print each figure as "fig: name = value". Any other line that starts with
-# "fig:" is garbled, a figure missing from $names is an error, and so is a
-# simulator error line.
-proc sizer::spice::figures {text names {where "ngspice output"}} {
-    set found [dict create]
+# Decks print each figure as "fig: name = value ...". Any other line that starts
+# with "fig:" is garbled, and so is a line without exactly $count numbers. A
+# simulator error line fails the whole output. Returns name, values and line of
+# every figure line, in order.
+proc sizer::spice::parse {text where {count 1}} {
+    set found {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error\y} $line] || [string match -nocase "*simulation(s) aborted*" $line]} {
             error "$where: ngspice error: $line"
         }
         if {![string match "fig:*" $line]} continue
-        if {![regexp {^fig: ([a-z0-9_]+) = (\S+)\s*$} $line -> name value]
-                || ![string is double -strict $value]
-                || [regexp -nocase {nan|inf} $value]} {
+        set values {}
+        if {[regexp {^fig: ([a-z0-9_]+) = (.*)$} $line -> name tail]} {
+            set values [regexp -all -inline {\S+} $tail]
+        }
+        if {[llength $values] != $count} {
             error "$where: garbled figure line: $line"
         }
-        dict set found $name $value
+        foreach value $values {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "$where: garbled figure line: $line"
+            }
+        }
+        lappend found [list $name $values $line]
+    }
+    return $found
+}
+
+# One value a figure, as a dict; every name of $names must be there.
+proc sizer::spice::figures {text names {where "ngspice output"}} {
+    set found [dict create]
+    foreach record [parse $text $where] {
+        lassign $record name values
+        dict set found $name [lindex $values 0]
     }
     foreach name $names {
         if {![dict exists $found $name]} {
@@ -102,24 +129,13 @@ proc sizer::spice::figures {text names {where "ngspice output"}} {
 }
 
 # Lines "fig: name = v1 v2 ..." that repeat, each with $count numbers, as a list.
+# A figure line of another name is garbled.
 proc sizer::spice::records {text name count where} {
     set records {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\y} $line]} {
-            error "$where: ngspice error: $line"
-        }
-        if {![string match "fig:*" $line]} continue
-        set values {}
-        if {[regexp "^fig: $name = (.*)\$" $line -> tail]} {
-            set values [regexp -all -inline {\S+} $tail]
-        }
-        if {[llength $values] != $count} {
+    foreach record [parse $text $where $count] {
+        lassign $record figure values line
+        if {$figure ne $name} {
             error "$where: garbled figure line: $line"
-        }
-        foreach value $values {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-                error "$where: garbled figure line: $line"
-            }
         }
         lappend records $values
     }

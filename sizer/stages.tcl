@@ -64,7 +64,7 @@ proc sizer::size::stage2 {kit corner choices shapes ib2 i12} {
 }
 
 # BUDGET POINT
-# One corner at one bias factor, at 10 mA: I13 at +3 sigma of the mirror run's
+# One corner at one bias factor, at the heavy load: I13 at +3 sigma of the mirror run's
 # spread, and the M13:M12 mirror at -3 sigma, so M12 takes the most of IB2 that it
 # can. The largest sink is IB2 times the ratio, with the mirror's error.
 proc sizer::size::budget_point {kit choices shapes row spread bias factor} {
@@ -107,7 +107,7 @@ proc sizer::size::budget_ok {point floor} {
 # M12 and M13 are stacks of the same series count. For each M12 count the ratio
 # rises until every budget point meets the sink and the stage-2 gain floor; the
 # gain rises with the ratio, so the first ratio that holds is that count's best.
-# Of those, the drawing with the highest least out2 pole at 0.5 mA is taken,
+# Of those, the drawing with the highest least out2 pole at the light load is taken,
 # because M12 carries only I13 over the ratio there and M13's gate loads out2.
 # Without a drawing that holds, the one with the highest least gain is returned,
 # marked as not holding.
@@ -177,7 +177,7 @@ proc sizer::size::drawing {kit choices shapes rows spread floor} {
 }
 
 # Stage 2 at the nominal bias and no mismatch, both loads, every corner, with the
-# inner loop that it closes at 10 mA: stage 2, M13 into the M14 diode, and MP's gm
+# inner loop that it closes at the heavy load: stage 2, M13 into the M14 diode, and MP's gm
 # into its own ro.
 proc sizer::size::stage2_nominal {kit choices shapes rows} {
     set ratio [expr {[dict get $shapes M13 parallel] / double([dict get $shapes M12 parallel])}]
@@ -202,6 +202,6 @@ proc sizer::size::stage2_nominal {kit choices shapes rows} {
 proc sizer::size::i13_spread {kit choices fingers m14_width rows samples work jobs} {
     set netlist [pair_netlist $kit $choices $fingers $m14_width [file join $work pair.spice]]
     set row [lindex $rows [lsearch -index 1 $rows tt]]
-    set corner [dict merge [sizer::kit::corner $kit tt] [dict create name tt]]
+    set corner [sizer::limits::kit_corner $kit tt]
     sizer::pass::mismatch_spread $kit $corner $netlist [sizer::kit::get $kit vout] $row $samples $work $jobs
 }

@@ -15,7 +15,7 @@ proc sizer::table::kind {kit device} {
 }
 
 proc sizer::table::path {kit corner kind l {sweep vgs}} {
-    sizer::kit::corner $kit $corner
+    sizer::limits::kit_corner $kit $corner
     set name [format "%s_L%g" $kind $l]
     if {$sweep eq "vds"} { append name _vds }
     return [file join $sizer::root build tables $kit $corner $name.tbl]
@@ -25,7 +25,7 @@ proc sizer::table::path {kit corner kind l {sweep vgs}} {
 # Sources sit at ground with VSB = 0. A pfet is driven with negative gate and drain
 # voltages, and its table holds magnitudes, so both kinds read in the same sense.
 proc sizer::table::deck {kit corner kind l {sweep vgs}} {
-    set facts [sizer::kit::corner $kit $corner]
+    set facts [sizer::limits::kit_corner $kit $corner]
     set device [sizer::kit::get $kit $kind]
     set width [sizer::kit::get $kit width]
     lassign [sizer::kit::get $kit probe] letter params
@@ -39,22 +39,19 @@ proc sizer::table::deck {kit corner kind l {sweep vgs}} {
     foreach param $params {
         lappend probes "@$letter.xm.$letter$device\[$param\]"
     }
-    set lines [list "* $sweep sweep, $kit $corner $device L=$l" \
-        [sizer::kit::models $kit [dict get $facts process]] \
-        ".temp [dict get $facts temp]" \
+    set circuit [list \
         "vd d 0 [expr {$sign * $low / 2.0}]" \
         "vg g 0 0" \
-        "xm d g 0 0 [sizer::kit::instance $kit $kind $width $l]" \
-        ".control" \
-        "save [join $probes]"]
+        "xm d g 0 0 [sizer::kit::instance $kit $kind $width $l]"]
+    set control [list "save [join $probes]"]
     if {$sweep eq "vgs"} {
-        lappend lines "dc vg 0 [expr {$sign * $top}] [expr {$sign * 0.01}]"
+        lappend control "dc vg 0 [expr {$sign * $top}] [expr {$sign * 0.01}]"
     } else {
-        lappend lines "dc vd [expr {$sign * 0.1}] [expr {$sign * $vdd}] [expr {$sign * 0.01}]\
+        lappend control "dc vd [expr {$sign * 0.1}] [expr {$sign * $vdd}] [expr {$sign * 0.01}]\
             vg [expr {$sign * 0.2}] [expr {$sign * $vdd}] [expr {$sign * 0.02}]"
     }
-    lappend lines "wrdata sweep.txt [join $probes]" ".endc" ".end"
-    return [join $lines \n]\n
+    lappend control "wrdata sweep.txt [join $probes]"
+    sizer::spice::deck "$sweep sweep, $kit $corner $device L=$l" $kit $facts 0 $circuit $control
 }
 
 # Rows from the wrdata file of a sweep. wrdata writes the scale before each vector;
@@ -66,7 +63,7 @@ proc sizer::table::convert {file kit corner kind l sweep} {
     if {![file readable $file]} {
         error "sweep output not found: $file"
     }
-    set facts [sizer::kit::corner $kit $corner]
+    set facts [sizer::limits::kit_corner $kit $corner]
     set width [sizer::kit::get $kit width]
     set caps [llength [sizer::kit::get $kit gate_caps]]
     set count [expr {2 * (4 + $caps)}]
@@ -246,7 +243,7 @@ proc sizer::table::build {kits jobs} {
     set runs {}
     foreach kit $kits {
         set lmin [sizer::kit::get $kit lmin]
-        foreach corner [dict keys [sizer::kit::get $kit corners]] {
+        foreach corner [sizer::limits::corner_names $kit] {
             foreach kind {nfet pfet} {
                 foreach l [sizer::kit::get $kit lengths] {
                     lappend runs [list $kit $corner $kind $l vgs]
@@ -267,7 +264,7 @@ proc sizer::table::build {kits jobs} {
 
     foreach run $runs dir $dirs {
         lassign $run kit corner kind l sweep
-        set facts [sizer::kit::corner $kit $corner]
+        set facts [sizer::limits::kit_corner $kit $corner]
         set rows [convert [file join $dir sweep.txt] $kit $corner $kind $l $sweep]
         variable columns
         variable vds_columns

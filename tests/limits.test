@@ -87,4 +87,77 @@ test spec-value-other-row {a key of another row is not taken} -body {
     sizer::limits::spec_value [spec_file other "\[\[spec\]\]\nname = \"alpha\"\nmin = 1\n\n\[\[spec\]\]\nname = \"beta\"\nmax = 2\n"] alpha max
 } -returnCodes error -match glob -result {*no max for the row alpha}
 
+# ARRAYS AND LOADS
+test limits-array-inline {an inline table with arrays splits only between its keys} -body {
+    sizer::limits::value test 1 {{iload = [0.5e-3, 1e-3, 3e-3, 10e-3], cload = 100e-12, names = ["a, b", "c"]}}
+} -result {iload {0.5e-3 1e-3 3e-3 10e-3} cload 100e-12 names {{a, b} c}}
+
+test limits-array-empty {an empty array is an empty list} -body {
+    sizer::limits::value test 1 {[ ]}
+} -result {}
+
+test limits-array-no-comma {an array without commas fails with its line} -body {
+    sizer::limits::value test 7 {{iload = [0.5e-3 10e-3]}}
+} -returnCodes error -result {test:7: garbled array: [0.5e-3 10e-3]}
+
+test limits-array-open {an array that is not closed fails} -body {
+    sizer::limits::value test 7 {{iload = [0.5e-3, 10e-3}}
+} -returnCodes error -result {test:7: garbled array: [0.5e-3, 10e-3}
+
+foreach kit {sky130 ihp} {
+    test limits-loads-$kit "the $kit load points come from the quiescent_current row" -body {
+        sizer::limits::kit_loads $kit
+    } -result {0.5e-3 10e-3}
+}
+
+# A limits file with the quiescent_current row's at replaced.
+proc loads_file {name at} {
+    spec_file $name "\[\[spec\]\]\nname = \"quiescent_current\"\nmax = 30\nat = $at\n"
+}
+
+test loads-row-missing {a limits file without the quiescent_current row fails and names both} -body {
+    sizer::limits::loads [spec_file loads_none "\[\[spec\]\]\nname = \"offset\"\nat = {iload = 0.5e-3}\n"]
+} -returnCodes error -match glob -result {*limits_loads_none/limits.toml: no quiescent_current row}
+
+test loads-at-missing {a quiescent_current row without at fails} -body {
+    sizer::limits::loads [spec_file loads_no_at "\[\[spec\]\]\nname = \"quiescent_current\"\nmax = 30\n"]
+} -returnCodes error -match glob -result {*limits.toml: the quiescent_current row has no at}
+
+test loads-iload-missing {an at without iload fails} -body {
+    sizer::limits::loads [loads_file loads_no_iload {{cload = 100e-12}}]
+} -returnCodes error -match glob -result {*limits.toml:4: the at of quiescent_current has no iload}
+
+test loads-garbled-array {a garbled load array fails and names the file and line} -body {
+    sizer::limits::loads [loads_file loads_garbled {{iload = [0.5e-3; 10e-3]}}]
+} -returnCodes error -match glob -result {*limits_loads_garbled/limits.toml:4: garbled array: \[0.5e-3; 10e-3\]}
+
+test loads-garbled-number {a load that is not a number fails} -body {
+    sizer::limits::loads [loads_file loads_word {{iload = [0.5e-3, 10m]}}]
+} -returnCodes error -match glob -result {*limits.toml:4: garbled array: \[0.5e-3, 10m\]}
+
+test loads-one {a single load fails} -body {
+    sizer::limits::loads [loads_file loads_one {{iload = 10e-3}}]
+} -returnCodes error -match glob -result {*limits.toml: the iload of quiescent_current must be a light and a heavy load in A: 10e-3}
+
+test loads-three {three loads fail} -body {
+    sizer::limits::loads [loads_file loads_three {{iload = [0.5e-3, 1e-3, 10e-3]}}]
+} -returnCodes error -match glob -result {*must be a light and a heavy load in A: 0.5e-3 1e-3 10e-3}
+
+test loads-order {a heavy load first fails} -body {
+    sizer::limits::loads [loads_file loads_order {{iload = [10e-3, 0.5e-3]}}]
+} -returnCodes error -match glob -result {*must be a light and a heavy load in A: 10e-3 0.5e-3}
+
+test loads-equal {two equal loads fail} -body {
+    sizer::limits::loads [loads_file loads_equal {{iload = [10e-3, 10e-3]}}]
+} -returnCodes error -match glob -result {*must be a light and a heavy load in A: 10e-3 10e-3}
+
+test loads-zero {a light load of zero fails, one just above passes} -body {
+    list [catch {sizer::limits::loads [loads_file loads_zero {{iload = [0, 10e-3]}}]}] \
+        [sizer::limits::loads [loads_file loads_small {{iload = [1e-9, 10e-3]}}]]
+} -result {1 {1e-9 10e-3}}
+
+test loads-not-table {an at that is not an inline table fails} -body {
+    sizer::limits::loads [loads_file loads_scalar {"10e-3"}]
+} -returnCodes error -match glob -result {*limits.toml:4: the at of quiescent_current is not an inline table: "10e-3"}
+
 cleanupTests

@@ -1,8 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set netlist [file join $root build netlist sim ldo_pass_sky130.spice]
-set corners [sizer::limits::corners [file join $root signoff ldo_sky130.limits.toml]]
-set tt [sizer::limits::corner $corners tt]
+set tt [sizer::limits::kit_corner sky130 tt]
 
 # INPUTS THAT MUST FAIL
 test mirror-missing-netlist {a missing netlist stops the run} -body {
@@ -10,11 +9,11 @@ test mirror-missing-netlist {a missing netlist stops the run} -body {
 } -returnCodes error -match glob -result {*netlist not found*}
 
 test mirror-garbled-line {a garbled figure line is refused} -body {
-    sizer::pass::mirror_row tt "fig: imp_0 = 5e-4\nfig: i13_0 = 0.45u0\n"
+    sizer::pass::mirror_row sky130 tt "fig: imp_0 = 5e-4\nfig: i13_0 = 0.45u0\n"
 } -returnCodes error -match glob -result {*garbled figure line*}
 
 test mirror-missing-figure {a run that printed too few figures is refused} -body {
-    sizer::pass::mirror_row tt "fig: imp_0 = 5e-4\nfig: i13_0 = 4.5e-7\n"
+    sizer::pass::mirror_row sky130 tt "fig: imp_0 = 5e-4\nfig: i13_0 = 4.5e-7\n"
 } -returnCodes error -match glob -result {*missing*}
 
 test mirror-simulator-error {an ngspice error line is refused} -body {
@@ -30,7 +29,7 @@ test mirror-wrong-current {a run whose MP current missed the load is refused} -b
     foreach index {0 1} imp {5.2e-4 1e-2} {
         append text "fig: imp_$index = $imp\nfig: i13_$index = 1e-6\nfig: vsg_$index = 1\nfig: vdsat_$index = 0.2\nfig: gmp_$index = 0.1\nfig: gdsp_$index = 0.01\nfig: g14_$index = 1e-5\nfig: pole_$index = 5e5\n"
     }
-    sizer::pass::mirror_row tt $text
+    sizer::pass::mirror_row sky130 tt $text
 } -returnCodes error -match glob -result {*not 0.5e-3 A*}
 
 # CURRENT MATCH
@@ -44,44 +43,48 @@ proc mirror_text {imp_0 imp_1 {i13_0 5e-7} {i13_1 1e-5}} {
 }
 
 test mirror-light-over {1.1 % over 0.5 mA is refused} -body {
-    sizer::pass::mirror_row tt [mirror_text 5.055e-4 10e-3]
+    sizer::pass::mirror_row sky130 tt [mirror_text 5.055e-4 10e-3]
 } -returnCodes error -result {mirror run tt: MP carries 5.055e-4 A, not 0.5e-3 A}
 
 test mirror-light-under {1.1 % under 0.5 mA is refused} -body {
-    sizer::pass::mirror_row tt [mirror_text 4.945e-4 10e-3]
+    sizer::pass::mirror_row sky130 tt [mirror_text 4.945e-4 10e-3]
 } -returnCodes error -result {mirror run tt: MP carries 4.945e-4 A, not 0.5e-3 A}
 
 test mirror-heavy-over {1.1 % over 10 mA is refused} -body {
-    sizer::pass::mirror_row tt [mirror_text 5e-4 10.11e-3]
+    sizer::pass::mirror_row sky130 tt [mirror_text 5e-4 10.11e-3]
 } -returnCodes error -result {mirror run tt: MP carries 10.11e-3 A, not 10e-3 A}
 
 test mirror-heavy-under {1.1 % under 10 mA is refused} -body {
-    sizer::pass::mirror_row tt [mirror_text 5e-4 9.89e-3]
+    sizer::pass::mirror_row sky130 tt [mirror_text 5e-4 9.89e-3]
 } -returnCodes error -result {mirror run tt: MP carries 9.89e-3 A, not 10e-3 A}
 
 test mirror-within-one-way {0.9 % over 0.5 mA and 0.9 % under 10 mA pass} -body {
     # 5.045e-4 / 5e-7 = 1009, 9.91e-3 / 1e-5 = 991
-    set row [sizer::pass::mirror_row tt [mirror_text 5.045e-4 9.91e-3]]
+    set row [sizer::pass::mirror_row sky130 tt [mirror_text 5.045e-4 9.91e-3]]
     list [format %.1f [dict get $row ratio_0]] [format %.1f [dict get $row ratio_1]]
 } -result {1009.0 991.0}
 
 test mirror-within-other-way {0.9 % under 0.5 mA and 0.9 % over 10 mA pass} -body {
     # 4.955e-4 / 5e-7 = 991, 10.09e-3 / 1e-5 = 1009
-    set row [sizer::pass::mirror_row tt [mirror_text 4.955e-4 10.09e-3]]
+    set row [sizer::pass::mirror_row sky130 tt [mirror_text 4.955e-4 10.09e-3]]
     list [format %.1f [dict get $row ratio_0]] [format %.1f [dict get $row ratio_1]]
 } -result {991.0 1009.0}
 
 test mirror-zero-i13-light {an I13 of zero at 0.5 mA is refused} -body {
-    sizer::pass::mirror_row tt [mirror_text 5e-4 10e-3 0 1e-5]
+    sizer::pass::mirror_row sky130 tt [mirror_text 5e-4 10e-3 0 1e-5]
 } -returnCodes error -result {mirror run tt: I13 is 0 A at 0.5e-3 A}
 
 test mirror-zero-i13-heavy {an I13 of zero at 10 mA is refused} -body {
-    sizer::pass::mirror_row tt [mirror_text 5e-4 10e-3 5e-7 0.0]
+    sizer::pass::mirror_row sky130 tt [mirror_text 5e-4 10e-3 5e-7 0.0]
 } -returnCodes error -result {mirror run tt: I13 is 0.0 A at 10e-3 A}
 
 test mirror-zero-pole {a gate pole of zero from the .ac run is refused} -body {
-    sizer::pass::mirror_row tt [string map {"pole_1 = 5e5" "pole_1 = 0"} [mirror_text 5e-4 10e-3]]
+    sizer::pass::mirror_row sky130 tt [string map {"pole_1 = 5e5" "pole_1 = 0"} [mirror_text 5e-4 10e-3]]
 } -returnCodes error -result {mirror run tt: pole is 0 at 10e-3 A}
+
+test mirror-milliamps {load currents print in mA as the reports name them} -body {
+    lmap load [concat [sizer::limits::kit_loads sky130] 1.25e-3] { sizer::pass::milliamps $load }
+} -result {0.5 10 1.25}
 
 # SAMPLES
 test mirror-sample-garbled {a mismatch sample with a value missing is refused} -body {
@@ -151,11 +154,11 @@ test edge-width-no-crossing {a sweep that never reaches 0.2 V fails} -body {
 test mirror-ratio-direct {effective ratio at tt against two direct operating points} -body {
     set dir [scratch mirror_tt]
     sizer::spice::prepare $dir sky130 [sizer::pass::mirror_deck sky130 $tt $netlist 1.5]
-    set row [sizer::pass::mirror_row tt [dict get [sizer::spice::run [list $dir]] $dir]]
+    set row [sizer::pass::mirror_row sky130 tt [dict get [sizer::spice::run [list $dir]] $dir]]
     set i13 [dict get $row i13_1]
 
     set direct [scratch mirror_direct]
-    set deck [join [list "* direct operating point" [sizer::kit::models sky130 tt] \
+    set deck [join [list "* direct operating point" [sizer::kit::models sky130 $tt] \
         ".include $netlist" ".temp 27" "vin vin 0 1.8" "vout vout 0 1.5" \
         "isink gate 0 $i13" "xdut vin gate vout ldo_pass_sky130" \
         ".control" "op" "echo \"fig: imp = \$&i(vout)\"" ".endc" ".end"] \n]
@@ -166,7 +169,7 @@ test mirror-ratio-direct {effective ratio at tt against two direct operating poi
     set choices [sizer::size::choices sky130]
     set l [dict get $choices mp_l]
     set stack [expr {int([dict get $choices m14_stack])}]
-    set lines [list "* MP and M14 from the design choices" [sizer::kit::models sky130 tt] ".temp 27" \
+    set lines [list "* MP and M14 from the design choices" [sizer::kit::models sky130 $tt] ".temp 27" \
         "vin vin 0 1.8" "vout vout 0 1.5" "vgate gate 0 [expr {1.8 - [dict get $row vsg_1]}]" \
         "xmp vout gate vin vin [sizer::kit::instance sky130 pfet [dict get $choices mp_finger_w] $l] m=[dict get $choices mp_fingers]"]
     set top vin

@@ -142,7 +142,7 @@ test pair-ss-cold-direct {predicted I13 at ss_cold and 10 mA against a direct ru
     set row [lindex $rows [lsearch -index 1 $rows ss_cold]]
     set i13 [dict get $row i13_1]
     set dir [file join $work direct]
-    sizer::spice::prepare $dir sky130 [join [list "* direct pair" [sizer::kit::models sky130 ss] \
+    sizer::spice::prepare $dir sky130 [join [list "* direct pair" [sizer::kit::models sky130 [sizer::limits::kit_corner sky130 ss_cold]] \
         ".include [file join $work pair.spice]" ".temp -40" "vin vin 0 1.7" "vout vout 0 1.5" \
         "isink gate 0 $i13" "xdut vin gate vout ldo_pass_sky130" ".control" "op" \
         "echo \"fig: imp = \$&i(vout)\"" ".endc" ".end"] \n]\n
@@ -160,7 +160,7 @@ test pair-noise-direct {predicted pair noise against a .noise run of the pair} -
     set predicted [expr {sqrt(2) * [sizer::size::noise sky130 nfet $width $l 2e-6 $work 1]}]
     set point [sizer::table::lookup [sizer::table::get sky130 tt nfet $l] id_w [expr {2e-6 / $width}]]
     set dir [file join $work pair]
-    sizer::spice::prepare $dir sky130 [join [list "* pair noise" [sizer::kit::models sky130 tt] ".temp 27" \
+    sizer::spice::prepare $dir sky130 [join [list "* pair noise" [sizer::kit::models sky130 [sizer::limits::kit_corner sky130 tt]] ".temp 27" \
         "vg1 g1 0 dc 1.0 ac 1" "vg2 g2 0 dc 1.0" "itail tail 0 4u" \
         "vd1 top d1 0" "vd2 top d2 0" "vsupply top 0 [expr {0.85 + 1.0 - [dict get $point vgs]}]" \
         "x1 d1 g1 tail 0 sky130_fd_pr__nfet_01v8 W=$width L=$l" \
@@ -204,8 +204,9 @@ test iq-worst-orders {the highest quiescent current of every point and load, in 
     set a {corner ss_cold bias high iq {18.6e-6 29.1e-6}}
     set b {corner tt bias nominal iq {13.6e-6 22.8e-6}}
     set c {corner ff_hot bias high iq {31.0e-6 28.0e-6}}
-    list [lrange [sizer::size::iq_worst [list $a $b]] 0 2] [lrange [sizer::size::iq_worst [list $b $a]] 0 2] \
-         [lrange [sizer::size::iq_worst [list $a $c]] 0 2] [lrange [sizer::size::iq_worst [list $c $a]] 0 2]
+    set loads [sizer::limits::kit_loads sky130]
+    list [lrange [sizer::size::iq_worst [list $a $b] $loads] 0 2] [lrange [sizer::size::iq_worst [list $b $a] $loads] 0 2] \
+         [lrange [sizer::size::iq_worst [list $a $c] $loads] 0 2] [lrange [sizer::size::iq_worst [list $c $a] $loads] 0 2]
 } -result {{ss_cold high 10e-3} {ss_cold high 10e-3} {ff_hot high 0.5e-3} {ff_hot high 0.5e-3}}
 
 test headroom-least-orders {the least headroom spare of the verdicts, in both orders} -body {
@@ -296,7 +297,7 @@ test stage2-direct {predicted stage-2 gain and out2 pole against a direct run} -
     set choices [dict merge $sky130 {unit_w 1.0 unit_l 1.0}]
     set predicted [sizer::size::stage2 sky130 tt $choices $shapes 3e-6 0.5e-6]
     set dir [scratch stage2]
-    sizer::spice::prepare $dir sky130 [join [list "* stage 2 direct" [sizer::kit::models sky130 tt] ".temp 27" \
+    sizer::spice::prepare $dir sky130 [join [list "* stage 2 direct" [sizer::kit::models sky130 [sizer::limits::kit_corner sky130 tt]] ".temp 27" \
         "vdd vdd 0 1.8" "ib vdd out2 3u" "vgate gate 0 0.9" "vx1 x1 0 dc 0.5 ac 1" "v12 out2 d12 0" \
         "x12 d12 out2 0 0 [sizer::kit::instance sky130 nfet 1 1]" \
         "x11 out2 x1 0 0 [sizer::kit::instance sky130 nfet 2 4]" \
@@ -318,7 +319,7 @@ test gate-pole-direct {predicted gate pole at ff_cold and 0.5 mA against a direc
     set rows [sizer::size::pair_rows sky130 $sky130 [dict get $sky130 mp_fingers] [dict get $sky130 m14_w] $work 2]
     set row [lindex $rows [lsearch -index 1 $rows ff_cold]]
     set dir [file join $work direct]
-    sizer::spice::prepare $dir sky130 [join [list "* gate pole direct" [sizer::kit::models sky130 ff] \
+    sizer::spice::prepare $dir sky130 [join [list "* gate pole direct" [sizer::kit::models sky130 [sizer::limits::kit_corner sky130 ff_cold]] \
         ".include [file join $work pair.spice]" ".temp -40" "vin vin 0 1.98" "vout vout 0 1.5" \
         "isink gate 0 dc [dict get $row i13_0] ac 1" "xdut vin gate vout ldo_pass_sky130" ".control" "op" \
         "echo \"fig: imp = \$&i(vout)\"" "ac dec 50 100 1g" "let z = mag(v(gate))" \

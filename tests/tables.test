@@ -23,14 +23,14 @@ proc spill {path text} {
 # come from an operating point, gm and gds from steps of 5 mV on the gate and the
 # drain, and the gate capacitance from an .ac at 1 MHz as -imag(i(vg)) / (2 pi f).
 proc direct {kit corner kind l vgs vds name} {
-    set facts [sizer::kit::corner $kit $corner]
+    set facts [sizer::limits::kit_corner $kit $corner]
     set device [sizer::kit::get $kit $kind]
     set width [sizer::kit::get $kit width]
     lassign [sizer::kit::get $kit probe] letter params
     set sign [expr {$kind eq "pfet" ? -1 : 1}]
     set step 0.005
     set lines [list "* direct point, $kit $corner $device L=$l" \
-        [sizer::kit::models $kit [dict get $facts process]] ".temp [dict get $facts temp]" \
+        [sizer::kit::models $kit $facts] ".temp [dict get $facts temp]" \
         "vd d 0 [expr {$sign * $vds}]" "vg g 0 dc [expr {$sign * $vgs}] ac 1" \
         "xm d g 0 0 [sizer::kit::instance $kit $kind $width $l]" \
         ".control" "op" "echo \"fig: id = \$&i(vd)\"" \
@@ -337,7 +337,8 @@ test table-gmid-terminal {gm/ID from 8 up is the slope of ln(ID/W) within 2 %} -
 test table-gmid-bound {gm/ID never exceeds q/kT at any corner's temperature} -body {
     set over {}
     foreach kit {sky130 ihp} {
-        dict for {corner facts} [sizer::kit::get $kit corners] {
+        foreach facts [sizer::limits::kit_corners $kit] {
+            set corner [dict get $facts name]
             set bound [expr {11604.5 / ([dict get $facts temp] + 273.15)}]
             foreach kind {nfet pfet} {
                 foreach l [sizer::kit::get $kit lengths] {
