@@ -38,7 +38,7 @@ build/gds/%.gds: layout/sky130/%.tcl layout/sky130/build.tcl layout/sky130/paint
 # gm/ID tables of both kits at every corner
 tables: build/tables/.done
 
-build/tables/.done: bin/make_tables sizer/tables.tcl sizer/kit.tcl sizer/spice.tcl
+build/tables/.done: bin/make_tables sizer/tables.tcl sizer/kit.tcl sizer/spice.tcl sizer/limits.tcl $(wildcard signoff/*.limits.toml)
 	tclsh bin/make_tables --jobs $(JOBS)
 	@touch $@
 
@@ -47,7 +47,7 @@ build/tables/.done: bin/make_tables sizer/tables.tcl sizer/kit.tcl sizer/spice.t
 # design/KIT.unmet are known misses
 sizes: build/sizes.done
 
-build/sizes.done: build/tables/.done bin/size_ldo xschem/draw.tcl $(wildcard sizer/*.tcl design/sky130.tcl design/ihp.tcl design/*.unmet tables/*/mismatch.txt)
+build/sizes.done: build/tables/.done bin/size_ldo xschem/draw.tcl $(wildcard sizer/*.tcl design/sky130.tcl design/ihp.tcl design/*.unmet tables/*/mismatch.txt signoff/*.limits.toml)
 	@rm -f $@
 	for kit in $(KITS); do \
 	    tclsh bin/size_ldo --kit $$kit --jobs $(JOBS) --known design/$$kit.unmet --params build/$$kit/params.tcl || exit 1; \

@@ -70,16 +70,12 @@ proc sizer::op::probe {kit path model parameter} {
 # prints "fig: device = index vds vdsat id", with the kit's names of those values.
 proc sizer::op::deck {kit corner netlist cell load devices} {
     lassign [lindex [sizer::kit::get $kit probe] 1] id - - vdsat
-    set vref [dict get $corner params vref]
-    set lines [list "* operating point of $cell, [dict get $corner name], [format %g [expr {$load * 1e3}]] mA" \
-        [sizer::kit::models $kit [dict get $corner process]] \
-        ".include [file normalize $netlist]" \
-        ".temp [dict get $corner temp]" \
+    set circuit [list ".include [file normalize $netlist]" \
         "vin vin 0 [dict get $corner vdd]" \
-        "vref vref 0 $vref" \
+        "vref vref 0 [dict get $corner params vref]" \
         "iload vout 0 $load" \
-        "xdut vin vout vout vref 0 $cell" \
-        ".control" "op" \
+        "xdut vin vout vout vref 0 $cell"]
+    set control [list "op" \
         "echo \"fig: vout = \$&v(vout)\"" \
         "let iq = -i(vin) - $load" \
         "echo \"fig: iq = \$&iq\"" \
@@ -91,14 +87,14 @@ proc sizer::op::deck {kit corner netlist cell load devices} {
         lassign $device path model
         set names {}
         foreach parameter [list vds $vdsat $id] {
-            lappend lines "let p$parameter = [probe $kit $path $model $parameter]"
+            lappend control "let p$parameter = [probe $kit $path $model $parameter]"
             lappend names "\$&p$parameter"
         }
-        lappend lines "echo \"fig: device = $index [join $names { }]\""
+        lappend control "echo \"fig: device = $index [join $names { }]\""
         incr index
     }
-    lappend lines ".endc" ".end"
-    return [join $lines \n]\n
+    sizer::spice::deck "operating point of $cell, [dict get $corner name], [sizer::pass::milliamps $load] mA" \
+        $kit $corner 0 $circuit $control
 }
 
 # Figures of one run: a dict with vout, iq, gate, x1, out2 and devices, a list of
@@ -288,7 +284,7 @@ proc sizer::op::section {kit devices results} {
         "|---|---|---|---|---|---|---|---|"]
     foreach result $results {
         lassign $result corner load figures
-        lappend text [format "| %s | %g | %.4f | %.2f | %.2f | %.3f | %.3f | %.3f |" $corner [expr {$load * 1e3}] \
+        lappend text [format "| %s | %s | %.4f | %.2f | %.2f | %.3f | %.3f | %.3f |" $corner [sizer::pass::milliamps $load] \
             [dict get $figures vout] [expr {[dict get $figures iq] * 1e6}] \
             [expr {[i13 $devices $figures] * 1e6}] [dict get $figures gate] [dict get $figures x1] [dict get $figures out2]]
     }
@@ -303,8 +299,8 @@ proc sizer::op::section {kit devices results} {
         if {$path ne ""} { set name $path/$name }
         set saturated [expr {$spare >= 0 ? "yes" : "no"}]
         if {$spare < 0} { lappend unsaturated $name }
-        lappend text [format "| %s | %.3f | %.3f | %.0f | %s | %g | %s |" $name [expr {abs($vds)}] [expr {abs($vdsat)}] \
-            [expr {$spare * 1e3}] $corner [expr {$load * 1e3}] $saturated]
+        lappend text [format "| %s | %.3f | %.3f | %.0f | %s | %s | %s |" $name [expr {abs($vds)}] [expr {abs($vdsat)}] \
+            [expr {$spare * 1e3}] $corner [sizer::pass::milliamps $load] $saturated]
     }
     lappend text ""
     if {[llength $unsaturated]} {
@@ -334,18 +330,15 @@ proc sizer::op::document {sections command commit} {
 #   subtractor  out2 and vout held, a source on vin: the MP gate over vin at 1 Hz
 #   psr         closed loop, a source on vin: vout over vin at 10 Hz
 proc sizer::op::ac_deck {kit corner netlist cell load bench} {
-    set lines [list "* $bench of $cell, [dict get $corner name], [format %g [expr {$load * 1e3}]] mA" \
-        [sizer::kit::models $kit [dict get $corner process]] \
-        ".include [file normalize $netlist]" \
-        ".temp [dict get $corner temp]" \
+    set circuit [list ".include [file normalize $netlist]" \
         "vref vref 0 [dict get $corner params vref]" \
         "iload vout 0 $load"]
     set vdd [dict get $corner vdd]
     switch -- $bench {
         gains {
-            lappend lines "vin vin 0 $vdd" "chold vout 0 1" "lloop vout vfb 1e9" "cinject vfb inject 1" \
-                "vinject inject 0 dc 0 ac 1" "xdut vin vout vfb vref 0 $cell" ".control" \
-                "ac dec 20 1e-3 1e9" \
+            lappend circuit "vin vin 0 $vdd" "chold vout 0 1" "lloop vout vfb 1e9" "cinject vfb inject 1" \
+                "vinject inject 0 dc 0 ac 1" "xdut vin vout vfb vref 0 $cell"
+            set control [list "ac dec 20 1e-3 1e9" \
                 "let stage1 = mag(v(xdut.x1) / v(vfb))" \
                 "let stage2 = mag(v(xdut.out2) / v(xdut.x1))" \
                 "let stage3 = mag(v(xdut.gate) / v(xdut.out2))" \
@@ -355,27 +348,27 @@ proc sizer::op::ac_deck {kit corner netlist cell load bench} {
                 "echo \"fig: stage2_gain = \$&s2\"" \
                 "echo \"fig: stage3_gain = \$&s3\"" \
                 "meas ac gate_pole when stage3=knee fall=1" \
-                "echo \"fig: gate_pole = \$&gate_pole\""
+                "echo \"fig: gate_pole = \$&gate_pole\""]
         }
         subtractor {
-            lappend lines "vin vin 0 dc $vdd ac 1" "chold vout 0 1e3" "chold2 xdut.out2 0 1e3" \
-                "xdut vin vout vout vref 0 $cell" ".control" \
-                "ac dec 10 1 10" \
+            lappend circuit "vin vin 0 dc $vdd ac 1" "chold vout 0 1e3" "chold2 xdut.out2 0 1e3" \
+                "xdut vin vout vout vref 0 $cell"
+            set control [list "ac dec 10 1 10" \
                 "let ratio = mag(v(xdut.gate) / v(vin))" "let r = ratio\[0\]" \
-                "echo \"fig: subtractor_gain = \$&r\""
+                "echo \"fig: subtractor_gain = \$&r\""]
         }
         psr {
-            lappend lines "vin vin 0 dc $vdd ac 1" "xdut vin vout vout vref 0 $cell" ".control" \
-                "ac dec 10 10 100" \
+            lappend circuit "vin vin 0 dc $vdd ac 1" "xdut vin vout vout vref 0 $cell"
+            set control [list "ac dec 10 10 100" \
                 "let psr = db(mag(v(vout) / v(vin)))" "let p = psr\[0\]" \
-                "echo \"fig: dc_psr_db = \$&p\""
+                "echo \"fig: dc_psr_db = \$&p\""]
         }
         default {
             error "no bench $bench"
         }
     }
-    lappend lines ".endc" ".end"
-    return [join $lines \n]\n
+    sizer::spice::deck "$bench of $cell, [dict get $corner name], [sizer::pass::milliamps $load] mA" \
+        $kit $corner 0 $circuit $control
 }
 
 # The figures that each small-signal bench prints.

@@ -85,10 +85,12 @@ proc sizer::params::values {result} {
     dict set params cc_unit_l [dict get $choices cc_unit_l]
     dict set params cc_units [lindex [dict get $result cc] 0]
 
+    set names [lmap load [sizer::limits::kit_loads $kit] {format %smA [sizer::pass::milliamps $load]}]
+    lassign $names light heavy
     set predicted [dict create vout [dict get $result vout]]
     set gains [dict get $result gains]
     dict set predicted stage1_gain [dict get $gains stage1]
-    foreach index {0 1} load {0.5mA 10mA} {
+    foreach index {0 1} load $names {
         set entry [dict get $gains $index]
         foreach {name key} {stage2_gain stage2 stage3_gain stage3 subtractor_gain subtractor dc_psr_db psr_db} {
             dict set predicted ${name}_$load [dict get $entry $key]
@@ -98,12 +100,12 @@ proc sizer::params::values {result} {
     foreach row [dict get $result rows] {
         set corner [dict get $row corner]
         set vin [dict get $result vin $corner]
-        dict set predicted i13_10mA_$corner [dict get $row i13_1]
-        dict set predicted iq_10mA_$corner [expr {[dict get $result rest $corner] + [dict get $row i13_1]}]
-        dict set predicted gate_pole_0.5mA_$corner [dict get $row pole_0]
+        dict set predicted i13_${heavy}_$corner [dict get $row i13_1]
+        dict set predicted iq_${heavy}_$corner [expr {[dict get $result rest $corner] + [dict get $row i13_1]}]
+        dict set predicted gate_pole_${light}_$corner [dict get $row pole_0]
         if {$corner eq "ss_cold"} {
-            dict set predicted mp_vsd_10mA_ss_cold [expr {$vin - $vout}]
-            dict set predicted mp_gate_10mA_ss_cold [expr {$vin - [dict get $row vsg_1]}]
+            dict set predicted mp_vsd_${heavy}_ss_cold [expr {$vin - $vout}]
+            dict set predicted mp_gate_${heavy}_ss_cold [expr {$vin - [dict get $row vsg_1]}]
         }
     }
     list $params $predicted

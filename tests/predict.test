@@ -37,10 +37,12 @@ foreach kit {sky130 ihp} {
     } -result read
     if {$loaded} continue
 
-    set limits [sizer::limits::corners [file join $root signoff [sizer::kit::get $kit limits].limits.toml]]
+    set limits [sizer::limits::kit_corners $kit]
+    lassign [sizer::limits::kit_loads $kit] light heavy
+    set names [lmap load [list $light $heavy] {format %smA [sizer::pass::milliamps $load]}]
 
     # stage gains, eq. (6) and (7) at tt, both loads
-    foreach load {0.5e-3 10e-3} name {0.5mA 10mA} {
+    foreach load [list $light $heavy] name $names {
         set figures [dict get $small [sizer::op::key tt $load]]
         test predict-$kit-stage1-$name "stage-1 gain at $name, tt" -body {
             verdict stage1_gain [dict get $figures stage1_gain] [dict get $predicted stage1_gain] 1.5
@@ -56,27 +58,27 @@ foreach kit {sky130 ihp} {
         } -result holds
     }
     test predict-$kit-gate-pole "gate pole at 0.5 mA, tt, against .ac" -body {
-        verdict gate_pole [dict get $small [sizer::op::key tt 0.5e-3] gate_pole] [dict get $predicted gate_pole_0.5mA_tt] 1.5
+        verdict gate_pole [dict get $small [sizer::op::key tt $light] gate_pole] [dict get $predicted gate_pole_[lindex $names 0]_tt] 1.5
     } -result holds
 
     # MP at 10 mA on ss_cold
-    set run [dict get $runs [sizer::op::key ss_cold 10e-3]]
-    set vin [dict get [sizer::limits::corner $limits ss_cold] vdd]
+    set run [dict get $runs [sizer::op::key ss_cold $heavy]]
+    set vin [dict get [sizer::limits::kit_corner $kit ss_cold] vdd]
     test predict-$kit-mp-vsd "MP VSD at 10 mA, ss_cold" -body {
-        verdict mp_vsd [expr {$vin - [dict get $run vout]}] [dict get $predicted mp_vsd_10mA_ss_cold] 1.1
+        verdict mp_vsd [expr {$vin - [dict get $run vout]}] [dict get $predicted mp_vsd_[lindex $names 1]_ss_cold] 1.1
     } -result holds
     test predict-$kit-mp-gate "MP gate voltage at 10 mA, ss_cold" -body {
-        verdict mp_gate [dict get $run gate] [dict get $predicted mp_gate_10mA_ss_cold] 1.1
+        verdict mp_gate [dict get $run gate] [dict get $predicted mp_gate_[lindex $names 1]_ss_cold] 1.1
     } -result holds
 
     # I13 and the quiescent current at 10 mA on every corner
     foreach corner [lmap entry $limits {dict get $entry name}] {
-        set run [dict get $runs [sizer::op::key $corner 10e-3]]
+        set run [dict get $runs [sizer::op::key $corner $heavy]]
         test predict-$kit-i13-$corner "I13 at 10 mA, $corner" -body {
-            verdict i13 [dict get $run i13] [dict get $predicted i13_10mA_$corner] 1.5
+            verdict i13 [dict get $run i13] [dict get $predicted i13_[lindex $names 1]_$corner] 1.5
         } -result holds
         test predict-$kit-iq-$corner "quiescent current at 10 mA, $corner" -body {
-            verdict iq [dict get $run iq] [dict get $predicted iq_10mA_$corner] 1.5
+            verdict iq [dict get $run iq] [dict get $predicted iq_[lindex $names 1]_$corner] 1.5
         } -result holds
     }
 }
