@@ -36,9 +36,31 @@ set choice(ib2)            3e-6
 set choice(bias_core)      1e-6
 set choice(bias_legs)      1e-6
 
-# Every corner but tt takes both ends of the plan's bias spread until the bias
-# block is simulated on its own.
-set choice(bias_spread)    1.375
+# BIAS BLOCK
+# A resistorless beta multiplier: MBR is an nfet stack in triode, whose length the
+# sizer sets for the reference current at tt. M3, M4, MB2 and MT mirror one unit
+# stack of the block (MBP2 and MBN4), so each carries a whole number of the
+# reference. The counts below are units in parallel (_m) and in series (_series).
+set choice(bias_reference) 0.25e-6
+set choice(MBP1_m)   1 ; set choice(MBP1_series)  4
+set choice(MBP2_m)   1 ; set choice(MBP2_series)  4
+set choice(MBN1_m)   4 ; set choice(MBN1_series)  2
+set choice(MBN2_m)  32 ; set choice(MBN2_series)  2
+set choice(MBR_m)    1
+set choice(MBP5_m)   1 ; set choice(MBP5_series)  4
+set choice(MBG1_m)   1 ; set choice(MBG1_series)  33
+set choice(MS1_m)    1 ; set choice(MS1_series)   8
+set choice(MS2_m)    1 ; set choice(MS2_series)   4
+set choice(MS3_m)    1 ; set choice(MS3_series)  16
+set choice(MS4_m)    1 ; set choice(MS4_series)   2
+set choice(MBP4_m)   1 ; set choice(MBP4_series)  4
+set choice(MBN4_m)   1 ; set choice(MBN4_series)  4
+set choice(MBP3_m)   1 ; set choice(MBP3_series)  4
+set choice(MBC1_m)   1 ; set choice(MBC1_series)  8
+set choice(MBC2_m)   1 ; set choice(MBC2_series) 60
+set choice(MBN3_m)   1 ; set choice(MBN3_series)  4
+set choice(MBC3_m)   1 ; set choice(MBC3_series)  3
+set choice(MBC4_m)   1 ; set choice(MBC4_series) 19
 
 # GM/ID TARGETS
 set choice(gmid_pair)      20

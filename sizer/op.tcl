@@ -144,6 +144,22 @@ proc sizer::op::judged {path} {
     return 1
 }
 
+# Devices that run out of saturation by design, by name without the stack index.
+proc sizer::op::by_design {name} {
+    set reasons {
+        MP   "sized at the edge of saturation, VSD = 0.2 V at 10 mA on the slow corners"
+        MBR  "the beta multiplier's resistor, in triode"
+        MBC2 "the lower device of the nfet self-cascode diode, in triode"
+        MBC4 "the lower device of the pfet self-cascode diode, in triode"
+        MS2  "the start-up leg's pull-up, held in triode once the core runs"
+    }
+    set base [regsub {_[0-9]+$} [string toupper $name] {}]
+    if {[dict exists $reasons $base]} {
+        return [dict get $reasons $base]
+    }
+    return ""
+}
+
 # The least spare over the runs of each judged device. Runs is a list of
 # {corner load figures}. Returns {path spare corner load vds vdsat} a device.
 proc sizer::op::least_spares {devices runs} {
@@ -292,21 +308,31 @@ proc sizer::op::section {kit devices results} {
         VDS is least above VDSsat. Magnitudes are given for pfets." "" \
         "| Device | VDS (V) | VDSsat (V) | Spare (mV) | Corner | Load (mA) | Saturated |" "|---|---|---|---|---|---|---|"
     set unsaturated {}
+    set expected {}
     foreach row [least_spares $devices $results] {
         lassign $row device spare corner load vds vdsat
         set name [string toupper [string range [lindex [split $device .] end] 1 end]]
         set path [join [lrange [split $device .] 1 end-1] /]
         if {$path ne ""} { set name $path/$name }
         set saturated [expr {$spare >= 0 ? "yes" : "no"}]
-        if {$spare < 0} { lappend unsaturated $name }
+        set reason [by_design [lindex [split $name /] end]]
+        if {$spare < 0 && $reason ne ""} {
+            set saturated "no, by design"
+            lappend expected "$name ($reason)"
+        } elseif {$spare < 0} {
+            lappend unsaturated $name
+        }
         lappend text [format "| %s | %.3f | %.3f | %.0f | %s | %s | %s |" $name [expr {abs($vds)}] [expr {abs($vdsat)}] \
             [expr {$spare * 1e3}] $corner [sizer::pass::milliamps $load] $saturated]
     }
     lappend text ""
+    if {[llength $expected]} {
+        lappend text "Out of saturation by design: [join $expected {, }]." ""
+    }
     if {[llength $unsaturated]} {
-        lappend text "Not saturated in at least one run: [join $unsaturated {, }]." ""
+        lappend text "Not saturated in at least one run, against the design: [join $unsaturated {, }]." ""
     } else {
-        lappend text "Every judged device is saturated in every run." ""
+        lappend text "Every other judged device is saturated in every run." ""
     }
     join $text \n
 }

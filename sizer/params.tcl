@@ -74,6 +74,9 @@ proc sizer::params::values {result} {
         dict set params ${name}_m [dict get $shape parallel]
         dict set params ${name}_series [dict get $shape series]
     }
+    dict for {name value} [sizer::bias::counts $choices [dict get $result bias series]] {
+        dict set params $name $value
+    }
     dict set params mp_l [dict get $choices mp_l]
     dict set params mp_finger_w [dict get $choices mp_finger_w]
     dict set params mp_fingers [dict get $pass fingers]

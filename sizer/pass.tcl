@@ -294,7 +294,7 @@ proc sizer::pass::report {kit cell rows edges spread command choices} {
     set low [worst $rows i13_0 min]
     set width [expr {[dict get $choices mp_finger_w] * [dict get $choices mp_fingers]}]
     set m14 [expr {[dict get $choices m14_w] / double([dict get $choices m14_stack])}]
-    set rest [sizer::size::rest_current $choices [dict get $choices bias_spread]]
+    set rest [sizer::size::rest_current $choices]
 
     lappend text "# Pass device and subtractor mirror ($kit)" ""
     lappend text "MP is a pfet at minimum L, [format %.0f $width] um wide\
@@ -315,7 +315,7 @@ proc sizer::pass::report {kit cell rows edges spread command choices} {
     lappend text ""
     set i13 [dict get $worst i13_1]
     lappend text [format "The worst effective ratio at $heavy is %.0f at %s, where I13 is %.2f uA.\
-        With the other branches at their worst-corner budget of %.1f uA, the quiescent current at $heavy\
+        With the other branches at their budget of %.1f uA at tt, the quiescent current at $heavy\
         is about %.1f uA. The least I13 at $light is %.2f uA at %s, which sets the lowest gate pole." \
         [dict get $worst ratio_1] [dict get $worst corner] [expr {$i13 * $ua}] [expr {$rest * $ua}] \
         [expr {($i13 + $rest) * $ua}] [expr {[dict get $low i13_0] * $ua}] [dict get $low corner]]

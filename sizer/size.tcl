@@ -1,7 +1,7 @@
 namespace eval sizer::size {
     variable required {
         mp_l mp_finger_w m14_stack cc_unit_w cc_unit_l cc_estimate unit_w unit_l pair_series load_series m11_series min_intrinsic_gain
-        ib1 branch ib2 bias_core bias_legs bias_spread
+        ib1 branch ib2 bias_core bias_legs bias_reference
         gmid_pair gmid_source gmid_cascode gmid_stage2
         m12_series stage2_gain_min i13_samples
         headroom_margin i13_target i13_budget
@@ -160,24 +160,27 @@ proc sizer::size::at_least {value limit} {
     expr {$value >= $limit - 1e-15}
 }
 
-# PASS DEVICE AND M14 PAIR
-# The pair runs simulate the pass cell's own schematic: a candidate parameter file
-# is written, the schematic drawn from it and netlisted, as the build does.
-proc sizer::size::pair_netlist {kit choices fingers m14_width stack path} {
+# CELLS FROM THEIR SCHEMATICS
+# A cell is simulated from its own schematic: a candidate parameter file is
+# written, the schematic drawn from it and netlisted, as the build does.
+proc sizer::size::cell_netlist {kit params cell path} {
     set folder [file dirname $path]
     file mkdir $folder
-    set params [dict create kit $kit mp_l [dict get $choices mp_l] mp_finger_w [dict get $choices mp_finger_w] \
-        mp_fingers $fingers m14_w [format %.3f $m14_width] m14_stack $stack]
-    set file [sizer::params::write [file join $folder params.tcl] "the sizer's pair run" $params {}]
-    set cell ldo_pass_$kit
+    set file [sizer::params::write [file join $folder params.tcl] "a sizing run" $params {}]
     exec tclsh [file join $sizer::root xschem draw.tcl] $kit $file $folder $cell
     set ::env(LDO_PARAMS) $file
     set code [catch {exec bash [file join $sizer::root bin netlist] [file join $folder $cell.sch] $path sim} message]
     unset ::env(LDO_PARAMS)
     if {$code} {
-        error "netlist of the pass cell failed: $message"
+        error "netlist of $cell failed: $message"
     }
     return $path
+}
+
+# PASS DEVICE AND M14 PAIR
+proc sizer::size::pair_netlist {kit choices fingers m14_width stack path} {
+    cell_netlist $kit [dict create kit $kit mp_l [dict get $choices mp_l] mp_finger_w [dict get $choices mp_finger_w] \
+        mp_fingers $fingers m14_w [format %.3f $m14_width] m14_stack $stack] ldo_pass_$kit $path
 }
 
 # Mirror rows of the pair on every corner.
@@ -368,9 +371,7 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
         M7 nfet $branch gmid_cascode 1         M8 nfet $branch gmid_cascode 1 \
         M9 nfet $branch gmid_source $load      M10 nfet $branch gmid_source $load \
         M11 nfet [expr {$ib2 / 2.0}] gmid_stage2 [dict get $choices m11_series] \
-        MB2 pfet $ib2 gmid_source $load \
-        MB1 nfet [dict get $choices bias_core] gmid_source $load \
-        MB3 pfet [dict get $choices bias_core] gmid_source $load]
+        MB2 pfet $ib2 gmid_source $load]
     set shapes [dict create]
     set currents [dict create]
     foreach {name kind current key series} $plan {
@@ -378,6 +379,27 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
             [dict get $choices $key]] $series]
         dict set currents $name $current
     }
+
+    # current sources: mirrors of one unit of the bias block (MBP2 and MBN4), so
+    # their counts are whole multiples of the reference current
+    set reference [dict get $choices bias_reference]
+    foreach name {MBP2 MBN4} {
+        if {![dict exists $choices ${name}_series] || [dict get $choices ${name}_series] != $load} {
+            error "$name must be one unit of load_series ($load) in series to mirror the current sources"
+        }
+    }
+    foreach {name current} [list MT [dict get $choices ib1] M3 $source_current M4 $source_current MB2 $ib2] {
+        set units [expr {max(1, int(round($current / $reference)))}]
+        dict set shapes $name parallel $units
+        dict set currents $name [expr {$units * $reference}]
+        check result mirror_$name [expr {abs($units * $reference - $current) <= 0.02 * $current}] \
+            [format "%d units of %.3g A give %.3g A for %.3g A" $units $reference [expr {$units * $reference}] $current]
+    }
+
+    # bias block: MBR's length for the reference at tt, then every corner
+    set mbr [sizer::bias::search $kit $choices [file join $work bias] $jobs]
+    set bias [sizer::bias::corners $kit $choices $mbr [file join $work bias] $jobs]
+    dict set result bias [dict create series $mbr corners $bias]
 
     # input pair: the larger of the gm/ID, offset and noise needs
     set need [dict get $shapes M1 parallel]
@@ -406,6 +428,7 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
     dict set result rows $rows
     set spread [i13_spread $kit $choices [dict get $pass fingers] $m14 $stack $rows \
         [expr {int([dict get $choices i13_samples])}] [file join $work spread] $jobs]
+    dict set spread bias $bias
     dict set result spread $spread
     set worst [i13_worst $rows]
     dict set result worst $worst
@@ -474,11 +497,11 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
     # Miller capacitor estimate
     dict set result cc [cc_units $kit $choices]
 
-    # supply and the current of the bias, stage 1 and stage 2 on each corner, at the nominal bias
+    # supply and the current of the bias block, stage 1 and stage 2 on each corner
     foreach row $rows {
         set corner [dict get $row corner]
         dict set result vin $corner [dict get [sizer::limits::kit_corner $kit $corner] vdd]
-        dict set result rest $corner [rest_current $choices]
+        dict set result rest $corner [rest_current $choices [dict get $bias $corner factor] [dict get $bias $corner block]]
     }
 
     # headroom at the lowest input, ss_cold and ff_hot
@@ -646,6 +669,14 @@ proc sizer::size::report {result} {
         [dict get $choices mp_finger_w] [dict get $pass width]]
     lappend lines [format "M14: %d in series of %.2f um, drawn K %.0f" [dict get $result m14_stack] \
         [dict get $result m14_width] [dict get $result k]]
+    set bias [dict get $result bias]
+    lappend lines [format "bias block: MBR %d units in series; at each corner the unit current over the reference of %.3g A, the block's own current, vcp and vcn:" \
+        [dict get $bias series] [dict get $choices bias_reference]]
+    dict for {corner entry} [dict get $bias corners] {
+        lappend lines [format "  %-8s factor %.3f  block %.3f uA  vcp %.3f V  vcn %.3f V  nbias unit %.3f uA" $corner \
+            [dict get $entry factor] [expr {[dict get $entry block] * 1e6}] [dict get $entry vcp] [dict get $entry vcn] \
+            [expr {[dict get $entry unit_n] * 1e6}]]
+    }
     lassign [dict get $result cc] units unit
     lappend lines [format "Cc estimate: %d units of %.0f x %.0f um, %.2f pF at the typical MIM" $units \
         [dict get $choices cc_unit_w] [dict get $choices cc_unit_l] [expr {$units * $unit * 1e12}]]
@@ -692,12 +723,12 @@ proc sizer::size::report {result} {
         if {[dict get $point corner] eq $corner && [dict get $point bias] eq $bias} { set at $point }
     }
     set factor [dict get $at factor]
-    set i13 [expr {$iq - [rest_current $choices $factor]}]
+    set block [dict get $result bias corners $corner block]
+    set i13 [expr {$iq - [rest_current $choices $factor $block]}]
     set i12 [expr {$i13 / [dict get $stage3 ratio]}]
     lappend lines [format "current at the highest quiescent current, %s, %s bias, %g mA (uA):" $corner $bias [expr {$load * 1e3}]]
     foreach {name value} [list \
-            "bias core and start-up" [expr {$factor * [dict get $choices bias_core]}] \
-            "bias legs" [expr {$factor * [dict get $choices bias_legs]}] \
+            "bias block" $block \
             "stage 1" [expr {$factor * ([dict get $choices ib1] + 2 * [dict get $choices branch])}] \
             "stage 2, M12" $i12 \
             "stage 2, M11 standing" [expr {$factor * [dict get $choices ib2] - $i12}] \

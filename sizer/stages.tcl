@@ -1,23 +1,29 @@
 # BIAS POINTS
-# tt runs at the nominal bias. Every other corner takes both ends of the bias
-# spread, since the bias block is not simulated yet and its current may sit
-# anywhere between them there.
-proc sizer::size::bias_points {choices corner} {
-    if {$corner eq "tt"} {
-        return {nominal 1.0}
+# Each corner runs at the bias that the bias block's own run gives there, as a
+# factor on the reference current (the spread's entry bias).
+proc sizer::size::bias_points {spread corner} {
+    if {![dict exists $spread bias $corner factor]} {
+        error "no bias run at $corner"
     }
-    set spread [dict get $choices bias_spread]
-    list low [expr {1.0 / $spread}] high $spread
+    list simulated [dict get $spread bias $corner factor]
 }
 
-# Bias, stage 1 and stage 2 at tt, times the bias factor.
-proc sizer::size::rest_current {choices {factor 1.0}} {
-    set total 0.0
-    foreach key {bias_core bias_legs ib1 ib2} {
-        set total [expr {$total + [dict get $choices $key]}]
+# Stage 1 and stage 2 at tt, times the bias factor, and the bias block's own
+# current: the budget of the choices when no run gives it.
+proc sizer::size::rest_current {choices {factor 1.0} {block ""}} {
+    if {$block eq ""} {
+        set block [expr {$factor * ([dict get $choices bias_core] + [dict get $choices bias_legs])}]
     }
-    set total [expr {$total + 2 * [dict get $choices branch]}]
-    expr {$total * $factor}
+    set stages [expr {[dict get $choices ib1] + [dict get $choices ib2] + 2 * [dict get $choices branch]}]
+    expr {$block + $stages * $factor}
+}
+
+# The bias block's current at a corner of the spread, or nothing.
+proc sizer::size::block_current {spread corner} {
+    if {[dict exists $spread bias $corner block]} {
+        return [dict get $spread bias $corner block]
+    }
+    return ""
 }
 
 # MIRROR OF M12 AND M13
@@ -82,7 +88,7 @@ proc sizer::size::budget_point {kit choices shapes row spread bias factor} {
     set point [stage2 $kit $corner $choices $shapes $ib2 [expr {$need / ($ratio * $low)}]]
     set iq {}
     foreach index {0 1} {
-        lappend iq [expr {[rest_current $choices $factor] \
+        lappend iq [expr {[rest_current $choices $factor [block_current $spread $corner]] \
             + [dict get $row i13_$index] * (1 + 3 * [dict get $spread relative_$index])}]
     }
     dict merge $point [dict create corner $corner bias $bias factor $factor need $need \
@@ -92,7 +98,7 @@ proc sizer::size::budget_point {kit choices shapes row spread bias factor} {
 proc sizer::size::budget_points {kit choices shapes rows spread} {
     set points {}
     foreach row $rows {
-        foreach {bias factor} [bias_points $choices [dict get $row corner]] {
+        foreach {bias factor} [bias_points $spread [dict get $row corner]] {
             lappend points [budget_point $kit $choices $shapes $row $spread $bias $factor]
         }
     }

@@ -61,6 +61,11 @@ test op-judged {the drain end of a stack and single devices are judged, inner de
     lmap path {xdut.xm3_1 xdut.xm3_2 xdut.xm13 xdut.xpass.xm14_1 xdut.xpass.xm14_2 xdut.xbias.xmbn} {sizer::op::judged $path}
 } -result {1 0 1 1 0 1}
 
+test op-by-design {devices out of saturation by design are named, stack index or not} -body {
+    list [expr {[sizer::op::by_design mbr_3] ne ""}] [expr {[sizer::op::by_design MP] ne ""}] \
+        [sizer::op::by_design M3_1] [sizer::op::by_design MBC20]
+} -result {1 1 {} {}}
+
 proc run_with {vds} {
     dict create devices [list [list $vds 0.2 1e-6]]
 }

@@ -197,7 +197,49 @@ proc ldo {cell} {
     symbol $cell {vin vout vfb vref vss}
 }
 
-set drawn [list ldo_pass_$kit ldo_pass ldo_cc_$kit ldo_cc ldo_$kit ldo]
+# BIAS BLOCK
+# A beta multiplier whose resistor MBR is an nfet in triode, with a start-up leg
+# and the legs that give nbias, pbias and the cascode biases.
+proc ldo_bias {cell} {
+    start $cell
+    ports {vin vss nbias pbias vcp vcn}
+
+    # beta multiplier: MBR's gate sits on the long diode MBG1, so its overdrive
+    # carries no threshold and the current follows the specific current
+    stack pfet MBP1 ncore pbias vin vin
+    stack pfet MBP2 pbias pbias vin vin
+    stack nfet MBN1 ncore ncore vss vss
+    stack nfet MBN2 pbias ncore ref vss
+    stack nfet MBR ref ng vss vss
+    stack pfet MBP5 ng pbias vin vin
+    stack nfet MBG1 ng ng vss vss
+
+    # start-up: MS3 pulls st low only while the core is off (vcp high, vcn low), so
+    # MS1 feeds ncore and MS4 the gate of MBR; MS3 returns to vcn, not vss, so that
+    # it stays off at ff_hot
+    stack pfet MS1 ncore st vin vin
+    stack pfet MS2 st pbias vin vin
+    stack nfet MS3 st vcp vcn vss
+    stack pfet MS4 ng st vin vin
+
+    # nbias diode
+    stack pfet MBP4 nbias pbias vin vin
+    stack nfet MBN4 nbias nbias vss vss
+
+    # nfet cascode bias: a self-cascode diode
+    stack pfet MBP3 vcn pbias vin vin
+    stack nfet MBC1 vcn vcn cn vss
+    stack nfet MBC2 cn vcn vss vss
+
+    # pfet cascode bias
+    stack nfet MBN3 vcp nbias vss vss
+    stack pfet MBC3 vcp vcp cp vin
+    stack pfet MBC4 cp vcp vin vin
+    finish $cell
+    symbol $cell {vin vss nbias pbias vcp vcn}
+}
+
+set drawn [list ldo_pass_$kit ldo_pass ldo_cc_$kit ldo_cc ldo_bias_$kit ldo_bias ldo_$kit ldo]
 if {![llength $cells]} {
     set cells [dict keys $drawn]
 }
