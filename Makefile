@@ -10,7 +10,7 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/sim/%.spice)
 LAYOUTS  = $(SKY130_CELLS:%=build/gds/%.gds)
 PARAMS   = $(KITS:%=design/%.params.tcl)
 
-.PHONY: all netlists layouts tables sizes schematics op test unit signoff pending mirror mismatch clean
+.PHONY: all netlists layouts tables sizes schematics op halved-mp test unit signoff pending mirror mismatch clean
 
 all: tables sizes netlists layouts op
 
@@ -89,3 +89,16 @@ test: all
 
 clean:
 	rm -rf build
+
+# review case R3: the SKY130 regulator with MP halved, operating point on every corner
+halved-mp: build/netlist/sim/ldo_sky130.spice
+	rm -rf build/study/halved_mp && mkdir -p build/study/halved_mp/netlist
+	sed 's/^set param(mp_fingers) \([0-9]*\)/echo "set param(mp_fingers) $$((\1 \/ 2))"/e' design/sky130.params.tcl \
+	    > build/study/halved_mp/params.tcl
+	tclsh xschem/draw.tcl sky130 build/study/halved_mp/params.tcl build/study/halved_mp
+	cp xschem/ldo_cc_sky130.s* xschem/ldo_bias_sky130.s* build/study/halved_mp/
+	cd build/study/halved_mp && LDO_PARAMS=$(CURDIR)/build/study/halved_mp/params.tcl \
+	    bash $(CURDIR)/bin/netlist ldo_sky130.sch netlist/ldo_sky130.spice sim
+	tclsh bin/op_run --kits sky130 --jobs $(JOBS) --netlists build/study/halved_mp/netlist \
+	    --out build/study/halved_mp/op > build/study/halved_mp/op.md
+	grep -E "mp_fingers" build/study/halved_mp/params.tcl; grep -E "^\| (Corner|ss_cold)" build/study/halved_mp/op.md

@@ -5,7 +5,7 @@ The findings below were raised against the plan of the regulator. Each row names
 case that fails, how severe it is, what was changed (or why nothing was), and the test,
 run or sign-off row that covers it. Rows R1 to R7 come from the design review of the
 architecture. Rows S1 to S3 come from the second review of the plan, whose cases were
-first found by reading and then simulated here where the part exists. Rows T1 to T10
+first found by reading and then simulated here where the part exists. Rows T1 to T14
 come from the review of the sized design before the schematic: its equations, budgets,
 re-simulated figures and tests.
 
@@ -45,6 +45,11 @@ re-simulated figures and tests.
        and a second fault entry expects the quiescent_current row. The design is not
        weakened so that the dropout entry catches it.
      - Planted faults halved_pass_device and halved_pass_device_iq (not built yet).
+       The halved MP (220 fingers) was run on the SKY130 schematic with
+       ``make halved-mp``: at ss_cold, 1.7 V and 10 mA vout stays at 1.5000 V with the
+       gate at 0.522 V (0.599 V as drawn), I13 rises from 9.59 uA to 18.87 uA, and the
+       quiescent current from 22.52 uA to 31.80 uA, over the 30 uA row. The dropout row
+       will not catch it; the quiescent-current row will.
    * - R4. The offset budget sat exactly on the limit
      - 2 mV systematic with a 2 mV sigma gives 8.0 mV, and 40-sample runs then fail
        about half of the time.
@@ -217,3 +222,40 @@ re-simulated figures and tests.
        case table-gmid-terminal fails on SKY130 at 0.15 um (the model's gm runs 2.3 %
        to 2.8 % above the slope of its current) and stays as a listed miss in
        tests/misses.
+   * - T12. The pass cell is extracted without wire resistance
+     - A load regulation of 1 mV/mA is 1 ohm, and the 10 mA path through the vin and
+       vout spines was in no simulation, since the pass cell was extracted with
+       capacitance only.
+     - low
+     - The pass cell is extracted with ``parasitics = "rc"`` in
+       signoff/ldo_sky130.toml. Magic's resistance extraction runs on it in about
+       7 s and gives 18,840 resistors; LVS and DRC pass as before.
+     - The pex item of ``signoff run signoff/ldo_sky130.toml``; the load-regulation
+       row once its bench runs on the extracted cell.
+   * - T13. Magic adds the met4 over met3 inside each MIM unit to Cc
+     - The extracted ldo_cc_sky130 holds 8 units of cap_mim_m3_1 and a further
+       0.461 pF of wiring between top and bottom, 4.5 % of the 10.15 pF of the units.
+     - low
+     - Stated where Cc is chosen (doc/sizing.md, Miller capacitor). The sweep of step 4
+       chooses Cc on the schematic, so the extracted Cc is about 4.5 % higher than the
+       one chosen.
+     - The extracted netlist of the sign-off run (build/signoff/ldo_sky130/netlists).
+   * - T14. One fact in several places
+     - MP fingers and the M14 width were typed into design/sky130.tcl from the sizer's
+       output; the schematic drew two fixed M14 devices while the layout looped over
+       the stack count; the sizer simulated its own pass-cell netlist; corners lived in
+       sizer/kit.tcl and the limits files; the loads were typed in four places; seven
+       procs wrote decks and three parsed figures.
+     - medium
+     - ``bin/size_ldo`` writes design/KIT.params.tcl (every count, width, K, the
+       M13:M12 ratio, the Cc units and the predicted figures). design/KIT.tcl keeps
+       choices only. ``xschem/draw.tcl`` types out every schematic and symbol from
+       the parameter file, one instance for each device of a series stack, and the
+       Magic scripts read the same file. The sizer simulates the pass cell and the
+       bias block from their drawn schematics. Corners, passive corners and the two
+       loads come from the limits files; one proc writes every deck and one parses
+       every figure.
+     - params-committed-sky130 and -ihp, schematics-committed-sky130 and -ihp,
+       draw-stack-count (tests/params.test); kit-corner-values, kit-passives-sky130
+       and -ihp, kit-mim-corners (tests/kit.test); the loads-* cases of
+       tests/limits.test; the deck and parser cases of tests/spice.test.

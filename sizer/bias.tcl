@@ -61,6 +61,36 @@ proc sizer::bias::deck {kit corner netlist choices} {
     sizer::spice::deck "bias block, [dict get $corner name]" $kit $corner 0 $circuit $control
 }
 
+# START-UP
+# The same bench with vin ramping from 0 to the corner's supply in 10 us: the unit
+# current at 100 us, and the current of the start-up devices MS1 and MS4 there.
+proc sizer::bias::startup_deck {kit corner netlist choices} {
+    set vdd [dict get $corner vdd]
+    set lines [split [deck $kit $corner $netlist $choices] \n]
+    set circuit {}
+    foreach line $lines {
+        if {[string match "vin vin 0 *" $line]} {
+            set line "vin vin 0 pwl(0 0 10u $vdd)"
+        }
+        if {$line eq ".control"} break
+        lappend circuit $line
+    }
+    lassign [lindex [sizer::kit::get $kit probe] 1] id
+    set ms1 [sizer::op::probe $kit xdut.xms1_1 [sizer::kit::get $kit pfet] $id]
+    set ms4 [sizer::op::probe $kit xdut.xms4_1 [sizer::kit::get $kit pfet] $id]
+    set control [list "save all $ms1 $ms4" "tran 0.1u 100u" \
+        "let ip = abs(i(vrp))" \
+        "let ms1 = abs($ms1)" \
+        "let ms4 = abs($ms4)" \
+        "meas tran started find ip at=100u" \
+        "meas tran startup_ms1 find ms1 at=100u" \
+        "meas tran startup_ms4 find ms4 at=100u" \
+        "echo \"fig: started = \$&started\"" \
+        "echo \"fig: startup_ms1 = \$&startup_ms1\"" \
+        "echo \"fig: startup_ms4 = \$&startup_ms4\""]
+    join [concat $circuit [list ".control"] $control [list ".endc" ".end"]] \n
+}
+
 proc sizer::bias::figures {text where} {
     set figures [sizer::spice::figures $text {unit_p unit_n block vcp vcn} $where]
     foreach key {unit_p unit_n block} {
@@ -135,13 +165,35 @@ proc sizer::bias::nearest {currents target} {
     lindex $best 0
 }
 
-# Each corner's factor on the reference and the block's own supply current.
+# Each corner's factor on the reference and the block's own supply current, and
+# the start-up from a ramp of vin: the unit current at 100 us over its DC value,
+# and the current left in the start-up devices.
 proc sizer::bias::corners {kit choices series work jobs} {
     set target [dict get $choices bias_reference]
-    set runs [run $kit $choices $series [sizer::limits::corner_names $kit] $work $jobs]
+    set names [sizer::limits::corner_names $kit]
+    set runs [run $kit $choices $series $names $work $jobs]
+    set netlist [file join $work mbr_$series bias.spice]
+    set dirs {}
+    foreach name $names {
+        set dir [file join $work mbr_$series startup_$name]
+        file delete -force $dir
+        sizer::spice::prepare $dir $kit [startup_deck $kit [sizer::limits::kit_corner $kit $name] $netlist $choices]
+        lappend dirs $dir
+    }
+    set outputs [sizer::spice::run $dirs $jobs]
     set result [dict create]
-    dict for {name figures} $runs {
-        dict set result $name [dict merge $figures [dict create factor [expr {[dict get $figures unit_p] / $target}]]]
+    foreach name $names dir $dirs {
+        set figures [dict get $runs $name]
+        set startup [sizer::spice::figures [dict get $outputs $dir] {started startup_ms1 startup_ms4} "start-up run $name"]
+        dict set result $name [dict merge $figures [dict create factor [expr {[dict get $figures unit_p] / $target}] \
+            started [expr {[dict get $startup started] / [dict get $figures unit_p]}] \
+            startup [expr {[dict get $startup startup_ms1] + [dict get $startup startup_ms4]}]]]
     }
     return $result
+}
+
+# A start-up that settles within 1 % of the DC current and leaves under 1 % of the
+# reference in the start-up devices.
+proc sizer::bias::started {entry reference} {
+    expr {abs([dict get $entry started] - 1.0) <= 0.01 && [dict get $entry startup] <= 0.01 * $reference}
 }

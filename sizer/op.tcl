@@ -293,7 +293,7 @@ proc sizer::op::read {path} {
 }
 
 # REPORT
-proc sizer::op::section {kit devices results} {
+proc sizer::op::section {kit devices results {small {}} {predicted {}}} {
     set vin {}
     set text [list "## $kit (ldo_$kit)" "" \
         "| Corner | Load (mA) | vout (V) | Iq (uA) | I13 (uA) | MP gate (V) | x1 (V) | out2 (V) |" \
@@ -303,6 +303,28 @@ proc sizer::op::section {kit devices results} {
         lappend text [format "| %s | %s | %.4f | %.2f | %.2f | %.3f | %.3f | %.3f |" $corner [sizer::pass::milliamps $load] \
             [dict get $figures vout] [expr {[dict get $figures iq] * 1e6}] \
             [expr {[i13 $devices $figures] * 1e6}] [dict get $figures gate] [dict get $figures x1] [dict get $figures out2]]
+    }
+    if {[llength $small]} {
+        lappend text "" "Small-signal benches at tt, each against the sizer's prediction in design/$kit.params.tcl\
+            (measured / predicted). Stage gains are node ratios at 1 mHz with vout held and the loop open at AC;\
+            the gate pole is where the gain of stage 3 falls by 3 dB; the subtractor gain is the MP gate over vin\
+            with out2 and vout held; the DC PSR is vout over vin at 10 Hz, closed loop." "" \
+            "| Load (mA) | Stage 1 | Stage 2 | Stage 3 | Subtractor | Gate pole (kHz) | DC PSR (dB) |" \
+            "|---|---|---|---|---|---|---|"
+        foreach entry $small {
+            lassign $entry corner load figures
+            set name [sizer::pass::milliamps $load]mA
+            set pole [expr {[dict exists $predicted gate_pole_${name}_tt] \
+                ? [format %.0f [expr {[dict get $predicted gate_pole_${name}_tt] / 1e3}]] : "-"}]
+            lappend text [format "| %s | %.0f / %.0f | %.2f / %.2f | %.2f / %.2f | %.4f / %.4f | %.0f / %s | %.1f / %.1f |" \
+                [sizer::pass::milliamps $load] \
+                [dict get $figures stage1_gain] [dict get $predicted stage1_gain] \
+                [dict get $figures stage2_gain] [dict get $predicted stage2_gain_$name] \
+                [dict get $figures stage3_gain] [dict get $predicted stage3_gain_$name] \
+                [dict get $figures subtractor_gain] [dict get $predicted subtractor_gain_$name] \
+                [expr {[dict get $figures gate_pole] / 1e3}] $pole \
+                [dict get $figures dc_psr_db] [dict get $predicted dc_psr_db_$name]]
+        }
     }
     lappend text "" "Each device below is the single device or the drain end of a series stack, at the run where\
         VDS is least above VDSsat. Magnitudes are given for pfets." "" \

@@ -400,6 +400,11 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
     set mbr [sizer::bias::search $kit $choices [file join $work bias] $jobs]
     set bias [sizer::bias::corners $kit $choices $mbr [file join $work bias] $jobs]
     dict set result bias [dict create series $mbr corners $bias]
+    dict for {corner entry} $bias {
+        check result bias_startup_$corner [sizer::bias::started $entry $reference] \
+            [format "unit current at 100 us %.4f of its DC value, start-up devices %.3g A" \
+                [dict get $entry started] [dict get $entry startup]]
+    }
 
     # input pair: the larger of the gm/ID, offset and noise needs
     set need [dict get $shapes M1 parallel]
@@ -673,9 +678,9 @@ proc sizer::size::report {result} {
     lappend lines [format "bias block: MBR %d units in series; at each corner the unit current over the reference of %.3g A, the block's own current, vcp and vcn:" \
         [dict get $bias series] [dict get $choices bias_reference]]
     dict for {corner entry} [dict get $bias corners] {
-        lappend lines [format "  %-8s factor %.3f  block %.3f uA  vcp %.3f V  vcn %.3f V  nbias unit %.3f uA" $corner \
+        lappend lines [format "  %-8s factor %.3f  block %.3f uA  vcp %.3f V  vcn %.3f V  nbias unit %.3f uA  start-up %.4f, %.2g A left" $corner \
             [dict get $entry factor] [expr {[dict get $entry block] * 1e6}] [dict get $entry vcp] [dict get $entry vcn] \
-            [expr {[dict get $entry unit_n] * 1e6}]]
+            [expr {[dict get $entry unit_n] * 1e6}] [dict get $entry started] [dict get $entry startup]]
     }
     lassign [dict get $result cc] units unit
     lappend lines [format "Cc estimate: %d units of %.0f x %.0f um, %.2f pF at the typical MIM" $units \

@@ -215,19 +215,21 @@ test headroom-verdicts {a VDS 1 mV under VDSsat plus the margin fails, 1 mV over
 } -result {0 1}
 
 # CURRENTS BY HAND
-# The choices of the first sizing: 1 + 1 + 4 + 2 + 2 x 2 = 12 uA at tt, times 1.375
-# is 16.5 uA at the high end of the bias and 8.727 uA at the low end.
-set first_choices {bias_core 1e-6 bias_legs 1e-6 ib1 4e-6 ib2 2e-6 branch 2e-6 bias_spread 1.375}
+# 4 + 2 + 2 x 2 = 10 uA of stage currents at tt. With the choices' bias budget of
+# 1 + 1 uA and a factor of 1.2: 2.4 + 12 = 14.4 uA. With a simulated block of
+# 1.5 uA instead: 1.5 + 12 = 13.5 uA.
+set first_choices {bias_core 1e-6 bias_legs 1e-6 ib1 4e-6 ib2 2e-6 branch 2e-6}
 
-test rest-current-hand {rest current at tt and both ends of the bias spread} -body {
-    set currents {}
-    foreach corner {tt ss_cold} {
-        foreach {bias factor} [sizer::size::bias_points $first_choices $corner] {
-            lappend currents $bias [format %.3f [expr {[sizer::size::rest_current $first_choices $factor] * 1e6}]]
-        }
-    }
-    set currents
-} -result {nominal 12.000 low 8.727 high 16.500}
+test rest-current-hand {rest current with the budget of the bias block and with a simulated one} -body {
+    list [format %.3f [expr {[sizer::size::rest_current $first_choices 1.2] * 1e6}]] \
+        [format %.3f [expr {[sizer::size::rest_current $first_choices 1.2 1.5e-6] * 1e6}]]
+} -result {14.400 13.500}
+
+test bias-points {each corner takes its bias factor from the bias run, and a corner without one fails} -body {
+    set spread {bias {tt {factor 0.99 block 1.5e-6} ss_cold {factor 1.05 block 1.6e-6}}}
+    list [sizer::size::bias_points $spread ss_cold] [sizer::size::block_current $spread tt] \
+        [catch {sizer::size::bias_points $spread ff_hot} message] $message
+} -result {{simulated 1.05} 1.5e-6 1 {no bias run at ff_hot}}
 
 test mirror-sigma-hand {the M13:M12 mirror sigma from the committed sky130 table} -body {
     # 1 um2 on both sides: pair 6.498 mV, so 6.498 mV for two single devices, times 20

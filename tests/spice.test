@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 
-set netlist [sizer::size::pair_netlist sky130 [sizer::size::choices sky130] 441 2.8 \
+set netlist [sizer::size::pair_netlist sky130 [sizer::size::choices sky130] 441 2.8 2 \
     [file join [scratch spice_pair] pair.spice]]
 
 # DECK BUILDER

@@ -4,7 +4,12 @@ set gdsout $env(GDS_OUT)
 set here   [file dirname [file normalize [info script]]]
 
 if {[catch {
-    source [file join $here .. .. design sky130.params.tcl]
+    # a study or a test may name another parameter file
+    if {[info exists env(LDO_PARAMS)]} {
+        source $env(LDO_PARAMS)
+    } else {
+        source [file join $here .. .. design sky130.params.tcl]
+    }
     source [file join $here paint.tcl]
     source [file join $here $cell.tcl]
 
