@@ -25,6 +25,7 @@ empty HOME. Other targets:
 | `tclsh bin/size_ldo --kit KIT --jobs 8` | sizes one kit and writes its parameter file design/KIT.params.tcl, to be committed |
 | `make schematics` | types out the schematics and symbols in xschem/ from the parameter files (`xschem/draw.tcl`), to be committed |
 | `make op` | closed-loop operating point of both regulators on every corner and the small-signal benches at tt, written to doc/operating_point.md |
+| `make halved-mp` | the SKY130 regulator with MP halved, on every corner (review case R3), into build/study/halved_mp/ |
 | `tclsh bin/size_ldo --kit KIT --set ib2=2.5e-6 --report FILE --work DIR` | a sizing study with choices changed, as recorded in doc/sizing.md; its parameter file goes to build/KIT/study.params.tcl |
 | `make mirror` | the mirror study of the drawn pass device, rewriting doc/pass_device.md |
 | `make mismatch` | the mismatch tables in tables/KIT/mismatch.txt (committed, not run by CI) |
