@@ -67,8 +67,13 @@ proc sizer::bias::deck {kit corner netlist choices} {
 proc sizer::bias::startup_deck {kit corner netlist choices} {
     set vdd [dict get $corner vdd]
     set lines [split [deck $kit $corner $netlist $choices] \n]
+    # SG13G2 stops on a too small time step with the default tolerances, so the ramp
+    # runs with gear integration and a tighter charge tolerance on both kits
     set circuit {}
     foreach line $lines {
+        if {[string match ".include *" $line]} {
+            lappend circuit ".option gmin=1e-12 method=gear abstol=1e-14 chgtol=1e-16"
+        }
         if {[string match "vin vin 0 *" $line]} {
             set line "vin vin 0 pwl(0 0 10u $vdd)"
         }
