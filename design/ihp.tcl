@@ -51,11 +51,17 @@ set choice(MS4_m)    1 ; set choice(MS4_series)   2
 set choice(MBP4_m)   1 ; set choice(MBP4_series)  4
 set choice(MBN4_m)   1 ; set choice(MBN4_series)  4
 set choice(MBP3_m)   1 ; set choice(MBP3_series)  4
+# The nfet self-cascode MBC1 over MBC2 sets vcn. With 58 units in MBC2 the top units
+# of M9 and M10 keep 3 mV to 8 mV on tt, ss_cold and ff_cold, at the cost of M7 and
+# M8 on the hot corners.
 set choice(MBC1_m)   1 ; set choice(MBC1_series)  8
-set choice(MBC2_m)   1 ; set choice(MBC2_series) 48
+set choice(MBC2_m)   1 ; set choice(MBC2_series) 58
 set choice(MBN3_m)   1 ; set choice(MBN3_series)  4
-set choice(MBC3_m)   1 ; set choice(MBC3_series)  3
-set choice(MBC4_m)   1 ; set choice(MBC4_series) 22
+# The pfet self-cascode MBC3 over MBC4 sets vcp and so the folding node. At 2 over
+# 12 units vin less the folding node is about 0.17 V on ss_cold and 0.28 V on
+# ff_hot. M3 keeps 6 mV on ss_hot, and the input pair on ff_hot is 19 mV short.
+set choice(MBC3_m)   1 ; set choice(MBC3_series)  2
+set choice(MBC4_m)   1 ; set choice(MBC4_series) 12
 
 # GM/ID TARGETS
 set choice(gmid_pair)      18
@@ -64,9 +70,10 @@ set choice(gmid_cascode)   20
 set choice(gmid_stage2)    12
 
 # STAGES 2 AND 3
-# M12 and M13 are stacks of two units. With single units the drawings that meet the
-# gain floor leave M12 at 0.5 mA under what the lv nmos leaks at VGS = 0 on ff_hot.
-set choice(m12_series)     2
+# M12 and M13 are stacks of four units. The loop holds out2 at the VGS of M13 for I13,
+# which at 0.5 mA on ff_hot is about 0.1 V with four and 0.05 V with two. With two,
+# M11 in triode there pulled x1 up to 0.85 V and stage 1 lost the output.
+set choice(m12_series)     4
 # PSR at 10 kHz and 10 mA is the open-loop ripple (near 1) over the outer loop (gm1
 # over 2 pi f Cc, about 32 dB at the plan's 20 pF bound) and over one plus the inner
 # loop (stage 2, M13 into the M14 diode, MP's gm over gds). A gain of 1 at the worst

@@ -153,13 +153,15 @@ misses. No limit was changed for them.
   length. The four configurations tried were loads of 2 um units in parallel (50.9 uV),
   stacks of four with gm/ID targets of 8 (26.2 uV), 6 (26.2 uV) and 10 (24.6 uV). A
   target of 12 makes M3 larger than the mismatch table's 64 um2, which the sizer refuses.
-- SG13G2, headroom at ff_hot (six checks). At 125 C the lv devices' thresholds are low.
+- SG13G2, headroom at ff_hot (five checks). At 125 C the lv devices' thresholds are low.
   The pair's VGS falls to about 0.1 V, so its source rises to 0.9 V under a folding node
-  that can't go above about 0.95 V, and the M12 diode at tens of nA holds the stage-2
-  output near 20 mV at 0.5 mA. The configurations tried were stacks of 1, 2 and 4 for
-  the loads with gm/ID targets of 8 to 16, cascode targets of 12, 16 and 20, M11 stacks
-  of 2 and 4, and pair stacks of 1, 2 and 4. The pair stack of two took the VDS of M1
-  from -0.01 V to 0.05 V, still short of its 0.20 V need. The check of M8 at ss_cold and
-  10 mA closes now that M11 keeps a standing current. The remaining levers are in the
+  that can't go above about 0.95 V, and the loop holds the stage-2 output at the VGS of
+  M13 for I13, about 50 mV at 0.5 mA with M12 and M13 as stacks of four. The check of M11
+  at 10 mA closes with those stacks, and doc/t11_headroom.md has the schematic runs.
+  The configurations tried were stacks of 1, 2 and 4 for the loads with gm/ID targets of
+  8 to 16, cascode targets of 12, 16 and 20, M11 stacks of 2 and 4, and pair stacks of 1,
+  2 and 4. The pair stack of two took the VDS of M1 from -0.01 V to 0.05 V, still short
+  of its 0.20 V need. The check of M8 at ss_cold and 10 mA closes now that M11 keeps a
+  standing current. The remaining levers are in the
   schematic: a wide-swing bias for the NMOS mirror, a standing current in M12, and a
   stage-2 output that does not rest on one diode.
