@@ -49,7 +49,7 @@ proc sizer::op::walk {cells cell path models depth} {
             set subcircuit [string tolower $word]
         }
         if {$subcircuit in $models} {
-            lappend found [list $path.$name $subcircuit]
+            lappend found [list $path.$name $subcircuit [lrange $words 1 2]]
         } elseif {[dict exists $cells $subcircuit]} {
             lappend found {*}[walk $cells $subcircuit $path.$name $models [expr {$depth + 1}]]
         } elseif {![string match *cap* $subcircuit]} {
@@ -144,10 +144,15 @@ proc sizer::op::judged {path} {
     return 1
 }
 
-# Devices that run out of saturation by design, by name without the stack index.
-proc sizer::op::by_design {name} {
+# Devices that run out of saturation by design: a diode-connected device (drain on
+# its own gate), whose VDS is its VGS and in weak inversion falls under the 4 kT/q
+# that the models give as VDSsat, and the devices named below.
+proc sizer::op::by_design {name {nets {}}} {
+    if {[llength $nets] == 2 && [lindex $nets 0] eq [lindex $nets 1]} {
+        return "diode-connected, VGD = 0"
+    }
     set reasons {
-        MP   "sized at the edge of saturation, VSD = 0.2 V at 10 mA on the slow corners"
+        MP   "held at the 0.2 V dropout at the lowest input, where it is sized at the edge of saturation"
         MBR  "the beta multiplier's resistor, in triode"
         MBC2 "the lower device of the nfet self-cascode diode, in triode"
         MBC4 "the lower device of the pfet self-cascode diode, in triode"
@@ -166,7 +171,7 @@ proc sizer::op::least_spares {devices runs} {
     set rows {}
     set index 0
     foreach device $devices {
-        set path [lindex $device 0]
+        lassign $device path model nets
         if {[judged $path]} {
             set best ""
             foreach run $runs {
@@ -174,7 +179,7 @@ proc sizer::op::least_spares {devices runs} {
                 lassign [lindex [dict get $figures devices] $index] vds vdsat
                 set spare [spare $vds $vdsat]
                 if {$best eq "" || $spare < [lindex $best 1]} {
-                    set best [list $path $spare $corner $load $vds $vdsat]
+                    set best [list $path $spare $corner $load $vds $vdsat $nets]
                 }
             }
             lappend rows $best
@@ -332,12 +337,12 @@ proc sizer::op::section {kit devices results {small {}} {predicted {}}} {
     set unsaturated {}
     set expected {}
     foreach row [least_spares $devices $results] {
-        lassign $row device spare corner load vds vdsat
+        lassign $row device spare corner load vds vdsat nets
         set name [string toupper [string range [lindex [split $device .] end] 1 end]]
         set path [join [lrange [split $device .] 1 end-1] /]
         if {$path ne ""} { set name $path/$name }
         set saturated [expr {$spare >= 0 ? "yes" : "no"}]
-        set reason [by_design [lindex [split $name /] end]]
+        set reason [by_design [lindex [split $name /] end] $nets]
         if {$spare < 0 && $reason ne ""} {
             set saturated "no, by design"
             lappend expected "$name ($reason)"

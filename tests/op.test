@@ -5,7 +5,7 @@ set cases [file join $root tests cases]
 # DEVICE WALKER
 test op-devices {kit devices are found through nested cells, stacks by instance} -body {
     sizer::op::devices [file join $cases op_netlist.spice] top sky130
-} -result {{xdut.xm3_1 sky130_fd_pr__pfet_01v8} {xdut.xm3_2 sky130_fd_pr__pfet_01v8} {xdut.xm13 sky130_fd_pr__nfet_01v8} {xdut.xpass.xmp sky130_fd_pr__pfet_01v8}}
+} -result {{xdut.xm3_1 sky130_fd_pr__pfet_01v8 {a g}} {xdut.xm3_2 sky130_fd_pr__pfet_01v8 {m3_1 g}} {xdut.xm13 sky130_fd_pr__nfet_01v8 {gate out2}} {xdut.xpass.xmp sky130_fd_pr__pfet_01v8 {vout gate}}}
 
 test op-devices-unknown {an instance of a cell that is neither defined nor a kit device fails} -body {
     sizer::op::devices [file join $cases op_netlist.spice] odd sky130
@@ -63,8 +63,8 @@ test op-judged {the drain end of a stack and single devices are judged, inner de
 
 test op-by-design {devices out of saturation by design are named, stack index or not} -body {
     list [expr {[sizer::op::by_design mbr_3] ne ""}] [expr {[sizer::op::by_design MP] ne ""}] \
-        [sizer::op::by_design M3_1] [sizer::op::by_design MBC20]
-} -result {1 1 {} {}}
+        [sizer::op::by_design M3_1 {f1 pbias}] [sizer::op::by_design MBC20] [sizer::op::by_design M12_1 {out2 out2}]
+} -result {1 1 {} {} {diode-connected, VGD = 0}}
 
 proc run_with {vds} {
     dict create devices [list [list $vds 0.2 1e-6]]
