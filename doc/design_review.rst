@@ -222,6 +222,25 @@ re-simulated figures and tests.
        case table-gmid-terminal fails on SKY130 at 0.15 um (the model's gm runs 2.3 %
        to 2.8 % above the slope of its current) and stays as a listed miss in
        tests/misses.
+   * - T11. SG13G2 stage 1 has no headroom at ff_hot and 1.2 V
+     - In the first run of the whole SG13G2 schematic at ff_hot and 0.5 mA the loop held
+       out2 near 50 mV (the VGS of M13 for I13), M11 fell into triode and needed x1 at
+       0.85 V, M6 and the input pair left saturation, and vout rose to 1.0176 V
+       (+1.76 %).
+     - high
+     - M12 and M13 became stacks of four (ratio 9), and the self-cascode counts of the
+       bias block raise vcp by 0.12 V and vcn by 18 mV to 36 mV at ff_hot. Every run now
+       regulates within 0.03 % with at most 24.72 uA of quiescent current. Eleven
+       attempts are in doc/t11_headroom.md. Six devices stay out of saturation, at
+       their best: M11 by 267 mV (ff_hot, 0.5 mA), M8 by 135 mV (ff_hot, 10 mA), M7 by
+       84 mV, M10 by 23 mV, M1 and M2 by 19 mV (all ff_hot), and M11 and M8 by 103 mV
+       and 69 mV at ss_hot. The levers left change the arrangement (a stage-2 input
+       whose drain is not out2, a wide-swing bias for the NMOS mirror of stage 1); they
+       need a fresh review before they are drawn and are not made in this step. Only
+       sg13_lv_nmos, sg13_lv_pmos and cap_cmim are used.
+     - doc/operating_point.md (``make op``) lists every device against its VDSsat;
+       the five headroom checks of design/ihp.unmet; the open item
+       release1:ldo_ihp_schematic.
    * - T12. The pass cell is extracted without wire resistance
      - A load regulation of 1 mV/mA is 1 ohm, and the 10 mA path through the vin and
        vout spines was in no simulation, since the pass cell was extracted with

@@ -1,10 +1,11 @@
 # Sizing of the regulator
 
 `bin/size_ldo` sizes every device of the regulator from the gm/ID tables of each kit and
-the choices in design/KIT.tcl. The figures below come from `make sizes` at commit
-9b75bf5 (`tclsh bin/size_ldo --kit sky130 --jobs 8` and the same for ihp), whose full
-output is build/KIT/sizes.txt. The tables of that run include the gate overlap
-capacitance in Cgg.
+the choices in design/KIT.tcl, and writes the parameter file design/KIT.params.tcl that
+the schematics and the layout scripts read. The figures below come from `make sizes`
+at commit 7b02ec0 (`tclsh bin/size_ldo --kit sky130 --jobs 8` and the same for ihp),
+whose full output is build/KIT/sizes.txt. The schematic runs of the same design are in
+doc/operating_point.md.
 
 ## Method
 
@@ -16,10 +17,22 @@ capacitance in Cgg.
   mismatch table meets the pair's 1.0 mV, and the count whose integrated noise
   (a `.noise` run of one side, 100 Hz to 100 kHz, times the square root of two) meets
   20 uV.
+- The current sources M3, M4, MB2 and MT mirror one unit stack of the bias block (MBP2
+  and MBN4, one unit wide and load_series long), so each is a whole number of the
+  reference current of 0.25 uA: 16, 16, 12 and 16 units of four in series on both kits.
+- The bias block is drawn from the choices, except the length of MBR, the nfet in
+  triode that sets the reference. The sizer draws the block's schematic for a trial
+  length, runs it at tt with a replica of one mirror unit on pbias and on nbias, and
+  bisects the length until the unit current is nearest the reference. The block then
+  runs on all five corners: the unit current over the reference is that corner's bias
+  factor, and the supply current left over is the block's own. A ramp of vin from 0 in
+  10 us must bring the unit current within 1 % of its DC value by 100 us, with less than
+  1 % of the reference left in the start-up devices.
 - MP is sized at the edge of saturation from the pfet swept in VDS: at VSD = 0.2 V the
   width for 10 mA where VDSsat reaches 0.2 V, on ss_cold and ss_hot, keeping the larger.
 - The M14 stack is rescaled until the worst corner's I13 at 10 mA meets the target of
-  design/KIT.tcl, from operating points of the MP and M14 pair on all five corners. The
+  design/KIT.tcl, from operating points of the pass cell on all five corners. The cell is
+  the drawn schematic, netlisted from a trial parameter file as the build does. The
   same runs give MP's gm and gds at both loads and, from an `.ac` run of the pass cell
   with vout held, the gate pole: the frequency at which the admittance seen by the gate
   source has risen by 3 dB.
@@ -28,38 +41,42 @@ capacitance in Cgg.
 - Stages 2 and 3 are sized together with the quiescent current (see below).
 - Headroom is judged at the lowest input on ss_cold and ff_hot, every VDS against
   VDSsat plus 50 mV. The tail node comes from an operating point of one pair device with
-  its body at ground, since the tables hold VSB = 0 only.
+  its body at ground, since the tables hold VSB = 0 only. The 50 mV is our margin; the
+  schematic's operating point is the judge of saturation.
 - The DC PSR at tt follows eq. (4) to (6) of the reference paper (Design and Comparison
   of Two High Power-Supply Rejection Capacitor-less Low-Dropout Regulators Using a
   Voltage Subtractor Stage, Section III), with R_OUT equal to roP (ideal current load,
   unity feedback), A_EA as the product of the three stage gains and A_EAdd from
   eq. (7). The output voltage comes from eq. (1) at beta = 1.
+- Cc is an estimate of 10 pF in whole MIM units at the typical capacitance, until the
+  sweep at minimum load chooses it. Magic counts the met4 over met3 inside each unit as
+  wiring: the extracted ldo_cc_sky130 carries 0.461 pF on top of its 10.15 pF of units,
+  so the extracted Cc is 4.5 % above the one chosen on the schematic.
 
 ## Stages 2 and 3 and the quiescent current
 
 At 10 mA the diode M12 carries I13 over the M13:M12 ratio, and M11 keeps the rest of
-IB2. The first sizing drew a 1:6 mirror on IB2 = 2 uA and checked its largest sink at
-nominal IB2 only, so M11 was left with 0.4 uA to 0.6 uA at full load and a stage-2 gain
-near 0.3. The sizer now checks three things at the same bias point: the largest sink
-against I13, a standing current in M11 that holds the stage-2 gain at 10 mA to the
-floor of design/KIT.tcl, and the quiescent current against the 30 uA row.
+IB2. The sizer checks three things at the same bias point: the largest sink against
+I13, a standing current in M11 that holds the stage-2 gain at 10 mA to the floor of
+design/KIT.tcl, and the quiescent current against the 30 uA row.
 
-- tt runs at the nominal bias. The other corners take both ends of the bias spread
-  (1/1.375 and 1.375 of the tt currents), because the bias block is not simulated yet.
+- Each corner runs at its own bias factor from the bias block's run. The spread is
+  0.994 to 1.259 of the reference on SKY130 and 0.752 to 1.231 on SG13G2, in place of
+  the plan's 1/1.375 to 1.375 at both ends, which the first sizing took.
 - At each point I13 at 10 mA is taken at +3 sigma, and the M13:M12 mirror at -3 sigma
   of its own mismatch (gm/ID of M12 times the gate-voltage sigma of both sides from the
   mismatch table). The sink is IB2 times the ratio at -3 sigma.
 - For each M12 count the ratio rises until every point holds the sink and the gain
   floor. Of those drawings the one with the highest least out2 pole at 0.5 mA is kept,
   because M12 carries only tens of nA there and M13's gate loads out2.
-- The quiescent current adds I13 at +3 sigma to the rest at the same bias point.
+- The quiescent current adds I13 at +3 sigma to the stage currents at that corner's
+  bias factor and the bias block's own current there.
 
 The floor of 1.0 follows from the PSR at 10 kHz and 10 mA. The outer loop gives gm1 over
 2 pi f Cc, about 32 dB with gm1 of 47.5 uS (SKY130) or 50.0 uS (SG13G2) and Cc at
 the plan's 20 pF bound. The inner loop multiplies the rejection by one plus stage 2
-times M13 into the M14 diode times gmP roP. The least of the last two products is 6.2
-(SKY130, ff_hot) and 7.8 (SG13G2, ss_hot), so a stage-2 gain of 1 at the worst point
-keeps the estimate near -49 dB against the -40 dB row.
+times M13 into the M14 diode times gmP roP. At the nominal bias the inner loop at 10 mA
+is least at ff_hot on SKY130 (10.4) and at ss_hot on SG13G2 (9.3).
 
 ## Results
 
@@ -67,59 +84,74 @@ keeps the estimate near -49 dB against the -40 dB row.
 |---|---|---|
 | Unit transistor | 1 um by 1 um | 1 um by 1 um |
 | Input pair | 57 units a side | 14 by 2 units a side |
+| MT, M3 and M4, MB2 | 16 x 4, 16 x 4, 12 x 4 | 16 x 4, 16 x 4, 12 x 4 |
+| MBR (bias block) | 16 units in series | 17 units in series |
+| Bias factor over the corners | 0.994 (ss_hot) to 1.259 (ff_cold) | 0.752 (ss_cold) to 1.231 (ff_hot) |
+| Bias block's own current | 1.48 uA to 1.88 uA | 1.14 uA to 1.87 uA |
 | MP | 441 fingers of 5 um, 2,205 um (ss_hot needs 2,202 um, ss_cold 1,036 um) | 446 fingers of 5 um, 2,230 um (ss_hot needs 2,230 um, ss_cold 745 um) |
 | M14 | two of 2.80 um in series, drawn K 1,575 | two of 3.96 um in series, drawn K 1,126 |
-| Worst I13 at 10 mA | 9.61 uA at ss_cold | 10.01 uA at ss_cold |
-| Sigma of I13 at 10 mA (tt, 200 samples) | 5.5 % | 3.2 % |
-| IB2 at tt | 3.0 uA | 3.0 uA |
-| M11, M12, M13 (units) | 2 x 4, 1 x 1, 17 x 1 | 2 x 4, 1 x 2, 13 x 2 |
-| M13:M12 ratio | 17 | 13 |
-| Least stage-2 gain at 10 mA, worst point | 1.03 (ss_cold, low bias) | 1.08 (ss_cold, low bias) |
-| Standing current of M11 there | 1.25 uA | 1.17 uA |
-| Largest sink there, against I13 at +3 sigma | 26.2 uA against 11.2 uA | 23.6 uA against 11.0 uA |
-| Least out2 pole at 0.5 mA (nominal) | 1.08 MHz at ff_cold | 2.82 MHz at ff_hot |
+| Worst I13 at 10 mA | 9.59 uA at ss_cold | 10.01 uA at ss_cold |
+| Sigma of I13 at 10 mA (tt, 200 samples) | 5.6 % | 3.2 % |
+| M11, M12, M13 (units) | 2 x 4, 1 x 1, 12 x 1 | 2 x 4, 1 x 4, 9 x 4 |
+| M13:M12 ratio | 12 | 9 |
+| Least stage-2 gain at 10 mA, worst point | 1.03 (ss_cold) | 1.02 (ss_cold) |
+| Standing current of M11 there | 1.85 uA | 0.93 uA |
+| Largest sink there, against I13 at +3 sigma | 27.3 uA against 11.2 uA | 18.7 uA against 11.0 uA |
+| Least out2 pole at 0.5 mA (nominal) | 1.86 MHz at ff_cold | 1.92 MHz at ff_hot |
 | Least gate pole at 0.5 mA, vout held | 312 kHz at ff_cold | 505 kHz at ff_hot |
-| DC PSR at tt, 0.5 mA and 10 mA | -143 dB and -121 dB | -120 dB and -95 dB |
-| Offset sigma (pair, loads, total) | 0.62, 1.22, 1.37 mV | 0.98, 1.06, 1.44 mV |
-| Systematic plus 3 sigma | 5.61 mV | 5.83 mV |
-| Noise of pair and loads | 19.4 uV and 24.6 uV | 10.9 uV and 18.7 uV |
+| Highest quiescent current, I13 at +3 sigma | 24.37 uA (ff_hot, 10 mA) | 25.87 uA (ff_hot, 10 mA) |
+| DC PSR at tt, 0.5 mA and 10 mA | -140.5 dB and -118.0 dB | -117.7 dB and -92.0 dB |
+| Offset sigma (pair, loads, total) | 0.62, 1.21, 1.36 mV | 0.98, 1.04, 1.43 mV |
+| Systematic plus 3 sigma | 5.57 mV | 5.78 mV |
+| Noise of pair and loads | 19.4 uV and 24.6 uV | 10.9 uV and 18.3 uV |
+| Cc estimate | 8 units of 25 um by 25 um, 10.15 pF | 11 units of 25 um by 25 um, 10.36 pF |
 
 Stage 2 at the nominal bias and no mismatch:
 
 | Corner | SKY130 gain at 0.5 mA / 10 mA | SKY130 out2 pole at 0.5 mA | SG13G2 gain at 0.5 mA / 10 mA | SG13G2 out2 pole at 0.5 mA |
 |---|---|---|---|---|
-| tt | 34.8 / 2.51 | 1.52 MHz | 17.1 / 1.93 | 3.90 MHz |
-| ss_cold | 29.2 / 2.25 | 2.01 MHz | 16.8 / 1.90 | 4.90 MHz |
-| ss_hot | 33.6 / 2.44 | 1.34 MHz | 16.1 / 1.89 | 3.00 MHz |
-| ff_hot | 37.1 / 2.48 | 1.24 MHz | 17.0 / 1.97 | 2.82 MHz |
-| ff_cold | 59.6 / 3.83 | 1.08 MHz | 19.4 / 2.24 | 4.39 MHz |
+| tt | 26.1 / 1.81 | 2.72 MHz | 14.5 / 1.77 | 2.63 MHz |
+| ss_cold | 21.8 / 1.62 | 3.61 MHz | 14.2 / 1.74 | 3.22 MHz |
+| ss_hot | 25.2 / 1.74 | 2.40 MHz | 13.8 / 1.73 | 2.01 MHz |
+| ff_hot | 27.9 / 1.76 | 2.21 MHz | 14.5 / 1.80 | 1.92 MHz |
+| ff_cold | 46.2 / 2.74 | 1.86 MHz | 16.3 / 2.07 | 3.02 MHz |
 
 Predicted quiescent current at 10 mA (uA), with I13 at +3 sigma:
 
-| Corner | SKY130, low bias | SKY130, high bias | SG13G2, low bias | SG13G2, high bias |
-|---|---|---|---|---|
-| tt (nominal) | 22.78 | 22.78 | 23.74 | 23.74 |
-| ss_cold | 20.67 | 29.09 | 20.41 | 28.83 |
-| ss_hot | 19.62 | 28.04 | 20.40 | 28.82 |
-| ff_hot | 19.57 | 27.99 | 19.91 | 28.33 |
-| ff_cold | 15.86 | 24.28 | 18.47 | 26.89 |
+| Corner | SKY130 | SG13G2 |
+|---|---|---|
+| tt | 22.21 | 23.07 |
+| ss_cold | 24.28 | 20.37 |
+| ss_hot | 22.59 | 23.10 |
+| ff_hot | 24.37 | 25.87 |
+| ff_cold | 22.22 | 21.24 |
 
-At the highest point (ss_cold, high bias) the SKY130 current splits as 1.38 uA for the
-bias core, 1.38 uA for the bias legs, 11.00 uA for stage 1, 0.66 uA in M12, 3.47 uA
-standing in M11 and 11.21 uA in stage 3.
+At the highest point (ff_hot) the SKY130 current splits as 1.70 uA for the bias block,
+9.11 uA for stage 1, 0.85 uA in M12, 2.57 uA standing in M11 and 10.14 uA in stage 3.
 
-With the floor held by a standing current, the largest sink at nominal bias (IB2 times
-the ratio) is 51 uA on SKY130 and 39 uA on SG13G2, 5.3 and 3.9 times the ss_cold need,
-not the 1.3 times of the plan. It no longer bounds the ground current in dropout below
-the lowest input of the specification, where the loop would drive M13 to its largest
-sink (70 uA on SKY130 at the high end of the bias). No row of the specification is
-judged there.
+With the floor held by a standing current, the largest sink at the nominal bias (IB2
+times the ratio) is 36 uA on SKY130 and 27 uA on SG13G2, 3.8 and 2.7 times the ss_cold
+need, not the 1.3 times of the plan. It no longer bounds the ground current in dropout
+below the lowest input of the specification. No row of the specification is judged
+there.
+
+## Parameter files
+
+design/KIT.params.tcl holds two arrays. `param` is what is drawn: every count in
+parallel and in series, the unit W and L, MP's fingers, the M14 width and stack, K, the
+M13:M12 ratio, the bias block's counts and the Cc units. `predicted` holds the figures
+that tests/predict.test compares with the schematic's operating point and small-signal
+benches (build/op/KIT/op.txt, written by `make op`). `make sizes` writes the file to
+build/KIT/params.tcl, and a test fails on any difference with the committed one.
+`xschem/draw.tcl` types out the schematics from it, one instance for each unit of a
+series stack, and the Magic scripts source it.
 
 ## Attempts on stages 2 and 3
 
 Each attempt is a run of `tclsh bin/size_ldo --kit KIT --jobs 2 --set CHANGES --report
-build/study/NAME.txt --work build/study/work_NAME` at commit 9b75bf5, with the choices
-changed as listed. All close the sink, the gain floor and the quiescent current on
+build/study/NAME.txt --work build/study/work_NAME` at commit 9b75bf5, before the bias
+block was drawn, with both ends of the plan's bias spread on every corner but tt and the
+choices changed as listed. All close the sink, the gain floor and the quiescent current on
 SKY130; they differ in the out2 pole at 0.5 mA and in the margin to 30 uA.
 
 | Kit | IB2 | M12 series | I13 target | Ratio | Least out2 pole at 0.5 mA | Highest Iq |

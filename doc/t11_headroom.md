@@ -5,7 +5,9 @@ out2 at the VGS of M13 for I13, which there was about 50 mV. M11, whose drain is
 went into triode and needed x1 at 0.85 V to carry IB2. That put M6 and the input pair
 out of saturation, and vout rose to 1.0176 V. With the choices of this note every run
 regulates within 0.03 %, and the quiescent current stays at 24.7 uA or less. Ten
-devices are still out of saturation in at least one run. The runs at tt and 10 mA,
+devices are still out of saturation in at least one run. Four of them are diodes (MBN1,
+MBN4 and the top units of M12 and M14), which op_run now marks as out of saturation by
+design, so six remain against the design (M1, M2, M7, M8, M10 and M11). The runs at tt and 10 mA,
 on ss_cold and on ff_cold are clean. What is left needs a change of arrangement, which we
 propose below for a separate review.
 
@@ -149,8 +151,9 @@ judge in sizer/op.tcl.
   come out of VGS of M9. It needs about 75 mV more than the present form gives on
   ff_hot.
 - In sizer/op.tcl, judge diode-connected devices by VGD rather than by VDS against
-  VDSsat, or list them as out of saturation by design. This would clear MBN1, MBN4,
-  M12 and M14 in the figures above.
+  VDSsat, or list them as out of saturation by design. This clears MBN1, MBN4, M12 and
+  M14 in the figures above, and was taken: op_run lists a device whose drain is its
+  gate as out of saturation by design, with its figures.
 
 ## Tests
 
