@@ -107,23 +107,31 @@ proc sizer::bias::figures {text where} {
 }
 
 # RUNS
-# The bias schematic drawn from the candidate counts and run at each named corner.
-proc sizer::bias::run {kit choices series corners work jobs} {
+# The bias schematic drawn from the candidate counts, and one deck of the given
+# builder (deck or startup_deck) run at each named corner. Returns each corner's output.
+proc sizer::bias::outputs {kit choices series corners work jobs builder} {
     set folder [file join $work mbr_$series]
-    set netlist [sizer::size::cell_netlist $kit [dict merge [dict create kit $kit \
-        unit_w [dict get $choices unit_w] unit_l [dict get $choices unit_l]] [counts $choices $series]] \
-        ldo_bias_$kit [file join $folder bias.spice]]
+    set netlist [sizer::size::cell_netlist $kit [dict merge [dict create kit $kit unit_w [dict get $choices unit_w] \
+        unit_l [dict get $choices unit_l]] [counts $choices $series]] ldo_bias_$kit [file join $folder bias.spice]]
     set dirs {}
     foreach name $corners {
-        set dir [file join $folder $name]
+        set dir [file join $folder ${builder}_$name]
         file delete -force $dir
-        sizer::spice::prepare $dir $kit [deck $kit [sizer::limits::kit_corner $kit $name] $netlist $choices]
+        sizer::spice::prepare $dir $kit [$builder $kit [sizer::limits::kit_corner $kit $name] $netlist $choices]
         lappend dirs $dir
     }
     set outputs [sizer::spice::run $dirs $jobs]
     set result [dict create]
     foreach name $corners dir $dirs {
-        dict set result $name [figures [dict get $outputs $dir] "bias run $name, MBR of $series"]
+        dict set result $name [dict get $outputs $dir]
+    }
+    return $result
+}
+
+proc sizer::bias::run {kit choices series corners work jobs} {
+    set result [dict create]
+    dict for {name text} [outputs $kit $choices $series $corners $work $jobs deck] {
+        dict set result $name [figures $text "bias run $name, MBR of $series"]
     }
     return $result
 }
@@ -177,19 +185,10 @@ proc sizer::bias::corners {kit choices series work jobs} {
     set target [dict get $choices bias_reference]
     set names [sizer::limits::corner_names $kit]
     set runs [run $kit $choices $series $names $work $jobs]
-    set netlist [file join $work mbr_$series bias.spice]
-    set dirs {}
-    foreach name $names {
-        set dir [file join $work mbr_$series startup_$name]
-        file delete -force $dir
-        sizer::spice::prepare $dir $kit [startup_deck $kit [sizer::limits::kit_corner $kit $name] $netlist $choices]
-        lappend dirs $dir
-    }
-    set outputs [sizer::spice::run $dirs $jobs]
     set result [dict create]
-    foreach name $names dir $dirs {
+    dict for {name text} [outputs $kit $choices $series $names $work $jobs startup_deck] {
         set figures [dict get $runs $name]
-        set startup [sizer::spice::figures [dict get $outputs $dir] {started startup_ms1 startup_ms4} "start-up run $name"]
+        set startup [sizer::spice::figures $text {started startup_ms1 startup_ms4} "start-up run $name"]
         dict set result $name [dict merge $figures [dict create factor [expr {[dict get $figures unit_p] / $target}] \
             started [expr {[dict get $startup started] / [dict get $figures unit_p]}] \
             startup [expr {[dict get $startup startup_ms1] + [dict get $startup startup_ms4]}]]]

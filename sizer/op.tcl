@@ -235,6 +235,19 @@ proc sizer::op::key {corner load} {
     list $corner [format %g $load]
 }
 
+# Name-number pairs of one line, all numbers, $count values or any even count.
+proc sizer::op::numbers {path number kind values {count ""}} {
+    if {![llength $values] || [llength $values] % 2 || ($count ne "" && [llength $values] != $count)} {
+        error "$path:$number: garbled $kind line"
+    }
+    foreach {key value} $values {
+        if {![string is double -strict $value]} {
+            error "$path:$number: $key is not a number: $value"
+        }
+    }
+    dict create {*}$values
+}
+
 # Reads a results file into {runs devices ac}: runs and ac as dicts of "corner
 # load" to figures, devices as a dict of path to its least spare and where.
 proc sizer::op::read {path} {
@@ -256,28 +269,10 @@ proc sizer::op::read {path} {
         }
         switch -- [lindex $line 0] {
             run {
-                set values [lrange $line 3 end]
-                if {[llength $values] % 2 || [llength $values] != 12} {
-                    error "$path:$number: garbled run line"
-                }
-                foreach {key value} $values {
-                    if {![string is double -strict $value]} {
-                        error "$path:$number: $key is not a number: $value"
-                    }
-                }
-                dict set runs [key {*}[lrange $line 1 2]] [dict create {*}$values]
+                dict set runs [key {*}[lrange $line 1 2]] [numbers $path $number run [lrange $line 3 end] 12]
             }
             ac {
-                set values [lrange $line 3 end]
-                if {![llength $values] || [llength $values] % 2} {
-                    error "$path:$number: garbled ac line"
-                }
-                foreach {key value} $values {
-                    if {![string is double -strict $value]} {
-                        error "$path:$number: $key is not a number: $value"
-                    }
-                }
-                dict set small [key {*}[lrange $line 1 2]] [dict create {*}$values]
+                dict set small [key {*}[lrange $line 1 2]] [numbers $path $number ac [lrange $line 3 end]]
             }
             device {
                 set values [lrange $line 2 end]

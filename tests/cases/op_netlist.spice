@@ -1,4 +1,4 @@
-* hand-written netlist for the device walker: a top cell with a stack, a nested
+* netlist for the device walker tests: a top cell with a stack, a nested
 * cell, a capacitor cell and a kit device at the top
 .subckt top vin vout vss
 XM3_1 a g m3_1 vin sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 m=2
