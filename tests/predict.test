@@ -61,6 +61,13 @@ foreach kit {sky130 ihp} {
         verdict gate_pole [dict get $small [sizer::op::key tt $light] gate_pole] [dict get $predicted gate_pole_[lindex $names 0]_tt] 1.5
     } -result holds
 
+    # eq. (1) against every run: the schematic regulates to within 1 %
+    dict for {where run} $runs {
+        test predict-$kit-vout-[join $where _] "vout of eq. (1) at $where" -body {
+            verdict vout [dict get $run vout] [dict get $predicted vout] 1.01
+        } -result holds
+    }
+
     # MP at 10 mA on ss_cold
     set run [dict get $runs [sizer::op::key ss_cold $heavy]]
     set vin [dict get [sizer::limits::kit_corner $kit ss_cold] vdd]
