@@ -7,14 +7,16 @@ KITS = sky130 ihp
 SKY130_CELLS = ldo_pass_sky130 ldo_cc_sky130
 CELLS    = $(foreach kit,$(KITS),ldo_$(kit) ldo_pass_$(kit) ldo_cc_$(kit) ldo_bias_$(kit))
 NETLISTS = $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/sim/%.spice)
+BENCHES  = iq loopgain ringing psr loadreg dropout offset startup
+DECKS    = $(foreach kit,$(KITS),$(BENCHES:%=build/bench/$(kit)/%.spice))
 LAYOUTS  = $(SKY130_CELLS:%=build/gds/%.gds)
 PARAMS   = $(KITS:%=design/%.params.tcl)
 
-.PHONY: all netlists layouts tables sizes schematics op halved-mp test unit signoff pending mirror mismatch clean
+.PHONY: all netlists layouts tables sizes schematics op stability halved-mp test unit signoff pending mirror mismatch clean
 
-all: tables sizes netlists layouts op
+all: tables sizes netlists layouts op stability
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(DECKS)
 layouts: $(LAYOUTS)
 
 # The schematics are typed out from the parameter files and committed; a test
@@ -27,6 +29,13 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(PARAMS) $(wildcard xschem/
 
 build/netlist/sim/%.spice: xschem/%.sch xschem/xschemrc $(PARAMS) $(wildcard xschem/*.sym)
 	bash bin/netlist $< $@ sim
+
+# testbenches, one deck a kit
+build/bench/sky130/%.spice: xschem/bench/%.sch xschem/bench/ldo_dut.sym xschem/xschemrc
+	bash bin/netlist $< $@ bench sky130
+
+build/bench/ihp/%.spice: xschem/bench/%.sch xschem/bench/ldo_dut.sym xschem/xschemrc
+	bash bin/netlist $< $@ bench ihp
 
 build/gds/%.gds: layout/sky130/%.tcl layout/sky130/build.tcl layout/sky130/paint.tcl design/sky130.params.tcl
 	@mkdir -p build/gds build/log
@@ -47,12 +56,16 @@ build/tables/.done: bin/make_tables sizer/tables.tcl sizer/kit.tcl sizer/spice.t
 # design/KIT.unmet are known misses
 sizes: build/sizes.done
 
-build/sizes.done: build/tables/.done bin/size_ldo xschem/draw.tcl $(wildcard sizer/*.tcl design/sky130.tcl design/ihp.tcl design/*.unmet tables/*/mismatch.txt signoff/*.limits.toml)
+build/sizes.done: build/tables/.done bin/size_ldo xschem/draw.tcl $(wildcard sizer/*.tcl design/sky130.tcl design/ihp.tcl design/*.unmet tables/*/mismatch.txt signoff/*.limits.toml xschem/bench/*)
 	@rm -f $@
 	for kit in $(KITS); do \
 	    tclsh bin/size_ldo --kit $$kit --jobs $(JOBS) --known design/$$kit.unmet --params build/$$kit/params.tcl || exit 1; \
 	done
 	@touch $@
+
+# the Cc sweeps of the sizing runs, into doc/stability_psr.md
+stability: build/sizes.done bin/stability_doc
+	tclsh bin/stability_doc doc/stability_psr.md
 
 # closed-loop operating point of both regulators on every corner, into doc/operating_point.md
 op: build/op/.done
@@ -85,6 +98,7 @@ test: all
 	@start=$$(date +%s); status=0; \
 	for kit in $(KITS); do signoff run signoff/ldo_$$kit.toml || status=1; done; \
 	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
+	tclsh bin/results_doc doc/results.md || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -11,10 +11,16 @@ set choice(mp_finger_w)    5.0
 set choice(m14_stack)      2
 
 # MILLER CAPACITOR
-# The estimate stands until the sweep at minimum load chooses Cc.
+# The sizer sweeps the unit counts at the light load and draws the least count that
+# holds the phase margin and the ringing ratio with the margin below on every corner.
+# The estimate is drawn when no count holds.
 set choice(cc_unit_w)      25.0
 set choice(cc_unit_l)      25.0
 set choice(cc_estimate)    10e-12
+set choice(cc_least)       2
+set choice(cc_most)        16
+set choice(cc_step)        2
+set choice(stability_margin) 5
 
 # UNIT TRANSISTOR
 # One W and L for every error-amplifier device, NMOS and PMOS. The current sources

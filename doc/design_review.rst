@@ -7,7 +7,12 @@ run or sign-off row that covers it. Rows R1 to R7 come from the design review of
 architecture. Rows S1 to S3 come from the second review of the plan, whose cases were
 first found by reading and then simulated here where the part exists. Rows T1 to T14
 come from the review of the sized design before the schematic: its equations, budgets,
-re-simulated figures and tests.
+re-simulated figures and tests. Rows U1 to U11 come from a fresh review of the
+compensation revision of doc/stability_study.md (a nested Miller capacitor Cm from
+vout to the MP gate, M13:M12 at 6, Cc near 20 pF). The reviewer read only the
+specification and the changed plan and worked the cases with a macro-model of its own
+(kit devices for MP, M14, M11 to M13; ideal stage 1, Cc, Cm and load). The revision is
+not drawn, so every U row is open.
 
 .. list-table::
    :header-rows: 1
@@ -70,24 +75,38 @@ re-simulated figures and tests.
      - medium
      - In the start-up bench the load current scales from zero at 0 V to the full value
        at 0.2 V on vout.
-     - The startup bench and the start_up row (not built yet).
+     - The startup bench and the start_up row. Its load falls from the row's current at
+       0.2 V on vout to zero at 0 V, and it prints the lowest vout of the ramp.
    * - R7. PSR at 10 kHz against phase margin at 0.5 mA
      - With only the outer loop, PSR at 10 kHz is near -31 dB with 20 pF.
-     - not accepted as a fault
-     - A model that keeps the inner Miller loop gives -59 dB to -79 dB, so the topology
-       stays and the first full schematic must show both numbers.
-     - The PSR and phase-margin study of the first schematic, then the psr_10k and
-       phase_margin rows (not built yet).
+     - high
+     - A model that keeps the inner Miller loop gave -59 dB to -79 dB, so the topology
+       stayed and the first full schematic had to show both numbers. It does not hold
+       both. PSR at 10 kHz and 10 mA is -54 dB to -63 dB on SKY130 and -51 dB to
+       -62 dB on SG13G2 on every corner, but the regulator oscillates at light load
+       whatever the count of Cc from 2 to 16 units. The levers of the plan (K, the
+       pair's L, load-proportional bias of stage 1, a Q-reduction path) were tried at
+       tt and none holds. A nested Miller capacitor from vout to the MP gate, with
+       M13:M12 at 6 and Cc at 16 units, held both at tt (49.8 degrees at the M11-gate
+       break, ringing ratio 0.012, -47.2 dB). It is a change of the architecture, read
+       by a fresh reviewer (rows U1 onward) and not drawn yet.
+     - The Cc sweep of the sizer (doc/stability_psr.md), the lever study
+        (doc/stability_study.md), and the psr_10k, phase_margin and ringing rows.
    * - S1. The phase-margin bench can't see the inner Miller loop oscillate
      - At 0.5 mA and 100 pF, the inner loop (Cc, stage 2, M13, MP) crosses near 6 MHz
        with little margin, while the outer loop still looks like one pole, so pm_deg
        reads near 90 degrees on a regulator that rings.
      - high
-     - Not built yet. Every phase-margin point will also close the loop and apply a
-       small load step, and the point fails unless the ringing decays as fast as that
-       of a 45 degree loop. The Cc sweep uses the same test.
-     - The phase_margin and phase_margin_10pf rows and release1:cc_sweep, whose open
-       items carry the rule.
+     - Built. Every phase-margin point also runs the ringing bench, a closed-loop step
+       of a tenth of the load with a time step of 2 ns at most, and prints the greatest
+       ratio of successive same-sign peaks (0.055 for a 45 degree loop). The case is
+       real: at tt, 0.5 mA and 100 pF the probe at vfb reads 88 degrees (SKY130) while
+       vout oscillates by 330 mV peak to peak, and the loop broken at the M11 gate
+       crosses 0 dB at 8.3 MHz with -246 degrees. The Cc sweep judges each count with
+       the same test.
+     - The ringing and ringing_10pf rows of signoff/benches.toml, the sizer's Cc sweep,
+       and the ringing tests in tests/ring.test (second-order responses at 45 and 30
+       degrees, a response of two modes, and an ngspice RLC run).
    * - S2. M14 is so small that its mismatch breaks the current budget
      - With MP near 2.2 mm, a single M14 of 0.8 um at L = 0.15 um has I13 at 10 mA
        with a sigma of 8.9 % at tt (200 samples), so the worst corner reaches 13.8 uA at
@@ -278,3 +297,98 @@ re-simulated figures and tests.
        draw-stack-count (tests/params.test); kit-corner-values, kit-passives-sky130
        and -ihp, kit-mim-corners (tests/kit.test); the loads-* cases of
        tests/limits.test; the deck and parser cases of tests/spice.test.
+   * - U1. PSR at 10 kHz fails on the ss corners at 10 mA
+     - The model gives -37.0 dB at ss_hot and -42.9 dB at ss_cold at 10 mA and 100 pF; with
+       its 4 dB optimism at tt, ss_hot lands near -33 dB against -40 dB. The ratio of 6
+       halves the full-load stage-2 gain (0.54 at ss_hot). Cm costs nothing at 10 kHz.
+     - high
+     - Size the ratio, IB2 and K together against ss_hot at 10 mA and ff_cold at 0.5 mA. In
+       the model, K doubled, a ratio of 4 and IB2 of 4.5 uA gave -46.0 dB and 52.2 degrees,
+       with 2.7 uA less at 10 mA; the M14 mismatch must then be rechecked. An IB2 that
+       tracks the load is refused (13.9 degrees at ff_cold).
+     - The psr_10k row on all five corners of both kits before any layout, and the sizer's
+       stage-2 gain at 10 mA at the lowest IB2 with I13 at +3 sigma.
+   * - U2. Phase margin at ff_cold and 0.5 mA below 45 degrees
+     - At the M11-gate break, 0.5 mA and 100 pF the model gives 49.8 (tt), 56.7, 56.8, 50.5
+       and 39.1 degrees (ff_cold; 36.3 with the MIM 10 % low). ff_cold has the highest IB2
+       and the lowest I13 (0.34 uA), so the light-load stage-2 gain rises from 21 to 33.
+       The first rebound gives a same-sign ratio near 0.057.
+     - high
+     - A ratio of 4 restores 52.5 degrees at ff_cold, at a cost in full-load PSR unless K
+       and IB2 move as in U1.
+     - The Cc sweep at every corner with ff_cold at the highest input, and the ringing
+       bench at ff_cold and 0.5 mA.
+   * - U3. The vfb probe can't see the problem, in the Cc rule either
+     - The model's vfb probe reads 80.3 degrees (tt) and 77.6 degrees (ff_cold) where the
+       M11 gate reads 49.8 and 39.1. With Cc at 5 pF (the quarter_cc fault) vfb reads 48.7
+       and 22.0 degrees, the M11 gate 24.1 and 7.9. A Cc rule on the vfb probe alone would
+       accept about 5 pF.
+     - high
+     - The sizer's sweep judges the ringing ratio as well as the vfb margin, and on the
+       drawn design the ringing test fails every count. A bench of our own at the M11 gate
+       is proposed for the sweep; the spec row keeps its vfb probe, and the quarter_cc
+       fault should also name the ringing or M11-gate check.
+     - The ringing rows and the sweep's ringing records (doc/stability_psr.md); an M11-gate
+       bench is not built.
+   * - U4. The Cm loop is seen by neither break
+     - Broken at the gate side of Cm, the model's loop crosses at 9.6 MHz (tt, 0.5 mA, 100
+       pF) to 794 MHz (ff_cold, 10 mA, 10 pF) with 65 to 105 degrees. The right-half-plane
+       zero gmP/(2 pi Cm) sits near 1.1 GHz. 100 ohm of gate bus in front of 2 pF of MP
+       gate would add a pole near 800 MHz.
+     - medium
+     - Join Cm's gate plate at the M14 end of the gate bus with wide metal, and feed the MP
+       gate bus from several points.
+     - The Cm-loop return ratio on the rc-extracted netlist at 10 pF and 10 mA, and one
+       load step with a maximum step of 0.1 ns.
+   * - U5. The quiescent budget table is out of date
+     - The plan's table has IB2 at 2 uA; the design runs 2.98 uA at tt, about 4.0 uA at ff,
+       which puts the worst-corner total at 29.8 uA against 30 uA. I13 at 10 mA is highest
+       at ff_hot (10.3 uA).
+     - medium
+     - Redo the table from per-corner operating points; a larger K gives back about 4 uA.
+     - The quiescent_current row at both loads on every corner (doc/results.md).
+   * - U6. Bottom plates of Cm and Cc
+     - The bottom plate (met3 of cap_mim_m3_1, Metal5 of cap_cmim) sees the substrate and
+       the wires below. On the gate it adds to the subtractor's error and couples nets into
+       the gate; on x1 it lowers Cc/(Cc + Cx1). The value was not computed.
+     - medium
+     - Put both bottom plates on vout and the top plates on x1 and the gate, with a vss
+       shield under the arrays or no out2, gate or bias net under them. The drawn Cc has
+       its top plate on vout; this changes with the layout of the amplifier.
+     - pex capacitance of gate and x1 to vss against a bound, and the psr and loop benches
+       on the extracted netlist.
+   * - U7. PSR above 100 kHz
+     - The model gives -29.3 dB (tt) and -16.4 dB (ss_hot) at 100 kHz and 10 mA against the
+       -50 dB stretch row; Cm costs 2.4 dB to 2.6 dB there and 13 dB to 18 dB at 1 MHz.
+     - low
+     - None. psr_100k stays an open stretch row.
+     - The psr_100k row.
+   * - U8. Load step
+     - For 0.5 mA to 10 mA in 1 us with 100 pF the model undershoots by 27 mV to 69 mV
+       (ss_hot worst) and overshoots by 88 mV to 157 mV on release, because only M14 pulls
+       the gate up against Cm.
+     - low
+     - None.
+     - The loadstep bench of the next step, with its overshoot.
+   * - U9. Start-up
+     - With a 10 us ramp the model settles within 1 % by 10 us to 19 us; at ff_cold and 0.5
+       mA vout peaks at 1.59 V (6 %), because M14 supplies Cm times dvin/dt (3 uA) and MP
+       mirrors it. A 1 ms ramp overshoots by 17 mV at most.
+     - low
+     - None.
+     - The startup bench, which prints the lowest vout and should also print the peak.
+   * - U10. Phase dip near 100 kHz
+     - The lowest phase below crossover is -163.1 degrees at tt, -160 at ss_hot and -167.0
+       at ff_cold with 48 dB of gain; it never reaches -180 degrees.
+     - low
+     - None.
+     - An M11-gate bench that flags any phase under -170 degrees below crossover (not
+       built).
+   * - U11. Area
+     - 35 pF of MIM takes 17,500 um2 on SKY130 and 23,300 um2 on SG13G2, three to four
+       times the amplifier, so the arrays no longer fit over it; with MP the total is about
+       20,000 um2 and 25,800 um2 before rings, within 40,000 um2. 16 units give 15 pF only
+       on SG13G2, which needs about 22.
+     - low
+     - Update the area budget and the floorplan, with the unit count per kit.
+     - The area row on the SKY130 layout.

@@ -14,7 +14,7 @@ namespace eval sizer::kit {
     dict set facts sky130 mim      {2.0e-15 0.19e-15}      ;# F/um2 and F/um, cap_mim_m3_1 typical
     dict set facts sky130 vout     1.5
     dict set facts sky130 vin      {1.7 1.98}
-    dict set facts sky130 passives {low nom high}
+    dict set facts sky130 passives {low nom high}        ;# lowest first
 
     # SG13G2
     dict set facts ihp limits      ldo_ihp
@@ -29,7 +29,7 @@ namespace eval sizer::kit {
     dict set facts ihp mim         {1.5e-15 0.04e-15}      ;# cap_cmim typical
     dict set facts ihp vout        1.0
     dict set facts ihp vin         {1.2 1.32}
-    dict set facts ihp passives    {typ bcs wcs}
+    dict set facts ihp passives    {bcs typ wcs}        ;# lowest first
 }
 
 proc sizer::kit::get {kit args} {

@@ -136,8 +136,10 @@ proc sizer::ring::ratio {times values} {
     foreach at $times value $values {
         if {$at >= $last - $window} { lappend tail $value }
     }
-    if {[tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail] > $band} {
-        error "the response still moves by more than [format %.3g $band] at the end of the record"
+    set swing [expr {[tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail]}]
+    if {$swing > $band} {
+        error "the response still moves by more than [format %.3g $band] at the end of the record\
+            ([format %.3g $swing] peak to peak over the last [format %.3g $window] s)"
     }
 
     # swings

@@ -6,6 +6,7 @@ namespace eval sizer::size {
         m12_series stage2_gain_min i13_samples
         headroom_margin i13_target i13_budget
         offset_budget offset_systematic offset_sigma offset_pair offset_loads noise_pair noise_loads
+        cc_least cc_most cc_step stability_margin
     }
 }
 
@@ -551,6 +552,22 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
         [format "pair %.1f uV, at most %.1f uV" [expr {$pair_noise * 1e6}] [expr {[dict get $choices noise_pair] * 1e6}]]
     check result noise_loads [at_most $load_noise [dict get $choices noise_loads]] \
         [format "loads %.1f uV, at most %.1f uV" [expr {$load_noise * 1e6}] [expr {[dict get $choices noise_loads] * 1e6}]]
+
+    # Miller capacitor from the sweep at the light load; the estimate stays drawn
+    # when no count holds
+    set params [lindex [sizer::params::values $result] 0]
+    set counts [sizer::stability::counts $choices]
+    set records [sizer::stability::sweep $kit $params $counts [file join $work stability] $jobs]
+    dict set result stability $records
+    set pm [expr {[sizer::limits::spec_value [sizer::limits::path $kit] phase_margin min] \
+        + [dict get $choices stability_margin]}]
+    set ratio [sizer::ring::ratio_at_pm $pm]
+    set count [sizer::stability::choose $records $pm $ratio]
+    lassign [dict get $result cc] estimate unit
+    check result cc_sweep [expr {$count ne ""}] [format "least count with %.0f deg and a ringing ratio of at most %.4f: %s" \
+        $pm $ratio [expr {$count eq "" ? "none of $counts" : $count}]]
+    if {$count eq ""} { set count $estimate }
+    dict set result cc [list $count $unit]
     return $result
 }
 
@@ -683,8 +700,11 @@ proc sizer::size::report {result} {
             [expr {[dict get $entry unit_n] * 1e6}] [dict get $entry started] [dict get $entry startup]]
     }
     lassign [dict get $result cc] units unit
-    lappend lines [format "Cc estimate: %d units of %.0f x %.0f um, %.2f pF at the typical MIM" $units \
+    lappend lines [format "Cc: %d units of %.0f x %.0f um, %.2f pF at the typical MIM" $units \
         [dict get $choices cc_unit_w] [dict get $choices cc_unit_l] [expr {$units * $unit * 1e12}]]
+    if {[dict exists $result stability]} {
+        lappend lines "Cc sweep at the light load with the low MIM:" {*}[sizer::stability::summary [dict get $result stability]]
+    }
         lappend lines "corner   ratio@${light}mA ratio@${heavy}mA  I13@${light}mA(uA) I13@${heavy}mA(uA) VSG@${heavy}mA(V) VDSsat@${heavy}mA(V) gmP*roP@${heavy}mA gate pole@${light}mA(Hz)"
     foreach row [dict get $result rows] {
         lappend lines [format "%-8s %11.0f %10.0f %14.3f %12.2f %11.3f %14.3f %12.2f %18.3g" [dict get $row corner] \

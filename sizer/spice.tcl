@@ -28,13 +28,15 @@ proc sizer::spice::deck {title kit corner mismatch circuit control} {
 
 # RUNS
 # Runs each folder's deck.sp in batch mode, at most $jobs at once, one thread each.
-# Returns a dict of folder to output; a run that fails raises an error naming it.
-proc sizer::spice::run {dirs {jobs 1}} {
+# Returns a dict of folder to output; a run that fails raises an error naming it,
+# unless $tolerant is set, when every run goes on and failed ones keep their output.
+proc sizer::spice::run {dirs {jobs 1} {tolerant 0}} {
     variable pending $dirs
     variable running 0
     variable results [dict create]
     variable errors {}
     variable done 0
+    variable keep_going $tolerant
     if {![llength $dirs]} { return {} }
     if {[auto_execok ngspice] eq ""} {
         error "ngspice not found on PATH"
@@ -42,7 +44,7 @@ proc sizer::spice::run {dirs {jobs 1}} {
     set ::env(OMP_NUM_THREADS) 1
     while {$running < $jobs && [llength $pending]} { start_next }
     vwait sizer::spice::done
-    if {[llength $errors]} {
+    if {[llength $errors] && !$tolerant} {
         error [join $errors \n]
     }
     return $results
@@ -66,6 +68,7 @@ proc sizer::spice::collect {fh dir} {
     variable running
     variable pending
     variable done
+    variable keep_going
     dict append results $dir [read $fh]
     if {![eof $fh]} return
 
@@ -77,7 +80,7 @@ proc sizer::spice::collect {fh dir} {
     puts -nonewline $fh [dict get $results $dir]
     close $fh
     incr running -1
-    if {[llength $pending] && ![llength $errors]} {
+    if {[llength $pending] && ($keep_going || ![llength $errors])} {
         start_next
     } elseif {$running == 0} {
         set done 1

@@ -125,4 +125,24 @@ test samples-error-line {an ngspice error among samples fails} -body {
     sizer::mismatch::samples "fig: dvgs_nfet_0 = 1e-3\nerror: singular matrix\n" nfet_0 1 run
 } -returnCodes error -result {run: ngspice error: error: singular matrix}
 
+# RUNS
+proc two_runs {name} {
+    set work [scratch $name]
+    set good [file join $work good]
+    set bad [file join $work bad]
+    sizer::spice::prepare $good sky130 "* good\nr1 a 0 1k\ni1 0 a 1m\n.control\nop\necho fig: a = \$&v(a)\n.endc\n.end\n"
+    sizer::spice::prepare $bad sky130 "* bad\nr1 a 0 1k\n.control\nsource no_such_file.cir\nquit 1\n.endc\n.end\n"
+    list $good $bad
+}
+
+test spice-run-fails {a run that fails raises an error naming its folder} -body {
+    sizer::spice::run [two_runs spice_run_fails] 1
+} -returnCodes error -match glob -result {ngspice failed in */bad:*}
+
+test spice-run-tolerant {a tolerant run goes on past a failed run and keeps every output} -body {
+    lassign [two_runs spice_run_tolerant] good bad
+    set outputs [sizer::spice::run [list $bad $good] 1 1]
+    list [dict exists $outputs $bad] [dict get [sizer::spice::figures [dict get $outputs $good] a] a]
+} -result {1 1}
+
 cleanupTests

@@ -29,6 +29,10 @@ empty HOME. Other targets:
 | `tclsh bin/size_ldo --kit KIT --set ib2=2.5e-6 --report FILE --work DIR` | a sizing study with choices changed, as recorded in doc/sizing.md; its parameter file goes to build/KIT/study.params.tcl |
 | `make mirror` | the mirror study of the drawn pass device, rewriting doc/pass_device.md |
 | `make mismatch` | the mismatch tables in tables/KIT/mismatch.txt (committed, not run by CI) |
+| `make stability` | the Cc sweeps of the last sizing runs (build/KIT/stability.txt), written to doc/stability_psr.md |
+| `signoff sim signoff/ldo_KIT.toml BENCH --corner tt --schematic` | one testbench at one corner, while designing |
+
+`make test` ends by writing doc/results.md from the two sign-off runs (`bin/results_doc`).
 
 ## Tools
 
@@ -39,6 +43,30 @@ and `signoff`, with the kits under $PDK_ROOT (sky130A and ihp-sg13g2).
 `signoff run signoff/ldo_ihp.toml` judge the layouts, netlists and specification rows,
 and the last line of each is its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, the open items, which CI prints on every run.
+
+## Testbenches
+
+The testbenches are xschem schematics in xschem/bench/, written once for both kits around
+a generic symbol (ldo_dut.sym) whose cell name comes from the netlister. `make netlists`
+types each out as a plain ngspice deck per kit into build/bench/KIT/, and
+signoff/benches.toml names them for both configurations. The sizer runs the same decks
+for its Cc sweep. Every bench ties vfb to vout, except loopgain, which breaks the loop
+there with a voltage and a current injection.
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| iq | op | iq_ua, the input current less the load |
+| loopgain | two ac runs, probe between vout and vfb | pm_deg, crossover_hz, dc_gain_db, gain_margin_db where the phase reaches -180 degrees |
+| ringing | tran, a step of a tenth of the load in 2 ns at 2 us, time step 2 ns at most | ring_ratio and ring_hz, from `bin/ringing` |
+| psr | ac on vin | psr_10_db, psr_10k_db, psr_100k_db |
+| loadreg | dc sweep of the load from 0.5 mA to 10 mA | load_reg_mv_per_ma |
+| dropout | op at the row's input | vout_error_pct |
+| offset | op, one mismatch sample a run | offset_mv, signed |
+| startup | tran, vin ramps from 0 V in 10 us, the load falls to zero as vout falls from 0.2 V to 0 V | settle_error_pct at 100 us, vout_min_v |
+
+The ringing rows (ringing, ringing_10pf) are our own, in signoff/benches.toml. They are
+stretch rows while they fail, because the lock takes no open item that is not on the
+locked list; the locked phase_margin items carry the ringing rule as their reason.
 
 ## Layout of the repository
 
