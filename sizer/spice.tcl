@@ -93,11 +93,9 @@ proc sizer::spice::collect {fh dir} {
 # simulator error line fails the whole output. Returns name, values and line of
 # every figure line, in order.
 proc sizer::spice::parse {text where {count 1}} {
+    errors $text $where
     set found {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\y} $line] || [string match -nocase "*simulation(s) aborted*" $line]} {
-            error "$where: ngspice error: $line"
-        }
         if {![string match "fig:*" $line]} continue
         set values {}
         if {[regexp {^fig: ([a-z0-9_]+) = (.*)$} $line -> name tail]} {
@@ -114,6 +112,15 @@ proc sizer::spice::parse {text where {count 1}} {
         lappend found [list $name $values $line]
     }
     return $found
+}
+
+# Fails on the first simulator error line of an output.
+proc sizer::spice::errors {text where} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\y} $line] || [string match -nocase "*simulation(s) aborted*" $line]} {
+            error "$where: ngspice error: $line"
+        }
+    }
 }
 
 # One value a figure, as a dict; every name of $names must be there.

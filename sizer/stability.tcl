@@ -44,10 +44,8 @@ proc sizer::stability::low_cap {kit corner} {
 # ngspice error, an empty or garbled value and a missing name fail.
 proc sizer::stability::figures {text names where} {
     set found [dict create]
+    sizer::spice::errors $text $where
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\y} $line] || [string match -nocase "*simulation(s) aborted*" $line]} {
-            error "$where: ngspice error: $line"
-        }
         if {![regexp {^\s*([a-z_0-9]+)\s*=(.*)$} $line -> name value]} continue
         if {$name ni $names} continue
         set value [string trim $value]
@@ -288,13 +286,7 @@ proc sizer::stability::summary {records} {
 # The least or greatest of {value where} pairs, written with its place.
 proc sizer::stability::extreme {pairs which format} {
     if {![llength $pairs]} { return "none" }
-    set pick [lindex $pairs 0]
-    foreach pair $pairs {
-        set value [lindex $pair 0]
-        if {($which eq "least" && $value < [lindex $pick 0]) || ($which eq "greatest" && $value > [lindex $pick 0])} {
-            set pick $pair
-        }
-    }
+    set pick [sizer::size::$which $pairs 0]
     return "[format $format [lindex $pick 0]] ([lindex $pick 1])"
 }
 
