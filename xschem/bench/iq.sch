@@ -19,16 +19,18 @@ C {lab_pin.sym} -400 30 0 0 {name=l9 lab=0}
 C {vsource.sym} 200 0 0 0 {name=Vsense value=0}
 C {lab_pin.sym} 200 -30 0 0 {name=l10 lab=vout}
 C {lab_pin.sym} 200 30 0 0 {name=l11 lab=load}
-C {isource.sym} 300 0 0 0 {name=Iload value="dc \{iload\}"}
+C {bsource.sym} 300 0 0 0 {name=Bload VAR=I FUNC="v(set) * min(max(v(load) / 0.2, 0), 1)"}
+C {vsource.sym} 500 0 0 0 {name=Vset value="dc \{iload\}"}
+C {lab_pin.sym} 500 -30 0 0 {name=l20 lab=set}
+C {lab_pin.sym} 500 30 0 0 {name=l21 lab=0}
 C {lab_pin.sym} 300 -30 0 0 {name=l12 lab=load}
 C {lab_pin.sym} 300 30 0 0 {name=l13 lab=0}
 C {capa.sym} 400 0 0 0 {name=Cload value=\{cload\}}
 C {lab_pin.sym} 400 -30 0 0 {name=l14 lab=vout}
 C {lab_pin.sym} 400 30 0 0 {name=l15 lab=0}
 C {code_shown.sym} -400 150 0 0 {name=control only_toplevel=false value=".param iload=0.5m cload=100p
-* The SG13G2 operating point fails to converge at some corners and mismatch
-* samples without a first guess of vout
-.nodeset v(vout)=\{vref\}
+* The load current (volts of Vset) falls to zero as vout falls from 0.2 V, so
+* that no operating-point search can pull vout below ground
 .control
 op
 let iq_ua = (-i(vvin) - i(vsense)) * 1e6

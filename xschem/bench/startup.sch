@@ -24,8 +24,13 @@ C {capa.sym} 400 0 0 0 {name=Cload value=\{cload\}}
 C {lab_pin.sym} 400 -30 0 0 {name=l14 lab=vout}
 C {lab_pin.sym} 400 30 0 0 {name=l15 lab=0}
 C {vsource.sym} -300 0 0 0 {name=Vvin value="pwl(0 0 10u \{vdd\})"}
-C {bsource.sym} 300 0 0 0 {name=Bload VAR=I FUNC="\{iload\} * min(max(v(load) / 0.2, 0), 1)"}
+C {bsource.sym} 300 0 0 0 {name=Bload VAR=I FUNC="v(set) * min(max(v(load) / 0.2, 0), 1)"}
+C {vsource.sym} 500 0 0 0 {name=Vset value="dc \{iload\}"}
+C {lab_pin.sym} 500 -30 0 0 {name=l20 lab=set}
+C {lab_pin.sym} 500 30 0 0 {name=l21 lab=0}
 C {code_shown.sym} -400 150 0 0 {name=control only_toplevel=false value=".param iload=0.5m cload=100p
+* The load current (volts of Vset) falls to zero as vout falls from 0.2 V, because
+* an ideal sink would drive vout several volts below ground before the loop runs
 * SG13G2 stops on a too small time step with the default tolerances
 .option method=gear chgtol=1e-16
 .control
@@ -36,4 +41,7 @@ let error = abs(vout_end - vref_end) / vref_end * 100
 echo settle_error_pct = $&error
 let lowest = vecmin(v(vout))
 echo vout_min_v = $&lowest
+* after the ramp, so that a limit cycle shows
+meas tran vout_low_v min v(vout) from=10u to=100u
+meas tran vout_high_v max v(vout) from=10u to=100u
 .endc"}

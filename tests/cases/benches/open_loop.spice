@@ -3,13 +3,13 @@ xdut vin vout vfb vref 0 ldo_dut
 Vvin vin 0 dc {vdd} ac 0
 Vref vref 0 dc {vref}
 Vsense vout load 0
-Iload load 0 dc {iload}
+Bload load 0 I = v(set) * min(max(v(load) / 0.2, 0), 1)
+Vset set 0 dc {iload}
 Cload vout 0 {cload}
 Lbreak vout vfb 1e9
 Cinject vfb inject 1
 Vinject inject 0 dc 0 ac 1
 .param iload=0.5m cload=100p
-.nodeset v(vout)={vref}
 .control
 ac dec 40 1 100meg
 let loop = -v(vout) / v(vfb)

@@ -2,10 +2,10 @@
 xdut vin vout vout vref 0 ldo_dut
 Vvin vin 0 dc {vdd}
 Vref vref 0 dc {vref}
-Iload vout 0 dc {iload} ac 1
+Bload vout 0 I = v(set) * min(max(v(vout) / 0.2, 0), 1)
+Vset set 0 dc {iload} ac 1
 Cload vout 0 {cload}
 .param iload=0.5m cload=100p
-.nodeset v(vout)={vref}
 .control
 ac dec 10 1 10
 let zmag = mag(v(vout))
