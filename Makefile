@@ -5,7 +5,7 @@ JOBS     ?= $(shell nproc)
 
 KITS = sky130 ihp
 SKY130_CELLS = ldo_pass_sky130 ldo_cc_sky130
-CELLS    = $(foreach kit,$(KITS),ldo_$(kit) ldo_pass_$(kit) ldo_cc_$(kit) ldo_bias_$(kit))
+CELLS    = $(foreach kit,$(KITS),ldo_$(kit) ldo_amp_$(kit) ldo_sink_$(kit) ldo_pass_$(kit) ldo_cc_$(kit) ldo_bias_$(kit))
 NETLISTS = $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/sim/%.spice)
 BENCHES  = iq loopgain ringing psr loadreg dropout offset startup
 DECKS    = $(foreach kit,$(KITS),$(BENCHES:%=build/bench/$(kit)/%.spice))
@@ -110,7 +110,6 @@ halved-mp: build/netlist/sim/ldo_sky130.spice
 	sed 's/^set param(mp_fingers) \([0-9]*\)/echo "set param(mp_fingers) $$((\1 \/ 2))"/e' design/sky130.params.tcl \
 	    > build/study/halved_mp/params.tcl
 	tclsh xschem/draw.tcl sky130 build/study/halved_mp/params.tcl build/study/halved_mp
-	cp xschem/ldo_cc_sky130.s* xschem/ldo_bias_sky130.s* build/study/halved_mp/
 	cd build/study/halved_mp && LDO_PARAMS=$(CURDIR)/build/study/halved_mp/params.tcl \
 	    bash $(CURDIR)/bin/netlist ldo_sky130.sch netlist/ldo_sky130.spice sim
 	tclsh bin/op_run --kits sky130 --jobs $(JOBS) --netlists build/study/halved_mp/netlist \

@@ -194,7 +194,7 @@ proc sizer::op::least_spares {devices runs} {
 proc sizer::op::i13 {devices figures} {
     set index 0
     foreach device $devices {
-        if {[lindex $device 0] in {xdut.xm13 xdut.xm13_1}} {
+        if {[lindex [split [lindex $device 0] .] end] in {xm13 xm13_1}} {
             return [lindex [dict get $figures devices] $index 2]
         }
         incr index

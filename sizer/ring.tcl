@@ -138,7 +138,8 @@ proc sizer::ring::ratio {times values} {
     }
     set swing [expr {[tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail]}]
     if {$swing > $band} {
-        error "the response still moves by more than [format %.3g $band] at the end of the record\
+        return -code error -errorcode [list RING UNSETTLED $swing] \
+            "the response still moves by more than [format %.3g $band] at the end of the record\
             ([format %.3g $swing] peak to peak over the last [format %.3g $window] s)"
     }
 
@@ -209,22 +210,26 @@ proc sizer::ring::ratio_at_pm {pm} {
 }
 
 # FROM A BENCH
+# The ratio of a waveform after its load step. An error keeps its code, so that a
+# response that has not settled can be told from a broken record.
+proc sizer::ring::from_waveform {waveform} {
+    set times [dict get $waveform time]
+    set start [step_start $times [dict get $waveform load]]
+    set after {}
+    set values {}
+    foreach at $times volts [dict get $waveform vout] {
+        if {$at >= $start} {
+            lappend after $at
+            lappend values $volts
+        }
+    }
+    ratio $after $values
+}
+
 proc sizer::ring::from_file {path} {
     set waveform [read $path]
-    set times [dict get $waveform time]
-    if {[catch {
-        set start [step_start $times [dict get $waveform load]]
-        set after {}
-        set values {}
-        foreach at $times volts [dict get $waveform vout] {
-            if {$at >= $start} {
-                lappend after $at
-                lappend values $volts
-            }
-        }
-        ratio $after $values
-    } result]} {
-        error "$path: $result"
+    if {[catch {from_waveform $waveform} result options]} {
+        return -code error -errorcode [dict get $options -errorcode] "$path: $result"
     }
     return $result
 }

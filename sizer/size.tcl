@@ -163,12 +163,14 @@ proc sizer::size::at_least {value limit} {
 
 # CELLS FROM THEIR SCHEMATICS
 # A cell is simulated from its own schematic: a candidate parameter file is
-# written, the schematic drawn from it and netlisted, as the build does.
+# written, the schematic drawn from it and netlisted, as the build does. The
+# regulator brings every cell of the kit, drawn from the same file.
 proc sizer::size::cell_netlist {kit params cell path} {
     set folder [file dirname $path]
     file mkdir $folder
     set file [sizer::params::write [file join $folder params.tcl] "a sizing run" $params {}]
-    exec tclsh [file join $sizer::root xschem draw.tcl] $kit $file $folder $cell
+    set cells [expr {$cell eq "ldo_$kit" ? {} : [list $cell]}]
+    exec tclsh [file join $sizer::root xschem draw.tcl] $kit $file $folder {*}$cells
     set ::env(LDO_PARAMS) $file
     set code [catch {exec bash [file join $sizer::root bin netlist] [file join $folder $cell.sch] $path sim} message]
     unset ::env(LDO_PARAMS)

@@ -164,11 +164,11 @@ proc ldo_cc {cell} {
     symbol $cell {top bottom}
 }
 
-# REGULATOR
-proc ldo {cell} {
-    global kit
+# ERROR AMPLIFIER
+# Stages 1 and 2, the cell that the guard ring of the layout surrounds.
+proc ldo_amp {cell} {
     start $cell
-    ports {vin vout vfb vref vss}
+    ports {vin vss vfb vref nbias pbias vcp vcn x1 out2}
 
     # stage 1: folded cascode, vfb on the side of the mirror's diode so that it does not invert
     stack nfet MT tail nbias vss vss
@@ -187,12 +187,31 @@ proc ldo {cell} {
     stack pfet MB2 out2 pbias vin vin
     stack nfet M11 out2 x1 vss vss
     stack nfet M12 out2 out2 vss vss
+    finish $cell
+    symbol $cell {vin vss vfb vref nbias pbias vcp vcn x1 out2}
+}
 
-    # stage 3: M13 into the M14 diode of the pass cell
-    stack nfet M13 gate out2 vss vss
+# STAGE-3 SINK
+# M13, from the MP gate to ground, its gate on out2.
+proc ldo_sink {cell} {
+    start $cell
+    ports {drain gate vss}
+    stack nfet M13 drain gate vss vss
+    finish $cell
+    symbol $cell {drain gate vss}
+}
+
+# REGULATOR
+# The cells that the loop-gain bench joins with its probes between them.
+proc ldo {cell} {
+    global kit
+    start $cell
+    ports {vin vout vfb vref vss}
+    block ldo_bias_$kit xbias {vin vss nbias pbias vcp vcn}
+    block ldo_amp_$kit xamp {vin vss vfb vref nbias pbias vcp vcn x1 out2}
+    block ldo_sink_$kit xsink {gate out2 vss}
     block ldo_pass_$kit xpass {vin gate vout}
     block ldo_cc_$kit xcc {vout x1}
-    block ldo_bias_$kit xbias {vin vss nbias pbias vcp vcn}
     finish $cell
     symbol $cell {vin vout vfb vref vss}
 }
@@ -239,7 +258,8 @@ proc ldo_bias {cell} {
     symbol $cell {vin vss nbias pbias vcp vcn}
 }
 
-set drawn [list ldo_pass_$kit ldo_pass ldo_cc_$kit ldo_cc ldo_bias_$kit ldo_bias ldo_$kit ldo]
+set drawn [list ldo_pass_$kit ldo_pass ldo_cc_$kit ldo_cc ldo_bias_$kit ldo_bias ldo_amp_$kit ldo_amp \
+    ldo_sink_$kit ldo_sink ldo_$kit ldo]
 if {![llength $cells]} {
     set cells [dict keys $drawn]
 }

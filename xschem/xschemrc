@@ -1,4 +1,9 @@
+# The folder of the schematic being netlisted comes first, so that a sizing run's
+# candidate cells are taken before the committed ones.
 set XSCHEM_LIBRARY_PATH {}
+if {[info exists env(LDO_CELLS)]} {
+    append XSCHEM_LIBRARY_PATH :$env(LDO_CELLS)
+}
 append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
 append XSCHEM_LIBRARY_PATH :$env(PDK_ROOT)/sky130A/libs.tech/xschem
 append XSCHEM_LIBRARY_PATH :$env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
