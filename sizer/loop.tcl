@@ -281,7 +281,7 @@ proc sizer::loop::figures {dir} {
             continue
         }
         lappend figures pm_${name}_deg [dict get $margin pm_deg] crossover_${name}_hz [dict get $margin crossover_hz] \
-            clearance_${name}_deg [dict get $margin clearance_deg]
+            clearance_${name}_deg [dict get $margin clearance_deg] dc_gain_${name}_db [dict get $margin dc_gain_db]
         if {$least eq "" || [dict get $margin pm_deg] < [dict get $margins $least pm_deg]} {
             set least $name
         }
@@ -303,7 +303,8 @@ proc sizer::loop::figures {dir} {
             lappend notes "the loop at the $name break stays below 0 dB"
             continue
         }
-        lappend figures pm_${name}_deg [dict get $margin pm_deg] crossover_${name}_hz [dict get $margin crossover_hz]
+        lappend figures pm_${name}_deg [dict get $margin pm_deg] crossover_${name}_hz [dict get $margin crossover_hz] \
+            dc_gain_${name}_db [dict get $margin dc_gain_db]
     }
 
     # load steps
