@@ -96,7 +96,8 @@ proc sizer::loop::between {hza hzb ya yb target} {
 
 # MARGINS OF ONE LOOP
 # The crossover is the last fall of the gain through 0 dB, and the phase margin is
-# 180 degrees plus the phase there. The phase clearance is the least distance of
+# 180 degrees less the magnitude of the phase there, negative once the phase has
+# passed an odd multiple of 180 degrees. The phase clearance is the least distance of
 # the phase from an odd multiple of 180 degrees wherever the gain is at 0 dB or
 # more below the crossover, and zero where the phase crosses one there. The gain
 # margin is read at the first such crossing above the crossover, where there is
@@ -128,7 +129,7 @@ proc sizer::loop::margins {hz gains} {
     set fraction [expr {log($crossover / [lindex $hz $last]) / log([lindex $hz $last+1] / double([lindex $hz $last]))}]
     set phase [expr {[lindex $phases $last] + $fraction * ([lindex $phases $last+1] - [lindex $phases $last])}]
     dict set result crossover_hz $crossover
-    dict set result pm_deg [expr {180 + $phase}]
+    dict set result pm_deg [expr {180 - abs($phase)}]
 
     # clearance over the points at 0 dB or more below the crossover, then the
     # crossover itself
@@ -208,18 +209,15 @@ proc sizer::loop::plan {loops margins} {
 }
 
 # One record: its largest time step, the edge of its load step (10 % to 90 % over
-# 0.8) and its length after the step must be within the bounds. Returns the
-# waveform.
-proc sizer::loop::record {path step edge span} {
+# 0.8) and its length after the step. Returns the waveform with step, edge and
+# span added.
+proc sizer::loop::record {path} {
     set waveform [sizer::ring::read $path]
     set times [dict get $waveform time]
     set load [dict get $waveform load]
     set largest 0
     foreach before [lrange $times 0 end-1] after [lrange $times 1 end] {
         set largest [expr {max($largest, $after - $before)}]
-    }
-    if {$largest > 1.001 * $step} {
-        error "$path: time steps of up to [format %.3g $largest] s, more than [format %.3g $step] s"
     }
     set initial [lindex $load 0]
     set final [lindex $load end]
@@ -238,20 +236,55 @@ proc sizer::loop::record {path step edge span} {
         }
         lappend marks $at
     }
-    set rise [expr {([lindex $marks 1] - [lindex $marks 0]) / 0.8}]
-    if {$rise > 1.01 * $edge} {
-        error "$path: a load edge of [format %.3g $rise] s, more than [format %.3g $edge] s"
+    if {[catch {sizer::ring::step_start $times $load} start]} {
+        error "$path: $start"
     }
-    set start [sizer::ring::step_start $times $load]
-    if {[lindex $times end] - $start < 0.999 * $span} {
-        error "$path: [format %.3g [expr {[lindex $times end] - $start}]] s after the load step, [format %.3g $span] s needed"
-    }
+    dict set waveform step $largest
+    dict set waveform edge [expr {([lindex $marks 1] - [lindex $marks 0]) / 0.8}]
+    dict set waveform span [expr {[lindex $times end] - $start}]
     return $waveform
+}
+
+# The records that a plan needs, each {name step span}: the fastest and the slowest
+# crossover each 20 periods with a time step of at most a hundredth of a period,
+# and the lowest frequency near -180 degrees three periods.
+proc sizer::loop::needs {plan} {
+    set needs [list [list fastest crossover [expr {1 / (100 * [dict get $plan fast])}] [expr {20 / [dict get $plan fast]}]] \
+        [list slowest crossover [expr {1 / (100 * [dict get $plan slow])}] [expr {20 / [dict get $plan slow]}]]]
+    if {[dict get $plan low] ne ""} {
+        lappend needs [list lowest frequency near -180 degrees [expr {1 / (100 * [dict get $plan low])}] \
+            [expr {3 / [dict get $plan low]}]]
+    }
+    return $needs
+}
+
+# Every need met by some record, and every record's edge at most a quarter period
+# at the fastest crossover; the tolerances take up rounding in the deck.
+proc sizer::loop::check {plan records} {
+    set edge [expr {1 / (4 * [dict get $plan fast])}]
+    dict for {name waveform} $records {
+        if {[dict get $waveform edge] > 1.01 * $edge} {
+            error "$name: a load edge of [format %.3g [dict get $waveform edge]] s, more than [format %.3g $edge] s"
+        }
+    }
+    foreach need [needs $plan] {
+        set what [lrange $need 0 end-2]
+        lassign [lrange $need end-1 end] step span
+        set met 0
+        dict for {name waveform} $records {
+            if {[dict get $waveform step] <= 1.001 * $step && [dict get $waveform span] >= 0.999 * $span} {
+                set met 1
+            }
+        }
+        if {!$met} {
+            error "no record holds the [join $what] for [format %.3g $span] s with a time step of at most [format %.3g $step] s"
+        }
+    }
 }
 
 # FIGURES OF A RUN
 # The loop gains of loopgain.txt and the load-step records ringing.txt and, where
-# the plan needs it, ringing_long.txt, in a run folder. Returns the figures as a
+# the plan needs them, ringing_slow.txt and ringing_long.txt, in a run folder. Returns the figures as a
 # list of names and values, and the notes.
 proc sizer::loop::figures {dir} {
     variable successive
@@ -307,30 +340,32 @@ proc sizer::loop::figures {dir} {
             dc_gain_${name}_db [dict get $margin dc_gain_db]
     }
 
-    # load steps
+    # load steps: every record is read, and the longest must end settled
     set plan [plan $loops $margins]
-    set fast [dict get $plan fast]
-    set slow [dict get $plan slow]
-    set low [dict get $plan low]
-    set short [record [file join $dir ringing.txt] [expr {1 / (20 * $fast)}] [expr {1 / (4 * $fast)}] \
-        [expr {20 / $slow}]]
-    set records [list ringing.txt $short]
-    set times [dict get $short time]
-    set held [expr {[lindex $times end] - [sizer::ring::step_start $times [dict get $short load]]}]
-    if {$low ne "" && 3 / $low > $held} {
-        lappend records ringing_long.txt [record [file join $dir ringing_long.txt] [expr {1 / (20 * $low)}] \
-            [expr {1 / (4 * $fast)}] [expr {3 / $low}]]
+    set records [dict create]
+    foreach name {ringing.txt ringing_slow.txt ringing_long.txt} {
+        set path [file join $dir $name]
+        if {$name eq "ringing.txt" || [file exists $path]} {
+            dict set records $name [record $path]
+        }
+    }
+    check $plan $records
+    set longest ""
+    dict for {name waveform} $records {
+        if {$longest eq "" || [dict get $waveform span] > [dict get $records $longest span]} {
+            set longest $name
+        }
     }
     set ratio ""
     set swing ""
-    foreach {name waveform} $records {
-        if {[catch {sizer::ring::from_waveform $waveform} result options]} {
+    dict for {name waveform} $records {
+        if {[catch {sizer::ring::from_waveform $waveform [expr {$name eq $longest}]} result options]} {
             set code [dict get $options -errorcode]
             if {[lrange $code 0 1] ne {RING UNSETTLED}} {
                 error "[file join $dir $name]: $result"
             }
             lappend notes "$name: $result"
-            set swing [expr {max($swing eq "" ? 0 : $swing, [lindex $code 2])}]
+            set swing [lindex $code 2]
         } elseif {$ratio eq "" || [dict get $result ratio] > $ratio} {
             set ratio [dict get $result ratio]
             set ring_hz [dict get $result hz]

@@ -104,11 +104,12 @@ proc sizer::ring::extrema {values tolerance} {
 }
 
 # Greatest s(k+2)/s(k) over the swings s between successive points, with swings
-# below the tolerance bounded by it. The first swing starts at the first sample,
+# below the tolerance bounded by it. Unless $settle is 0, the record must end
+# settled, or it ends before the pairs that it lacks could be read. The first swing starts at the first sample,
 # which is no extremum: a load step leaves the output at full slew, and pairing
 # that swing would read a damped sinusoid at d(1 + d) in place of d^2. It is
 # paired only when no later swing reaches the significant share of the largest.
-proc sizer::ring::ratio {times values} {
+proc sizer::ring::ratio {times values {settle 1}} {
     variable least
     variable tolerance
     variable significant
@@ -137,7 +138,7 @@ proc sizer::ring::ratio {times values} {
         if {$at >= $last - $window} { lappend tail $value }
     }
     set swing [expr {[tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail]}]
-    if {$swing > $band} {
+    if {$settle && $swing > $band} {
         return -code error -errorcode [list RING UNSETTLED $swing] \
             "the response still moves by more than [format %.3g $band] at the end of the record\
             ([format %.3g $swing] peak to peak over the last [format %.3g $window] s)"
@@ -212,7 +213,7 @@ proc sizer::ring::ratio_at_pm {pm} {
 # FROM A BENCH
 # The ratio of a waveform after its load step. An error keeps its code, so that a
 # response that has not settled can be told from a broken record.
-proc sizer::ring::from_waveform {waveform} {
+proc sizer::ring::from_waveform {waveform {settle 1}} {
     set times [dict get $waveform time]
     set start [step_start $times [dict get $waveform load]]
     set after {}
@@ -223,7 +224,7 @@ proc sizer::ring::from_waveform {waveform} {
             lappend values $volts
         }
     }
-    ratio $after $values
+    ratio $after $values $settle
 }
 
 proc sizer::ring::from_file {path} {

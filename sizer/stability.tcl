@@ -78,11 +78,13 @@ proc sizer::stability::counts {choices} {
     return $counts
 }
 
-# Loop gain and ringing at the light load with each output capacitance of the
-# phase-margin rows, and PSR at the psr_10k row's load, on every corner with the low
-# MIM, for each count of Cc units. Returns a list of records, one a count, corner and
-# load: count corner iload cload, and pm crossover ratio ring_hz, or psr, or
-# "unsettled" with the reason.
+# Loop gain, by successive closure, and ringing at the light load with each output
+# capacitance of the phase-margin rows, and PSR at the psr_10k row's load, on every
+# corner with the low MIM, for each count of Cc units. Returns a list of records,
+# one a count, corner and load: count corner bench iload cload, and for the
+# loop-gain bench pm crossover dc_gain clearance with ratio ring_hz or unsettled
+# (the swing at the end of a record, in V), for the PSR bench psr; or failed with
+# the reason.
 proc sizer::stability::sweep {kit params counts work jobs} {
     set limits [sizer::limits::path $kit]
     set light [lindex [sizer::limits::kit_loads $kit] 0]
@@ -93,7 +95,7 @@ proc sizer::stability::sweep {kit params counts work jobs} {
 
     file mkdir $work
     set benches [dict create]
-    foreach name {loopgain ringing psr} {
+    foreach name {loopgain psr} {
         dict set benches $name [bench $kit $name [file join $work bench]]
     }
 
@@ -105,10 +107,7 @@ proc sizer::stability::sweep {kit params counts work jobs} {
         foreach name [sizer::limits::corner_names $kit] {
             set corner [low_cap $kit [sizer::limits::kit_corner $kit $name]]
             foreach cload $cloads {
-                foreach bench {loopgain ringing} {
-                    set values [dict create iload $light cload $cload]
-                    lappend runs [list $count $name $bench $values $corner $netlist]
-                }
+                lappend runs [list $count $name loopgain [dict create iload $light cload $cload] $corner $netlist]
             }
             lappend runs [list $count $name psr [dict create iload $psr_load cload $psr_cload] $corner $netlist]
         }
@@ -121,7 +120,7 @@ proc sizer::stability::sweep {kit params counts work jobs} {
         sizer::spice::prepare $dir $kit [deck $kit $corner [dict get $benches $bench] $netlist $values]
         lappend dirs $dir
     }
-    # SG13G2 at ss_cold finds no operating point on some decks; such a point is
+    # SG13G2 at ss_cold found no operating point on some decks; such a point is
     # recorded as failed and fails its count
     set outputs [sizer::spice::run $dirs $jobs 1]
 
@@ -138,18 +137,20 @@ proc sizer::stability::sweep {kit params counts work jobs} {
         }
         switch -- $bench {
             loopgain {
-                set found [figures $text {pm_deg crossover_hz dc_gain_db} $dir]
-                dict set record pm [dict get $found pm_deg]
-                dict set record crossover [dict get $found crossover_hz]
-                dict set record dc_gain [dict get $found dc_gain_db]
-            }
-            ringing {
                 figures $text {} $dir
-                if {[catch {sizer::ring::from_file [file join $dir ringing.txt]} ring]} {
-                    dict set record unsettled $ring
+                if {[catch {sizer::loop::figures $dir} result]} {
+                    dict set record failed $result
                 } else {
-                    dict set record ratio [dict get $ring ratio]
-                    dict set record ring_hz [dict get $ring hz]
+                    lassign $result found
+                    foreach {key name} {pm pm_deg crossover crossover_hz dc_gain dc_gain_db clearance phase_clearance_deg} {
+                        dict set record $key [dict get $found $name]
+                    }
+                    if {[dict exists $found ring_ratio]} {
+                        dict set record ratio [dict get $found ring_ratio]
+                        dict set record ring_hz [dict get $found ring_hz]
+                    } else {
+                        dict set record unsettled [expr {[dict get $found ring_unsettled_mv] / 1e3}]
+                    }
                 }
             }
             psr {
@@ -163,8 +164,8 @@ proc sizer::stability::sweep {kit params counts work jobs} {
 }
 
 # CHOICE
-# The least count whose every loop-gain record has at least $pm degrees and whose
-# every ringing record settled with a ratio of at most $ratio, or "" when none has.
+# The least count whose every loop-gain record has at least $pm degrees and a
+# settled ringing ratio of at most $ratio, or "" when none has.
 proc sizer::stability::choose {records pm ratio} {
     set failed [dict create]
     set counts {}
@@ -175,14 +176,9 @@ proc sizer::stability::choose {records pm ratio} {
             dict set failed $count 1
             continue
         }
-        switch -- [dict get $record bench] {
-            loopgain {
-                if {!([dict get $record pm] >= $pm)} { dict set failed $count 1 }
-            }
-            ringing {
-                if {[dict exists $record unsettled] || !([dict get $record ratio] <= $ratio)} {
-                    dict set failed $count 1
-                }
+        if {[dict get $record bench] eq "loopgain"} {
+            if {!([dict get $record pm] >= $pm) || [dict exists $record unsettled] || !([dict get $record ratio] <= $ratio)} {
+                dict set failed $count 1
             }
         }
     }
@@ -255,8 +251,8 @@ proc sizer::stability::summary {records} {
                 continue
             }
             switch -- [dict get $record bench] {
-                loopgain { lappend pm [list [dict get $record pm] $where] }
-                ringing {
+                loopgain {
+                    lappend pm [list [dict get $record pm] $where]
                     incr ringing
                     if {[dict exists $record unsettled]} {
                         incr unsettled
@@ -276,7 +272,7 @@ proc sizer::stability::summary {records} {
         }
         append line ", worst PSR at 10 kHz [extreme $psr greatest "%.1f dB"]"
         if {$unconverged} {
-            append line ", no operating point at $unconverged runs"
+            append line ", failed at $unconverged runs"
         }
         lappend lines $line
     }
@@ -304,14 +300,18 @@ proc sizer::stability::table {records} {
         set bench [dict get $record bench]
         if {$bench eq "loopgain" && $cload ni $cloads} { lappend cloads $cload }
         if {[dict exists $record failed]} {
-            dict set cells $key [dict get {loopgain pm_ ringing ring_ psr psr} $bench][expr {$bench eq "psr" ? "" : $cload}] "no op"
+            set failure [expr {[string match "no operating point*" [dict get $record failed]] ? "no op" : "failed"}]
+            if {$bench eq "psr"} {
+                dict set cells $key psr $failure
+            } else {
+                dict set cells $key pm_$cload $failure
+                dict set cells $key ring_$cload $failure
+            }
             continue
         }
         switch -- $bench {
             loopgain {
                 dict set cells $key pm_$cload [format %.1f [dict get $record pm]]
-            }
-            ringing {
                 if {[dict exists $record unsettled]} {
                     dict set cells $key ring_$cload unsettled
                 } else {

@@ -1,7 +1,9 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # Each figure that a bench prints for sign-off, held at tt against a second
-# simulation of another form: the loop opened at vfb through a large inductor, the
+# simulation of another form: the probe at vfb against the loop opened there
+# through a large inductor (the margin of the successive closure has its own cases
+# in tests/loop.test and tests/margin.test), the
 # output impedance from an ac load current, the operating-point run of bin/op_run,
 # and a 5 mV source planted between vout and vfb.
 
@@ -52,7 +54,13 @@ proc run_benches {kit runs} {
     set outputs [sizer::spice::run $dirs 4 1]
     set result [dict create]
     foreach run $runs dir $dirs {
-        dict set result [lindex $run 0] [dict get $outputs $dir]
+        set text [dict get $outputs $dir]
+        if {[lindex $run 1] eq "loopgain" && ![catch {sizer::loop::figures $dir} figures]} {
+            foreach {name number} [lindex $figures 0] {
+                append text "\n$name = $number"
+            }
+        }
+        dict set result [lindex $run 0] $text
     }
     return $result
 }
@@ -83,13 +91,13 @@ foreach kit {sky130 ihp} {
         [list offset offset $light] [list offset_shifted offset $light shifted] \
         [list dropout dropout {iload 10e-3}] [list dropout_shifted dropout {iload 10e-3} shifted]]]
 
-    test benches-$kit-loop-dc "$kit: the loop gain at 1 Hz from the two-injection probe against the loop opened at vfb, within 1 dB" -body {
-        expr {abs([value loop dc_gain_db] - [value open_light open_gain_db]) <= 1}
+    test benches-$kit-loop-dc "$kit: the loop gain at 1 Hz from the two-injection probe at vfb against the loop opened there, within 1 dB" -body {
+        expr {abs([value loop dc_gain_vfb_db] - [value open_light open_gain_db]) <= 1}
     } -result 1
 
-    test benches-$kit-crossover "$kit: the crossover and phase margin of the probe against the opened loop, within 10 % and 5 deg" -body {
-        list [near [value loop crossover_hz] [value open_light open_crossover_hz] 0.1] \
-            [expr {abs([value loop pm_deg] - [value open_light open_pm_deg]) <= 5}]
+    test benches-$kit-crossover "$kit: the crossover and phase margin of the probe at vfb against the opened loop, within 10 % and 5 deg" -body {
+        list [near [value loop crossover_vfb_hz] [value open_light open_crossover_hz] 0.1] \
+            [expr {abs([value loop pm_vfb_deg] - [value open_light open_pm_deg]) <= 5}]
     } -result {1 1}
 
     test benches-$kit-psr "$kit: PSR at 10 kHz against the opened loop's ripple over one plus the loop gain, within 3 dB and below 0 dB" -body {

@@ -3,12 +3,12 @@ source [file join [file dirname [info script]] common.tcl]
 set cases [file join $root tests cases ring]
 
 # Sum of second-order step responses, each {amplitude zeta hz} with hz the natural
-# frequency, sampled every 2 ns.
-proc response {modes span} {
+# frequency, sampled every 2 ns unless a step is given.
+proc response {modes span {step 2e-9}} {
     set times {}
     set values {}
-    for {set index 0} {$index * 2e-9 <= $span} {incr index} {
-        set t [expr {$index * 2e-9}]
+    for {set index 0} {$index * $step <= $span} {incr index} {
+        set t [expr {$index * $step}]
         set y 0.0
         foreach {amplitude zeta hz} $modes {
             set natural [expr {2 * acos(-1) * $hz}]
@@ -53,6 +53,11 @@ test ring-45 {a 45 degree loop at 1 MHz} -body {
 
 test ring-30 {a 30 degree loop at 1 MHz} -body {
     near [dict get [measure [response {1 0.2686 1e6} 8e-6]] ratio] 0.1734 0.03
+} -result 1
+
+# 20 samples a period, as the bench's time step of a twentieth of the crossover
+test ring-1ghz {a 45 degree loop at 1 GHz sampled every 50 ps} -body {
+    near [dict get [measure [response {1 0.4205 1e9} 8e-9 50e-12]] ratio] 0.05439 0.03
 } -result 1
 
 test ring-60 {a well-damped 60 degree loop passes 0.055} -body {

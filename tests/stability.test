@@ -67,38 +67,40 @@ test stability-low-cap {the sweep's corners carry the kit's lowest MIM, ff corne
 
 # CHOICE
 test stability-choose {the least count that holds both measures, records in either order} -body {
-    set good [list [record 4 loopgain pm 60] [record 4 ringing ratio 0.01] [record 8 loopgain pm 70] [record 8 ringing ratio 0.001]]
+    set good [list [record 4 loopgain pm 60 ratio 0.01] [record 8 loopgain pm 70 ratio 0.001]]
     list [sizer::stability::choose $good 50 0.033] [sizer::stability::choose [lreverse $good] 50 0.033]
 } -result {4 4}
 
 test stability-choose-pm {a phase margin just under the bound fails its count} -body {
-    sizer::stability::choose [list [record 4 loopgain pm 49.9] [record 4 ringing ratio 0.01] \
-        [record 8 loopgain pm 50.1] [record 8 ringing ratio 0.01]] 50 0.033
+    sizer::stability::choose [list [record 4 loopgain pm 49.9 ratio 0.01] [record 8 loopgain pm 50.1 ratio 0.01]] 50 0.033
 } -result 8
 
 test stability-choose-ratio {a ringing ratio just over the bound fails its count} -body {
-    sizer::stability::choose [list [record 4 loopgain pm 60] [record 4 ringing ratio 0.0331] \
-        [record 8 loopgain pm 60] [record 8 ringing ratio 0.0329]] 50 0.033
+    sizer::stability::choose [list [record 4 loopgain pm 60 ratio 0.0331] [record 8 loopgain pm 60 ratio 0.0329]] 50 0.033
 } -result 8
 
-test stability-choose-unsettled {a ringing run that did not settle fails its count, and none left gives ""} -body {
-    sizer::stability::choose [list [record 4 loopgain pm 89] [record 4 ringing unsettled "the response still moves"]] 50 0.033
+test stability-choose-unsettled {a ringing record that did not settle fails its count, and none left gives ""} -body {
+    sizer::stability::choose [list [record 4 loopgain pm 89 unsettled 0.3]] 50 0.033
 } -result {}
 
 test stability-choose-failed {a run without an operating point fails its count} -body {
-    sizer::stability::choose [list [record 4 loopgain failed "no operating point"] [record 4 ringing ratio 0.01] \
-        [record 8 loopgain pm 60] [record 8 ringing ratio 0.01]] 50 0.033
+    sizer::stability::choose [list [record 4 loopgain failed "no operating point"] [record 8 loopgain pm 60 ratio 0.01]] 50 0.033
 } -result 8
 
-test stability-table-failed {a failed run shows in its cell} -body {
-    lindex [split [sizer::stability::table [list [record 4 loopgain failed x] [record 4 ringing ratio 0.01]]] \n] 2
-} -result {| 4 | tt | no op | 0.0100 |  |}
+test stability-choose-psr {a PSR record does not decide the count} -body {
+    sizer::stability::choose [list [record 4 psr psr -20] [record 4 loopgain pm 60 ratio 0.01]] 50 0.033
+} -result 4
+
+test stability-table-failed {a failed run shows in its cells} -body {
+    lrange [split [sizer::stability::table [list [record 4 loopgain failed "no operating point"] \
+        [record 8 loopgain failed "loopgain.txt not found"]]] \n] 2 3
+} -result {{| 4 | tt | no op | no op |  |} {| 8 | tt | failed | failed |  |}}
 
 # RECORD FILE
 test stability-save-load {records read back as written} -setup {
     set dir [scratch stability_file]
 } -body {
-    set records [list [record 4 loopgain pm 60] [record 4 ringing unsettled "still moves (0.3 peak to peak)"]]
+    set records [list [record 4 loopgain pm 60 unsettled 0.3] [record 4 psr psr -50]]
     sizer::stability::save [file join $dir s.txt] "a test" $records
     expr {[sizer::stability::load [file join $dir s.txt]] eq $records}
 } -result 1
@@ -124,8 +126,8 @@ test stability-extreme-orders {the least and the greatest, in either order} -bod
 } -result {{40 (b)} {40 (b)} {50 (a)} {50 (a)}}
 
 test stability-summary {one line a count, with the unsettled points counted} -body {
-    sizer::stability::summary [list [record 4 loopgain pm 60] [record 4 ringing unsettled x] \
-        [record 4 ringing ratio 0.02] [dict create count 4 corner ss_cold bench psr iload 10e-3 cload 1e-10 psr -50]]
+    sizer::stability::summary [list [record 4 loopgain pm 60 unsettled 0.3] \
+        [record 4 loopgain pm 70 ratio 0.02] [dict create count 4 corner ss_cold bench psr iload 10e-3 cload 1e-10 psr -50]]
 } -result {{   4 units: least phase margin 60.0 deg (tt 100 pF), ringing unsettled at 1 of 2 points, greatest settled ringing ratio 0.0200 (tt 100 pF), worst PSR at 10 kHz -50.0 dB (ss_cold)}}
 
 cleanupTests

@@ -129,10 +129,13 @@ wrdata loopgain.txt loop_mp loop_m13 loop_vfb
 
 * LOAD STEP
 * From the two loop gains: the fastest crossover (one frequency step above the
-* last point at 0 dB or more) sets the edge, at most a quarter period, and the
-* time step, at most a twentieth; the slowest sets the record, 40 periods after
-* the edge. A second record holds three periods of the lowest frequency at which
-* the gain is at 0 dB or more and the phase within 45 degrees of -180 degrees.
+* last point at 0 dB or more) sets the edge, a quarter period, and the first
+* record, 25 periods. A slower crossover gets a record of its own, and so does
+* the lowest frequency at which the gain is at 0 dB or more and the phase within
+* 45 degrees of -180 degrees, three periods long. Each record takes at most a
+* hundredth of a period of its frequency as its time step: a twentieth read the
+* ringing of a second-order loop a third too high. Gear integration keeps the
+* modes that a long time step can't follow from ringing in the record.
 let hz = real(frequency)
 let top = vecmax(hz)
 let fast = 0
@@ -140,42 +143,59 @@ let slow = top
 let low = top
 foreach name loop_mp loop_m13
   let above = mag($name) ge 1
-  if vecmax(above) > 0
+  if vecmax(above) gt 0
     let last = vecmax(hz * above) * 1.06
-    if last > fast
+    if last gt fast
       let fast = last
     end
-    if last < slow
+    if last lt slow
       let slow = last
     end
     let phase = cph($name) * 180 / pi
     let distance = abs(phase + 180 - 360 * floor((phase + 180) / 360 + 0.5))
     let near = above * (distance le 45)
     let first = vecmin(hz + (1 - near) * 1e30)
-    if first < low
+    if first lt low
       let low = first
     end
   end
 end
 let edge = 1 / (4 * fast)
-let step = 1 / (20 * fast)
-let start = 2 / slow
+let start = 2 / fast
 let finish = start + edge
-let stop = finish + 40 / slow
-let long = 3 / low > 40 / slow
-let long_step = 1 / (20 * low)
+let span = 25 / fast
+let step = 1 / (100 * fast)
+let stop = finish + span
+let slow_record = slow lt fast
+let slow_step = 1 / (100 * slow)
+let slow_stop = finish + 25 / slow
+if slow_record
+  let span = 25 / slow
+end
+let long_record = 3 / low gt span
+let long_step = 1 / (100 * low)
 let long_stop = finish + 3 / low
-if fast > 0
-  if fast < top
-    echo load step at $&start s with an edge of $&edge s and a time step of $&step s to $&stop s
+if fast gt 0
+  if fast lt top
+    echo load step at $&start s with an edge of $&edge s
     alter @vshape[pwl] = [ 0 0 $&start 0 $&finish 1 ]
-    set long = $&long
+    set slow_record = $&slow_record
+    set slow_step = $&slow_step
+    set slow_stop = $&slow_stop
+    set long_record = $&long_record
     set long_step = $&long_step
     set long_stop = $&long_stop
+    option method=gear
+    echo record to $&stop s with a time step of $&step s
     tran $&step $&stop 0 $&step
     wrdata ringing.txt v(vout) i(vsense)
-    if $long
-      echo second record to $long_stop s with a time step of $long_step s
+    if $slow_record
+      echo record to $slow_stop s with a time step of $slow_step s
+      tran $slow_step $slow_stop 0 $slow_step
+      wrdata ringing_slow.txt v(vout) i(vsense)
+    end
+    if $long_record
+      echo record to $long_stop s with a time step of $long_step s
       tran $long_step $long_stop 0 $long_step
       wrdata ringing_long.txt v(vout) i(vsense)
     end

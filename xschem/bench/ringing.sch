@@ -1,37 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-C {ldo_dut.sym} 0 0 0 0 {name=xdut cell="tcleval($::ldo_cell)"}
-C {lab_pin.sym} -100 0 0 0 {name=l1 lab=vin}
-C {lab_pin.sym} -100 20 0 0 {name=l2 lab=vout}
-C {lab_pin.sym} -100 40 0 0 {name=l3 lab=vout}
-C {lab_pin.sym} -100 60 0 0 {name=l4 lab=vref}
-C {lab_pin.sym} -100 80 0 0 {name=l5 lab=0}
-C {lab_pin.sym} -300 -30 0 0 {name=l6 lab=vin}
-C {lab_pin.sym} -300 30 0 0 {name=l7 lab=0}
-C {vsource.sym} -400 0 0 0 {name=Vref value="dc \{vref\}"}
-C {lab_pin.sym} -400 -30 0 0 {name=l8 lab=vref}
-C {lab_pin.sym} -400 30 0 0 {name=l9 lab=0}
-C {vsource.sym} 200 0 0 0 {name=Vsense value=0}
-C {lab_pin.sym} 200 -30 0 0 {name=l10 lab=vout}
-C {lab_pin.sym} 200 30 0 0 {name=l11 lab=load}
-C {lab_pin.sym} 300 -30 0 0 {name=l12 lab=load}
-C {lab_pin.sym} 300 30 0 0 {name=l13 lab=0}
-C {capa.sym} 400 0 0 0 {name=Cload value=\{cload\}}
-C {lab_pin.sym} 400 -30 0 0 {name=l14 lab=vout}
-C {lab_pin.sym} 400 30 0 0 {name=l15 lab=0}
-C {vsource.sym} -300 0 0 0 {name=Vvin value="dc \{vdd\}"}
-C {isource.sym} 300 0 0 0 {name=Iload value="pwl(0 \{iload\} 2u \{iload\} 2.002u \{1.1 * iload\})"}
-C {code_shown.sym} -400 150 0 0 {name=control only_toplevel=false value=".param iload=0.5m cload=100p
-* The SG13G2 operating point fails to converge at some corners and mismatch
-* samples without a first guess of vout
-.nodeset v(vout)=\{vref\}
-.control
-tran 1n 22u 0 2n
-set wr_singlescale
-set wr_vecnames
-wrdata ringing.txt v(vout) i(vsense)
-.endc"}

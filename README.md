@@ -47,26 +47,40 @@ listed in signoff/pending, the open items, which CI prints on every run.
 ## Testbenches
 
 The testbenches are xschem schematics in xschem/bench/, written once for both kits around
-a generic symbol (ldo_dut.sym) whose cell name comes from the netlister. `make netlists`
-types each out as a plain ngspice deck per kit into build/bench/KIT/, and
-signoff/benches.toml names them for both configurations. The sizer runs the same decks
-for its Cc sweep. Every bench ties vfb to vout, except loopgain, which breaks the loop
-there with a voltage and a current injection.
+generic symbols whose cell names come from the netlister. `make netlists` types each out
+as a plain ngspice deck per kit into build/bench/KIT/, and signoff/benches.toml names them
+for both configurations. The sizer runs the same decks for its Cc sweep. Every bench but
+one holds the regulator whole (ldo_dut.sym) with vfb tied to vout. The load is the row's
+current, scaled down to zero as vout falls from 0.2 V, so that no operating-point search
+can pull vout below ground.
+
+The loop-gain bench joins the regulator's cells itself (bias, amplifier, stage-3 sink,
+pass cell and Cc, as the top cell does) with a two-injection probe at each of three breaks,
+and bin/loopgain reads what it writes. With the nested loops of the regulator no single
+branch carries every loop, so the margin is read by successive loop closure: first the
+loop around MP alone, broken in series with the MP drain with out2 held at AC ground, then
+the rest with that loop closed, broken in series with the M13 drain. The phase-margin rows
+judge the lesser margin; the break at vfb is printed beside it. The same run steps the
+load by a tenth with the loop closed, with an edge of at most a quarter period and a time
+step of at most a twentieth of a period at the fastest crossover, and adds a longer
+record where the phase comes within 45 degrees of -180 degrees below the crossover.
 
 | Bench | Analysis | Figures |
 |---|---|---|
 | iq | op | iq_ua, the input current less the load |
-| loopgain | two ac runs, probe between vout and vfb | pm_deg, crossover_hz, dc_gain_db, gain_margin_db where the phase reaches -180 degrees |
-| ringing | tran, a step of a tenth of the load in 2 ns at 2 us, time step 2 ns at most | ring_ratio and ring_hz, from `bin/ringing` |
+| loopgain | six ac runs (three breaks, voltage and current injection), then one or two load-step records | pm_deg (the lesser of the two breaks), phase_clearance_deg, ring_ratio and ring_hz (or ring_unsettled_mv), crossover_hz, gain_margin_db, dc_gain_db; pm_, crossover_, clearance_ and dc_gain_ of each break (mp, m13, vfb) |
 | psr | ac on vin | psr_10_db, psr_10k_db, psr_100k_db |
 | loadreg | dc sweep of the load from 0.5 mA to 10 mA | load_reg_mv_per_ma |
 | dropout | op at the row's input | vout_error_pct |
 | offset | op, one mismatch sample a run | offset_mv, signed |
-| startup | tran, vin ramps from 0 V in 10 us, the load falls to zero as vout falls from 0.2 V to 0 V | settle_error_pct at 100 us, vout_min_v |
+| startup | tran, vin ramps from 0 V in 10 us | settle_error_pct at 100 us, vout_min_v, and vout_low_v and vout_high_v after the ramp |
 
-The ringing rows (ringing, ringing_10pf) are our own, in signoff/benches.toml. They are
-stretch rows while they fail, because the lock takes no open item that is not on the
-locked list; the locked phase_margin items carry the ringing rule as their reason.
+The phase clearance is the least distance of the loop phase from -180 degrees wherever the
+gain is above 0 dB below the crossover. A loop that comes close there is conditionally
+stable, and oscillates once its gain falls in an input ramp, a sag below the dropout input
+or a sink at its limit. The ringing ratio is the greatest ratio of successive same-sign
+peaks of the load step (0.055 for a second-order loop with 45 degrees). The ringing and
+phase-clearance rows are binding rows of our own, in signoff/benches.toml.
 
 ## Layout of the repository
 
