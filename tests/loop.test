@@ -318,6 +318,19 @@ test loop-figures-no-long {the record of the lowest frequency near -180 degrees 
         $message
 } -result {0 1 {no record holds the lowest frequency near -180 degrees for 0.0119 s with a time step of at most 3.98e-05 s}}
 
+# POST SCRIPT
+test loop-bin {the script prints the figures of the run folder, the notes first} -body {
+    set dir [run_folder loop_bin [list mp $two_pole m13 $conditional vfb $two_pole] $both]
+    set lines [split [exec [file join $root bin loopgain] $dir] \n]
+    list [lindex $lines 0] [lsearch -inline $lines "pm_deg = *"] [lsearch -inline $lines "phase_clearance_deg = *"] \
+        [llength [lsearch -all $lines "ring_ratio = *"]]
+} -result {{pm_mp_deg = 51.9008} {pm_deg = 51.9008} {phase_clearance_deg = 10.1701} 1}
+
+test loop-bin-missing {the script fails on a folder without its files} -body {
+    list [catch {exec [file join $root bin loopgain] [file join $root build tests no_such_run]} message] \
+        [string match "loopgain: loop-gain file not found*" $message]
+} -result {1 1}
+
 # BENCH WITH MACRO-MODELS
 # The netlisted bench with its five cells replaced by controlled sources, resistors
 # and capacitors on the same nets. Every bench runs once, two at a time, the first

@@ -137,17 +137,4 @@ test ring-short {ten rows fail} -body {
     sizer::ring::from_file [file join $cases short.txt]
 } -returnCodes error -match glob -result {*10 rows, at least 20 needed}
 
-# POST SCRIPT
-test ring-bin {the script prints both figures of the run folder} -body {
-    set env(SIGNOFF_DIR) $cases
-    set text [exec [file join $root bin ringing]]
-    unset env(SIGNOFF_DIR)
-    regexp {^ring_ratio = 0\.19\d*\nring_hz = 1\.54\d*e\+06$} $text
-} -result 1
-
-test ring-bin-missing {the script fails on a missing file} -body {
-    list [catch {exec [file join $root bin ringing] [file join $cases no_such.txt]} message] \
-        [string match "ringing: waveform not found*" $message]
-} -result {1 1}
-
 cleanupTests
