@@ -97,16 +97,20 @@ not drawn, so every U row is open.
        with little margin, while the outer loop still looks like one pole, so pm_deg
        reads near 90 degrees on a regulator that rings.
      - high
-     - Built. Every phase-margin point also runs the ringing bench, a closed-loop step
-       of a tenth of the load with a time step of 2 ns at most, and prints the greatest
-       ratio of successive same-sign peaks (0.055 for a 45 degree loop). The case is
-       real: at tt, 0.5 mA and 100 pF the probe at vfb reads 88 degrees (SKY130) while
-       vout oscillates by 330 mV peak to peak, and the loop broken at the M11 gate
-       crosses 0 dB at 8.3 MHz with -246 degrees. The Cc sweep judges each count with
-       the same test.
-     - The ringing and ringing_10pf rows of signoff/benches.toml, the sizer's Cc sweep,
-       and the ringing tests in tests/ring.test (second-order responses at 45 and 30
-       degrees, a response of two modes, and an ngspice RLC run).
+     - Built. The phase-margin rows are read by successive loop closure: the loop
+       around MP alone, broken in series with the MP drain with out2 at AC ground,
+       then the rest with that loop closed, broken in series with the M13 drain, and
+       the lesser margin counts. The vfb break is printed beside them. The same run
+       steps the load by a tenth with an edge and a time step set from the point's
+       crossovers, and prints the greatest ratio of successive same-sign peaks (0.055
+       for a 45 degree loop). The case is real: at tt, 0.5 mA and 100 pF the vfb break
+       reads 87.7 degrees on SKY130 while the M13-drain break reads -66.5 degrees at
+       8.3 MHz and vout oscillates by 320 mV peak to peak. The Cc sweep judges each
+       count with the same bench.
+     - The phase_margin, ringing and phase_clearance rows (the last two binding rows
+       of signoff/benches.toml); the probe's hand cases in tests/loop.test (two and
+       three poles, nested loops), the margin against the ringing of attempt 18 in
+       tests/margin.test, and the ringing tests in tests/ring.test.
    * - S2. M14 is so small that its mismatch breaks the current budget
      - With MP near 2.2 mm, a single M14 of 0.8 um at L = 0.15 um has I13 at 10 mA
        with a sigma of 8.9 % at tt (200 samples), so the worst corner reaches 13.8 uA at
@@ -324,12 +328,12 @@ not drawn, so every U row is open.
        and 22.0 degrees, the M11 gate 24.1 and 7.9. A Cc rule on the vfb probe alone would
        accept about 5 pF.
      - high
-     - The sizer's sweep judges the ringing ratio as well as the vfb margin, and on the
-       drawn design the ringing test fails every count. A bench of our own at the M11 gate
-       is proposed for the sweep; the spec row keeps its vfb probe, and the quarter_cc
-       fault should also name the ringing or M11-gate check.
-     - The ringing rows and the sweep's ringing records (doc/stability_psr.md); an M11-gate
-       bench is not built.
+     - The loop-gain bench no longer judges at vfb. It breaks the loop in series with the
+       M13 drain, which the outer loop and the loop through Cc both pass (with the loop
+       around MP closed), and the phase-margin rows and the sizer's sweep take the lesser
+       of that margin and the margin of the loop around MP. The vfb break is only printed.
+     - The phase_margin rows and the sweep's records (doc/stability_psr.md); the
+       quarter_cc fault, not built yet.
    * - U4. The Cm loop is seen by neither break
      - Broken at the gate side of Cm, the model's loop crosses at 9.6 MHz (tt, 0.5 mA, 100
        pF) to 794 MHz (ff_cold, 10 mA, 10 pF) with 65 to 105 degrees. The right-half-plane
@@ -376,14 +380,16 @@ not drawn, so every U row is open.
        mirrors it. A 1 ms ramp overshoots by 17 mV at most.
      - low
      - None.
-     - The startup bench, which prints the lowest vout and should also print the peak.
+     - The startup bench, which prints the lowest vout of the run and the lowest and
+       highest after the ramp (vout_low_v, vout_high_v).
    * - U10. Phase dip near 100 kHz
      - The lowest phase below crossover is -163.1 degrees at tt, -160 at ss_hot and -167.0
        at ff_cold with 48 dB of gain; it never reaches -180 degrees.
      - low
      - None.
-     - An M11-gate bench that flags any phase under -170 degrees below crossover (not
-       built).
+     - The phase_clearance rows (own, binding): the phase at least 20 degrees from -180
+       degrees wherever the gain is above 0 dB below the crossover, at both breaks of the
+       successive closure and every phase-margin point.
    * - U11. Area
      - 35 pF of MIM takes 17,500 um2 on SKY130 and 23,300 um2 on SG13G2, three to four
        times the amplifier, so the arrays no longer fit over it; with MP the total is about
