@@ -31,10 +31,10 @@ build/netlist/sim/%.spice: xschem/%.sch xschem/xschemrc $(PARAMS) $(wildcard xsc
 	bash bin/netlist $< $@ sim
 
 # testbenches, one deck a kit
-build/bench/sky130/%.spice: xschem/bench/%.sch xschem/bench/ldo_dut.sym xschem/xschemrc
+build/bench/sky130/%.spice: xschem/bench/%.sch $(wildcard xschem/bench/*.sym) xschem/xschemrc
 	bash bin/netlist $< $@ bench sky130
 
-build/bench/ihp/%.spice: xschem/bench/%.sch xschem/bench/ldo_dut.sym xschem/xschemrc
+build/bench/ihp/%.spice: xschem/bench/%.sch $(wildcard xschem/bench/*.sym) xschem/xschemrc
 	bash bin/netlist $< $@ bench ihp
 
 build/gds/%.gds: layout/sky130/%.tcl layout/sky130/build.tcl layout/sky130/paint.tcl design/sky130.params.tcl

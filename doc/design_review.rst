@@ -12,7 +12,9 @@ compensation revision of doc/stability_study.md (a nested Miller capacitor Cm fr
 vout to the MP gate, M13:M12 at 6, Cc near 20 pF). The reviewer read only the
 specification and the changed plan and worked the cases with a macro-model of its own
 (kit devices for MP, M14, M11 to M13; ideal stage 1, Cc, Cm and load). The revision is
-not drawn, so every U row is open.
+not drawn, so every U row is open. Rows B1 to B7 come from runs of the benches on
+SG13G2 during the repair of the stability benches; they concern the benches and the
+simulator, not the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -398,3 +400,76 @@ not drawn, so every U row is open.
      - low
      - Update the area budget and the floorplan, with the unit count per kit.
      - The area row on the SKY130 layout.
+   * - B1. The load's kink at 0.2 V left the loop-gain deck without an operating point
+     - SG13G2, ss_cold, 0.5 mA, every Cc count of the sweep: dynamic gmin, true gmin and
+       source stepping all fail with the load scaled by min(max(vout / 0.2 V, 0), 1). The
+       same deck with an ideal sink, or with the scaling made smooth, finds vout at
+       0.99999 V.
+     - medium
+     - The load falls as 3u^2 - 2u^3 of u = vout / 0.2 V in every bench, still zero below
+       0 V and whole above 0.2 V, without a kink.
+     - The Cc sweep, which runs every loop-gain deck at ss_cold, and the phase-margin rows
+       at ss_cold.
+   * - B2. Benches that read an operating point alone found none at ss_cold
+     - SG13G2, ss_cold, 0.5 mA: the iq, dropout and offset decks find no operating point
+       at the full load, with either form of the load. Reached by a dc sweep of the load
+       from zero, each step converges; in twenty steps the step from zero to 0.5 mA of a
+       10 mA sweep failed in the kit's default mode, in fifty steps it did not.
+     - medium
+     - The three benches sweep the load from zero in a hundred steps and read the last
+       point; the load-regulation sweep starts from zero too.
+     - The quiescent_current, dropout_accuracy and offset rows at every corner, and the
+       benches-KIT-iq test against the operating-point run.
+   * - B3. The sizer and sign-off ran SG13G2 in different compatibility modes
+     - The sizer's decks set hsa on both kits, while sign-off runs SG13G2 without one, as
+       the kit's own start-up file leaves it. The iq deck at ss_cold and 10 mA converged
+       in hsa and not without it.
+     - medium
+     - The sizer sets each kit's own mode: hsa on SKY130, none on SG13G2.
+     - kit-spiceinit-behavior in tests/kit.test.
+   * - B4. An operating point taken from a transient is a snapshot
+     - When gmin and source stepping fail, ngspice runs a transient and keeps its last
+       state as the operating point. In an oscillating loop that is not a DC solution: on
+       the iq deck at ss_cold and 0.5 mA it gave vout at 0.989 V, 1.013 V and 1.035 V with
+       three sets of options, where the DC solution is 1.000 V.
+     - high
+     - Every deck runs with ``optran 1 1 1 0 0 0`` (signoff/benches.toml for sign-off,
+       sizer/kit.tcl for the sizer), which keeps the three DC methods and drops the
+       transient, so such a point fails.
+     - kit-spiceinit-behavior checks the sizer's line; no test plants a deck whose only
+       operating point is a transient's.
+   * - B5. Long load-step records stopped on a time step too small
+     - SG13G2, the long record of the loop-gain bench (Cc 2 units at tt and ff_cold with
+       10 pF, 4 units at ff_cold with 100 pF): the step collapses near 12 us to 38 us with
+       trouble at the bias core's node ncore. Gear alone, trapezoidal, a maximum order of
+       2, vntol of 1e-7 V, itl4 of 100, a relative tolerance of 1e-4 or an absolute
+       tolerance of 1e-15 A without a charge tolerance, and a charge tolerance of 1e-16 C
+       alone or with that absolute tolerance all still stopped at some of these points
+       (tried in the hsa mode that the sizer then used).
+     - medium
+     - The records run with Gear, a charge tolerance of 1e-16 C and a truncation-error
+       factor of 1, which ran all four points tried in the kit's default mode (those three
+       and 4 units at ss_cold with 100 pF) in 54 s to 65 s each. A relative tolerance of
+       1e-4 in place of the factor ran them too, but it also holds the record's operating
+       point to 1e-4, which then failed at ss_cold once no transient could stand in.
+     - The Cc sweep of the sizing run, which stops on any ngspice error.
+   * - B6. Gmin stepping fails at tt on every SG13G2 deck
+     - Dynamic and true gmin stepping fail at tt and source stepping finds the point. The
+       start-up leg MS1, eight devices in series with the gate at vin in the running state,
+       leaves seven inner nodes held by leakage alone: the bias cell alone converges by
+       gmin stepping once MS1 is left out, and the whole regulator (psr deck, 0.5 mA) once
+       MS1 is one device of the same total length.
+     - low
+     - None: source stepping finds the point, and the design keeps the stack. Fewer, longer
+       devices in MS1 would be a change of the bias cell for the next review.
+     - The benches' runs at tt, which need source stepping.
+   * - B7. Operating points on the extracted SKY130 pass cell took minutes each
+     - The pass cell is extracted with wire resistance, about 19,000 resistors. With
+       ngspice's default sparse solver one operating point of the regulator at tt took
+       over ten minutes, and the loop-gain bench needs one for each of its six ac runs and
+       each load-step record, at forty points.
+     - medium
+     - Sign-off of SKY130 runs with the KLU solver: about 25 s for an operating point, the
+       same vout within 1e-9 V, and 341 s for a whole loop-gain point at tt, 0.5 mA and
+       100 pF.
+     - The sign-off wall time that make test prints.

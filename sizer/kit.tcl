@@ -15,6 +15,7 @@ namespace eval sizer::kit {
     dict set facts sky130 vout     1.5
     dict set facts sky130 vin      {1.7 1.98}
     dict set facts sky130 passives {low nom high}        ;# lowest first
+    dict set facts sky130 behavior hsa                   ;# as the kit's spinit sets it
 
     # SG13G2
     dict set facts ihp limits      ldo_ihp
@@ -30,6 +31,7 @@ namespace eval sizer::kit {
     dict set facts ihp vout        1.0
     dict set facts ihp vin         {1.2 1.32}
     dict set facts ihp passives    {bcs typ wcs}        ;# lowest first
+    dict set facts ihp behavior    ""                   ;# the kit's .spiceinit leaves it unset
 }
 
 proc sizer::kit::get {kit args} {
@@ -92,9 +94,17 @@ proc sizer::kit::models {kit corner {mismatch 0}} {
 }
 
 # ngspice start-up lines that a kit needs in every deck's folder (.spiceinit).
+# The compatibility mode is the kit's own, as sign-off runs it: in SG13G2 decks
+# without one, some points find no operating point that the hsa mode finds. No
+# operating point is taken from a transient, whose last state ngspice would keep
+# as the point: in an oscillating loop that is a snapshot, not a DC solution (the
+# same line stands in signoff/benches.toml).
 proc sizer::kit::spiceinit {kit} {
     global env
-    set lines [list "set num_threads=1" "set ngbehavior=hsa"]
+    set lines [list "set num_threads=1" "optran 1 1 1 0 0 0"]
+    if {[get $kit behavior] ne ""} {
+        lappend lines "set ngbehavior=[get $kit behavior]"
+    }
     if {[get $kit limits] eq "ldo_ihp"} {
         set osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
         lappend lines "osdi '$osdi/psp103.osdi'"

@@ -58,17 +58,35 @@ proc sizer::loop::read {path} {
 
 # MAGNITUDE AND PHASE
 # The phase in degrees is unwrapped from its principal value at the lowest
-# frequency, so that a loop whose phase passes -180 degrees reads below it.
+# frequency, so that a loop whose phase passes -180 degrees reads below it. A gain
+# of exactly zero has no phase. ngspice gives it where a loop is far below 0 dB
+# (the loop around MP of a design without Cm, near 1e-13): it reads as a floor of
+# -400 dB with the phase before it, and fails where a gain at 0 dB or more follows,
+# whose phase would be unwrapped across it.
 proc sizer::loop::polar {gains} {
     set pi [expr {acos(-1)}]
+    set magnitudes [lmap gain $gains {
+        lassign $gain real imaginary
+        expr {hypot($real, $imaginary)}
+    }]
+    set top -1
+    foreach magnitude $magnitudes index [lsearch -all $magnitudes *] {
+        if {$magnitude >= 1} { set top $index }
+    }
     set decibels {}
     set phases {}
     set previous ""
-    foreach gain $gains {
+    foreach gain $gains magnitude $magnitudes index [lsearch -all $magnitudes *] {
         lassign $gain real imaginary
-        set magnitude [expr {hypot($real, $imaginary)}]
         if {$magnitude == 0} {
-            error "the loop gain is zero at a frequency, so its phase is undefined"
+            if {$index < $top} {
+                error "the loop gain is zero at a frequency below one where it is at 0 dB or more, so the phase there is undefined"
+            }
+            lappend decibels -400.0
+            set phase [expr {$previous eq "" ? 0.0 : $previous}]
+            lappend phases $phase
+            set previous $phase
+            continue
         }
         lappend decibels [expr {20 * log10($magnitude)}]
         set phase [expr {atan2($imaginary, $real) * 180 / $pi}]

@@ -101,4 +101,16 @@ test kit-mim-corners {a MIM capacitor of fixed size is smaller at the low corner
         [near $ihp_low 135e-15 0.02] [near [expr {$ihp_high / $ihp_low}] [expr {11.0 / 9}] 0.01]
 } -result {1 1 1 1 1 1}
 
+test kit-spiceinit-behavior {each kit's decks run in the compatibility mode that its own start-up file sets, as sign-off runs them} -body {
+    set sky [split [sizer::kit::spiceinit sky130] \n]
+    set ihp [split [sizer::kit::spiceinit ihp] \n]
+    list [expr {"set ngbehavior=hsa" in $sky}] [llength [lsearch -all $ihp "*ngbehavior*"]] \
+        [expr {"set num_threads=1" in $ihp}] [llength [lsearch -all $ihp "osdi *psp103.osdi*"]] \
+        [expr {"optran 1 1 1 0 0 0" in $sky && "optran 1 1 1 0 0 0" in $ihp}]
+} -result {1 0 1 1 1}
+
+test kit-spiceinit-unknown {the start-up lines of an unknown kit are refused} -body {
+    sizer::kit::spiceinit nokit
+} -returnCodes error -match glob -result {unknown kit: nokit*}
+
 cleanupTests

@@ -119,6 +119,29 @@ test loop-polar {the phase unwraps past -180 degrees} -body {
     list [lmap value $decibels {format %.2f $value}] [lmap value $phases {format %.2f $value}]
 } -result {{20.00 20.00 0.00 0.00 0.00 -20.00} {0.00 -90.00 -179.94 -180.06 -270.00 -360.00}}
 
+# A zero gain where no point at 0 dB or more follows reads as -400 dB with the
+# phase before it; before a point at 0 dB or more, or at the first point before
+# one, it fails.
+test loop-polar-zero {a zero gain above the last point at 0 dB or more keeps the phase before it} -body {
+    lassign [sizer::loop::polar {{10 0} {0 -10} {0.01 0} {0 0} {0 -0.001}}] decibels phases
+    list [lmap value $decibels {format %.1f $value}] [lmap value $phases {format %.1f $value}]
+} -result {{20.0 20.0 -40.0 -400.0 -60.0} {0.0 -90.0 0.0 0.0 -90.0}}
+
+test loop-polar-zero-below {a zero gain below a point at 0 dB or more fails} -body {
+    sizer::loop::polar {{10 0} {0 0} {0 -10} {0.1 0}}
+} -returnCodes error -match glob -result {the loop gain is zero at a frequency below one where it is at 0 dB or more*}
+
+test loop-polar-zero-first {a zero gain at the lowest frequency before a point at 0 dB or more fails} -body {
+    sizer::loop::polar {{0 0} {10 0} {0.1 0}}
+} -returnCodes error -match glob -result {the loop gain is zero at a frequency below one*}
+
+test loop-below-zero {a loop below 0 dB with exact zeros says it is below} -body {
+    set gains [sweep 0.5 {1e3}]
+    lset gains 100 {0 0}
+    lset gains 101 {0.0 0.0}
+    dict get [sizer::loop::margins [grid] $gains] below
+} -result 1
+
 # MARGINS OF ONE LOOP
 test loop-two-pole {51.9 degrees at 786 kHz} -body {
     set result [margins {*}$two_pole]
@@ -334,7 +357,9 @@ test loop-bin-missing {the script fails on a folder without its files} -body {
 # BENCH WITH MACRO-MODELS
 # The netlisted bench with its five cells replaced by controlled sources, resistors
 # and capacitors on the same nets. Every bench runs once, two at a time, the first
-# time a case asks for one.
+# time a case asks for one. The load keeps its step but not its fall below 0.2 V:
+# the linear macro-model of an unstable loop drives vout through +-1e30 V, and a
+# load cut off whenever vout is below 0.2 V would leave no step to read.
 proc bench_deck {macro} {
     global root
     set path [file join $root build bench sky130 loopgain.spice]
@@ -346,7 +371,17 @@ proc bench_deck {macro} {
     close $fh
     set deck {}
     set cells 0
+    set load 0
+    set loads 0
     foreach line $lines {
+        if {$load && [string match +* $line]} continue
+        set load 0
+        if {[regexp {^Bload load 0 I = v\(set\) \* \(1 \+ 0\.1 \* v\(shape\)\)} $line]} {
+            lappend deck "Bload load 0 I = v(set) * (1 + 0.1 * v(shape))"
+            set load 1
+            incr loads
+            continue
+        }
         if {[regexp -nocase {^x(bias|amp|sink|pass|cc)\s} $line]} {
             if {!$cells} {
                 lappend deck {*}$macro
@@ -356,8 +391,8 @@ proc bench_deck {macro} {
         }
         lappend deck $line
     }
-    if {$cells != 5 || [lindex $deck end] ne ".end"} {
-        error "$path: $cells cells and last line \"[lindex $deck end]\", not the five cells and .end"
+    if {$cells != 5 || $loads != 1 || [lindex $deck end] ne ".end"} {
+        error "$path: $cells cells, $loads loads and last line \"[lindex $deck end]\", not the five cells, one load and .end"
     }
     return [join $deck \n]\n
 }

@@ -24,15 +24,20 @@ C {capa.sym} 400 0 0 0 {name=Cload value=\{cload\}}
 C {lab_pin.sym} 400 -30 0 0 {name=l14 lab=vout}
 C {lab_pin.sym} 400 30 0 0 {name=l15 lab=0}
 C {vsource.sym} -300 0 0 0 {name=Vvin value="dc \{vdd\}"}
-C {bsource.sym} 300 0 0 0 {name=Bload VAR=I FUNC="v(set) * min(max(v(load) / 0.2, 0), 1)"}
+C {bsource.sym} 300 0 0 0 {name=Bload VAR=I FUNC="v(set) * min(max(v(load) / 0.2, 0), 1) * min(max(v(load) / 0.2, 0), 1) * (3 - 2 * min(max(v(load) / 0.2, 0), 1))"}
 C {vsource.sym} 500 0 0 0 {name=Vset value="dc \{iload\}"}
 C {lab_pin.sym} 500 -30 0 0 {name=l20 lab=set}
 C {lab_pin.sym} 500 30 0 0 {name=l21 lab=0}
 C {code_shown.sym} -400 150 0 0 {name=control only_toplevel=false value=".param iload=0.5m cload=100p
 * The load current (volts of Vset) falls to zero as vout falls from 0.2 V, so
-* that no operating-point search can pull vout below ground
+* that no operating-point search can pull vout below ground. It falls as
+* 3 u^2 - 2 u^3 of u = vout / 0.2 V, without a kink at 0.2 V: with a straight
+* ramp no operating point of the SG13G2 loop-gain deck was found at ss_cold.
+* The sweep starts from no load in steps of 0.1 mA: in steps of 0.5 mA SG13G2
+* found no operating point at ss_cold on the way. It runs on to 10.1 mA so that
+* rounding of the steps leaves 10 mA inside it.
 .control
-dc vset 0.5m 10m 0.5m
+dc vset 0 10.1m 0.1m
 meas dc vout_light find v(vout) at=0.5m
 meas dc vout_full find v(vout) at=10m
 let regulation = abs(vout_light - vout_full) * 1e3 / 9.5

@@ -42,7 +42,7 @@ C {lab_pin.sym} -300 30 0 0 {name=l28 lab=0}
 C {vsource.sym} 200 0 0 0 {name=Vsense value=0}
 C {lab_pin.sym} 200 -30 0 0 {name=l29 lab=vout}
 C {lab_pin.sym} 200 30 0 0 {name=l30 lab=load}
-C {bsource.sym} 300 0 0 0 {name=Bload VAR=I FUNC="v(set) * (1 + 0.1 * v(shape)) * min(max(v(load) / 0.2, 0), 1)"}
+C {bsource.sym} 300 0 0 0 {name=Bload VAR=I FUNC="v(set) * (1 + 0.1 * v(shape)) * min(max(v(load) / 0.2, 0), 1) * min(max(v(load) / 0.2, 0), 1) * (3 - 2 * min(max(v(load) / 0.2, 0), 1))"}
 C {lab_pin.sym} 300 -30 0 0 {name=l31 lab=load}
 C {lab_pin.sym} 300 30 0 0 {name=l32 lab=0}
 C {capa.sym} 400 0 0 0 {name=Cload value=\{cload\}}
@@ -77,8 +77,10 @@ C {lab_pin.sym} 500 420 0 0 {name=l53 lab=out2}
 C {lab_pin.sym} 500 480 0 0 {name=l54 lab=0}
 C {code_shown.sym} -400 900 0 0 {name=control only_toplevel=false value=".param iload=0.5m cload=100p
 * The load current (volts of Vset) falls to zero as vout falls from 0.2 V, so
-* that no operating-point search can pull vout below ground. It steps up by a
-* tenth as Vshape rises from 0 V to 1 V, set below.
+* that no operating-point search can pull vout below ground. It falls as
+* 3 u^2 - 2 u^3 of u = vout / 0.2 V, without a kink at 0.2 V: with a straight
+* ramp no operating point of the SG13G2 loop-gain deck was found at ss_cold.
+* It steps up by a tenth as Vshape rises from 0 V to 1 V, set below.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -136,6 +138,10 @@ wrdata loopgain.txt loop_mp loop_m13 loop_vfb
 * hundredth of a period of its frequency as its time step: a twentieth read the
 * ringing of a second-order loop a third too high. Gear integration keeps the
 * modes that a long time step can't follow from ringing in the record.
+* With the default tolerances SG13G2 stops on a time step too small in the
+* bias core; a charge tolerance of 1e-16 C with a truncation-error factor of 1
+* lets the records run. A relative tolerance of 1e-4 in its place ran them too,
+* but also tightens the record's operating point, which then failed at ss_cold.
 let hz = real(frequency)
 let top = vecmax(hz)
 let fast = 0
@@ -185,7 +191,7 @@ if fast gt 0
     set long_record = $&long_record
     set long_step = $&long_step
     set long_stop = $&long_stop
-    option method=gear
+    option method=gear chgtol=1e-16 trtol=1
     echo record to $&stop s with a time step of $&step s
     tran $&step $&stop 0 $&step
     wrdata ringing.txt v(vout) i(vsense)

@@ -24,15 +24,31 @@ C {capa.sym} 400 0 0 0 {name=Cload value=\{cload\}}
 C {lab_pin.sym} 400 -30 0 0 {name=l14 lab=vout}
 C {lab_pin.sym} 400 30 0 0 {name=l15 lab=0}
 C {vsource.sym} -300 0 0 0 {name=Vvin value="dc \{vdd\}"}
-C {bsource.sym} 300 0 0 0 {name=Bload VAR=I FUNC="v(set) * min(max(v(load) / 0.2, 0), 1)"}
+C {bsource.sym} 300 0 0 0 {name=Bload VAR=I FUNC="v(set) * min(max(v(load) / 0.2, 0), 1) * min(max(v(load) / 0.2, 0), 1) * (3 - 2 * min(max(v(load) / 0.2, 0), 1))"}
 C {vsource.sym} 500 0 0 0 {name=Vset value="dc \{iload\}"}
 C {lab_pin.sym} 500 -30 0 0 {name=l20 lab=set}
 C {lab_pin.sym} 500 30 0 0 {name=l21 lab=0}
 C {code_shown.sym} -400 150 0 0 {name=control only_toplevel=false value=".param iload=0.5m cload=100p
 * The load current (volts of Vset) falls to zero as vout falls from 0.2 V, so
-* that no operating-point search can pull vout below ground
+* that no operating-point search can pull vout below ground. It falls as
+* 3 u^2 - 2 u^3 of u = vout / 0.2 V, without a kink at 0.2 V: with a straight
+* ramp no operating point of the SG13G2 loop-gain deck was found at ss_cold.
+* The operating point is reached by raising the load from zero in a hundred
+* steps: at ss_cold and 0.5 mA on SG13G2 neither gmin nor source stepping
+* finds it at the full load, while each step of the sweep does.
 .control
-op
-let offset = (v(vout) - v(vref)) * 1e3
-echo offset_mv = $&offset
+let top = @vset[dc]
+let inc = top / 100
+dc vset 0 $&top $&inc
+let last = length(v(vout)) - 1
+* a sweep that stopped short prints no figure, so that the run fails
+let reached = abs(v(set)[last] - top) le 1e-6 * top
+if reached eq 0
+  let stopped = v(set)[last]
+  echo the load sweep stopped at $&stopped A of $&top A
+end
+if reached ne 0
+  let offset = (v(vout)[last] - v(vref)[last]) * 1e3
+  echo offset_mv = $&offset
+end
 .endc"}

@@ -24,13 +24,14 @@ C {capa.sym} 400 0 0 0 {name=Cload value=\{cload\}}
 C {lab_pin.sym} 400 -30 0 0 {name=l14 lab=vout}
 C {lab_pin.sym} 400 30 0 0 {name=l15 lab=0}
 C {vsource.sym} -300 0 0 0 {name=Vvin value="pwl(0 0 10u \{vdd\})"}
-C {bsource.sym} 300 0 0 0 {name=Bload VAR=I FUNC="v(set) * min(max(v(load) / 0.2, 0), 1)"}
+C {bsource.sym} 300 0 0 0 {name=Bload VAR=I FUNC="v(set) * min(max(v(load) / 0.2, 0), 1) * min(max(v(load) / 0.2, 0), 1) * (3 - 2 * min(max(v(load) / 0.2, 0), 1))"}
 C {vsource.sym} 500 0 0 0 {name=Vset value="dc \{iload\}"}
 C {lab_pin.sym} 500 -30 0 0 {name=l20 lab=set}
 C {lab_pin.sym} 500 30 0 0 {name=l21 lab=0}
 C {code_shown.sym} -400 150 0 0 {name=control only_toplevel=false value=".param iload=0.5m cload=100p
 * The load current (volts of Vset) falls to zero as vout falls from 0.2 V, because
-* an ideal sink would drive vout several volts below ground before the loop runs
+* an ideal sink would drive vout several volts below ground before the loop runs;
+* it falls as 3 u^2 - 2 u^3 of u = vout / 0.2 V, as in every bench
 * SG13G2 stops on a too small time step with the default tolerances
 .option method=gear chgtol=1e-16
 .control

@@ -3,7 +3,7 @@ xdut vin vout vfb vref 0 ldo_dut
 Vvin vin 0 dc {vdd} ac 0
 Vref vref 0 dc {vref}
 Vsense vout load 0
-Bload load 0 I = v(set) * min(max(v(load) / 0.2, 0), 1)
+Bload load 0 I = v(set) * min(max(v(load) / 0.2, 0), 1) * min(max(v(load) / 0.2, 0), 1) * (3 - 2 * min(max(v(load) / 0.2, 0), 1))
 Vset set 0 dc {iload}
 Cload vout 0 {cload}
 Lbreak vout vfb 1e9

@@ -51,8 +51,28 @@ generic symbols whose cell names come from the netlister. `make netlists` types 
 as a plain ngspice deck per kit into build/bench/KIT/, and signoff/benches.toml names them
 for both configurations. The sizer runs the same decks for its Cc sweep. Every bench but
 one holds the regulator whole (ldo_dut.sym) with vfb tied to vout. The load is the row's
-current, scaled down to zero as vout falls from 0.2 V, so that no operating-point search
-can pull vout below ground.
+current, scaled down to zero as vout falls from 0.2 V (as 3u^2 - 2u^3 of u = vout / 0.2 V,
+without a kink), so that no operating-point search can pull vout below ground. The benches
+that read an operating point alone (iq, dropout, offset) reach it by raising the load from
+zero in a hundred steps of a dc sweep: at ss_cold and 0.5 mA no operating point of the
+SG13G2 regulator is found at the full load in one step, while each step of the sweep
+converges.
+
+Two simulator settings hold for every deck, in signoff/benches.toml for sign-off and in
+sizer/kit.tcl for the sizer. No operating point is taken from a transient
+(`optran 1 1 1 0 0 0`): when gmin and source stepping fail, ngspice would run a transient
+and keep its last state as the operating point, which in an oscillating loop is a snapshot
+and not a DC solution. Each kit runs in the compatibility mode of its own start-up file, as
+sign-off runs it: hsa on SKY130, none on SG13G2. Sign-off of SKY130 also runs
+with ngspice's KLU solver (signoff/ldo_sky130.toml): the extracted pass cell holds about
+19,000 resistors, and with the default sparse solver one operating point took over ten
+minutes, against about 25 s with KLU. One loop-gain point on the extracted pass cell takes
+about 340 s, six ac runs and two load-step records. Dynamic and true gmin stepping fail on
+every SG13G2 deck at tt: the start-up leg of the bias core (MS1, eight devices in series
+with the gate at vin in the running state) leaves seven inner nodes held by leakage alone.
+In study runs at tt, the bias cell alone converges by gmin stepping once MS1 is left out,
+and the whole regulator (psr deck, 0.5 mA) once MS1 is one device of the same length; the
+design keeps its stack. Source stepping finds the point there.
 
 The loop-gain bench joins the regulator's cells itself (bias, amplifier, stage-3 sink,
 pass cell and Cc, as the top cell does) with a two-injection probe at each of three breaks,
@@ -61,18 +81,22 @@ branch carries every loop, so the margin is read by successive loop closure: fir
 loop around MP alone, broken in series with the MP drain with out2 held at AC ground, then
 the rest with that loop closed, broken in series with the M13 drain. The phase-margin rows
 judge the lesser margin; the break at vfb is printed beside it. The same run steps the
-load by a tenth with the loop closed, with an edge of at most a quarter period and a time
-step of at most a twentieth of a period at the fastest crossover, and adds a longer
-record where the phase comes within 45 degrees of -180 degrees below the crossover.
+load by a tenth with the loop closed, with an edge of a quarter period and a time step of
+a hundredth of a period at the fastest crossover (a twentieth read the ringing of a
+second-order loop a third too high), and adds a record for a slower crossover and a longer
+one where the phase comes within 45 degrees of -180 degrees below the crossover. The
+records run with Gear integration, a charge tolerance of 1e-16 C and a truncation-error
+factor (trtol) of 1: with the default tolerances the long SG13G2 records stopped on a time
+step too small in the bias core.
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| iq | op | iq_ua, the input current less the load |
+| iq | dc sweep of the load from zero to the row's current | iq_ua, the input current less the load, at the row's current |
 | loopgain | six ac runs (three breaks, voltage and current injection), then one or two load-step records | pm_deg (the lesser of the two breaks), phase_clearance_deg, ring_ratio and ring_hz (or ring_unsettled_mv), crossover_hz, gain_margin_db, dc_gain_db; pm_, crossover_, clearance_ and dc_gain_ of each break (mp, m13, vfb) |
 | psr | ac on vin | psr_10_db, psr_10k_db, psr_100k_db |
-| loadreg | dc sweep of the load from 0.5 mA to 10 mA | load_reg_mv_per_ma |
-| dropout | op at the row's input | vout_error_pct |
-| offset | op, one mismatch sample a run | offset_mv, signed |
+| loadreg | dc sweep of the load from zero to 10 mA | load_reg_mv_per_ma, between 0.5 mA and 10 mA |
+| dropout | dc sweep of the load from zero, at the row's input | vout_error_pct |
+| offset | dc sweep of the load from zero, one mismatch sample a run | offset_mv, signed |
 | startup | tran, vin ramps from 0 V in 10 us | settle_error_pct at 100 us, vout_min_v, and vout_low_v and vout_high_v after the ramp |
 
 The phase clearance is the least distance of the loop phase from -180 degrees wherever the

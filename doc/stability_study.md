@@ -56,3 +56,9 @@ Only attempt 18 meets every target at tt, 0.5 mA and 100 pF. It needs three chan
 With attempt 18 the loop at the M11 gate has 49.8 degrees, the ringing ratio is 0.012, PSR at 10 kHz and 10 mA is -47.2 dB, and Iq is 20.7 uA at 10 mA and 12.8 uA at 0.5 mA. At 1 mA, 3 mA and 10 mA with 100 pF the ratios are 0.017, 0.002 and 0.002, and at 0.5 mA with 10 pF the ratio is 0.014. At 0.5 mA the loop phase dips to -163 degrees near 100 kHz, where the gain is 34 dB.
 
 Cm is a new element, so this is a change of the architecture. A fresh reviewer read the changed plan against the specification, and its cases are rows U1 onward of doc/design_review.rst. The change is not drawn in this step. The drawn design keeps the estimate of Cc, and the phase-margin, ringing and start-up rows stay open.
+
+## Attempt 18 under successive closure
+
+The loop-gain bench now reads the margin by successive closure (review row S1): the loop around MP alone, broken in series with the MP drain with out2 at AC ground, then the rest with that loop closed, broken in series with the M13 drain. A copy of the SKY130 netlist with attempt 18 was run through that bench at tt in a study run of an earlier session (not committed). The lesser margin was 49.75 degrees at 0.5 mA and 100 pF, with a phase clearance of 14.8 degrees, 60.4 degrees at 1 mA, 72.5 degrees at 10 mA and 100 pF, 55.0 degrees at 0.5 mA and 10 pF and 72.9 degrees at 10 mA and 10 pF. The load step of the same run gave a ringing ratio of 0.030 at 0.5 mA and 100 pF, which a second-order loop has at 50.7 degrees. tests/margin.test reruns that one point and holds the two figures against each other.
+
+A margin read at a break means something only if the network left when that break is opened is itself stable. In the same study the networks left by each break were stable at tt, at 0.5 mA and 10 mA and with 100 pF and 10 pF, on the drawn design and on attempt 18. The loop through Cc that stays closed at the MP-drain break peaks at -26 dB at 0.5 mA and -49 dB at 10 mA, close to gm1 over the gds of MP, so the lesser margin is sound at those points. At 20 uA, below the specification's range, that loop has positive gain: the networks are unstable, the M13-drain break reads 89.5 degrees and the load step leaves 445 mV of swing. A first break at vfb, read with the rest closed, was proposed for that case and is not built. Only tt was checked; the other corners were not.
