@@ -4,8 +4,8 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS     ?= $(shell nproc)
 
 KITS = sky130 ihp
-SKY130_CELLS = ldo_pass_sky130 ldo_cc_sky130
-CELLS    = $(foreach kit,$(KITS),ldo_$(kit) ldo_amp_$(kit) ldo_sink_$(kit) ldo_pass_$(kit) ldo_cc_$(kit) ldo_bias_$(kit))
+SKY130_CELLS = ldo_pass_sky130 ldo_cc_sky130 ldo_cm_sky130
+CELLS    = $(foreach kit,$(KITS),ldo_$(kit) ldo_amp_$(kit) ldo_sink_$(kit) ldo_pass_$(kit) ldo_cc_$(kit) ldo_cm_$(kit) ldo_bias_$(kit))
 NETLISTS = $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/sim/%.spice)
 BENCHES  = iq loopgain psr loadreg dropout offset startup
 DECKS    = $(foreach kit,$(KITS),$(BENCHES:%=build/bench/$(kit)/%.spice))
@@ -63,7 +63,7 @@ build/sizes.done: build/tables/.done bin/size_ldo xschem/draw.tcl $(wildcard siz
 	done
 	@touch $@
 
-# the Cc sweeps of the sizing runs, into doc/stability_psr.md
+# the compensation searches of the sizing runs, into doc/stability_psr.md
 stability: build/sizes.done bin/stability_doc
 	tclsh bin/stability_doc doc/stability_psr.md
 

@@ -65,7 +65,7 @@ set param(MBP5_series) 4
 set param(MBR_m) 1
 set param(MBR_series) 17
 set param(MS1_m) 1
-set param(MS1_series) 8
+set param(MS1_series) 1
 set param(MS2_m) 1
 set param(MS2_series) 4
 set param(MS3_m) 1
@@ -81,7 +81,10 @@ set param(k) 1126.3
 set param(m13_ratio) 9
 set param(cc_unit_w) 25
 set param(cc_unit_l) 25
-set param(cc_units) 11
+set param(cc_units) 26
+set param(cm_unit_w) 25
+set param(cm_unit_l) 25
+set param(cm_units) 12
 
 # PREDICTED
 set predicted(vout) 1
@@ -96,18 +99,18 @@ set predicted(subtractor_gain_10mA) 0.98345
 set predicted(dc_psr_db_10mA) -91.965
 set predicted(i13_10mA_tt) 9.804e-06
 set predicted(iq_10mA_tt) 2.2145e-05
-set predicted(gate_pole_0.5mA_tt) 677897
+set predicted(gate_pole_0.5mA_tt) 1.2747e+05
 set predicted(i13_10mA_ss_cold) 1.0008e-05
 set predicted(iq_10mA_ss_cold) 1.9417e-05
-set predicted(gate_pole_0.5mA_ss_cold) 889660
+set predicted(gate_pole_0.5mA_ss_cold) 1.6827e+05
 set predicted(mp_vsd_10mA_ss_cold) 0.2
 set predicted(mp_gate_10mA_ss_cold) 0.56474
 set predicted(i13_10mA_ss_hot) 9.9954e-06
-set predicted(iq_10mA_ss_hot) 2.215e-05
-set predicted(gate_pole_0.5mA_ss_hot) 593187
+set predicted(iq_10mA_ss_hot) 2.2153e-05
+set predicted(gate_pole_0.5mA_ss_hot) 1.0705e+05
 set predicted(i13_10mA_ff_hot) 9.5475e-06
-set predicted(iq_10mA_ff_hot) 2.4966e-05
-set predicted(gate_pole_0.5mA_ff_hot) 505333
+set predicted(iq_10mA_ff_hot) 2.4998e-05
+set predicted(gate_pole_0.5mA_ff_hot) 93982
 set predicted(i13_10mA_ff_cold) 8.2311e-06
 set predicted(iq_10mA_ff_cold) 2.0464e-05
-set predicted(gate_pole_0.5mA_ff_cold) 641900
+set predicted(gate_pole_0.5mA_ff_cold) 1.2429e+05

@@ -3,17 +3,29 @@ set choice(mp_l)           0.13
 set choice(mp_finger_w)    5.0
 set choice(m14_stack)      2
 
-# MILLER CAPACITOR
-# The sizer sweeps the unit counts at the light load and draws the least count that
-# holds the phase margin and the ringing ratio with the margin below on every corner.
-# The estimate is drawn when no count holds.
+# MILLER CAPACITORS
+# Cc (vout to x1) and Cm (the nested Miller capacitor, vout to the MP gate) are
+# arrays of one MIM unit. The sizer screens candidates by AC runs: the M13:M12
+# drawings whose sink holds, least ratio first; for each, the counts of Cm from the
+# least up in steps, and for each Cm the least count of Cc, by bisection, whose loop
+# gain holds the phase-margin and phase-clearance rows with the margins below at
+# every corner and load of the phase-margin rows with the MIM low, and whose PSR at
+# 10 kHz and 10 mA holds the psr_10k row with its margin with the MIM high and I13
+# at +3 sigma. It draws the pair of least area, or, where none holds, the candidate
+# whose PSR holds that is short of the margins by the least.
 set choice(cc_unit_w)      25.0
 set choice(cc_unit_l)      25.0
-set choice(cc_estimate)    10e-12
-set choice(cc_least)       2
-set choice(cc_most)        16
-set choice(cc_step)        2
-set choice(stability_margin) 5
+set choice(cm_unit_w)      25.0
+set choice(cm_unit_l)      25.0
+set choice(cc_least)       4
+set choice(cc_most)        32
+set choice(cm_least)       4
+set choice(cm_most)        24
+set choice(cm_step)        4
+set choice(ratio_candidates) 4
+set choice(stability_margin) 5   ;# degrees over the phase_margin row
+set choice(clearance_margin) 5   ;# degrees over the phase_clearance row
+set choice(psr_margin)     1     ;# dB under the psr_10k row
 
 # UNIT TRANSISTOR
 # One W and L for every error-amplifier device, NMOS and PMOS. The lv devices of
@@ -50,7 +62,10 @@ set choice(MBN2_m)  32 ; set choice(MBN2_series)  2
 set choice(MBR_m)    1
 set choice(MBP5_m)   1 ; set choice(MBP5_series)  4
 set choice(MBG1_m)   1 ; set choice(MBG1_series)  32
-set choice(MS1_m)    1 ; set choice(MS1_series)   8
+# MS1 is one unit, not a stack: in the running state it is off, and the inner nodes
+# of a stack are held by leakage alone, so that gmin stepping failed on every deck and
+# some decks at tt and ss_cold found no operating point (review rows B6 and B8).
+set choice(MS1_m)    1 ; set choice(MS1_series)   1
 set choice(MS2_m)    1 ; set choice(MS2_series)   4
 set choice(MS3_m)    1 ; set choice(MS3_series)  16
 set choice(MS4_m)    1 ; set choice(MS4_series)   2
@@ -80,12 +95,9 @@ set choice(gmid_stage2)    12
 # which at 0.5 mA on ff_hot is about 0.1 V with four and 0.05 V with two. With two,
 # M11 in triode there pulled x1 up to 0.85 V and stage 1 lost the output.
 set choice(m12_series)     4
-# PSR at 10 kHz and 10 mA is the open-loop ripple (near 1) over the outer loop (gm1
-# over 2 pi f Cc, about 32 dB at the plan's 20 pF bound) and over one plus the inner
-# loop (stage 2, M13 into the M14 diode, MP's gm over gds). A gain of 1 at the worst
-# budget point keeps the inner loop at 6 or more on every corner, so the estimate
-# stays near -49 dB against the -40 dB row.
-set choice(stage2_gain_min) 1.0
+# The M13:M12 ratio is taken by the compensation search above: PSR at 10 kHz and
+# 10 mA is simulated at each candidate, in place of the stage-2 gain floor that
+# stood in for it and would drive the ratio back up.
 
 # Mismatch samples of the MP and M14 pair at tt, for the spread of I13
 set choice(i13_samples)    200

@@ -12,8 +12,11 @@ compensation revision of doc/stability_study.md (a nested Miller capacitor Cm fr
 vout to the MP gate, M13:M12 at 6, Cc near 20 pF). The reviewer read only the
 specification and the changed plan and worked the cases with a macro-model of its own
 (kit devices for MP, M14, M11 to M13; ideal stage 1, Cc, Cm and load). The revision is
-not drawn, so every U row is open. Rows B1 to B7 come from runs of the benches on
-SG13G2 during the repair of the stability benches; they concern the benches and the
+drawn on both kits: Cm is an array of kit MIM units, and the sizer's compensation search
+(sizer/stability.tcl, doc/stability_psr.md) takes the M13:M12 ratio and the counts of
+Cm and Cc. Each U row below names its covering run; the rows still open say why. Rows
+B1 to B7 come from runs of the benches on SG13G2 during the repair of the stability
+benches, and B8 from the sign-off run once Cm was drawn; they concern the benches and the
 simulator, not the circuit.
 
 .. list-table::
@@ -91,8 +94,10 @@ simulator, not the circuit.
        tt and none holds. A nested Miller capacitor from vout to the MP gate, with
        M13:M12 at 6 and Cc at 16 units, held both at tt (49.8 degrees at the M11-gate
        break, ringing ratio 0.012, -47.2 dB). It is a change of the architecture, read
-       by a fresh reviewer (rows U1 onward) and not drawn yet.
-     - The Cc sweep of the sizer (doc/stability_psr.md), the lever study
+       by a fresh reviewer (rows U1 onward), and is now drawn on both kits with the
+       counts that the sizer's compensation search takes. PSR at 10 kHz then bounds Cc,
+       and at that Cc the light-load margin stays short of 45 degrees on both kits.
+     - The compensation search of the sizer (doc/stability_psr.md), the lever study
         (doc/stability_study.md), and the psr_10k, phase_margin and ringing rows.
    * - S1. The phase-margin bench can't see the inner Miller loop oscillate
      - At 0.5 mA and 100 pF, the inner loop (Cc, stage 2, M13, MP) crosses near 6 MHz
@@ -312,8 +317,10 @@ simulator, not the circuit.
        the model, K doubled, a ratio of 4 and IB2 of 4.5 uA gave -46.0 dB and 52.2 degrees,
        with 2.7 uA less at 10 mA; the M14 mismatch must then be rechecked. An IB2 that
        tracks the load is refused (13.9 degrees at ff_cold).
-     - The psr_10k row on all five corners of both kits before any layout, and the sizer's
-       stage-2 gain at 10 mA at the lowest IB2 with I13 at +3 sigma.
+     - The sizer's compensation search runs PSR at 10 kHz and 10 mA on every corner with
+       the MIM high and M14 widened so that I13 sits at +3 sigma, and refuses a Cc or a
+       ratio that misses -41 dB (the row less 1 dB); the psr_10k row on all five corners
+       of both kits. The stage-2 gain floor that stood in for PSR is gone.
    * - U2. Phase margin at ff_cold and 0.5 mA below 45 degrees
      - At the M11-gate break, 0.5 mA and 100 pF the model gives 49.8 (tt), 56.7, 56.8, 50.5
        and 39.1 degrees (ff_cold; 36.3 with the MIM 10 % low). ff_cold has the highest IB2
@@ -322,8 +329,12 @@ simulator, not the circuit.
      - high
      - A ratio of 4 restores 52.5 degrees at ff_cold, at a cost in full-load PSR unless K
        and IB2 move as in U1.
-     - The Cc sweep at every corner with ff_cold at the highest input, and the ringing
-       bench at ff_cold and 0.5 mA.
+     - The compensation search at every corner (ff_cold and ff_hot run at the highest
+       input of the limits file) and the phase_margin and ringing rows. Open: ff_cold at
+       0.5 mA and 100 pF is the least margin of the drawn SKY130 design (37.0 degrees in
+       the search with the MIM low, 44.34 degrees in the sign-off run), ff_hot that of
+       SG13G2 (22.1 degrees in the search); doc/stability_psr.md lists every candidate
+       tried.
    * - U3. The vfb probe can't see the problem, in the Cc rule either
      - The model's vfb probe reads 80.3 degrees (tt) and 77.6 degrees (ff_cold) where the
        M11 gate reads 49.8 and 39.1. With Cc at 5 pF (the quarter_cc fault) vfb reads 48.7
@@ -334,8 +345,9 @@ simulator, not the circuit.
        M13 drain, which the outer loop and the loop through Cc both pass (with the loop
        around MP closed), and the phase-margin rows and the sizer's sweep take the lesser
        of that margin and the margin of the loop around MP. The vfb break is only printed.
-     - The phase_margin rows and the sweep's records (doc/stability_psr.md); the
-       quarter_cc fault, not built yet.
+     - The phase_margin rows and the search's records (doc/stability_psr.md); the
+       quarter_cc fault is not built: a fault entry waits for its row to pass on the
+       schematic, and phase_margin does not.
    * - U4. The Cm loop is seen by neither break
      - Broken at the gate side of Cm, the model's loop crosses at 9.6 MHz (tt, 0.5 mA, 100
        pF) to 794 MHz (ff_cold, 10 mA, 10 pF) with 65 to 105 degrees. The right-half-plane
@@ -344,38 +356,44 @@ simulator, not the circuit.
      - medium
      - Join Cm's gate plate at the M14 end of the gate bus with wide metal, and feed the MP
        gate bus from several points.
-     - The Cm-loop return ratio on the rc-extracted netlist at 10 pF and 10 mA, and one
-       load step with a maximum step of 0.1 ns.
+     - Open for the layout step. The loop-gain bench's break in series with the MP drain
+       opens the Cm loop too (Cm joins vout on the load side of the break), so the margin
+       around MP includes it: 97 to 114 degrees with crossovers up to 1.1 GHz at 10 mA and
+       10 pF in the search. On the extracted netlist the Cm-loop return ratio at 10 pF and
+       10 mA and one load step with a maximum step of 0.1 ns are still to run, once Cm
+       and the gate bus are laid out together.
    * - U5. The quiescent budget table is out of date
      - The plan's table has IB2 at 2 uA; the design runs 2.98 uA at tt, about 4.0 uA at ff,
        which puts the worst-corner total at 29.8 uA against 30 uA. I13 at 10 mA is highest
        at ff_hot (10.3 uA).
      - medium
      - Redo the table from per-corner operating points; a larger K gives back about 4 uA.
-     - The quiescent_current row at both loads on every corner (doc/results.md).
+     - The quiescent_current row at both loads on every corner (doc/results.md) and the
+       sizer's budget points (build/KIT/sizes.txt), which now carry the drawn ratio.
    * - U6. Bottom plates of Cm and Cc
      - The bottom plate (met3 of cap_mim_m3_1, Metal5 of cap_cmim) sees the substrate and
        the wires below. On the gate it adds to the subtractor's error and couples nets into
        the gate; on x1 it lowers Cc/(Cc + Cx1). The value was not computed.
      - medium
-     - Put both bottom plates on vout and the top plates on x1 and the gate, with a vss
-       shield under the arrays or no out2, gate or bias net under them. The drawn Cc has
-       its top plate on vout; this changes with the layout of the amplifier.
-     - pex capacitance of gate and x1 to vss against a bound, and the psr and loop benches
-       on the extracted netlist.
+     - Both bottom plates are on vout and the top plates on x1 and the gate, in the
+       schematics of both kits and in the SKY130 arrays (met3 bottom plate to the port
+       bottom). The vss shield under the arrays comes with the layout of the amplifier.
+     - Open for the layout step: pex capacitance of gate and x1 to vss against a bound,
+       and the psr and loop benches on the extracted netlist.
    * - U7. PSR above 100 kHz
      - The model gives -29.3 dB (tt) and -16.4 dB (ss_hot) at 100 kHz and 10 mA against the
        -50 dB stretch row; Cm costs 2.4 dB to 2.6 dB there and 13 dB to 18 dB at 1 MHz.
      - low
      - None. psr_100k stays an open stretch row.
-     - The psr_100k row.
+     - The compensation search prints PSR at 100 kHz at the drawn point on every corner
+       (doc/stability_psr.md); the psr_100k row is wired by the benches issue.
    * - U8. Load step
      - For 0.5 mA to 10 mA in 1 us with 100 pF the model undershoots by 27 mV to 69 mV
        (ss_hot worst) and overshoots by 88 mV to 157 mV on release, because only M14 pulls
        the gate up against Cm.
      - low
      - None.
-     - The loadstep bench of the next step, with its overshoot.
+     - Open: the loadstep bench, with its overshoot, is not built yet (benches issue).
    * - U9. Start-up
      - With a 10 us ramp the model settles within 1 % by 10 us to 19 us; at ff_cold and 0.5
        mA vout peaks at 1.59 V (6 %), because M14 supplies Cm times dvin/dt (3 uA) and MP
@@ -387,8 +405,10 @@ simulator, not the circuit.
    * - U10. Phase dip near 100 kHz
      - The lowest phase below crossover is -163.1 degrees at tt, -160 at ss_hot and -167.0
        at ff_cold with 48 dB of gain; it never reaches -180 degrees.
-     - low
-     - None.
+     - high
+     - None found. Once drawn, the search reads the dip as the least clearance, 10.3
+       degrees at ff_cold on SKY130 and 9.3 degrees on SG13G2; the clearance rises with Cc,
+       and no candidate within the PSR bound on Cc reaches the 20 degrees of the row.
      - The phase_clearance rows (own, binding): the phase at least 20 degrees from -180
        degrees wherever the gain is above 0 dB below the crossover, at both breaks of the
        successive closure and every phase-margin point.
@@ -398,8 +418,9 @@ simulator, not the circuit.
        20,000 um2 and 25,800 um2 before rings, within 40,000 um2. 16 units give 15 pF only
        on SG13G2, which needs about 22.
      - low
-     - Update the area budget and the floorplan, with the unit count per kit.
-     - The area row on the SKY130 layout.
+     - Update the area budget and the floorplan, with the unit count per kit. Drawn: 28
+       units (17,500 um2) on SKY130 and 38 units (23,750 um2) on SG13G2.
+     - Open: the area row on the SKY130 layout, which is not laid out whole.
    * - B1. The load's kink at 0.2 V left the loop-gain deck without an operating point
      - SG13G2, ss_cold, 0.5 mA, every Cc count of the sweep: dynamic gmin, true gmin and
        source stepping all fail with the load scaled by min(max(vout / 0.2 V, 0), 1). The
@@ -460,8 +481,8 @@ simulator, not the circuit.
        gmin stepping once MS1 is left out, and the whole regulator (psr deck, 0.5 mA) once
        MS1 is one device of the same total length.
      - low
-     - None: source stepping finds the point, and the design keeps the stack. Fewer, longer
-       devices in MS1 would be a change of the bias cell for the next review.
+     - On SG13G2, MS1 is now one unit (row B8). SKY130 keeps the stack, where source
+       stepping finds the point.
      - The benches' runs at tt, which need source stepping.
    * - B7. Operating points on the extracted SKY130 pass cell took minutes each
      - The pass cell is extracted with wire resistance, about 19,000 resistors. With
@@ -473,3 +494,17 @@ simulator, not the circuit.
        same vout within 1e-9 V, and 341 s for a whole loop-gain point at tt, 0.5 mA and
        100 pF.
      - The sign-off wall time that make test prints.
+   * - B8. SG13G2 decks lost their operating point at ss_cold and tt once Cm was drawn
+     - The loop-gain deck at ss_cold and 3 mA (100 pF and 10 pF): dynamic gmin, true gmin
+       and source stepping all fail with the sparse solver (source stepping stops near
+       5.5 % of the input); without the Cm instance, or with KLU, vout is 0.99999 V. With
+       KLU in turn, PSR decks of the sizer's search at tt and ss_cold (M13:M12 at 7 and 8,
+       Cc of 4 units) found no point that the sparse solver finds. Cm draws no DC current,
+       so it only reorders the matrix; the point hangs on source stepping alone, the case
+       of B6. rshunt of 1e12 ohm, gmin of 1e-11 and itl1 or itl6 of 1000 did not help.
+     - medium
+     - MS1 of SG13G2 is one unit: in a study copy of the three decks, gmin stepping then
+       converges on each with either solver, at the same vout within 1e-7 V. SKY130 keeps
+       its stack of eight, whose decks converge; its sizing was not rerun in this change.
+     - The phase-margin rows of SG13G2 at ss_cold; the sizer's search, which counts the
+       runs that gave no figure.

@@ -81,8 +81,8 @@ proc sizer::bias::startup_deck {kit corner netlist choices} {
         lappend circuit $line
     }
     lassign [lindex [sizer::kit::get $kit probe] 1] id
-    set ms1 [sizer::op::probe $kit xdut.xms1_1 [sizer::kit::get $kit pfet] $id]
-    set ms4 [sizer::op::probe $kit xdut.xms4_1 [sizer::kit::get $kit pfet] $id]
+    set ms1 [sizer::op::probe $kit xdut.[first_unit MS1 $choices] [sizer::kit::get $kit pfet] $id]
+    set ms4 [sizer::op::probe $kit xdut.[first_unit MS4 $choices] [sizer::kit::get $kit pfet] $id]
     set control [list "save all $ms1 $ms4" "tran 0.1u 100u" \
         "let ip = abs(i(vrp))" \
         "let ms1 = abs($ms1)" \
@@ -94,6 +94,13 @@ proc sizer::bias::startup_deck {kit corner netlist choices} {
         "echo \"fig: startup_ms1 = \$&startup_ms1\"" \
         "echo \"fig: startup_ms4 = \$&startup_ms4\""]
     join [concat $circuit [list ".control"] $control [list ".endc" ".end"]] \n
+}
+
+# The instance of the first unit of a device as xschem/draw.tcl names it: the device
+# itself when it is one unit in series, NAME_1 in a stack.
+proc sizer::bias::first_unit {name choices} {
+    set series [dict get $choices ${name}_series]
+    string tolower [expr {$series == 1 ? "x$name" : "x${name}_1"}]
 }
 
 proc sizer::bias::figures {text where} {

@@ -303,8 +303,10 @@ proc sizer::loop::check {plan records} {
 # FIGURES OF A RUN
 # The loop gains of loopgain.txt and the load-step records ringing.txt and, where
 # the plan needs them, ringing_slow.txt and ringing_long.txt, in a run folder. Returns the figures as a
-# list of names and values, and the notes.
-proc sizer::loop::figures {dir} {
+# list of names and values, and the notes. With records 0 the run has only its loop
+# gains (a screening run of the sizer, record=0 in the deck), and only their
+# figures are returned.
+proc sizer::loop::figures {dir {records 1}} {
     variable successive
     variable compared
     set loops [read [file join $dir loopgain.txt]]
@@ -356,6 +358,10 @@ proc sizer::loop::figures {dir} {
         }
         lappend figures pm_${name}_deg [dict get $margin pm_deg] crossover_${name}_hz [dict get $margin crossover_hz] \
             dc_gain_${name}_db [dict get $margin dc_gain_db]
+    }
+
+    if {!$records} {
+        return [list $figures $notes]
     }
 
     # load steps: every record is read, and the longest must end settled

@@ -61,9 +61,9 @@ proc sizer::params::read {path {needed {}}} {
 }
 
 # VALUES OF A SIZING RUN
-# Returns the drawn values and the predicted figures of a result of sizer::size::run.
-# Loads are named by their current (10mA), corners by the limits file's names.
-proc sizer::params::values {result} {
+# The drawn values of a result of sizer::size::run, or of a part-made result that
+# the compensation search fills in candidate by candidate.
+proc sizer::params::drawn {result} {
     set kit [dict get $result kit]
     set choices [dict get $result choices]
     set pass [dict get $result pass]
@@ -87,7 +87,26 @@ proc sizer::params::values {result} {
     dict set params cc_unit_w [dict get $choices cc_unit_w]
     dict set params cc_unit_l [dict get $choices cc_unit_l]
     dict set params cc_units [lindex [dict get $result cc] 0]
+    dict set params cm_unit_w [dict get $choices cm_unit_w]
+    dict set params cm_unit_l [dict get $choices cm_unit_l]
+    dict set params cm_units [lindex [dict get $result cm] 0]
+    return $params
+}
 
+# The gate pole at the light load with vout held: the mirror run's pole of the pass
+# cell alone (M14's conductance over the gate's capacitance), with Cm at the typical
+# MIM added to the gate, since vout held puts Cm from the gate to AC ground.
+proc sizer::params::gate_pole {row cm} {
+    lassign $cm units unit
+    set pole [dict get $row pole_0]
+    expr {1.0 / (1.0 / $pole + 2 * acos(-1) * $units * $unit / [dict get $row g14_0])}
+}
+
+# Returns the drawn values and the predicted figures of a result of sizer::size::run.
+# Loads are named by their current (10mA), corners by the limits file's names.
+proc sizer::params::values {result} {
+    set kit [dict get $result kit]
+    set params [drawn $result]
     set names [lmap load [sizer::limits::kit_loads $kit] {format %smA [sizer::pass::milliamps $load]}]
     lassign $names light heavy
     set predicted [dict create vout [dict get $result vout]]
@@ -105,7 +124,7 @@ proc sizer::params::values {result} {
         set vin [dict get $result vin $corner]
         dict set predicted i13_${heavy}_$corner [dict get $row i13_1]
         dict set predicted iq_${heavy}_$corner [expr {[dict get $result rest $corner] + [dict get $row i13_1]}]
-        dict set predicted gate_pole_${light}_$corner [dict get $row pole_0]
+        dict set predicted gate_pole_${light}_$corner [gate_pole $row [dict get $result cm]]
         if {$corner eq "ss_cold"} {
             dict set predicted mp_vsd_${heavy}_ss_cold [expr {$vin - $vout}]
             dict set predicted mp_gate_${heavy}_ss_cold [expr {$vin - [dict get $row vsg_1]}]

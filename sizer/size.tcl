@@ -1,12 +1,13 @@
 namespace eval sizer::size {
     variable required {
-        mp_l mp_finger_w m14_stack cc_unit_w cc_unit_l cc_estimate unit_w unit_l pair_series load_series m11_series min_intrinsic_gain
+        mp_l mp_finger_w m14_stack unit_w unit_l pair_series load_series m11_series min_intrinsic_gain
         ib1 branch ib2 bias_core bias_legs bias_reference
         gmid_pair gmid_source gmid_cascode gmid_stage2
-        m12_series stage2_gain_min i13_samples
+        m12_series i13_samples
         headroom_margin i13_target i13_budget
         offset_budget offset_systematic offset_sigma offset_pair offset_loads noise_pair noise_loads
-        cc_least cc_most cc_step stability_margin
+        cc_unit_w cc_unit_l cm_unit_w cm_unit_l cc_least cc_most cm_least cm_most cm_step ratio_candidates
+        stability_margin clearance_margin psr_margin
     }
 }
 
@@ -221,15 +222,14 @@ proc sizer::size::m14_width {kit choices fingers stack work jobs} {
     return [list $width $rows]
 }
 
-# MILLER CAPACITOR
-# Units of the kit's MIM for the estimate of Cc, at the nominal area and fringe
-# capacitance, rounded up.
-proc sizer::size::cc_units {kit choices} {
+# MILLER CAPACITORS
+# One unit of the kit's MIM for Cc or Cm (which cc or cm), at the nominal area and
+# fringe capacitance.
+proc sizer::size::mim_unit {kit choices which} {
     lassign [sizer::kit::get $kit mim] area fringe
-    set w [dict get $choices cc_unit_w]
-    set l [dict get $choices cc_unit_l]
-    set unit [expr {$area * $w * $l + 2 * $fringe * ($w + $l)}]
-    list [fingers [dict get $choices cc_estimate] $unit] $unit
+    set w [dict get $choices ${which}_unit_w]
+    set l [dict get $choices ${which}_unit_l]
+    expr {$area * $w * $l + 2 * $fringe * ($w + $l)}
 }
 
 # NOISE
@@ -445,22 +445,28 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
         [format "I13 at %s mA %.2f uA at %s and +3 sigma, at most %.2f uA" [sizer::pass::milliamps $heavy] \
             [expr {$high * 1e6}] [dict get $worst corner] [expr {[dict get $choices i13_budget] * 1e6}]]
 
-    # stages 2 and 3: sink, standing current of M11 and quiescent current together
-    set stage3 [stage3 $kit $choices $shapes $rows $spread]
+    # stages 2 and 3: the M13:M12 drawings that sink I13, then the compensation
+    # search, which takes the drawing and the counts of Cm and Cc
+    set drawings [stage3 $kit $choices $shapes $rows $spread]
+    dict set result shapes $shapes
+    dict set result drawings $drawings
+    set compensation [sizer::stability::compensate $kit $result $drawings $spread [file join $work stability] $jobs]
+    dict set result compensation $compensation
+    dict set result stability [dict get $compensation records]
+    set stage3 [lindex $drawings [dict get $compensation drawing]]
     set series [dict get $choices m12_series]
     dict set shapes M12 [shape nfet [dict get $stage3 n12] $series]
     dict set shapes M13 [shape nfet [expr {[dict get $stage3 n12] * [dict get $stage3 ratio]}] $series]
     dict set result shapes $shapes
     dict set result stage3 $stage3
-    set floor [dict get $choices stage2_gain_min]
+    dict set result cc [list [dict get $compensation cc] [mim_unit $kit $choices cc]]
+    dict set result cm [list [dict get $compensation cm] [mim_unit $kit $choices cm]]
+    check result compensation [dict get $compensation holds] [sizer::stability::verdict_text $compensation]
     foreach point [dict get $stage3 points] {
         set name [dict get $point corner]_[dict get $point bias]
-        check result sink_$name [expr {[dict get $point sink] >= [dict get $point need]}] \
+        check result sink_$name [budget_ok $point] \
             [format "largest sink %.2f uA at -3 sigma, I13 %.2f uA at +3 sigma" \
                 [expr {[dict get $point sink] * 1e6}] [expr {[dict get $point need] * 1e6}]]
-        check result stage2_gain_$name [at_least [dict get $point gain] $floor] \
-            [format "stage-2 gain at %s mA %.2f with M11 at %.2f uA, at least %g" [sizer::pass::milliamps $heavy] \
-                [dict get $point gain] [expr {[dict get $point i11] * 1e6}] $floor]
     }
     dict set result stage2 [dict get $stage3 nominal]
 
@@ -501,9 +507,6 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
 
     # gate pole at the light load, least over the corners
     dict set result gate_pole [gate_pole $rows]
-
-    # Miller capacitor estimate
-    dict set result cc [cc_units $kit $choices]
 
     # supply and the current of the bias block, stage 1 and stage 2 on each corner
     foreach row $rows {
@@ -555,21 +558,6 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
     check result noise_loads [at_most $load_noise [dict get $choices noise_loads]] \
         [format "loads %.1f uV, at most %.1f uV" [expr {$load_noise * 1e6}] [expr {[dict get $choices noise_loads] * 1e6}]]
 
-    # Miller capacitor from the sweep at the light load; the estimate stays drawn
-    # when no count holds
-    set params [lindex [sizer::params::values $result] 0]
-    set counts [sizer::stability::counts $choices]
-    set records [sizer::stability::sweep $kit $params $counts [file join $work stability] $jobs]
-    dict set result stability $records
-    set pm [expr {[sizer::limits::spec_value [sizer::limits::path $kit] phase_margin min] \
-        + [dict get $choices stability_margin]}]
-    set ratio [sizer::ring::ratio_at_pm $pm]
-    set count [sizer::stability::choose $records $pm $ratio]
-    lassign [dict get $result cc] estimate unit
-    check result cc_sweep [expr {$count ne ""}] [format "least count with %.0f deg and a ringing ratio of at most %.4f: %s" \
-        $pm $ratio [expr {$count eq "" ? "none of $counts" : $count}]]
-    if {$count eq ""} { set count $estimate }
-    dict set result cc [list $count $unit]
     return $result
 }
 
@@ -701,11 +689,18 @@ proc sizer::size::report {result} {
             [dict get $entry factor] [expr {[dict get $entry block] * 1e6}] [dict get $entry vcp] [dict get $entry vcn] \
             [expr {[dict get $entry unit_n] * 1e6}] [dict get $entry started] [dict get $entry startup]]
     }
-    lassign [dict get $result cc] units unit
-    lappend lines [format "Cc: %d units of %.0f x %.0f um, %.2f pF at the typical MIM" $units \
-        [dict get $choices cc_unit_w] [dict get $choices cc_unit_l] [expr {$units * $unit * 1e12}]]
-    if {[dict exists $result stability]} {
-        lappend lines "Cc sweep at the light load with the low MIM:" {*}[sizer::stability::summary [dict get $result stability]]
+    foreach which {cc cm} name {Cc Cm} {
+        lassign [dict get $result $which] units unit
+        lappend lines [format "%s: %d units of %.0f x %.0f um, %.2f pF at the typical MIM, %.0f um2" $name $units \
+            [dict get $choices ${which}_unit_w] [dict get $choices ${which}_unit_l] [expr {$units * $unit * 1e12}] \
+            [expr {$units * [dict get $choices ${which}_unit_w] * [dict get $choices ${which}_unit_l]}]]
+    }
+    if {[dict exists $result compensation]} {
+        set compensation [dict get $result compensation]
+        set counts [dict get $compensation counts]
+        lappend lines [format "compensation search: %d candidates screened; ngspice runs: %d loop-gain AC, %d PSR, %d loop gain with load steps" \
+            [dict get $compensation tried] [dict get $counts ac] [dict get $counts psr] [dict get $counts transient]]
+        lappend lines {*}[sizer::stability::summary [dict get $result stability]]
     }
         lappend lines "corner   ratio@${light}mA ratio@${heavy}mA  I13@${light}mA(uA) I13@${heavy}mA(uA) VSG@${heavy}mA(V) VDSsat@${heavy}mA(V) gmP*roP@${heavy}mA gate pole@${light}mA(Hz)"
     foreach row [dict get $result rows] {
@@ -721,10 +716,10 @@ proc sizer::size::report {result} {
     lappend lines [format "gate pole at $light mA with vout held: least %.3g Hz at %s" $pole $corner]
 
     set stage3 [dict get $result stage3]
-    lappend lines [format "M13:M12 ratio %d (M12 %d x %d, M13 %d x %d), stage-2 gain floor at $heavy mA %g%s" \
+    lappend lines [format "M13:M12 ratio %d (M12 %d x %d, M13 %d x %d), of the drawings that sink I13: %s" \
         [dict get $stage3 ratio] [dict get $stage3 n12] [dict get $choices m12_series] \
         [expr {[dict get $stage3 n12] * [dict get $stage3 ratio]}] [dict get $choices m12_series] \
-        [dict get $choices stage2_gain_min] [expr {[dict get $stage3 holds] ? "" : " (no drawing holds it)"}]]
+        [join [lmap drawing [dict get $result drawings] {format "%d (M12 %d)" [dict get $drawing ratio] [dict get $drawing n12]}] ", "]]
     lappend lines "stage 2 at the nominal bias, no mismatch:"
     lappend lines "  corner   load(mA)  I12(uA)  I11(uA)   gain  out2 pole(Hz)  M13 into M14  gmP*roP  inner loop"
     foreach entry [dict get $result stage2] {

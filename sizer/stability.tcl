@@ -62,133 +62,474 @@ proc sizer::stability::figures {text names where} {
     return $found
 }
 
-# SWEEP
-# Unit counts of Cc from the least to the most of the choices, in steps.
-proc sizer::stability::counts {choices} {
-    set least [dict get $choices cc_least]
-    set most [dict get $choices cc_most]
-    set step [dict get $choices cc_step]
-    if {$least != int($least) || $most != int($most) || $step != int($step) || $least < 1 || $step < 1 || $most < $least} {
-        error "the Cc counts run from a whole cc_least of at least 1 to a whole cc_most in whole steps: $least, $most, $step"
-    }
-    set counts {}
-    for {set count [expr {int($least)}]} {$count <= $most} {incr count [expr {int($step)}]} {
-        lappend counts $count
-    }
-    return $counts
+# The corner with the kit's highest MIM, which costs PSR the most.
+proc sizer::stability::high_cap {kit corner} {
+    dict set corner cap [lindex [sizer::kit::get $kit passives] end]
 }
 
-# Loop gain, by successive closure, and ringing at the light load with each output
-# capacitance of the phase-margin rows, and PSR at the psr_10k row's load, on every
-# corner with the low MIM, for each count of Cc units. Returns a list of records,
-# one a count, corner and load: count corner bench iload cload, and for the
-# loop-gain bench pm crossover dc_gain clearance with ratio ring_hz or unsettled
-# (the swing at the end of a record, in V), for the PSR bench psr; or failed with
-# the reason.
-proc sizer::stability::sweep {kit params counts work jobs} {
+# NEEDS
+# What a candidate must hold, with the margins of the choices: the phase-margin row
+# of the limits file, the phase-clearance row of our own (signoff/benches.toml) and
+# the psr_10k row.
+proc sizer::stability::needs {kit choices} {
     set limits [sizer::limits::path $kit]
-    set light [lindex [sizer::limits::kit_loads $kit] 0]
-    set cloads [list [sizer::limits::spec_at $limits phase_margin cload] \
-        [sizer::limits::spec_at $limits phase_margin_10pf cload]]
-    set psr_load [sizer::limits::spec_at $limits psr_10k iload]
-    set psr_cload [sizer::limits::spec_at $limits psr_10k cload]
+    set own [file join $sizer::root signoff benches.toml]
+    dict create \
+        pm [expr {[sizer::limits::spec_value $limits phase_margin min] + [dict get $choices stability_margin]}] \
+        clearance [expr {[sizer::limits::spec_value $own phase_clearance min] + [dict get $choices clearance_margin]}] \
+        psr [expr {[sizer::limits::spec_value $limits psr_10k max] - [dict get $choices psr_margin]}] \
+        ring [sizer::ring::ratio_at_pm [expr {[sizer::limits::spec_value $limits phase_margin min] + [dict get $choices stability_margin]}]]
+}
 
-    file mkdir $work
-    set benches [dict create]
-    foreach name {loopgain psr} {
-        dict set benches $name [bench $kit $name [file join $work bench]]
+# The points of the loop-gain screen, {iload cload}: every load and output
+# capacitance of the two phase-margin rows, light loads first.
+proc sizer::stability::points {kit} {
+    set limits [sizer::limits::path $kit]
+    set points {}
+    foreach row {phase_margin phase_margin_10pf} {
+        set cload [sizer::limits::spec_at $limits $row cload]
+        foreach iload [sizer::limits::spec_at $limits $row iload] {
+            lappend points [list $iload $cload]
+        }
     }
+    lsort -real -index 0 $points
+}
 
+# JUDGEMENT
+# A candidate's records against the needs. Returns margins (every loop-gain record
+# at or over the phase margin and the clearance needed), psr (every PSR record at
+# or under its need), pm_short and clearance_short (the least phase margin and the
+# least clearance, each less its need), short (the least of phase margin less its need and clearance
+# less its need, over the loop-gain records, in degrees), the least phase margin, the
+# least clearance and the worst PSR, each {value where}, and failed (the runs
+# without a figure). A failed run or a missing kind of record holds nothing.
+proc sizer::stability::judge {records needs} {
+    set pms {}
+    set clearances {}
+    set psrs {}
+    set shorts {}
+    set failed 0
+    foreach record $records {
+        set where "[dict get $record corner] [dict get $record iload] A [dict get $record cload] F"
+        if {[dict exists $record failed]} {
+            incr failed
+            continue
+        }
+        switch -- [dict get $record bench] {
+            loopgain {
+                set pm [dict get $record pm]
+                set clearance [dict get $record clearance]
+                lappend pms [list $pm $where]
+                lappend clearances [list $clearance $where]
+                lappend shorts [expr {min($pm - [dict get $needs pm], $clearance - [dict get $needs clearance])}]
+            }
+            psr {
+                lappend psrs [list [dict get $record psr] [dict get $record corner]]
+            }
+        }
+    }
+    set judgement [dict create failed $failed margins 0 psr 0 short "" least_pm "" least_clearance "" worst_psr ""]
+    if {[llength $pms]} {
+        set least_pm [sizer::size::least $pms 0]
+        set least_clearance [sizer::size::least $clearances 0]
+        dict set judgement least_pm $least_pm
+        dict set judgement least_clearance $least_clearance
+        dict set judgement short [tcl::mathfunc::min {*}$shorts]
+        dict set judgement pm_short [expr {[lindex $least_pm 0] - [dict get $needs pm]}]
+        dict set judgement clearance_short [expr {[lindex $least_clearance 0] - [dict get $needs clearance]}]
+        dict set judgement margins [expr {!$failed && [lindex $least_pm 0] >= [dict get $needs pm] \
+            && [lindex $least_clearance 0] >= [dict get $needs clearance]}]
+    }
+    if {[llength $psrs]} {
+        set worst [sizer::size::greatest $psrs 0]
+        dict set judgement worst_psr $worst
+        dict set judgement psr [expr {!$failed && [lindex $worst 0] <= [dict get $needs psr]}]
+    }
+    return $judgement
+}
+
+# SEARCH
+# PSR at 10 kHz falls as Cc grows (the outer loop's gain there is near gm1 over
+# 2 pi f Cc) and the margins rise with it (the outer loop's zero gm1/Cc falls below
+# the band where the phase nears -180 degrees). So for each count of Cm in $cms the
+# search takes the most Cc whose PSR holds ($bound, called with Cm, returns it, or
+# less than $least where none holds), judges the margins there ($evaluate, called
+# with Cm and Cc, returns a judgement), and where they hold finds the least Cc that
+# holds them by bisection. The search stops once a Cm with the least Cc can no
+# longer beat the least area found. Returns the pick {cm cc} or "", and every
+# candidate judged, {cm cc judgement}, in the order judged.
+proc sizer::stability::search {cms least most bound evaluate} {
+    set best ""
+    set tried {}
+    foreach cm $cms {
+        if {$best ne "" && $cm + $least >= [tcl::mathop::+ {*}$best]} break
+        set top [{*}$bound $cm]
+        if {$top < $least} continue
+        set top [expr {min($top, $most)}]
+        set at [{*}$evaluate $cm $top]
+        lappend tried [list $cm $top $at]
+        if {![dict get $at margins]} continue
+        set low [expr {$least - 1}]
+        set high $top
+        while {$high - $low > 1} {
+            set middle [expr {($low + $high) / 2}]
+            set judgement [{*}$evaluate $cm $middle]
+            lappend tried [list $cm $middle $judgement]
+            if {[dict get $judgement margins]} {
+                set high $middle
+                set at $judgement
+            } else {
+                set low $middle
+            }
+        }
+        if {[dict get $at psr] && ($best eq "" || $cm + $high < [tcl::mathop::+ {*}$best])} {
+            set best [list $cm $high]
+        }
+    }
+    list $best $tried
+}
+
+# The most Cc from $least to $most whose PSR holds, by bisection on PSR runs alone,
+# or one less than $least where none holds. $holds is called with a count of Cc.
+proc sizer::stability::most_holding {least most holds} {
+    if {[{*}$holds $most]} { return $most }
+    if {![{*}$holds $least]} { return [expr {$least - 1}] }
+    set low $least
+    set high $most
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$holds $middle]} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# Where no candidate holds: of the candidates tried, each {cm cc judgement}, whose
+# PSR holds, the one short of the margins by the least (the lesser of phase margin and
+# clearance, each less its need); of all, if none holds PSR. Ties go to the least
+# area. Returns its index.
+proc sizer::stability::fallback {tried} {
+    set pool {}
+    set all {}
+    for {set index 0} {$index < [llength $tried]} {incr index} {
+        set judgement [lindex $tried $index 2]
+        if {[dict get $judgement short] eq ""} continue
+        lappend all $index
+        if {[dict get $judgement psr]} { lappend pool $index }
+    }
+    if {![llength $pool]} {
+        set pool $all
+    }
+    if {![llength $pool]} {
+        error "no candidate of the compensation search gave a loop gain"
+    }
+    set pick ""
+    foreach index $pool {
+        if {$pick eq "" || [better [lindex $tried $index] [lindex $tried $pick]]} {
+            set pick $index
+        }
+    }
+    return $pick
+}
+
+# Whether candidate a {cm cc judgement} ranks over b in the fallback.
+proc sizer::stability::better {a b} {
+    lassign $a acm acc aj
+    lassign $b bcm bcc bj
+    if {[dict get $aj short] != [dict get $bj short]} {
+        return [expr {[dict get $aj short] > [dict get $bj short]}]
+    }
+    expr {$acm + $acc < $bcm + $bcc}
+}
+
+# RUNS
+# One batch of runs of one candidate drawing at the counts of Cm and Cc: loop gain at
+# each point with the MIM low (record 0 screens by AC alone, record 1 adds the
+# load-step records), and PSR at the psr_10k row with the MIM high and M14 widened
+# by three of I13's sigmas, which raises I13 by that much. Returns the records, one
+# a run, each with its drawing's ratio and the counts.
+proc sizer::stability::batch {kit base spread cm cc points psr record work jobs countsVar} {
+    upvar 1 $countsVar counts
+    set tag ratio[dict get $base m13_ratio]_cm${cm}_cc$cc
+    set folder [file join $work $tag]
+    set params [dict replace $base cm_units $cm cc_units $cc]
     set runs {}
-    foreach count $counts {
-        set folder [file join $work cc_$count]
-        set netlist [sizer::size::cell_netlist $kit [dict replace $params cc_units $count] ldo_$kit \
-            [file join $folder ldo_$kit.spice]]
+    if {[llength $points]} {
+        set netlist [sizer::size::cell_netlist $kit $params ldo_$kit [file join $folder netlist ldo_$kit.spice]]
+        set bench [file join $work bench loopgain.spice]
         foreach name [sizer::limits::corner_names $kit] {
             set corner [low_cap $kit [sizer::limits::kit_corner $kit $name]]
-            foreach cload $cloads {
-                lappend runs [list $count $name loopgain [dict create iload $light cload $cload] $corner $netlist]
+            foreach point $points {
+                lassign $point iload cload
+                set values [dict create iload $iload cload $cload record $record]
+                lappend runs [list $name loopgain $values [deck $kit $corner $bench $netlist $values] \
+                    [file join $folder [expr {$record ? "tran" : "ac"}]_${name}_${iload}_$cload]]
             }
-            lappend runs [list $count $name psr [dict create iload $psr_load cload $psr_cload] $corner $netlist]
         }
+    }
+    if {$psr} {
+        set wide [dict replace $params m14_w [format %.3f [expr {[dict get $params m14_w] * (1 + 3 * [dict get $spread relative_1])}]]]
+        set netlist [sizer::size::cell_netlist $kit $wide ldo_$kit [file join $folder wide ldo_$kit.spice]]
+        set bench [file join $work bench psr.spice]
+        set limits [sizer::limits::path $kit]
+        set values [dict create iload [sizer::limits::spec_at $limits psr_10k iload] cload [sizer::limits::spec_at $limits psr_10k cload]]
+        foreach name [sizer::limits::corner_names $kit] {
+            set corner [high_cap $kit [sizer::limits::kit_corner $kit $name]]
+            lappend runs [list $name psr $values [deck $kit $corner $bench $netlist $values] [file join $folder psr_$name]]
+        }
+    }
+    if {![llength $runs]} {
+        return {}
     }
     set dirs {}
     foreach run $runs {
-        lassign $run count name bench values corner netlist
-        set dir [file join $work cc_$count ${bench}_${name}_[dict get $values iload]_[dict get $values cload]]
+        lassign $run name bench values deck dir
         file delete -force $dir
-        sizer::spice::prepare $dir $kit [deck $kit $corner [dict get $benches $bench] $netlist $values]
+        sizer::spice::prepare $dir $kit $deck
         lappend dirs $dir
+        set kind [expr {$bench eq "psr" ? "psr" : ($record ? "transient" : "ac")}]
+        dict incr counts $kind
     }
     # SG13G2 at ss_cold found no operating point on some decks; such a point is
-    # recorded as failed and fails its count
+    # recorded as failed and fails its candidate
     set outputs [sizer::spice::run $dirs $jobs 1]
-
     set records {}
     foreach run $runs dir $dirs {
-        lassign $run count name bench values
-        set record [dict create count $count corner $name bench $bench \
-            iload [dict get $values iload] cload [dict get $values cload]]
-        set text [dict get $outputs $dir]
-        if {[string match "*operating point could not be simulated*" $text]} {
-            dict set record failed "no operating point"
-            lappend records $record
-            continue
+        lassign $run name bench values
+        set record [dict create m13 [dict get $base m13_ratio] n12 [dict get $base M12_m] cm $cm cc $cc \
+            corner $name bench $bench iload [dict get $values iload] cload [dict get $values cload]]
+        if {$bench eq "loopgain"} {
+            dict set record kind [expr {[dict get $values record] ? "transient" : "ac"}]
         }
-        switch -- $bench {
-            loopgain {
-                figures $text {} $dir
-                if {[catch {sizer::loop::figures $dir} result]} {
-                    dict set record failed $result
-                } else {
-                    lassign $result found
-                    foreach {key name} {pm pm_deg crossover crossover_hz dc_gain dc_gain_db clearance phase_clearance_deg} {
-                        dict set record $key [dict get $found $name]
-                    }
-                    if {[dict exists $found ring_ratio]} {
-                        dict set record ratio [dict get $found ring_ratio]
-                        dict set record ring_hz [dict get $found ring_hz]
-                    } else {
-                        dict set record unsettled [expr {[dict get $found ring_unsettled_mv] / 1e3}]
-                    }
-                }
-            }
-            psr {
-                set found [figures $text {psr_10k_db psr_100k_db} $dir]
-                dict set record psr [dict get $found psr_10k_db]
-            }
-        }
-        lappend records $record
+        lappend records [reading $record $bench [dict get $outputs $dir] $dir [expr {$bench eq "loopgain" && [dict get $values record]}]]
     }
     return $records
 }
 
-# CHOICE
-# The least count whose every loop-gain record has at least $pm degrees and a
-# settled ringing ratio of at most $ratio, or "" when none has.
-proc sizer::stability::choose {records pm ratio} {
-    set failed [dict create]
-    set counts {}
-    foreach record $records {
-        set count [dict get $record count]
-        if {$count ni $counts} { lappend counts $count }
-        if {[dict exists $record failed]} {
-            dict set failed $count 1
-            continue
-        }
-        if {[dict get $record bench] eq "loopgain"} {
-            if {!([dict get $record pm] >= $pm) || [dict exists $record unsettled] || !([dict get $record ratio] <= $ratio)} {
-                dict set failed $count 1
+# The figures of one run into its record, or failed with the reason.
+proc sizer::stability::reading {record bench text dir records} {
+    if {[string match "*operating point could not be simulated*" $text]} {
+        dict set record failed "no operating point"
+        return $record
+    }
+    if {[catch {sizer::spice::errors $text $dir} message]} {
+        dict set record failed $message
+        return $record
+    }
+    switch -- $bench {
+        loopgain {
+            if {[catch {sizer::loop::figures $dir $records} result]} {
+                dict set record failed $result
+                return $record
+            }
+            set found [dict create {*}[lindex $result 0]]
+            foreach {key name} {pm pm_deg crossover crossover_hz dc_gain dc_gain_db clearance phase_clearance_deg
+                pm_mp pm_mp_deg crossover_mp crossover_mp_hz pm_m13 pm_m13_deg crossover_m13 crossover_m13_hz} {
+                if {[dict exists $found $name]} {
+                    dict set record $key [dict get $found $name]
+                }
+            }
+            if {[dict exists $found ring_ratio]} {
+                dict set record ratio [dict get $found ring_ratio]
+                dict set record ring_hz [dict get $found ring_hz]
+            } elseif {[dict exists $found ring_unsettled_mv]} {
+                dict set record unsettled [expr {[dict get $found ring_unsettled_mv] / 1e3}]
             }
         }
-    }
-    set least ""
-    foreach count $counts {
-        if {![dict exists $failed $count] && ($least eq "" || $count < $least)} {
-            set least $count
+        psr {
+            if {[catch {figures $text {psr_10k_db psr_100k_db} $dir} found]} {
+                dict set record failed $found
+                return $record
+            }
+            dict set record psr [dict get $found psr_10k_db]
+            dict set record psr_100k [dict get $found psr_100k_db]
         }
     }
-    return $least
+    return $record
+}
+
+# COMPENSATION
+# The drawings of stage 3 in order, least ratio first; for each the search over Cm
+# and Cc. A candidate is screened at the light load first (loop gain at its points
+# with both output capacitances, and PSR); only one that holds there runs the other
+# loads. The first drawing with a pick is taken. Load-step records then run at the
+# light load, at the pick and at its next smaller Cc, which shows that the pick is
+# the least that holds. Returns drawing (its index), cm, cc, holds, the judgement of
+# the pick, its neighbour's transient judgement, every record, and the count of runs
+# of each kind.
+proc sizer::stability::compensate {kit result drawings spread work jobs} {
+    set choices [dict get $result choices]
+    set needs [needs $kit $choices]
+    set points [points $kit]
+    set light [lindex $points 0 0]
+    set first {}
+    set rest {}
+    foreach point $points {
+        if {[lindex $point 0] == $light} { lappend first $point } else { lappend rest $point }
+    }
+    set cms {}
+    for {set cm [expr {int([dict get $choices cm_least])}]} {$cm <= [dict get $choices cm_most]} {incr cm [expr {int([dict get $choices cm_step])}]} {
+        lappend cms $cm
+    }
+    set least [expr {int([dict get $choices cc_least])}]
+    set most [expr {int([dict get $choices cc_most])}]
+    if {![llength $cms] || $least < 1 || $most < $least} {
+        error "the counts of Cm and Cc are empty: Cm $cms, Cc $least to $most"
+    }
+
+    file mkdir [file join $work bench]
+    foreach name {loopgain psr} {
+        bench $kit $name [file join $work bench]
+    }
+    variable cache [dict create]
+    variable state [dict create kit $kit spread $spread first $first rest $rest needs $needs work $work jobs $jobs \
+        least $least most $most \
+        counts [dict create ac 0 psr 0 transient 0] records {}]
+    set tried {}
+    set pick ""
+    foreach drawing $drawings index [lsearch -all $drawings *] {
+        set base [candidate_params $result $drawing]
+        dict set state base $base
+        dict set state top ""
+        lassign [search $cms $least $most sizer::stability::bound sizer::stability::evaluate] found attempts
+        foreach attempt $attempts {
+            lappend tried [list $index {*}$attempt]
+        }
+        if {$found ne ""} {
+            set pick [list $index {*}$found]
+            break
+        }
+    }
+    set holds [expr {$pick ne ""}]
+    if {!$holds} {
+        set chosen [fallback [lmap entry $tried {lrange $entry 1 end}]]
+        set pick [lrange [lindex $tried $chosen] 0 2]
+    }
+    lassign $pick index cm cc
+    set base [candidate_params $result [lindex $drawings $index]]
+    dict set state base $base
+    set judgement [evaluate $cm $cc 1]
+
+    # load steps at the light load, at the pick and at its next smaller Cc
+    set counts [dict get $state counts]
+    set records [dict get $state records]
+    set transient [batch $kit $base $spread $cm $cc $first 0 1 $work $jobs counts]
+    set neighbour ""
+    if {$cc > $least} {
+        set below [batch $kit $base $spread $cm [expr {$cc - 1}] $first 0 1 $work $jobs counts]
+        lappend records {*}$below
+        set neighbour [ringing $below]
+    }
+    lappend records {*}$transient
+    set ringing [ringing $transient]
+    set holds [expr {$holds && [ring_holds $ringing [dict get $needs ring]]}]
+    dict create drawing $index ratio [dict get [lindex $drawings $index] ratio] cm $cm cc $cc holds $holds \
+        judgement $judgement ringing $ringing neighbour $neighbour \
+        records $records counts $counts needs $needs tried [llength $tried]
+}
+
+# The drawn values of one drawing of stage 3, with Cm and Cc to be set.
+proc sizer::stability::candidate_params {result drawing} {
+    set choices [dict get $result choices]
+    set series [dict get $choices m12_series]
+    set shapes [dict get $result shapes]
+    dict set shapes M12 [sizer::size::shape nfet [dict get $drawing n12] $series]
+    dict set shapes M13 [sizer::size::shape nfet [expr {[dict get $drawing n12] * [dict get $drawing ratio]}] $series]
+    dict set result shapes $shapes
+    dict set result stage3 $drawing
+    dict set result cc [list 0 0]
+    dict set result cm [list 0 0]
+    sizer::params::drawn $result
+}
+
+# The most Cc whose PSR holds for the drawing in hand, found once a drawing at the
+# first Cm asked: Cm moves PSR at 10 kHz by about 0.1 dB (a study at attempt 18),
+# and every candidate judged runs its own PSR again.
+proc sizer::stability::bound {cm} {
+    variable state
+    if {[dict get $state top] eq ""} {
+        dict set state bound_cm $cm
+        dict set state top [most_holding [dict get $state least] [dict get $state most] sizer::stability::psr_holds]
+    }
+    dict get $state top
+}
+
+# PSR alone at one count of Cc, at the Cm of the bound.
+proc sizer::stability::psr_holds {cc} {
+    variable state
+    foreach name {kit base spread needs work jobs counts bound_cm} {
+        set $name [dict get $state $name]
+    }
+    set records [batch $kit $base $spread $bound_cm $cc {} 1 0 $work $jobs counts]
+    dict set state counts $counts
+    dict set state records [concat [dict get $state records] $records]
+    dict get [judge $records $needs] psr
+}
+
+# One candidate of the search: the light-load screen, then the other loads if it
+# holds there, or with whole 1 every load. Judgements are kept, so a candidate runs
+# once.
+proc sizer::stability::evaluate {cm cc {whole 0}} {
+    variable cache
+    variable state
+    set base [dict get $state base]
+    set key [list [dict get $base m13_ratio] [dict get $base M12_m] $cm $cc]
+    if {[dict exists $cache $key] && ([dict get $cache $key whole] || !$whole)} {
+        return [dict get $cache $key judgement]
+    }
+    foreach name {kit spread first rest needs work jobs counts} {
+        set $name [dict get $state $name]
+    }
+    set new {}
+    if {[dict exists $cache $key]} {
+        set records [dict get $cache $key records]
+    } else {
+        set records [batch $kit $base $spread $cm $cc $first 1 0 $work $jobs counts]
+        set new $records
+    }
+    set judgement [judge $records $needs]
+    set complete 0
+    if {$whole || ([dict get $judgement margins] && [dict get $judgement psr])} {
+        set more [batch $kit $base $spread $cm $cc $rest 0 0 $work $jobs counts]
+        lappend records {*}$more
+        lappend new {*}$more
+        set judgement [judge $records $needs]
+        set complete 1
+    }
+    dict set state counts $counts
+    dict set state records [concat [dict get $state records] $new]
+    dict set cache $key [dict create judgement $judgement records $records whole $complete]
+    return $judgement
+}
+
+# Whether load-step records all settled with at most the ratio needed.
+proc sizer::stability::ring_holds {ringing need} {
+    expr {[dict get $ringing runs] > 0 && ![dict get $ringing unsettled] && ![dict get $ringing failed] \
+        && [lindex [dict get $ringing greatest] 0] <= $need}
+}
+
+# The greatest settled ringing ratio of load-step records, or the number of records
+# that did not settle, or failed.
+proc sizer::stability::ringing {records} {
+    set ratios {}
+    set unsettled 0
+    set failed 0
+    foreach record $records {
+        if {[dict exists $record failed]} {
+            incr failed
+        } elseif {[dict exists $record unsettled]} {
+            incr unsettled
+        } elseif {[dict exists $record ratio]} {
+            lappend ratios [list [dict get $record ratio] "[dict get $record corner] [dict get $record cload] F"]
+        } else {
+            incr failed
+        }
+    }
+    set greatest [expr {[llength $ratios] ? [sizer::size::greatest $ratios 0] : ""}]
+    dict create greatest $greatest unsettled $unsettled failed $failed runs [llength $records]
 }
 
 # RECORD FILE
@@ -196,7 +537,7 @@ proc sizer::stability::choose {records pm ratio} {
 proc sizer::stability::save {path command records} {
     file mkdir [file dirname $path]
     set fh [open $path w]
-    puts $fh "# Cc sweep written by $command"
+    puts $fh "# compensation search written by $command"
     foreach record $records {
         puts $fh [list {*}$record]
     }
@@ -205,7 +546,7 @@ proc sizer::stability::save {path command records} {
 
 proc sizer::stability::load {path} {
     if {![file readable $path]} {
-        error "no record of the Cc sweep: $path"
+        error "no record of the compensation search: $path"
     }
     set fh [open $path]
     set lines [split [read $fh] \n]
@@ -215,7 +556,7 @@ proc sizer::stability::load {path} {
     foreach line $lines {
         incr number
         if {[string trim $line] eq "" || [string match #* $line]} continue
-        if {[catch {dict size $line}] || ![dict exists $line count] || ![dict exists $line bench]} {
+        if {[catch {dict size $line}] || ![dict exists $line cm] || ![dict exists $line cc] || ![dict exists $line bench]} {
             error "$path:$number: garbled record: $line"
         }
         lappend records $line
@@ -226,127 +567,155 @@ proc sizer::stability::load {path} {
     return $records
 }
 
-# SUMMARY
-# One line a count: the least phase margin, the greatest ringing ratio or the number
-# of points that did not settle, and the worst PSR, each with its corner.
-proc sizer::stability::summary {records} {
-    set counts {}
+# CANDIDATES
+# The records grouped by candidate and kind of run, {ratio cm cc load-steps} in the
+# order first run, with load-steps 1 for the records of the load steps.
+proc sizer::stability::groups {records} {
+    set groups [dict create]
     foreach record $records {
-        set count [dict get $record count]
-        if {$count ni $counts} { lappend counts $count }
+        set steps [expr {[dict exists $record kind] && [dict get $record kind] eq "transient"}]
+        dict lappend groups [list [dict get $record m13] [dict get $record cm] [dict get $record cc] $steps] $record
     }
+    return $groups
+}
+
+# SUMMARY
+# One line a candidate: the least phase margin, the least clearance and the worst
+# PSR, each with its place, the runs without a figure, and for load steps the
+# greatest settled ratio or the number of records that did not settle.
+proc sizer::stability::summary {records} {
     set lines {}
-    foreach count $counts {
-        set pm {}
-        set ratio {}
-        set psr {}
-        set unsettled 0
-        set ringing 0
-        set unconverged 0
-        foreach record $records {
-            if {[dict get $record count] != $count} continue
-            set where "[dict get $record corner] [format %g [expr {[dict get $record cload] * 1e12}]] pF"
-            if {[dict exists $record failed]} {
-                incr unconverged
-                continue
+    dict for {key group} [groups $records] {
+        lassign $key ratio cm cc steps
+        set line [format "  ratio %d, Cm %2d, Cc %2d units:" $ratio $cm $cc]
+        if {$steps} {
+            set ringing [ringing $group]
+            append line " load steps at [dict get $ringing runs] points"
+            if {[dict get $ringing greatest] ne ""} {
+                append line ", greatest settled ratio [format %.4f [lindex [dict get $ringing greatest] 0]] ([lindex [dict get $ringing greatest] 1])"
             }
-            switch -- [dict get $record bench] {
-                loopgain {
-                    lappend pm [list [dict get $record pm] $where]
-                    incr ringing
-                    if {[dict exists $record unsettled]} {
-                        incr unsettled
-                    } else {
-                        lappend ratio [list [dict get $record ratio] $where]
-                    }
-                }
-                psr { lappend psr [list [dict get $record psr] [dict get $record corner]] }
-            }
+            if {[dict get $ringing unsettled]} { append line ", unsettled at [dict get $ringing unsettled]" }
+            if {[dict get $ringing failed]} { append line ", failed at [dict get $ringing failed]" }
+            lappend lines $line
+            continue
         }
-        set line [format "  %2d units: least phase margin %s" $count [extreme $pm least "%.1f deg"]]
-        if {$unsettled} {
-            append line ", ringing unsettled at $unsettled of $ringing points"
-        }
-        if {[llength $ratio]} {
-            append line ", greatest settled ringing ratio [extreme $ratio greatest %.4f]"
-        }
-        append line ", worst PSR at 10 kHz [extreme $psr greatest "%.1f dB"]"
-        if {$unconverged} {
-            append line ", failed at $unconverged runs"
-        }
+        set judgement [judge $group {pm 0 clearance 0 psr 0}]
+        append line " [llength $group] runs, least phase margin [place [dict get $judgement least_pm] "%.1f deg"]"
+        append line ", least clearance [place [dict get $judgement least_clearance] "%.1f deg"]"
+        append line ", worst PSR at 10 kHz [place [dict get $judgement worst_psr] "%.1f dB"]"
+        if {[dict get $judgement failed]} { append line ", failed at [dict get $judgement failed] runs" }
         lappend lines $line
     }
     return $lines
 }
 
-# The least or greatest of {value where} pairs, written with its place.
-proc sizer::stability::extreme {pairs which format} {
-    if {![llength $pairs]} { return "none" }
-    set pick [sizer::size::$which $pairs 0]
-    return "[format $format [lindex $pick 0]] ([lindex $pick 1])"
+proc sizer::stability::place {pair format} {
+    if {$pair eq ""} { return "none" }
+    return "[format $format [lindex $pair 0]] ([lindex $pair 1])"
 }
 
 # TABLE
-# One line a count and corner: phase margin and ringing with each output
-# capacitance, and the PSR at 10 kHz.
+# One line a candidate, in the order run.
 proc sizer::stability::table {records} {
-    set keys {}
-    set cells [dict create]
-    set cloads {}
-    foreach record $records {
-        set key [list [dict get $record count] [dict get $record corner]]
-        if {$key ni $keys} { lappend keys $key }
-        set cload [dict get $record cload]
-        set bench [dict get $record bench]
-        if {$bench eq "loopgain" && $cload ni $cloads} { lappend cloads $cload }
-        if {[dict exists $record failed]} {
-            set failure [expr {[string match "no operating point*" [dict get $record failed]] ? "no op" : "failed"}]
-            if {$bench eq "psr"} {
-                dict set cells $key psr $failure
-            } else {
-                dict set cells $key pm_$cload $failure
-                dict set cells $key ring_$cload $failure
-            }
+    set lines [list "| M13:M12 | Cm units | Cc units | Runs | Least phase margin (deg) | Least clearance (deg) | Worst PSR at 10 kHz, 10 mA (dB) | Load steps at the light load |" \
+        "|---|---|---|---|---|---|---|---|"]
+    set rows [dict create]
+    dict for {key group} [groups $records] {
+        lassign $key ratio cm cc steps
+        set row [list $ratio $cm $cc]
+        if {![dict exists $rows $row]} {
+            dict set rows $row [dict create runs 0 pm "" clearance "" psr "" steps ""]
+        }
+        dict set rows $row runs [expr {[dict get $rows $row runs] + [llength $group]}]
+        if {$steps} {
+            set ringing [ringing $group]
+            set text [expr {[dict get $ringing greatest] eq "" ? "" : "greatest [format %.4f [lindex [dict get $ringing greatest] 0]]"}]
+            if {[dict get $ringing unsettled]} { lappend text "unsettled at [dict get $ringing unsettled] of [dict get $ringing runs]" }
+            if {[dict get $ringing failed]} { lappend text "failed at [dict get $ringing failed]" }
+            dict set rows $row steps [join $text ", "]
             continue
         }
-        switch -- $bench {
-            loopgain {
-                dict set cells $key pm_$cload [format %.1f [dict get $record pm]]
-                if {[dict exists $record unsettled]} {
-                    dict set cells $key ring_$cload unsettled
-                } else {
-                    dict set cells $key ring_$cload [format %.4f [dict get $record ratio]]
-                }
-            }
-            psr { dict set cells $key psr [format %.1f [dict get $record psr]] }
+        set judgement [judge $group {pm 0 clearance 0 psr 0}]
+        dict set rows $row pm [place [dict get $judgement least_pm] %.1f]
+        dict set rows $row clearance [place [dict get $judgement least_clearance] %.1f]
+        dict set rows $row psr [expr {[dict get $judgement worst_psr] eq "" ? "not run" : [place [dict get $judgement worst_psr] %.1f]}]
+        if {[dict get $judgement failed]} {
+            dict set rows $row pm "[dict get $rows $row pm], [dict get $judgement failed] runs failed"
         }
     }
-    set head "| Cc units | Corner |"
-    set rule "|---|---|"
-    foreach cload $cloads {
-        set pf [format %g [expr {$cload * 1e12}]]
-        append head " PM, $pf pF (deg) | Ringing, $pf pF |"
-        append rule "---|---|"
-    }
-    append head " PSR at 10 kHz, 10 mA (dB) |"
-    append rule "---|"
-    set lines [list $head $rule]
-    foreach key $keys {
-        set line "| [join $key { | }] |"
-        foreach cload $cloads {
-            foreach name [list pm_$cload ring_$cload] {
-                append line " [cell $cells $key $name] |"
-            }
-        }
-        append line " [cell $cells $key psr] |"
-        lappend lines $line
+    dict for {row cells} $rows {
+        lappend lines "| [join $row { | }] | [dict get $cells runs] | [dict get $cells pm] | [dict get $cells clearance] | [dict get $cells psr] | [dict get $cells steps] |"
     }
     join $lines \n
 }
 
-proc sizer::stability::cell {cells key name} {
-    if {[dict exists $cells $key $name]} {
-        return [dict get $cells $key $name]
+# One line a corner and point of one candidate: both margins with their crossovers,
+# the lesser, the clearance and the ringing ratio where a load step ran; then PSR.
+proc sizer::stability::detail {records ratio cm cc} {
+    set lines [list "| Corner | Load (mA) | Cload (pF) | Margin around MP (deg) | Its crossover (MHz) | Margin at the M13 drain (deg) | Its crossover (MHz) | Lesser margin (deg) | Clearance (deg) | Ringing ratio |" \
+        "|---|---|---|---|---|---|---|---|---|---|"]
+    set psr {}
+    set steps [dict create]
+    foreach record $records {
+        if {[dict get $record m13] != $ratio || [dict get $record cm] != $cm || [dict get $record cc] != $cc} continue
+        if {[dict exists $record kind] && [dict get $record kind] eq "transient"} {
+            set key [list [dict get $record corner] [dict get $record iload] [dict get $record cload]]
+            if {[dict exists $record failed]} {
+                dict set steps $key failed
+            } elseif {[dict exists $record unsettled]} {
+                dict set steps $key unsettled
+            } else {
+                dict set steps $key [format %.4f [dict get $record ratio]]
+            }
+        }
     }
-    return ""
+    foreach record $records {
+        if {[dict get $record m13] != $ratio || [dict get $record cm] != $cm || [dict get $record cc] != $cc} continue
+        if {[dict exists $record kind] && [dict get $record kind] eq "transient"} continue
+        set corner [dict get $record corner]
+        if {[dict get $record bench] eq "psr"} {
+            lappend psr [expr {[dict exists $record failed] ? "$corner failed" : [format "%s %.1f dB at 10 kHz, %.1f dB at 100 kHz" $corner [dict get $record psr] [dict get $record psr_100k]]}]
+            continue
+        }
+        set key [list $corner [dict get $record iload] [dict get $record cload]]
+        set head "| $corner | [format %g [expr {[dict get $record iload] * 1e3}]] | [format %g [expr {[dict get $record cload] * 1e12}]] |"
+        if {[dict exists $record failed]} {
+            lappend lines "$head failed | | | | | | | |"
+            continue
+        }
+        set cells {}
+        foreach {name scale format} {pm_mp 1 %.1f crossover_mp 1e-6 %.3g pm_m13 1 %.1f crossover_m13 1e-6 %.3g pm 1 %.1f clearance 1 %.1f} {
+            if {[dict exists $record $name]} {
+                lappend cells [format $format [expr {[dict get $record $name] * $scale}]]
+            } else {
+                lappend cells "below 0 dB"
+            }
+        }
+        if {[dict exists $steps $key]} {
+            lappend cells [dict get $steps $key]
+        } else {
+            lappend cells "not run"
+        }
+        lappend lines "$head [join $cells { | }] |"
+    }
+    lappend lines "" "PSR with the MIM high and I13 at +3 sigma, 10 mA, 100 pF: [join $psr {; }]."
+    join $lines \n
+}
+
+# The check line of the sizer's report.
+proc sizer::stability::verdict_text {compensation} {
+    set judgement [dict get $compensation judgement]
+    set needs [dict get $compensation needs]
+    set text [format "M13:M12 %d, Cm %d and Cc %d units: least margin %s, least clearance %s, worst PSR %s; need %.0f deg, %.0f deg, %.0f dB" \
+        [dict get $compensation ratio] [dict get $compensation cm] [dict get $compensation cc] \
+        [place [dict get $judgement least_pm] "%.1f deg"] [place [dict get $judgement least_clearance] "%.1f deg"] \
+        [place [dict get $judgement worst_psr] "%.1f dB"] [dict get $needs pm] [dict get $needs clearance] [dict get $needs psr]]
+    set ringing [dict get $compensation ringing]
+    if {[dict get $ringing greatest] ne ""} {
+        append text [format ", ringing at most %.4f against %.4f" [lindex [dict get $ringing greatest] 0] [dict get $needs ring]]
+    }
+    if {[dict get $ringing unsettled]} { append text ", [dict get $ringing unsettled] load steps unsettled" }
+    if {[dict get $ringing failed]} { append text ", [dict get $ringing failed] load steps failed" }
+    if {![dict get $compensation holds]} { append text " (no candidate holds; the one short by the least is drawn)" }
+    return $text
 }

@@ -105,61 +105,53 @@ proc sizer::size::budget_points {kit choices shapes rows spread} {
     return $points
 }
 
-proc sizer::size::budget_ok {point floor} {
-    expr {[dict get $point sink] >= [dict get $point need] && [dict get $point gain] >= $floor}
+proc sizer::size::budget_ok {point} {
+    expr {[dict get $point sink] >= [dict get $point need]}
 }
 
 # STAGE 3
-# M12 and M13 are stacks of the same series count. For each M12 count the ratio
-# rises until every budget point meets the sink and the stage-2 gain floor; the
-# gain rises with the ratio, so the first ratio that holds is that count's best.
-# Of those, the drawing with the highest least out2 pole at the light load is taken,
-# because M12 carries only I13 over the ratio there and M13's gate loads out2.
-# Without a drawing that holds, the one with the highest least gain is returned,
-# marked as not holding.
+# M12 and M13 are stacks of the same series count. A drawing holds when every budget
+# point meets the sink. For each ratio from 2 up, of the M12 counts that hold, the
+# one with the highest least out2 pole at the light load is kept, because M12
+# carries only I13 over the ratio there and M13's gate loads out2. Returns the kept
+# drawings, least ratio first, at most ratio_candidates of them: the compensation
+# search takes the first whose PSR and loop gain hold, since a higher ratio buys PSR
+# at 10 mA with light-load phase.
 proc sizer::size::stage3 {kit choices shapes rows spread} {
     set series [dict get $choices m12_series]
-    set floor [dict get $choices stage2_gain_min]
     set limit [mirror_area_limit $kit]
     set unit [expr {[dict get $choices unit_w] * [dict get $choices unit_l]}]
-    set best ""
-    set fallback ""
-    set below 0
-    for {set n12 1} {$n12 <= 8} {incr n12} {
-        for {set ratio 2} {$n12 * $ratio * $series * $unit <= $limit} {incr ratio} {
+    set wanted [expr {int([dict get $choices ratio_candidates])}]
+    set drawings {}
+    set tried 0
+    for {set ratio 2} {$ratio * $series * $unit <= $limit && [llength $drawings] < $wanted} {incr ratio} {
+        set best ""
+        for {set n12 1} {$n12 <= 8 && $n12 * $ratio * $series * $unit <= $limit} {incr n12} {
             dict set shapes M12 [shape nfet $n12 $series]
             dict set shapes M13 [shape nfet [expr {$n12 * $ratio}] $series]
-            set candidate [drawing $kit $choices $shapes $rows $spread $floor]
-            if {$candidate eq ""} {
-                incr below
-                continue
-            }
+            incr tried
+            set candidate [drawing $kit $choices $shapes $rows $spread]
+            if {$candidate eq "" || ![dict get $candidate holds]} continue
             dict set candidate n12 $n12
             dict set candidate ratio $ratio
-            if {[dict get $candidate holds]} {
-                if {$best eq "" || [dict get $candidate pole] > [dict get $best pole]} {
-                    set best $candidate
-                }
-                break
-            }
-            if {$fallback eq "" || [dict get $candidate least_gain] > [dict get $fallback least_gain]} {
-                set fallback $candidate
+            if {$best eq "" || [dict get $candidate pole] > [dict get $best pole]} {
+                set best $candidate
             }
         }
+        if {$best ne ""} {
+            lappend drawings $best
+        }
     }
-    if {$best ne ""} {
-        return $best
+    if {![llength $drawings]} {
+        error "no M13:M12 drawing of the $kit mismatch table sinks I13 at every budget point ($tried tried)"
     }
-    if {$fallback eq ""} {
-        error "no M13:M12 drawing of the $kit mismatch table keeps M12 inside its tables ($below tried)"
-    }
-    return $fallback
+    return $drawings
 }
 
 # One drawing of M12 and M13 at every budget point and at the nominal bias. A
 # drawing that puts M12 below its table (under the current the device leaks at
 # VGS = 0 on a hot corner, where the diode can't hold out2) returns nothing.
-proc sizer::size::drawing {kit choices shapes rows spread floor} {
+proc sizer::size::drawing {kit choices shapes rows spread} {
     if {[catch {
         set points [budget_points $kit $choices $shapes $rows $spread]
         set nominal [stage2_nominal $kit $choices $shapes $rows]
@@ -171,7 +163,7 @@ proc sizer::size::drawing {kit choices shapes rows spread floor} {
     }
     set holds 1
     foreach point $points {
-        if {![budget_ok $point $floor]} { set holds 0 }
+        if {![budget_ok $point]} { set holds 0 }
     }
     set poles {}
     foreach entry $nominal {

@@ -75,4 +75,8 @@ test bias-unit-second {the bias run's unit current against a 16-unit mirror in a
     near $current [expr {16 * $unit}] 0.02
 } -result 1
 
+test bias-first-unit {the first unit is the device itself alone, NAME_1 in a stack, as draw.tcl names them} -body {
+    list [sizer::bias::first_unit MS1 {MS1_series 1}] [sizer::bias::first_unit MS4 {MS4_series 2}]
+} -result {xms1 xms4_1}
+
 cleanupTests

@@ -355,7 +355,7 @@ test loop-bin-missing {the script fails on a folder without its files} -body {
 } -result {1 1}
 
 # BENCH WITH MACRO-MODELS
-# The netlisted bench with its five cells replaced by controlled sources, resistors
+# The netlisted bench with its six cells replaced by controlled sources, resistors
 # and capacitors on the same nets. Every bench runs once, two at a time, the first
 # time a case asks for one. The load keeps its step but not its fall below 0.2 V:
 # the linear macro-model of an unstable loop drives vout through +-1e30 V, and a
@@ -382,7 +382,7 @@ proc bench_deck {macro} {
             incr loads
             continue
         }
-        if {[regexp -nocase {^x(bias|amp|sink|pass|cc)\s} $line]} {
+        if {[regexp -nocase {^x(bias|amp|sink|pass|cc|cm)\s} $line]} {
             if {!$cells} {
                 lappend deck {*}$macro
             }
@@ -391,8 +391,8 @@ proc bench_deck {macro} {
         }
         lappend deck $line
     }
-    if {$cells != 5 || $loads != 1 || [lindex $deck end] ne ".end"} {
-        error "$path: $cells cells, $loads loads and last line \"[lindex $deck end]\", not the five cells, one load and .end"
+    if {$cells != 6 || $loads != 1 || [lindex $deck end] ne ".end"} {
+        error "$path: $cells cells, $loads loads and last line \"[lindex $deck end]\", not the six cells, one load and .end"
     }
     return [join $deck \n]\n
 }

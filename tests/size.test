@@ -168,14 +168,9 @@ test intrinsic-gain-limit {a least gm/gds just under the floor fails, just over 
     list [sizer::size::at_least 49.99 50] [sizer::size::at_least 50.01 50]
 } -result {0 1}
 
-test budget-gain-limit {a stage-2 gain just under the floor fails the budget point} -body {
-    list [sizer::size::budget_ok {sink 12e-6 need 11e-6 gain 0.999} 1.0] \
-         [sizer::size::budget_ok {sink 12e-6 need 11e-6 gain 1.001} 1.0]
-} -result {0 1}
-
-test budget-sink-limit {a sink just under the need fails the budget point} -body {
-    list [sizer::size::budget_ok {sink 10.99e-6 need 11e-6 gain 2} 1.0] \
-         [sizer::size::budget_ok {sink 11.01e-6 need 11e-6 gain 2} 1.0]
+test budget-sink-limit {a sink just under the need fails the budget point, whatever the stage-2 gain} -body {
+    list [sizer::size::budget_ok {sink 10.99e-6 need 11e-6 gain 2}] \
+         [sizer::size::budget_ok {sink 11.01e-6 need 11e-6 gain 0.1}]
 } -result {0 1}
 
 # PICKS OF THE FLOW IN BOTH ORDERS

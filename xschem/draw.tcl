@@ -155,11 +155,22 @@ proc ldo_pass {cell} {
     symbol $cell {vin gate vout}
 }
 
-# MILLER CAPACITOR
+# MILLER CAPACITORS
+# Cc from vout to x1, and Cm, the nested Miller capacitor from vout to the MP gate.
+# Each is one array of the kit's MIM units; the regulator puts the bottom plate on
+# vout, so that x1 and the gate see only the top plates (review row U6).
 proc ldo_cc {cell} {
     start $cell
     ports {top bottom}
     device cap CC {top bottom} [sizes cap cc_unit_w cc_unit_l cc_units]
+    finish $cell
+    symbol $cell {top bottom}
+}
+
+proc ldo_cm {cell} {
+    start $cell
+    ports {top bottom}
+    device cap CM {top bottom} [sizes cap cm_unit_w cm_unit_l cm_units]
     finish $cell
     symbol $cell {top bottom}
 }
@@ -211,7 +222,8 @@ proc ldo {cell} {
     block ldo_amp_$kit xamp {vin vss vfb vref nbias pbias vcp vcn x1 out2}
     block ldo_sink_$kit xsink {gate out2 vss}
     block ldo_pass_$kit xpass {vin gate vout}
-    block ldo_cc_$kit xcc {vout x1}
+    block ldo_cc_$kit xcc {x1 vout}
+    block ldo_cm_$kit xcm {gate vout}
     finish $cell
     symbol $cell {vin vout vfb vref vss}
 }
@@ -258,7 +270,7 @@ proc ldo_bias {cell} {
     symbol $cell {vin vss nbias pbias vcp vcn}
 }
 
-set drawn [list ldo_pass_$kit ldo_pass ldo_cc_$kit ldo_cc ldo_bias_$kit ldo_bias ldo_amp_$kit ldo_amp \
+set drawn [list ldo_pass_$kit ldo_pass ldo_cc_$kit ldo_cc ldo_cm_$kit ldo_cm ldo_bias_$kit ldo_bias ldo_amp_$kit ldo_amp \
     ldo_sink_$kit ldo_sink ldo_$kit ldo]
 if {![llength $cells]} {
     set cells [dict keys $drawn]

@@ -31,8 +31,11 @@ C {lab_pin.sym} -100 600 0 0 {name=l20 lab=vin}
 C {lab_pin.sym} -100 620 0 0 {name=l21 lab=gate}
 C {lab_pin.sym} -100 640 0 0 {name=l22 lab=mp_drain}
 C {cc_dut.sym} 0 720 0 0 {name=xcc cell="tcleval(ldo_cc_$::ldo_kit)"}
-C {lab_pin.sym} -100 720 0 0 {name=l23 lab=vout}
-C {lab_pin.sym} -100 740 0 0 {name=l24 lab=x1}
+C {lab_pin.sym} -100 720 0 0 {name=l23 lab=x1}
+C {lab_pin.sym} -100 740 0 0 {name=l24 lab=vout}
+C {cc_dut.sym} 0 840 0 0 {name=xcm cell="tcleval(ldo_cm_$::ldo_kit)"}
+C {lab_pin.sym} -100 840 0 0 {name=l55 lab=gate}
+C {lab_pin.sym} -100 860 0 0 {name=l56 lab=vout}
 C {vsource.sym} -400 0 0 0 {name=Vref value="dc \{vref\}"}
 C {lab_pin.sym} -400 -30 0 0 {name=l25 lab=vref}
 C {lab_pin.sym} -400 30 0 0 {name=l26 lab=0}
@@ -72,10 +75,15 @@ C {lab_pin.sym} 300 630 0 0 {name=l50 lab=vout}
 C {isource.sym} 400 600 0 0 {name=Iprobe_vfb value="dc 0 ac 0"}
 C {lab_pin.sym} 400 570 0 0 {name=l51 lab=0}
 C {lab_pin.sym} 400 630 0 0 {name=l52 lab=vfb}
+C {vsource.sym} 700 0 0 0 {name=Vrecord value="dc \{record\}"}
+C {lab_pin.sym} 700 -30 0 0 {name=l57 lab=record}
+C {lab_pin.sym} 700 30 0 0 {name=l58 lab=0}
 C {capa.sym} 500 450 0 0 {name=Cground value=1e-18}
 C {lab_pin.sym} 500 420 0 0 {name=l53 lab=out2}
 C {lab_pin.sym} 500 480 0 0 {name=l54 lab=0}
-C {code_shown.sym} -400 900 0 0 {name=control only_toplevel=false value=".param iload=0.5m cload=100p
+C {code_shown.sym} -400 900 0 0 {name=control only_toplevel=false value=".param iload=0.5m cload=100p record=1
+* The load-step records run only where record is 1: the sizer screens its
+* candidates with the loop gains alone.
 * The load current (volts of Vset) falls to zero as vout falls from 0.2 V, so
 * that no operating-point search can pull vout below ground. It falls as
 * 3 u^2 - 2 u^3 of u = vout / 0.2 V, without a kink at 0.2 V: with a straight
@@ -181,6 +189,7 @@ end
 let long_record = 3 / low gt span
 let long_step = 1 / (100 * low)
 let long_stop = finish + 3 / low
+let fast = fast * (@vrecord[dc] gt 0.5)
 if fast gt 0
   if fast lt top
     echo load step at $&start s with an edge of $&edge s

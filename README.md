@@ -29,7 +29,8 @@ empty HOME. Other targets:
 | `tclsh bin/size_ldo --kit KIT --set ib2=2.5e-6 --report FILE --work DIR` | a sizing study with choices changed, as recorded in doc/sizing.md; its parameter file goes to build/KIT/study.params.tcl |
 | `make mirror` | the mirror study of the drawn pass device, rewriting doc/pass_device.md |
 | `make mismatch` | the mismatch tables in tables/KIT/mismatch.txt (committed, not run by CI) |
-| `make stability` | the Cc sweeps of the last sizing runs (build/KIT/stability.txt), written to doc/stability_psr.md |
+| `make stability` | the compensation searches of the last sizing runs (build/KIT/stability.txt), written to doc/stability_psr.md |
+| `tclsh bin/compensation_table KIT` | the per-corner figures of the compensation from the last sign-off run of one kit (both margins with their crossovers, clearance, ringing, PSR, Iq), as quoted in doc/stability_study.md |
 | `signoff sim signoff/ldo_KIT.toml BENCH --corner tt --schematic` | one testbench at one corner, while designing |
 
 `make test` ends by writing doc/results.md from the two sign-off runs (`bin/results_doc`).
@@ -49,7 +50,8 @@ listed in signoff/pending, the open items, which CI prints on every run.
 The testbenches are xschem schematics in xschem/bench/, written once for both kits around
 generic symbols whose cell names come from the netlister. `make netlists` types each out
 as a plain ngspice deck per kit into build/bench/KIT/, and signoff/benches.toml names them
-for both configurations. The sizer runs the same decks for its Cc sweep. Every bench but
+for both configurations. The sizer runs the same decks for its compensation search, the
+loop-gain deck with `record=0`, which leaves out the load-step records. Every bench but
 one holds the regulator whole (ldo_dut.sym) with vfb tied to vout. The load is the row's
 current, scaled down to zero as vout falls from 0.2 V (as 3u^2 - 2u^3 of u = vout / 0.2 V,
 without a kink), so that no operating-point search can pull vout below ground. The benches
@@ -67,12 +69,12 @@ sign-off runs it: hsa on SKY130, none on SG13G2. Sign-off of SKY130 also runs
 with ngspice's KLU solver (signoff/ldo_sky130.toml): the extracted pass cell holds about
 19,000 resistors, and with the default sparse solver one operating point took over ten
 minutes, against about 25 s with KLU. One loop-gain point on the extracted pass cell takes
-about 340 s, six ac runs and two load-step records. Dynamic and true gmin stepping fail on
-every SG13G2 deck at tt: the start-up leg of the bias core (MS1, eight devices in series
-with the gate at vin in the running state) leaves seven inner nodes held by leakage alone.
-In study runs at tt, the bias cell alone converges by gmin stepping once MS1 is left out,
-and the whole regulator (psr deck, 0.5 mA) once MS1 is one device of the same length; the
-design keeps its stack. Source stepping finds the point there.
+about 340 s, six ac runs and two load-step records. With the start-up leg of the bias
+core as a stack (MS1, eight devices in series, off in the running state), seven inner
+nodes are held by leakage alone, gmin stepping fails, and the point hangs on source
+stepping; once Cm was drawn, some SG13G2 decks found no point with either solver. MS1 of
+SG13G2 is therefore one unit, and gmin stepping converges (review rows B6 and B8); SKY130
+keeps its stack, where source stepping finds the point.
 
 The loop-gain bench joins the regulator's cells itself (bias, amplifier, stage-3 sink,
 pass cell and Cc, as the top cell does) with a two-injection probe at each of three breaks,

@@ -4,7 +4,8 @@
 the choices in design/KIT.tcl, and writes the parameter file design/KIT.params.tcl that
 the schematics and the layout scripts read. The figures below come from `make sizes`
 at commit 7b02ec0 (`tclsh bin/size_ldo --kit sky130 --jobs 8` and the same for ihp),
-whose full output is build/KIT/sizes.txt. The schematic runs of the same design are in
+whose full output is build/KIT/sizes.txt; those of stages 2 and 3 and of Cc and Cm
+from `make all` on the tree committed with the compensation repair (doc/stability_psr.md). The schematic runs of the same design are in
 doc/operating_point.md.
 
 ## Method
@@ -48,17 +49,22 @@ doc/operating_point.md.
   Voltage Subtractor Stage, Section III), with R_OUT equal to roP (ideal current load,
   unity feedback), A_EA as the product of the three stage gains and A_EAdd from
   eq. (7). The output voltage comes from eq. (1) at beta = 1.
-- Cc is an estimate of 10 pF in whole MIM units at the typical capacitance, until the
-  sweep at minimum load chooses it. Magic counts the met4 over met3 inside each unit as
-  wiring: the extracted ldo_cc_sky130 carries 0.461 pF on top of its 10.15 pF of units,
-  so the extracted Cc is 4.5 % above the one chosen on the schematic.
+- Cc and Cm (the nested Miller capacitor from vout to the MP gate) are counts of one MIM
+  unit, with the M13:M12 ratio taken by the compensation search of the next section.
+  Magic counts the met4 over met3 inside each unit as
+  wiring: the extracted ldo_cc_sky130 carried 0.461 pF on top of its 10.15 pF of units
+  when it was 8 units, 4.5 % above the schematic's Cc (a figure of that layout, not
+  rerun for the counts drawn now).
 
 ## Stages 2 and 3 and the quiescent current
 
 At 10 mA the diode M12 carries I13 over the M13:M12 ratio, and M11 keeps the rest of
-IB2. The sizer checks three things at the same bias point: the largest sink against
-I13, a standing current in M11 that holds the stage-2 gain at 10 mA to the floor of
-design/KIT.tcl, and the quiescent current against the 30 uA row.
+IB2. The sizer checks two things at the same bias point: the largest sink against I13
+and the quiescent current against the 30 uA row. A floor on the stage-2 gain at 10 mA
+stood in for PSR until the compensation was drawn; it drove the ratio to 12, where the
+light-load loop oscillates, and is gone. The ratio is now taken by the compensation
+search (sizer/stability.tcl, doc/stability_psr.md), which simulates PSR at 10 kHz and
+10 mA at each candidate.
 
 - Each corner runs at its own bias factor from the bias block's run. The spread is
   0.994 to 1.259 of the reference on SKY130 and 0.752 to 1.231 on SG13G2, in place of
@@ -66,17 +72,20 @@ design/KIT.tcl, and the quiescent current against the 30 uA row.
 - At each point I13 at 10 mA is taken at +3 sigma, and the M13:M12 mirror at -3 sigma
   of its own mismatch (gm/ID of M12 times the gate-voltage sigma of both sides from the
   mismatch table). The sink is IB2 times the ratio at -3 sigma.
-- For each M12 count the ratio rises until every point holds the sink and the gain
-  floor. Of those drawings the one with the highest least out2 pole at 0.5 mA is kept,
-  because M12 carries only tens of nA there and M13's gate loads out2.
+- For each ratio from 2 up, of the M12 counts that hold the sink at every point, the one
+  with the highest least out2 pole at 0.5 mA is kept, because M12 carries only tens of
+  nA there and M13's gate loads out2. The first four such drawings, least ratio first,
+  are the candidates of the compensation search: 4 (M12 7 units), 5, 6 and 7 (M12 one
+  unit) on SKY130, 6 to 9 (M12 one stack of four) on SG13G2. The search takes 7 on
+  SKY130 and 9 on SG13G2.
 - The quiescent current adds I13 at +3 sigma to the stage currents at that corner's
   bias factor and the bias block's own current there.
 
-The floor of 1.0 follows from the PSR at 10 kHz and 10 mA. The outer loop gives gm1 over
-2 pi f Cc, about 32 dB with gm1 of 47.5 uS (SKY130) or 50.0 uS (SG13G2) and Cc at
-the plan's 20 pF bound. The inner loop multiplies the rejection by one plus stage 2
-times M13 into the M14 diode times gmP roP. At the nominal bias the inner loop at 10 mA
-is least at ff_hot on SKY130 (10.4) and at ss_hot on SG13G2 (9.3).
+PSR at 10 kHz and 10 mA is the open-loop ripple over the outer loop (gm1 over 2 pi f Cc,
+about 32 dB with gm1 of 47.5 uS (SKY130) or 50.0 uS (SG13G2) and Cc at 20 pF) and over
+one plus the inner loop (stage 2 times M13 into the M14 diode times gmP roP). At the
+nominal bias the inner loop at 10 mA is least at ff_hot on SKY130 (5.3 at the drawn
+ratio of 7) and at ss_hot on SG13G2 (9.3).
 
 ## Results
 
@@ -92,29 +101,29 @@ is least at ff_hot on SKY130 (10.4) and at ss_hot on SG13G2 (9.3).
 | M14 | two of 2.80 um in series, drawn K 1,575 | two of 3.96 um in series, drawn K 1,126 |
 | Worst I13 at 10 mA | 9.59 uA at ss_cold | 10.01 uA at ss_cold |
 | Sigma of I13 at 10 mA (tt, 200 samples) | 5.6 % | 3.2 % |
-| M11, M12, M13 (units) | 2 x 4, 1 x 1, 12 x 1 | 2 x 4, 1 x 4, 9 x 4 |
-| M13:M12 ratio | 12 | 9 |
-| Least stage-2 gain at 10 mA, worst point | 1.03 (ss_cold) | 1.02 (ss_cold) |
-| Standing current of M11 there | 1.85 uA | 0.93 uA |
-| Largest sink there, against I13 at +3 sigma | 27.3 uA against 11.2 uA | 18.7 uA against 11.0 uA |
-| Least out2 pole at 0.5 mA (nominal) | 1.86 MHz at ff_cold | 1.92 MHz at ff_hot |
-| Least gate pole at 0.5 mA, vout held | 312 kHz at ff_cold | 505 kHz at ff_hot |
+| M11, M12, M13 (units) | 2 x 4, 1 x 1, 7 x 1 | 2 x 4, 1 x 4, 9 x 4 |
+| M13:M12 ratio | 7 | 9 |
+| Least stage-2 gain at 10 mA, worst point | 0.51 (ss_cold) | 1.02 (ss_cold) |
+| Standing current of M11 there | 1.03 uA | 0.93 uA |
+| Largest sink there, against I13 at +3 sigma | 16.6 uA against 11.2 uA | 18.7 uA against 11.0 uA |
+| Least out2 pole at 0.5 mA (nominal) | 4.43 MHz at ff_cold | 1.92 MHz at ff_hot |
+| Least gate pole at 0.5 mA, vout held, pass cell alone (Cm adds to it, see the parameter files) | 312 kHz at ff_cold | 505 kHz at ff_hot |
 | Highest quiescent current, I13 at +3 sigma | 24.37 uA (ff_hot, 10 mA) | 25.87 uA (ff_hot, 10 mA) |
 | DC PSR at tt, 0.5 mA and 10 mA | -140.5 dB and -118.0 dB | -117.7 dB and -92.0 dB |
 | Offset sigma (pair, loads, total) | 0.62, 1.21, 1.36 mV | 0.98, 1.04, 1.43 mV |
 | Systematic plus 3 sigma | 5.57 mV | 5.78 mV |
 | Noise of pair and loads | 19.4 uV and 24.6 uV | 10.9 uV and 18.3 uV |
-| Cc estimate | 8 units of 25 um by 25 um, 10.15 pF | 11 units of 25 um by 25 um, 10.36 pF |
+| Cc, Cm (units of 25 um by 25 um, typical MIM) | 16 units, 20.30 pF; 12 units, 15.23 pF | 26 units, 24.48 pF; 12 units, 11.30 pF |
 
 Stage 2 at the nominal bias and no mismatch:
 
 | Corner | SKY130 gain at 0.5 mA / 10 mA | SKY130 out2 pole at 0.5 mA | SG13G2 gain at 0.5 mA / 10 mA | SG13G2 out2 pole at 0.5 mA |
 |---|---|---|---|---|
-| tt | 26.1 / 1.81 | 2.72 MHz | 14.5 / 1.77 | 2.63 MHz |
-| ss_cold | 21.8 / 1.62 | 3.61 MHz | 14.2 / 1.74 | 3.22 MHz |
-| ss_hot | 25.2 / 1.74 | 2.40 MHz | 13.8 / 1.73 | 2.01 MHz |
-| ff_hot | 27.9 / 1.76 | 2.21 MHz | 14.5 / 1.80 | 1.92 MHz |
-| ff_cold | 46.2 / 2.74 | 1.86 MHz | 16.3 / 2.07 | 3.02 MHz |
+| tt | 16.3 / 1.05 | 6.76 MHz | 14.5 / 1.77 | 2.63 MHz |
+| ss_cold | 13.7 / 0.91 | 8.97 MHz | 14.2 / 1.74 | 3.22 MHz |
+| ss_hot | 15.7 / 0.99 | 5.98 MHz | 13.8 / 1.73 | 2.01 MHz |
+| ff_hot | 17.5 / 1.00 | 5.48 MHz | 14.5 / 1.80 | 1.92 MHz |
+| ff_cold | 30.2 / 1.64 | 4.43 MHz | 16.3 / 2.07 | 3.02 MHz |
 
 Predicted quiescent current at 10 mA (uA), with I13 at +3 sigma:
 
@@ -127,11 +136,10 @@ Predicted quiescent current at 10 mA (uA), with I13 at +3 sigma:
 | ff_cold | 22.22 | 21.24 |
 
 At the highest point (ff_hot) the SKY130 current splits as 1.70 uA for the bias block,
-9.11 uA for stage 1, 0.85 uA in M12, 2.57 uA standing in M11 and 10.14 uA in stage 3.
+9.11 uA for stage 1, 1.45 uA in M12, 1.97 uA standing in M11 and 10.14 uA in stage 3.
 
-With the floor held by a standing current, the largest sink at the nominal bias (IB2
-times the ratio) is 36 uA on SKY130 and 27 uA on SG13G2, 3.8 and 2.7 times the ss_cold
-need, not the 1.3 times of the plan. It no longer bounds the ground current in dropout
+The largest sink at the nominal bias (IB2 times the ratio) is 21 uA on SKY130 and
+27 uA on SG13G2, 2.2 and 2.7 times the ss_cold need, not the 1.3 times of the plan. It no longer bounds the ground current in dropout
 below the lowest input of the specification. No row of the specification is judged
 there.
 
@@ -139,7 +147,7 @@ there.
 
 design/KIT.params.tcl holds two arrays. `param` is what is drawn: every count in
 parallel and in series, the unit W and L, MP's fingers, the M14 width and stack, K, the
-M13:M12 ratio, the bias block's counts and the Cc units. `predicted` holds the figures
+M13:M12 ratio, the bias block's counts and the Cc and Cm units. `predicted` holds the figures
 that tests/predict.test compares with the schematic's operating point and small-signal
 benches (build/op/KIT/op.txt, written by `make op`). `make sizes` writes the file to
 build/KIT/params.tcl, and a test fails on any difference with the committed one.
@@ -148,7 +156,8 @@ series stack, and the Magic scripts source it.
 
 ## Attempts on stages 2 and 3
 
-Each attempt is a run of `tclsh bin/size_ldo --kit KIT --jobs 2 --set CHANGES --report
+The attempts below took the ratio under the stage-2 gain floor, before the compensation
+was drawn; the floor is gone and the ratio is now the compensation search's. Each attempt is a run of `tclsh bin/size_ldo --kit KIT --jobs 2 --set CHANGES --report
 build/study/NAME.txt --work build/study/work_NAME` at commit 9b75bf5, before the bias
 block was drawn, with both ends of the plan's bias spread on every corner but tt and the
 choices changed as listed. All close the sink, the gain floor and the quiescent current on

@@ -1,14 +1,198 @@
-# Stability study at light load
+# Compensation of the regulator
 
-The regulator as drawn oscillates at light load on both kits. The sign-off probe at vfb reads a phase margin near 88 degrees on SKY130 and 86 degrees on SG13G2, but a closed-loop step of a tenth of the load at tt, 0.5 mA and 100 pF leaves vout swinging by 330 mV peak to peak at 2 MHz to 20 MHz. This is the case of review row S1. The probe at vfb leaves the inner Miller loop (Cc, stage 2, M13 into M14, MP) closed. Because the inner loop is itself unstable, the phase margin read there means nothing.
+The regulator is compensated by nested Miller capacitors on both kits: Cc from vout to
+x1 (the output of stage 1) and Cm from vout to the MP gate (the output of stage 3's
+drive, M13 into the M14 diode). Both are arrays of one kit MIM unit of 25 um by 25 um,
+with the bottom plates on vout (review row U6). The M13:M12 ratio and the counts of Cm
+and Cc are taken by the sizer's compensation search (sizer/stability.tcl), whose every
+candidate is in doc/stability_psr.md. The revision came out of the lever study below
+(attempt 18) and was read by a fresh reviewer (rows U1 to U11 of doc/design_review.rst).
 
-## The loop at the M11 gate
+## Drawn
+
+From the sizing runs of `make all` on the tree committed with this note (8 cores; about
+10 min for SKY130 and 7 min for SG13G2, each with its search):
+
+| Kit | M13:M12 | M12, M13 | Cm | Cc | MIM area |
+|---|---|---|---|---|---|
+| SKY130 | 7 | 1 x 1, 7 x 1 units | 12 units, 15.23 pF | 16 units, 20.30 pF | 17,500 um2 |
+| SG13G2 | 9 | 1 x 4, 9 x 4 units | 12 units, 11.30 pF | 26 units, 24.48 pF | 23,750 um2 |
+
+The capacitances are at the typical MIM. Each search ran 270 loop-gain AC runs, 260 PSR
+runs and 20 loop-gain runs with load-step records, over 24 candidates of four M13:M12
+drawings.
+
+## How the search judges
+
+- PSR at 10 kHz and 10 mA falls as Cc grows: the outer loop's gain there is near gm1
+  over 2 pi f Cc. The search runs it with the MIM high and M14 widened so that I13 sits
+  at +3 sigma of the mirror run, and asks for -41 dB (the row less the 1 dB margin of
+  design/KIT.tcl). This bounds Cc from above: 5, 9, 12 and 16 units for the ratios 4 to
+  7 on SKY130, 14, 19, 23 and 26 units for 6 to 9 on SG13G2.
+- The margins (the lesser of the two breaks of the successive closure, at least 50
+  degrees) and the phase clearance (at least 25 degrees) rise with Cc, on every corner
+  with the MIM low, at the light load first and at every load of the phase-margin rows
+  once the light load holds.
+- Where no candidate holds, the one short of the margins by the least (the lesser of
+  phase margin and clearance, each less its need), among those whose PSR holds, is
+  drawn, and the sizer's check named compensation stays a listed miss
+  (design/KIT.unmet).
+
+No candidate holds on either kit. On SKY130 the drawn point holds 50 degrees on every
+corner at 0.5 mA but ff_cold (37.0 degrees with 100 pF), and the clearance at 0.5 mA is
+10.3 to 16.1 degrees. On SG13G2 the least margin is 22.1 degrees (ff_hot, 0.5 mA,
+100 pF) and the least clearance 9.3 degrees (ff_cold).
+
+## Why the clearance stays short
+
+At the M13-drain break, below the outer loop's zero gm1/(2 pi Cc), the loop holds two
+integrators: x1 integrates stage 1's current on Cc, and above the frequency where the
+loop around MP lifts (g14 over Cm times MP's gain into the load) the gate integrates the
+M13 current on Cm. Between the two the phase sits near -180 degrees, and the clearance
+is roughly twice the arctangent of the square root of the ratio of those two
+frequencies. A larger Cc lowers the zero and widens the clearance, but PSR at 10 kHz
+falls with the same gm1/Cc. A smaller Cm raises the lift but moves the crossover up to
+the out2 pole. The search's records show both trades: on SKY130 at ratio 7 and Cc 16,
+Cm of 4, 8, 12, 16, 20 and 24 units give clearances of 16.0, 12.6, 10.3, 8.8, 7.9 and
+7.1 degrees and least margins of 16.0, 31.1, 37.0, 39.3, 39.9 and 39.7 degrees.
+
+## Figures on every corner
+
+From the local sign-off runs of this repair (`signoff run signoff/ldo_KIT.toml` on the
+tree committed with this note), printed by `tclsh bin/compensation_table KIT`. The
+capacitors are at their nominal MIM here, where the search ran them low, so the margins
+read a few degrees above the search's. SKY130 runs with its extracted pass, Cc and Cm
+cells; SG13G2 on its schematic. The ringing ratio is that of a small load step at each
+point; PSR is at 10 mA with 100 pF.
+
+### SKY130
+
+| Corner | Load (mA) | Cload (pF) | Margin around MP (deg) | Its crossover (MHz) | Margin at the M13 drain (deg) | Its crossover (MHz) | Clearance (deg) | Ringing ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.5 | 100 | 98.5 | 10.2 | 53.7 | 1.36 | 14.8 | 0.0134 |
+| tt | 0.5 | 10 | 97.1 | 78.7 | 59.3 | 1.37 | 15.1 | 0.0161 |
+| tt | 1 | 100 | 98.7 | 20.2 | 63.5 | 1.41 | 21.7 | 0.0192 |
+| tt | 1 | 10 | 96.7 | 155 | 66.5 | 1.41 | 21.9 | 0.0161 |
+| tt | 3 | 100 | 98.9 | 53.3 | 71.6 | 1.35 | 35.8 | 0.0020 |
+| tt | 3 | 10 | 95.7 | 406 | 72.7 | 1.36 | 36.0 | 0.0029 |
+| tt | 10 | 100 | 99.6 | 124 | 74.7 | 1.06 | 55.1 | 0.0022 |
+| tt | 10 | 10 | 94.7 | 937 | 75.1 | 1.06 | 55.3 | 0.0176 |
+| ss_cold | 0.5 | 100 | 96.9 | 13.1 | 53.3 | 1.77 | 15.4 | 0.0140 |
+| ss_cold | 0.5 | 10 | 95.2 | 100 | 59.2 | 1.79 | 15.7 | 0.0171 |
+| ss_cold | 1 | 100 | 97.1 | 25.3 | 63.5 | 1.82 | 22.3 | 0.0163 |
+| ss_cold | 1 | 10 | 94.7 | 194 | 66.6 | 1.83 | 22.5 | 0.0176 |
+| ss_cold | 3 | 100 | 97.5 | 63.9 | 71.6 | 1.73 | 35.9 | 0.0020 |
+| ss_cold | 3 | 10 | 94.0 | 485 | 72.8 | 1.74 | 36.1 | 0.0029 |
+| ss_cold | 10 | 100 | 100.2 | 136 | 74.5 | 1.28 | 57.2 | 0.0024 |
+| ss_cold | 10 | 10 | 95.1 | 1.02e+03 | 75.0 | 1.28 | 57.4 | 0.0020 |
+| ss_hot | 0.5 | 100 | 97.4 | 7.92 | 52.4 | 1.21 | 13.7 | 0.0127 |
+| ss_hot | 0.5 | 10 | 96.3 | 61.2 | 59.0 | 1.22 | 13.9 | 0.0159 |
+| ss_hot | 1 | 100 | 97.8 | 15.6 | 62.5 | 1.28 | 20.0 | 0.0192 |
+| ss_hot | 1 | 10 | 96.0 | 120 | 66.0 | 1.29 | 20.2 | 0.0158 |
+| ss_hot | 3 | 100 | 98.9 | 41.4 | 70.8 | 1.23 | 34.2 | 0.0020 |
+| ss_hot | 3 | 10 | 96.3 | 317 | 72.1 | 1.23 | 34.3 | 0.0026 |
+| ss_hot | 10 | 100 | 109.2 | 87.7 | 76.6 | 0.852 | 66.9 | 0.0020 |
+| ss_hot | 10 | 10 | 105.4 | 663 | 77.0 | 0.854 | 67.0 | 0.0132 |
+| ff_hot | 0.5 | 100 | 102.7 | 7.7 | 55.0 | 0.969 | 16.0 | 0.0129 |
+| ff_hot | 0.5 | 10 | 101.5 | 59 | 60.0 | 0.976 | 16.3 | 0.0153 |
+| ff_hot | 1 | 100 | 103.2 | 15.2 | 63.4 | 1.08 | 23.4 | 0.0186 |
+| ff_hot | 1 | 10 | 101.3 | 116 | 66.2 | 1.08 | 23.6 | 0.0188 |
+| ff_hot | 3 | 100 | 104.3 | 40.2 | 71.5 | 1.07 | 39.4 | 0.0020 |
+| ff_hot | 3 | 10 | 101.5 | 305 | 72.5 | 1.07 | 39.6 | 0.0024 |
+| ff_hot | 10 | 100 | 114.1 | 84.2 | 78.0 | 0.784 | 69.5 | 0.0020 |
+| ff_hot | 10 | 10 | 110.1 | 632 | 78.3 | 0.786 | 69.7 | 0.0104 |
+| ff_cold | 0.5 | 100 | 101.5 | 13 | 44.3 | 1.47 | 10.7 | 0.0110 |
+| ff_cold | 0.5 | 10 | 99.9 | 99.1 | 48.9 | 1.47 | 10.8 | 0.0128 |
+| ff_cold | 1 | 100 | 101.7 | 25.3 | 55.3 | 1.63 | 16.4 | 0.0160 |
+| ff_cold | 1 | 10 | 99.4 | 193 | 57.9 | 1.64 | 16.5 | 0.0155 |
+| ff_cold | 3 | 100 | 101.7 | 65.2 | 68.2 | 1.71 | 30.2 | 0.0187 |
+| ff_cold | 3 | 10 | 98.1 | 495 | 69.2 | 1.71 | 30.3 | 0.0182 |
+| ff_cold | 10 | 100 | 101.6 | 148 | 75.3 | 1.53 | 52.7 | 0.0020 |
+| ff_cold | 10 | 10 | 96.0 | 1.12e+03 | 75.8 | 1.53 | 52.8 | 0.0081 |
+
+| Corner | PSR at 10 kHz, 10 mA (dB) | PSR at 100 kHz, 10 mA (dB) | Iq at 0.5 mA (uA) | Iq at 10 mA (uA) |
+|---|---|---|---|---|
+| tt | -48.9 | -27.0 | 12.75 | 20.68 |
+| ss_cold | -49.6 | -28.6 | 13.48 | 22.52 |
+| ss_hot | -44.7 | -23.3 | 12.81 | 21.02 |
+| ff_hot | -43.2 | -22.0 | 14.54 | 22.74 |
+| ff_cold | -53.1 | -31.5 | 15.77 | 21.08 |
+
+The phase-margin row misses only at ff_cold, 0.5 mA and 100 pF (44.34 degrees); the
+ringing rows hold everywhere (at most 0.0192); the clearance misses at 0.5 mA on every
+corner and at 1 mA at ff_cold.
+
+### SG13G2
+
+| Corner | Load (mA) | Cload (pF) | Margin around MP (deg) | Its crossover (MHz) | Margin at the M13 drain (deg) | Its crossover (MHz) | Clearance (deg) | Ringing ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.5 | 100 | 99.4 | 15.3 | 33.9 | 1.51 | 12.9 | 0.1050 |
+| tt | 0.5 | 10 | 99.2 | 128 | 38.0 | 1.52 | 13.1 | 0.0831 |
+| tt | 1 | 100 | 100.0 | 28.1 | 36.3 | 1.9 | 20.2 | 0.0936 |
+| tt | 1 | 10 | 99.5 | 234 | 39.1 | 1.91 | 20.4 | 0.0817 |
+| tt | 3 | 100 | 101.4 | 66.7 | 47.7 | 2.26 | 37.9 | 0.0564 |
+| tt | 3 | 10 | 100.5 | 551 | 49.0 | 2.27 | 38.1 | 0.0536 |
+| tt | 10 | 100 | 104.5 | 148 | 65.7 | 2.06 | 65.7 | 0.0020 |
+| tt | 10 | 10 | 103.2 | 1.21e+03 | 66.2 | 2.07 | 66.2 | 0.0020 |
+| ss_cold | 0.5 | 100 | 100.1 | 19.3 | 27.9 | 1.92 | 14.6 | 0.1686 |
+| ss_cold | 0.5 | 10 | 99.7 | 161 | 32.0 | 1.94 | 14.8 | 0.1337 |
+| ss_cold | 1 | 100 | 100.8 | 34.6 | 35.4 | 2.24 | 23.1 | 0.1072 |
+| ss_cold | 1 | 10 | 100.1 | 287 | 38.0 | 2.25 | 23.3 | 0.0949 |
+| ss_cold | 3 | 100 | 102.2 | 77.7 | 49.5 | 2.54 | 41.9 | 0.0468 |
+| ss_cold | 3 | 10 | 101.2 | 640 | 50.7 | 2.55 | 42.1 | 0.0428 |
+| ss_cold | 10 | 100 | 105.1 | 163 | 68.9 | 2.03 | 68.9 | 0.0027 |
+| ss_cold | 10 | 10 | 103.7 | 1.33e+03 | 69.4 | 2.04 | 69.4 | 0.0183 |
+| ss_hot | 0.5 | 100 | 100.2 | 12.4 | 51.8 | 0.462 | 16.5 | 0.0216 |
+| ss_hot | 0.5 | 10 | 99.9 | 103 | 53.5 | 0.464 | 16.7 | 0.0230 |
+| ss_hot | 1 | 100 | 100.9 | 23 | 53.9 | 1.05 | 23.5 | 0.0210 |
+| ss_hot | 1 | 10 | 100.3 | 191 | 55.7 | 1.05 | 23.7 | 0.0021 |
+| ss_hot | 3 | 100 | 102.4 | 55.6 | 48.8 | 1.78 | 41.9 | 0.0698 |
+| ss_hot | 3 | 10 | 101.5 | 458 | 50.0 | 1.79 | 42.1 | 0.0671 |
+| ss_hot | 10 | 100 | 106.6 | 124 | 67.3 | 1.61 | 67.3 | 0.0022 |
+| ss_hot | 10 | 10 | 105.3 | 1.02e+03 | 67.8 | 1.62 | 67.8 | 0.0020 |
+| ff_hot | 0.5 | 100 | 99.2 | 11.8 | 22.5 | 0.102 | 15.3 | 0.2584 |
+| ff_hot | 0.5 | 10 | 99.1 | 98.5 | 23.0 | 0.102 | 15.4 | 0.2525 |
+| ff_hot | 1 | 100 | 99.8 | 22.3 | 40.1 | 0.219 | 22.3 | 0.0816 |
+| ff_hot | 1 | 10 | 99.4 | 185 | 40.6 | 0.22 | 22.4 | 0.0799 |
+| ff_hot | 3 | 100 | 101.1 | 55.9 | 64.7 | 0.89 | 39.0 | 0.0020 |
+| ff_hot | 3 | 10 | 100.4 | 461 | 65.4 | 0.895 | 39.2 | 0.0188 |
+| ff_hot | 10 | 100 | 104.6 | 132 | 64.7 | 1.72 | 64.7 | 0.0020 |
+| ff_hot | 10 | 10 | 103.4 | 1.08e+03 | 65.2 | 1.73 | 65.2 | 0.0020 |
+| ff_cold | 0.5 | 100 | 98.3 | 18.3 | 28.0 | 1.78 | 9.8 | 0.1544 |
+| ff_cold | 0.5 | 10 | 98.2 | 153 | 32.1 | 1.79 | 10.0 | 0.1216 |
+| ff_cold | 1 | 100 | 98.8 | 33.7 | 33.6 | 2.16 | 16.0 | 0.1161 |
+| ff_cold | 1 | 10 | 98.4 | 281 | 36.3 | 2.16 | 16.1 | 0.1075 |
+| ff_cold | 3 | 100 | 99.6 | 80 | 45.0 | 2.61 | 30.0 | 0.0489 |
+| ff_cold | 3 | 10 | 98.7 | 662 | 46.3 | 2.62 | 30.1 | 0.0429 |
+| ff_cold | 10 | 100 | 100.8 | 179 | 61.2 | 2.58 | 52.3 | 0.0020 |
+| ff_cold | 10 | 10 | 99.6 | 1.47e+03 | 61.7 | 2.59 | 52.5 | 0.0020 |
+
+| Corner | PSR at 10 kHz, 10 mA (dB) | PSR at 100 kHz, 10 mA (dB) | Iq at 0.5 mA (uA) | Iq at 10 mA (uA) |
+|---|---|---|---|---|
+| tt | -48.0 | -28.4 | 12.63 | 21.98 |
+| ss_cold | -47.3 | -27.5 | 9.73 | 19.27 |
+| ss_hot | -43.7 | -24.5 | 12.51 | 22.05 |
+| ff_hot | -46.1 | -26.6 | 15.65 | 24.75 |
+| ff_cold | -54.5 | -33.7 | 12.38 | 20.23 |
+
+Every point settles now that MS1 is one unit (review row B8), but the margin is under
+45 degrees at 9 of 20 points with 100 pF, least at ff_hot and 0.5 mA (22.5 degrees,
+ringing ratio 0.258), and the clearance under 20 degrees at 0.5 mA on every corner and
+at 1 mA at ff_cold. Devices of stages 1 and 2 of SG13G2 leave saturation at the hot
+corners (review case T11, the next repair); the search sizes the compensation around
+them.
+
+## Earlier lever study
+
+Before Cm was drawn, the regulator oscillated at light load on both kits, with Cc alone and M13:M12 at 12 on SKY130. The sign-off probe at vfb reads a phase margin near 88 degrees on SKY130 and 86 degrees on SG13G2, but a closed-loop step of a tenth of the load at tt, 0.5 mA and 100 pF leaves vout swinging by 330 mV peak to peak at 2 MHz to 20 MHz. This is the case of review row S1. The probe at vfb leaves the inner Miller loop (Cc, stage 2, M13 into M14, MP) closed. Because the inner loop is itself unstable, the phase margin read there means nothing.
+
+### The loop at the M11 gate
 
 Both loops pass the gate of M11, the outer one through vfb and stage 1, and the Miller loop through Cc. So we broke the loop there with a two-injection probe inside the SKY130 netlist. At tt, 0.5 mA and 100 pF the loop gain is 130 dB at 1 Hz and 41 dB at 1 MHz with -155 degrees. It crosses 0 dB at 8.3 MHz with -246 degrees, a phase margin of -66 degrees.
 
 Between x1 and vout there is about 50 dB of flat gain. Stage 2 gives about 24, because M12 carries only I13/12 at light load. M13 into M14 gives 1.5, and MP into the output gives 8.3. The path also has three slow poles: the MP gate near 450 kHz (M14 at about 0.5 uA), vout near 1.5 MHz and out2 near 3 MHz. Above about 800 kHz, Cc returns vout to x1 with a gain near 1. No count of Cc can take away those 50 dB. The sizer's sweep (doc/stability_psr.md) confirms this on every corner of both kits.
 
-## Levers tried
+### Levers tried
 
 We tried the levers of the plan in its order: K (the M14 width), the input pair's L, load-proportional bias of stage 1, and a Q-reduction path. After them we tried stage-2 gain and a nested Miller capacitor. Every attempt is an edited copy of the SKY130 schematic netlist at tt, run with the sign-off benches (ringing, PSR, quiescent current) and with the loop broken at the M11 gate. Nothing else was run: no other corner, not SG13G2, and nothing through the sizer. The copies are not committed. PM is 180 degrees plus the phase at the last 0 dB crossing of that loop. PSR is at 10 kHz and 10 mA, and Iq is in uA.
 
@@ -46,7 +230,7 @@ The footnotes:
 - In attempt 09 the added capacitor closes a loop that does not pass the M11 gate, so that break no longer measures the whole loop.
 - Attempt 05 latches: the extra tail current starves the folded cascode, and the copy feeds itself.
 
-## What holds
+### What holds
 
 Only attempt 18 meets every target at tt, 0.5 mA and 100 pF. It needs three changes together:
 - Cm, a capacitor of about 15 pF (12 units) from vout to the MP gate, a nested Miller capacitor around MP;
@@ -55,9 +239,9 @@ Only attempt 18 meets every target at tt, 0.5 mA and 100 pF. It needs three chan
 
 With attempt 18 the loop at the M11 gate has 49.8 degrees, the ringing ratio is 0.012, PSR at 10 kHz and 10 mA is -47.2 dB, and Iq is 20.7 uA at 10 mA and 12.8 uA at 0.5 mA. At 1 mA, 3 mA and 10 mA with 100 pF the ratios are 0.017, 0.002 and 0.002, and at 0.5 mA with 10 pF the ratio is 0.014. At 0.5 mA the loop phase dips to -163 degrees near 100 kHz, where the gain is 34 dB.
 
-Cm is a new element, so this is a change of the architecture. A fresh reviewer read the changed plan against the specification, and its cases are rows U1 onward of doc/design_review.rst. The change is not drawn in this step. The drawn design keeps the estimate of Cc, and the phase-margin, ringing and start-up rows stay open.
+Cm is a new element, so this is a change of the architecture. A fresh reviewer read the changed plan against the specification, and its cases are rows U1 onward of doc/design_review.rst. The change was not drawn in that step; it is drawn now, with the counts of the search above.
 
-## Attempt 18 under successive closure
+### Attempt 18 under successive closure
 
 The loop-gain bench now reads the margin by successive closure (review row S1): the loop around MP alone, broken in series with the MP drain with out2 at AC ground, then the rest with that loop closed, broken in series with the M13 drain. A copy of the SKY130 netlist with attempt 18 was run through that bench at tt in a study run of an earlier session (not committed). The lesser margin was 49.75 degrees at 0.5 mA and 100 pF, with a phase clearance of 14.8 degrees, 60.4 degrees at 1 mA, 72.5 degrees at 10 mA and 100 pF, 55.0 degrees at 0.5 mA and 10 pF and 72.9 degrees at 10 mA and 10 pF. The load step of the same run gave a ringing ratio of 0.030 at 0.5 mA and 100 pF, which a second-order loop has at 50.7 degrees. tests/margin.test reruns that one point and holds the two figures against each other.
 
