@@ -59,7 +59,9 @@ Cm of 4, 8, 12, 16, 20 and 24 units give clearances of 16.0, 12.6, 10.3, 8.8, 7.
 ## Figures on every corner
 
 From the local sign-off runs of this repair (`signoff run signoff/ldo_KIT.toml` on the
-tree committed with this note), printed by `tclsh bin/compensation_table KIT`. The
+working tree before commit bf967b2; the SKY130 run came before the last changes of that
+commit, which touch only SG13G2's netlists and the sizer's predicted figures), printed
+by `tclsh bin/compensation_table KIT`. The
 capacitors are at their nominal MIM here, where the search ran them low, so the margins
 read a few degrees above the search's. SKY130 runs with its extracted pass, Cc and Cm
 cells; SG13G2 on its schematic. The ringing ratio is that of a small load step at each
