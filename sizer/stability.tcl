@@ -98,8 +98,7 @@ proc sizer::stability::points {kit} {
 # JUDGEMENT
 # A candidate's records against the needs. Returns margins (every loop-gain record
 # at or over the phase margin and the clearance needed), psr (every PSR record at
-# or under its need), pm_short and clearance_short (the least phase margin and the
-# least clearance, each less its need), short (the least of phase margin less its need and clearance
+# or under its need), short (the least of phase margin less its need and clearance
 # less its need, over the loop-gain records, in degrees), the least phase margin, the
 # least clearance and the worst PSR, each {value where}, and failed (the runs
 # without a figure). A failed run or a missing kind of record holds nothing.
@@ -135,8 +134,6 @@ proc sizer::stability::judge {records needs} {
         dict set judgement least_pm $least_pm
         dict set judgement least_clearance $least_clearance
         dict set judgement short [tcl::mathfunc::min {*}$shorts]
-        dict set judgement pm_short [expr {[lindex $least_pm 0] - [dict get $needs pm]}]
-        dict set judgement clearance_short [expr {[lindex $least_clearance 0] - [dict get $needs clearance]}]
         dict set judgement margins [expr {!$failed && [lindex $least_pm 0] >= [dict get $needs pm] \
             && [lindex $least_clearance 0] >= [dict get $needs clearance]}]
     }

@@ -169,9 +169,7 @@ proc sizer::size::drawing {kit choices shapes rows spread} {
     foreach entry $nominal {
         if {[dict get $entry load] == 0} { lappend poles [dict get $entry pole] }
     }
-    dict create points $points nominal $nominal holds $holds \
-        least_gain [tcl::mathfunc::min {*}[lmap point $points {dict get $point gain}]] \
-        pole [tcl::mathfunc::min {*}$poles]
+    dict create points $points nominal $nominal holds $holds pole [tcl::mathfunc::min {*}$poles]
 }
 
 # Stage 2 at the nominal bias and no mismatch, both loads, every corner, with the

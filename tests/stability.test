@@ -90,9 +90,8 @@ test stability-judge-holds {margins and PSR at their needs hold, records in eith
 
 test stability-judge-pm {a phase margin just under its need fails the margins, and short says by how much} -body {
     set judgement [sizer::stability::judge [list [record 16 loopgain pm 49.9 clearance 40]] $needs]
-    list [dict get $judgement margins] [format %.1f [dict get $judgement short]] [format %.1f [dict get $judgement pm_short]] \
-        [format %.1f [dict get $judgement clearance_short]]
-} -result {0 -0.1 -0.1 15.0}
+    list [dict get $judgement margins] [format %.1f [dict get $judgement short]]
+} -result {0 -0.1}
 
 test stability-judge-clearance {a clearance just under its need fails the margins} -body {
     dict get [sizer::stability::judge [list [record 16 loopgain pm 70 clearance 24.9]] $needs] margins
