@@ -88,15 +88,28 @@ set param(cm_units) 12
 
 # PREDICTED
 set predicted(vout) 1
-set predicted(stage1_gain) 3490.7
+set predicted(stage1_gain_0.5mA) 1470.1
 set predicted(stage2_gain_0.5mA) 14.478
 set predicted(stage3_gain_0.5mA) 1.0494
 set predicted(subtractor_gain_0.5mA) 0.98113
-set predicted(dc_psr_db_0.5mA) -117.7
+set predicted(dc_psr_db_0.5mA) -110.19
+set predicted(vds_M1_0.5mA) 0.31434
+set predicted(vds_M2_0.5mA) 0.31434
+set predicted(vds_M4_0.5mA) 0.21632
+set predicted(vds_M6_0.5mA) 0.53936
+set predicted(vds_M8_0.5mA) 0.18791
+set predicted(vds_M10_0.5mA) 0.25641
+set predicted(stage1_gain_10mA) 1374.5
 set predicted(stage2_gain_10mA) 1.7666
 set predicted(stage3_gain_10mA) 0.81796
 set predicted(subtractor_gain_10mA) 0.98345
-set predicted(dc_psr_db_10mA) -91.965
+set predicted(dc_psr_db_10mA) -83.87
+set predicted(vds_M1_10mA) 0.31422
+set predicted(vds_M2_10mA) 0.31422
+set predicted(vds_M4_10mA) 0.21644
+set predicted(vds_M6_10mA) 0.58011
+set predicted(vds_M8_10mA) 0.1488
+set predicted(vds_M10_10mA) 0.25466
 set predicted(i13_10mA_tt) 9.804e-06
 set predicted(iq_10mA_tt) 2.2145e-05
 set predicted(gate_pole_0.5mA_tt) 1.2747e+05

@@ -88,15 +88,28 @@ set param(cm_units) 12
 
 # PREDICTED
 set predicted(vout) 1.5
-set predicted(stage1_gain) 35662
+set predicted(stage1_gain_0.5mA) 9602.2
 set predicted(stage2_gain_0.5mA) 16.335
 set predicted(stage3_gain_0.5mA) 1.5238
 set predicted(subtractor_gain_0.5mA) 0.98888
-set predicted(dc_psr_db_0.5mA) -136.21
+set predicted(dc_psr_db_0.5mA) -124.81
+set predicted(vds_M1_0.5mA) 0.69923
+set predicted(vds_M2_0.5mA) 0.69923
+set predicted(vds_M4_0.5mA) 0.25802
+set predicted(vds_M6_0.5mA) 0.70684
+set predicted(vds_M8_0.5mA) 0.5791
+set predicted(vds_M10_0.5mA) 0.25604
+set predicted(stage1_gain_10mA) 9606.9
 set predicted(stage2_gain_10mA) 1.0491
 set predicted(stage3_gain_10mA) 1.664
 set predicted(subtractor_gain_10mA) 0.99035
-set predicted(dc_psr_db_10mA) -112.25
+set predicted(dc_psr_db_10mA) -100.86
+set predicted(vds_M1_10mA) 0.69913
+set predicted(vds_M2_10mA) 0.69913
+set predicted(vds_M4_10mA) 0.25812
+set predicted(vds_M6_10mA) 0.76288
+set predicted(vds_M8_10mA) 0.52345
+set predicted(vds_M10_10mA) 0.25556
 set predicted(i13_10mA_tt) 8.3802e-06
 set predicted(iq_10mA_tt) 2.0805e-05
 set predicted(gate_pole_0.5mA_tt) 62542

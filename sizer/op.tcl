@@ -318,7 +318,7 @@ proc sizer::op::section {kit devices results {small {}} {predicted {}}} {
                 ? [format %.0f [expr {[dict get $predicted gate_pole_${name}_tt] / 1e3}]] : "-"}]
             lappend text [format "| %s | %.0f / %.0f | %.2f / %.2f | %.2f / %.2f | %.4f / %.4f | %.0f / %s | %.1f / %.1f |" \
                 [sizer::pass::milliamps $load] \
-                [dict get $figures stage1_gain] [dict get $predicted stage1_gain] \
+                [dict get $figures stage1_gain] [dict get $predicted stage1_gain_$name] \
                 [dict get $figures stage2_gain] [dict get $predicted stage2_gain_$name] \
                 [dict get $figures stage3_gain] [dict get $predicted stage3_gain_$name] \
                 [dict get $figures subtractor_gain] [dict get $predicted subtractor_gain_$name] \

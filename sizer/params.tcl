@@ -111,11 +111,13 @@ proc sizer::params::values {result} {
     lassign $names light heavy
     set predicted [dict create vout [dict get $result vout]]
     set gains [dict get $result gains]
-    dict set predicted stage1_gain [dict get $gains stage1]
     foreach index {0 1} load $names {
         set entry [dict get $gains $index]
-        foreach {name key} {stage2_gain stage2 stage3_gain stage3 subtractor_gain subtractor dc_psr_db psr_db} {
+        foreach {name key} {stage1_gain stage1 stage2_gain stage2 stage3_gain stage3 subtractor_gain subtractor dc_psr_db psr_db} {
             dict set predicted ${name}_$load [dict get $entry $key]
+        }
+        foreach name {M1 M2 M4 M6 M8 M10} {
+            dict set predicted vds_${name}_$load [dict get $entry vds $name]
         }
     }
     set vout [dict get $result vout]

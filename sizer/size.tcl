@@ -80,6 +80,29 @@ proc sizer::size::table {kit corner kind l} {
 proc sizer::size::operating {kit corner kind l width current} {
     set table [table $kit $corner $kind $l]
     set point [sizer::table::lookup $table id_w [expr {$current / $width}]]
+    scale_point $kind $width $current $point
+}
+
+# The same device at its own VDS, read from the table swept in VDS.
+proc sizer::size::operating_at {kit corner kind l width current vds} {
+    set table [drain_table $kit $corner $kind $l]
+    set point [sizer::table::lookup_vds $table $vds id_w [expr {$current / $width}]]
+    set device [scale_point $kind $width $current $point]
+    dict set device vds $vds
+    return $device
+}
+
+proc sizer::size::drain_table {kit corner kind l} {
+    variable drain_tables
+    set key [list $kit $corner $kind $l]
+    if {![info exists drain_tables] || ![dict exists $drain_tables $key]} {
+        dict set drain_tables $key [sizer::table::get $kit $corner $kind $l vds]
+    }
+    dict get $drain_tables $key
+}
+
+# A table point scaled to one device's width and current.
+proc sizer::size::scale_point {kind width current point} {
     set gm [expr {[dict get $point gm_id] * $current}]
     dict create kind $kind current $current width $width vgs [dict get $point vgs] \
         gm_id [dict get $point gm_id] gm $gm gds [expr {$gm / [dict get $point gm_gds]}] \
@@ -267,6 +290,13 @@ proc sizer::size::device {kit corner choices shapes name current} {
     set width [expr {[dict get $shape parallel] * [dict get $choices unit_w]}]
     set length [expr {[dict get $shape series] * [dict get $choices unit_l]}]
     operating $kit $corner [dict get $shape kind] $length $width $current
+}
+
+proc sizer::size::device_at {kit corner choices shapes name current vds} {
+    set shape [dict get $shapes $name]
+    set width [expr {[dict get $shape parallel] * [dict get $choices unit_w]}]
+    set length [expr {[dict get $shape series] * [dict get $choices unit_l]}]
+    operating_at $kit $corner [dict get $shape kind] $length $width $current $vds
 }
 
 proc sizer::size::area {choices shapes name} {
@@ -477,20 +507,27 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
         [format "%.2f uA at %s, %s bias and %g mA, at most %g uA" [expr {[lindex $highest 3] * 1e6}] \
             [lindex $highest 0] [lindex $highest 1] [expr {[lindex $highest 2] * 1e3}] $iq_limit]
 
-    # operating points at tt
+    # operating points at tt, for offset and noise
     set op [dict create]
-    foreach name {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 MB2} {
+    foreach name {M1 M3 M9} {
         dict set op $name [device $kit tt $choices $shapes $name [dict get $currents $name]]
     }
 
-    # stage gains and DC PSR at tt, eq. (4) to (7)
+    # stage gains and DC PSR at tt, eq. (4) to (7); stage 1 at the currents of the
+    # bias run and each device at its own VDS, which moves with x1 and so with the load
     set tt [lindex $rows [lsearch -index 1 $rows tt]]
-    set first [sizer::eq::folded_cascode_gain [dict get $op M1 gm] [expr {1 / [dict get $op M2 gds]}] \
-        [expr {1 / [dict get $op M4 gds]}] [dict get $op M6 gm] [expr {1 / [dict get $op M6 gds]}] \
-        [dict get $op M8 gm] [expr {1 / [dict get $op M8 gds]}] [expr {1 / [dict get $op M10 gds]}]]
     set ratio [dict get $stage3 ratio]
-    set gains [dict create stage1 $first gm1 [dict get $op M1 gm]]
+    set stage1 [stage1_currents $shapes [dict get $bias tt]]
+    set points {}
     foreach index {0 1} {
+        lappend points $index [expr {[dict get $stage1 ib2] - [dict get $tt i13_$index] / $ratio}]
+    }
+    set nodes [stage1_nodes $kit tt $choices $shapes $stage1 [dict get $bias tt] $vref $points \
+        [file join $work stage1] $jobs]
+    set gains [dict create currents $stage1]
+    foreach index {0 1} {
+        set vds [stage1_vds [dict get $nodes $index]]
+        set first [stage1_gain $kit tt $choices $shapes $stage1 $vds]
         set i13 [dict get $tt i13_$index]
         set second [stage2 $kit tt $choices $shapes $ib2 [expr {$i13 / $ratio}]]
         set m13 [device $kit tt $choices $shapes M13 $i13]
@@ -499,9 +536,10 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
         set third [expr {[dict get $m13 gm] / ($g14 + [dict get $m13 gds])}]
         set subtractor [sizer::eq::subtractor_gain $ro13 $g14]
         set psr [dc_psr [dict get $tt gmp_$index] [dict get $tt gdsp_$index] $beta \
-            [expr {$first * [dict get $second gain] * $third}] $subtractor]
-        dict set gains $index [dict merge $psr [dict create stage2 [dict get $second gain] \
-            stage2_pole [dict get $second pole] stage3 $third subtractor $subtractor]]
+            [expr {[dict get $first gain] * [dict get $second gain] * $third}] $subtractor]
+        dict set gains $index [dict merge $psr [dict create stage1 [dict get $first gain] \
+            gm1 [dict get $first devices M1 gm] nodes [dict get $nodes $index] vds $vds \
+            stage2 [dict get $second gain] stage2_pole [dict get $second pole] stage3 $third subtractor $subtractor]]
     }
     dict set result gains $gains
 
@@ -585,6 +623,210 @@ proc sizer::size::tail_voltage {kit corner choices shapes current vref work} {
             "xm d g tail 0 [sizer::kit::instance $kit nfet $width $length]"] \
         [list "op" "echo \"fig: tail = \$&v(tail)\""]]
     dict get [sizer::spice::figures [dict get [sizer::spice::run [list $dir]] $dir] tail "tail run $corner"] tail
+}
+
+# STAGE 1 AT ITS OWN DRAIN VOLTAGES
+# Currents of stage 1 from the unit currents of the bias run at one corner: M3 and
+# M4 mirror the pfet unit, MT the nfet unit, and each branch through the cascodes
+# carries the difference. MB2, a pfet mirror too, feeds M11 and M12.
+proc sizer::size::stage1_currents {shapes entry} {
+    foreach key {unit_p unit_n} {
+        if {![dict exists $entry $key]} {
+            error "the bias run gives no $key"
+        }
+        set value [dict get $entry $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "the bias run's $key is not a positive current: $value"
+        }
+    }
+    set source [expr {[dict get $shapes M4 parallel] * [dict get $entry unit_p]}]
+    set pair [expr {[dict get $shapes MT parallel] * [dict get $entry unit_n] / 2.0}]
+    set branch [expr {$source - $pair}]
+    if {$branch <= 0} {
+        error [format "stage 1 has no branch current: %.3g A from M4 against %.3g A into M2" $source $pair]
+    }
+    dict create pair $pair source $source branch $branch \
+        ib2 [expr {[dict get $shapes MB2 parallel] * [dict get $entry unit_p]}]
+}
+
+# NODES FROM SMALL OPERATING POINTS
+# A device drawn as the schematic draws it, units of the unit width in parallel
+# (m) and in series, every gate on g and every body on the device's rail (ground,
+# or the supply for a pfet), from node top to node bottom. The tables hold one
+# device of the kit's width at VSB = 0, which misses the body effect and the
+# threshold of the narrow short units by tens of millivolts: M6 of SKY130 as one
+# device 3 um wide put the folding node 41 mV above three units of 1 um.
+proc sizer::size::stack_lines {kit choices shapes name top bottom rail} {
+    set shape [dict get $shapes $name]
+    set kind [dict get $shape kind]
+    foreach key {parallel series} {
+        set count [dict get $shape $key]
+        if {![string is integer -strict $count] || $count < 1} {
+            error "$name: units $key is not a whole count: $count"
+        }
+    }
+    set series [dict get $shape series]
+    set device "[sizer::kit::instance $kit $kind [dict get $choices unit_w] [dict get $choices unit_l]]\
+        m=[dict get $shape parallel]"
+    # a pfet's source is the upper node, an nfet's the lower
+    set lines {}
+    set upper $top
+    for {set index 1} {$index <= $series} {incr index} {
+        set lower [expr {$index == $series ? $bottom : "n$index"}]
+        if {$kind eq "pfet"} {
+            lappend lines "xm$index $lower g $upper $rail $device"
+        } else {
+            lappend lines "xm$index $upper g $lower $rail $device"
+        }
+        set upper $lower
+    }
+    return $lines
+}
+
+proc sizer::size::node_numbers {name args} {
+    foreach {what value} $args {
+        if {![string is double -strict $value]} {
+            error "$name: the $what is not a number: $value"
+        }
+    }
+}
+
+# The source voltage of a device with its current forced into the source and its
+# gate and drain held.
+proc sizer::size::source_deck {kit corner choices shapes name gate drain current} {
+    node_numbers $name gate $gate drain $drain current $current
+    if {$current <= 0} {
+        error "$name: no current to force: $current"
+    }
+    set facts [sizer::limits::kit_corner $kit $corner]
+    if {[dict get $shapes $name kind] eq "pfet"} {
+        set circuit [list "vrail rail 0 [dict get $facts vdd]" "isource rail s $current" \
+            {*}[stack_lines $kit $choices $shapes $name s d rail]]
+    } else {
+        set circuit [list "vrail rail 0 0" "isource s 0 $current" {*}[stack_lines $kit $choices $shapes $name d s rail]]
+    }
+    sizer::spice::deck "source of $name, $corner" $kit $facts 0 [list "vd d 0 $drain" "vg g 0 $gate" {*}$circuit] \
+        [list "op" "echo \"fig: node = \$&v(s)\""]
+}
+
+# The gate voltage of a device carrying its current with its drain on its gate.
+proc sizer::size::diode_deck {kit corner choices shapes name current} {
+    node_numbers $name current $current
+    if {$current <= 0} {
+        error "$name: no current to force: $current"
+    }
+    set facts [sizer::limits::kit_corner $kit $corner]
+    if {[dict get $shapes $name kind] eq "pfet"} {
+        set circuit [list "vrail rail 0 [dict get $facts vdd]" "isource g 0 $current" \
+            {*}[stack_lines $kit $choices $shapes $name rail g rail]]
+    } else {
+        set circuit [list "vrail rail 0 0" "isource 0 g $current" {*}[stack_lines $kit $choices $shapes $name g 0 rail]]
+    }
+    sizer::spice::deck "gate of $name, $corner" $kit $facts 0 $circuit \
+        [list "op" "echo \"fig: node = \$&v(g)\""]
+}
+
+# Node voltages of stage 1 at one corner, each from the sizer's own figures: x1
+# as the gate of M11 and the mirror gate a1 as that of M9, the folding node and
+# the mirror drains as the sources of the cascodes M6 and M8 on the bias run's vcp
+# and vcn with their drains on x1, the tail as the source of M1 on vref. Points is
+# a list of a name and an M11 current, one a load; returns a dict of name to nodes.
+proc sizer::size::stage1_nodes {kit corner choices shapes currents entry vref points work jobs} {
+    set vin [dict get [sizer::limits::kit_corner $kit $corner] vdd]
+    foreach key {vcp vcn} {
+        if {![dict exists $entry $key] || ![string is double -strict [dict get $entry $key]]} {
+            error "the bias run gives no $key"
+        }
+    }
+    set branch [dict get $currents branch]
+    set decks [list [list a1 "" [diode_deck $kit $corner $choices $shapes M9 $branch]] \
+        [list tail "" [source_deck $kit $corner $choices $shapes M1 $vref $vin [dict get $currents pair]]]]
+    foreach {point i11} $points {
+        if {![string is double -strict $i11] || $i11 <= 0} {
+            error "M11 carries no current at $point: $i11"
+        }
+        lappend decks [list x1 $point [diode_deck $kit $corner $choices $shapes M11 $i11]]
+    }
+    set shared [run_nodes $kit $corner $decks $work $jobs]
+    set found [dict create]
+    set decks {}
+    foreach {point i11} $points {
+        set x1 [dict get $shared x1 $point]
+        dict set found $point [dict create vin $vin x1 $x1 a1 [dict get $shared a1 ""] tail [dict get $shared tail ""]]
+        lappend decks [list fold $point [source_deck $kit $corner $choices $shapes M6 [dict get $entry vcp] $x1 $branch]] \
+            [list drain10 $point [source_deck $kit $corner $choices $shapes M8 [dict get $entry vcn] $x1 $branch]]
+    }
+    dict for {node values} [run_nodes $kit $corner $decks $work $jobs] {
+        dict for {point value} $values {
+            dict set found $point $node $value
+        }
+    }
+    return $found
+}
+
+# Runs decks given as node, point and deck text; returns a dict of node and point
+# to the node voltage.
+proc sizer::size::run_nodes {kit corner decks work jobs} {
+    set dirs {}
+    foreach entry $decks {
+        lassign $entry node point deck
+        set dir [file join $work stage1_${corner}_$node[expr {$point eq "" ? "" : "_$point"}]]
+        file delete -force $dir
+        sizer::spice::prepare $dir $kit $deck
+        lappend dirs $dir
+    }
+    set outputs [sizer::spice::run $dirs $jobs]
+    set found [dict create]
+    foreach entry $decks dir $dirs {
+        lassign $entry node point
+        dict set found $node $point [dict get [sizer::spice::figures [dict get $outputs $dir] node \
+            "$node run[expr {$point eq "" ? "" : " at $point"}], $corner"] node]
+    }
+    return $found
+}
+
+# The VDS of each stage-1 device from its nodes, in magnitudes; a stack is one
+# device across the whole stack. A VDS at or below zero is an error.
+proc sizer::size::stage1_vds {nodes} {
+    foreach key {vin fold drain10 x1 a1 tail} {
+        if {![dict exists $nodes $key]} {
+            error "stage-1 nodes lack $key"
+        }
+        set value [dict get $nodes $key]
+        if {![string is double -strict $value]} {
+            error "stage-1 node $key is not a number: $value"
+        }
+        set $key $value
+    }
+    set vds [dict create \
+        M1 [expr {$fold - $tail}] M2 [expr {$fold - $tail}] \
+        M3 [expr {$vin - $fold}] M4 [expr {$vin - $fold}] \
+        M5 [expr {$fold - $a1}] M6 [expr {$fold - $x1}] \
+        M7 [expr {$a1 - $drain10}] M8 [expr {$x1 - $drain10}] \
+        M9 $drain10 M10 $drain10]
+    dict for {name value} $vds {
+        if {$value <= 0} {
+            error [format "stage 1: %s has a VDS of %.3f V" $name $value]
+        }
+    }
+    return $vds
+}
+
+# Gain of stage 1 (Section IV-B) with every device read at its own VDS. Returns
+# the gain and the devices.
+proc sizer::size::stage1_gain {kit corner choices shapes currents vds} {
+    set devices [dict create]
+    foreach {name current} [list M1 pair M2 pair M4 source M6 branch M8 branch M10 branch] {
+        dict set devices $name [device_at $kit $corner $choices $shapes $name [dict get $currents $current] \
+            [dict get $vds $name]]
+    }
+    set ro [dict create]
+    foreach name {M2 M4 M6 M8 M10} {
+        dict set ro $name [expr {1.0 / [dict get $devices $name gds]}]
+    }
+    set gain [sizer::eq::folded_cascode_gain [dict get $devices M1 gm] [dict get $ro M2] [dict get $ro M4] \
+        [dict get $devices M6 gm] [dict get $ro M6] [dict get $devices M8 gm] [dict get $ro M8] [dict get $ro M10]]
+    dict create gain $gain devices $devices
 }
 
 # HEADROOM
@@ -760,12 +1002,20 @@ proc sizer::size::report {result} {
     }
 
     set gains [dict get $result gains]
-    lappend lines [format "predicted at tt: vout %.3f V (eq. (1)), stage 1 gain %.0f with gm1 %.1f uS" [dict get $result vout] [dict get $gains stage1] [expr {[dict get $gains gm1] * 1e6}]]
+    set currents [dict get $gains currents]
+    lappend lines [format "predicted at tt: vout %.3f V (eq. (1)); stage 1 from the bias run: pair %.3f uA, sources %.3f uA, branch %.3f uA" \
+        [dict get $result vout] [expr {[dict get $currents pair] * $ua}] [expr {[dict get $currents source] * $ua}] \
+        [expr {[dict get $currents branch] * $ua}]]
     foreach index {0 1} load $loads {
         set load [expr {$load * 1e3}]
         set entry [dict get $gains $index]
-        lappend lines [format "  at %4.1f mA: stage 2 %.2f (out2 pole %.3g Hz), M13 into M14 %.2f, subtractor (eq. (7)) %.5f,\
-            A_Pdd %.2f, A_P %.2f (eq. (4), (5)), DC PSR %.1f dB (eq. (6))" $load \
+        set nodes [dict get $entry nodes]
+        lappend lines [format "  at %4.1f mA: stage 1 %.0f with gm1 %.1f uS; nodes (V) fold %.3f, x1 %.3f, drain10 %.3f, a1 %.3f, tail %.3f" \
+            $load [dict get $entry stage1] [expr {[dict get $entry gm1] * 1e6}] [dict get $nodes fold] [dict get $nodes x1] \
+            [dict get $nodes drain10] [dict get $nodes a1] [dict get $nodes tail]]
+        lappend lines "    VDS (V): [join [lmap {name value} [dict get $entry vds] {format "%s %.3f" $name $value}] {, }]"
+        lappend lines [format "    stage 2 %.2f (out2 pole %.3g Hz), M13 into M14 %.2f, subtractor (eq. (7)) %.5f,\
+            A_Pdd %.2f, A_P %.2f (eq. (4), (5)), DC PSR %.1f dB (eq. (6))" \
             [dict get $entry stage2] [dict get $entry stage2_pole] [dict get $entry stage3] [dict get $entry subtractor] \
             [dict get $entry apdd] [dict get $entry ap] [dict get $entry psr_db]]
     }

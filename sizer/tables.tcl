@@ -236,10 +236,58 @@ proc sizer::table::at_vds {table vds} {
     return [dict replace $table rows $rows]
 }
 
+# The VDS steps of a VDS table, lowest first.
+proc sizer::table::drain_steps {table} {
+    set columns [dict get $table columns]
+    set index [lsearch -exact $columns vds]
+    if {$index < 0} {
+        error "[dict get $table path]: not a VDS table"
+    }
+    set steps [dict create]
+    foreach row [dict get $table rows] {
+        dict set steps [lindex $row $index] 1
+    }
+    lsort -real [dict keys $steps]
+}
+
+# Interpolates every column at the point where column $by equals $value and VDS
+# equals $vds: a look-up at each of the two VDS steps around $vds, then linear in
+# VDS between them.
+proc sizer::table::lookup_vds {table vds by value} {
+    if {![string is double -strict $vds]} {
+        error "vds is not a number: $vds"
+    }
+    set steps [drain_steps $table]
+    set first [lindex $steps 0]
+    set last [lindex $steps end]
+    if {$vds < $first - 1e-9 || $vds > $last + 1e-9} {
+        error "point outside the table: vds = $vds, the table spans $first to $last in [dict get $table path]"
+    }
+    set below $first
+    set above $first
+    foreach step $steps {
+        if {$step <= $vds + 1e-9} { set below $step }
+        if {$step >= $vds - 1e-9} { set above $step; break }
+    }
+    set low [lookup [at_vds $table $below] $by $value]
+    if {$above == $below} {
+        return $low
+    }
+    set high [lookup [at_vds $table $above] $by $value]
+    set t [expr {($vds - $below) / double($above - $below)}]
+    set point [dict create]
+    dict for {column x} $low {
+        dict set point $column [expr {$x + $t * ([dict get $high $column] - $x)}]
+    }
+    return $point
+}
+
 # BUILD
-# Every sweep of the kits given, one ngspice run a sweep in its own folder.
-proc sizer::table::build {kits jobs} {
-    set work [file join $sizer::root build sweeps]
+# The sweeps of the kits given, each as kit, corner, kind, length and sweep. VGS
+# sweeps cover every corner, kind and length. VDS sweeps cover the pfet at the
+# least length on every corner, for MP, and both kinds at every length at tt, for
+# the stage-1 devices at their own drain voltages.
+proc sizer::table::runs {kits} {
     set runs {}
     foreach kit $kits {
         set lmin [sizer::kit::get $kit lmin]
@@ -251,7 +299,20 @@ proc sizer::table::build {kits jobs} {
             }
             lappend runs [list $kit $corner pfet $lmin vds]
         }
+        foreach kind {nfet pfet} {
+            foreach l [sizer::kit::get $kit lengths] {
+                if {$kind eq "pfet" && $l == $lmin} continue
+                lappend runs [list $kit tt $kind $l vds]
+            }
+        }
     }
+    return $runs
+}
+
+# Every sweep of the kits given, one ngspice run a sweep in its own folder.
+proc sizer::table::build {kits jobs} {
+    set work [file join $sizer::root build sweeps]
+    set runs [runs $kits]
     set dirs {}
     foreach run $runs {
         lassign $run kit corner kind l sweep

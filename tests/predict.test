@@ -25,6 +25,28 @@ test within-edges {a ratio just past the factor fails on either side} -body {
         [within -1.0 1.0 1.5] [within 0.0 1.0 1.5]
 } -result {1 0 1 0 0 0}
 
+# VDS of each device of the amplifier at one run of make op, from its run log: a
+# stack is summed over its units (xm4_1 to xm4_4 make M4).
+proc amplifier_vds {kit run} {
+    set netlist [file join $::root build netlist sim ldo_$kit.spice]
+    set devices [sizer::op::devices $netlist ldo_$kit $kit]
+    set path [file join $::root build op $kit $run run.log]
+    if {![file readable $path]} {
+        error "run log not found: $path"
+    }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set vds [dict create]
+    foreach device $devices entry [dict get [sizer::op::parse $text [llength $devices] $path] devices] {
+        set parts [split [lindex $device 0] .]
+        if {[lindex $parts end-1] ne "xamp" || ![regexp {^xm([0-9]+)(_[0-9]+)?$} [lindex $parts end] -> number]} continue
+        dict set vds M$number [expr {([dict exists $vds M$number] ? [dict get $vds M$number] : 0.0) \
+            + abs([lindex $entry 0])}]
+    }
+    return $vds
+}
+
 foreach kit {sky130 ihp} {
     set loaded [catch {
         set predicted [dict get [sizer::params::read [file join $root design $kit.params.tcl]] predicted]
@@ -45,11 +67,19 @@ foreach kit {sky130 ihp} {
     foreach load [list $light $heavy] name $names {
         set figures [dict get $small [sizer::op::key tt $load]]
         test predict-$kit-stage1-$name "stage-1 gain at $name, tt" -body {
-            verdict stage1_gain [dict get $figures stage1_gain] [dict get $predicted stage1_gain] 1.5
+            verdict stage1_gain [dict get $figures stage1_gain] [dict get $predicted stage1_gain_$name] 1.5
         } -result holds
         foreach figure {stage2_gain stage3_gain subtractor_gain} {
             test predict-$kit-$figure-$name "$figure at $name, tt" -body {
                 verdict $figure [dict get $figures $figure] [dict get $predicted ${figure}_$name] 1.5
+            } -result holds
+        }
+        # each stage-1 device of the gain at its own VDS, within 10 %
+        set failed [catch {amplifier_vds $kit tt_$name} measured]
+        foreach device {M1 M2 M4 M6 M8 M10} {
+            test predict-$kit-vds-$device-$name "VDS of $device at $name, tt" -body {
+                if {$failed} { error $measured }
+                verdict vds_$device [dict get $measured $device] [dict get $predicted vds_${device}_$name] 1.1
             } -result holds
         }
         test predict-$kit-psr-$name "DC PSR of eq. (6) at $name against .ac at 10 Hz, tt" -body {

@@ -264,6 +264,108 @@ test budget-point-hand {need, split and sink of one budget point follow the spre
         [format %.2f [expr {[lindex [dict get $point iq] 1] * 1e6}]]
 } -result {11.196 2.182 1 1 1 20.65}
 
+# STAGE 1 AT ITS OWN DRAIN VOLTAGES
+set stage1_shapes [dict create M1 {kind nfet parallel 57 series 1} MT {kind nfet parallel 16 series 4} \
+    M4 {kind pfet parallel 16 series 4} M6 {kind pfet parallel 3 series 1} M8 {kind nfet parallel 1 series 1} \
+    M9 {kind nfet parallel 2 series 4} M10 {kind nfet parallel 2 series 4} M11 {kind nfet parallel 2 series 4} \
+    MB2 {kind pfet parallel 12 series 4}]
+
+test stage1-currents-hand {stage-1 currents from the unit currents of the bias run} -body {
+    # sources 16 x 0.25 uA, pair 16 x 0.26 uA / 2, branch the difference, IB2 12 x 0.25 uA
+    set currents [sizer::size::stage1_currents $stage1_shapes {unit_p 0.25e-6 unit_n 0.26e-6 vcp 0.42 vcn 1.02}]
+    lmap key {source pair branch ib2} {format %.3f [expr {[dict get $currents $key] * 1e6}]}
+} -result {4.000 2.080 1.920 3.000}
+
+test stage1-currents-branch-edge {a branch current just under zero fails, just over passes} -body {
+    # M4 of 8 units against a pair of 8 units each: the branch is 8 (unit_p - unit_n)
+    set shapes [dict replace $stage1_shapes M4 {kind pfet parallel 8 series 4}]
+    list [catch {sizer::size::stage1_currents $shapes {unit_p 0.25e-6 unit_n 0.2501e-6}} message] $message \
+        [format %.3g [dict get [sizer::size::stage1_currents $shapes {unit_p 0.25e-6 unit_n 0.2499e-6}] branch]]
+} -result {1 {stage 1 has no branch current: 2e-06 A from M4 against 2e-06 A into M2} 8e-10}
+
+test stage1-currents-missing {a bias run without the nfet unit current fails} -body {
+    sizer::size::stage1_currents $stage1_shapes {unit_p 0.25e-6}
+} -returnCodes error -result {the bias run gives no unit_n}
+
+test stage1-currents-garbled {a garbled unit current fails} -body {
+    sizer::size::stage1_currents $stage1_shapes {unit_p 0.25e-6x unit_n 0.26e-6}
+} -returnCodes error -result {the bias run's unit_p is not a positive current: 0.25e-6x}
+
+set stage1_nodes {vin 1.8 fold 1.54 drain10 0.256 x1 0.837 a1 0.79 tail 0.842}
+
+test stage1-vds-hand {the VDS of each stage-1 device from its nodes} -body {
+    lmap {name value} [sizer::size::stage1_vds $stage1_nodes] {format "%s %.3f" $name $value}
+} -result {{M1 0.698} {M2 0.698} {M3 0.260} {M4 0.260} {M5 0.750} {M6 0.703} {M7 0.534} {M8 0.581} {M9 0.256} {M10 0.256}}
+
+test stage1-vds-edge {x1 1 mV over the mirror drains passes, on them or 1 mV under fails} -body {
+    list [format %.3f [dict get [sizer::size::stage1_vds [dict replace $stage1_nodes x1 0.257]] M8]] \
+        [catch {sizer::size::stage1_vds [dict replace $stage1_nodes x1 0.256]} on] $on \
+        [catch {sizer::size::stage1_vds [dict replace $stage1_nodes x1 0.255]} under] $under
+} -result {0.001 1 {stage 1: M8 has a VDS of 0.000 V} 1 {stage 1: M8 has a VDS of -0.001 V}}
+
+test stage1-vds-missing {nodes without the tail fail} -body {
+    sizer::size::stage1_vds [dict remove $stage1_nodes tail]
+} -returnCodes error -result {stage-1 nodes lack tail}
+
+test stage1-vds-garbled {a garbled node fails} -body {
+    sizer::size::stage1_vds [dict replace $stage1_nodes fold 1.54x]
+} -returnCodes error -result {stage-1 node fold is not a number: 1.54x}
+
+test stack-lines-hand {units in parallel and in series as the schematic draws them, both kinds} -body {
+    set choices [dict merge $sky130 {unit_w 1.0 unit_l 1.0}]
+    list [sizer::size::stack_lines sky130 $choices {M9 {kind nfet parallel 2 series 2}} M9 d s rail] \
+        [sizer::size::stack_lines sky130 $choices {M6 {kind pfet parallel 3 series 1}} M6 s d rail]
+} -result {{{xm1 d g n1 rail sky130_fd_pr__nfet_01v8 W=1 L=1 m=2} {xm2 n1 g s rail sky130_fd_pr__nfet_01v8 W=1 L=1 m=2}} {{xm1 d g s rail sky130_fd_pr__pfet_01v8 W=1 L=1 m=3}}}
+
+test stack-lines-garbled {a count of units that is not whole fails} -body {
+    list [catch {sizer::size::stack_lines sky130 $sky130 {M9 {kind nfet parallel 2 series 1.5}} M9 d s rail} series] $series \
+        [catch {sizer::size::stack_lines sky130 $sky130 {M9 {kind nfet parallel 0 series 4}} M9 d s rail} parallel] $parallel
+} -result {1 {M9: units series is not a whole count: 1.5} 1 {M9: units parallel is not a whole count: 0}}
+
+test source-deck-lines {the source of a pfet is fed from the supply, of an nfet drawn to ground} -body {
+    set choices [dict merge $sky130 {unit_w 1.0 unit_l 1.0}]
+    set pfet [split [sizer::size::source_deck sky130 tt $choices $stage1_shapes M6 0.42 0.84 1.92e-6] \n]
+    set nfet [split [sizer::size::source_deck sky130 tt $choices $stage1_shapes M8 1.02 0.84 1.92e-6] \n]
+    list [lsearch -inline $pfet "isource *"] [lsearch -inline $pfet "vrail *"] [lsearch -inline $nfet "isource *"] \
+        [lsearch -inline $nfet {echo *}]
+} -result {{isource rail s 1.92e-6} {vrail rail 0 1.8} {isource s 0 1.92e-6} {echo "fig: node = $&v(s)"}}
+
+test diode-deck-lines {a diode's current is forced into its gate} -body {
+    set choices [dict merge $sky130 {unit_w 1.0 unit_l 1.0}]
+    set deck [split [sizer::size::diode_deck sky130 tt $choices $stage1_shapes M10 1.92e-6] \n]
+    list [lsearch -inline $deck "isource *"] [llength [lsearch -all $deck "xm*"]] [lsearch -inline $deck {echo *}]
+} -result {{isource 0 g 1.92e-6} 4 {echo "fig: node = $&v(g)"}}
+
+test source-deck-garbled {a garbled gate and a current of zero fail} -body {
+    list [catch {sizer::size::source_deck sky130 tt $sky130 $stage1_shapes M8 1.0x 0.84 1.92e-6} gate] $gate \
+        [catch {sizer::size::diode_deck sky130 tt $sky130 $stage1_shapes M10 0} current] $current
+} -result {1 {M8: the gate is not a number: 1.0x} 1 {M10: no current to force: 0}}
+
+test stage1-nodes-no-m11-current {a load at which M11 carries no current fails} -body {
+    sizer::size::stage1_nodes sky130 tt $sky130 $stage1_shapes {pair 2e-6 branch 1.9e-6} {vcp 0.42 vcn 1.02} 1.5 \
+        {0 2.9e-6 1 -1e-9} [scratch stage1_no_m11] 1
+} -returnCodes error -result {M11 carries no current at 1: -1e-9}
+
+test stage1-nodes-no-vcn {a bias run without vcn fails} -body {
+    sizer::size::stage1_nodes sky130 tt $sky130 $stage1_shapes {pair 2e-6 branch 1.9e-6} {vcp 0.42} 1.5 \
+        {0 2.9e-6} [scratch stage1_no_vcn] 1
+} -returnCodes error -result {the bias run gives no vcn}
+
+test operating-at-between-steps {a device between two VDS steps is the mean of the two steps' points} -body {
+    set table [sizer::table::get sky130 tt nfet 4 vds]
+    set low [sizer::table::lookup [sizer::table::at_vds $table 0.25] id_w 1e-6]
+    set high [sizer::table::lookup [sizer::table::at_vds $table 0.26] id_w 1e-6]
+    set device [sizer::size::operating_at sky130 tt nfet 4 2.0 2e-6 0.255]
+    set gm [expr {([dict get $low gm_id] + [dict get $high gm_id]) / 2 * 2e-6}]
+    list [near [dict get $device gm] $gm 1e-9] \
+        [near [dict get $device gds] [expr {$gm / (([dict get $low gm_gds] + [dict get $high gm_gds]) / 2)}] 1e-9] \
+        [dict get $device vds]
+} -result {1 1 0.255}
+
+test operating-at-outside {a device below the table's least VDS fails} -body {
+    sizer::size::operating_at sky130 tt nfet 4 2.0 2e-6 0.099
+} -returnCodes error -match glob -result {point outside the table: vds = 0.099, the table spans 0.1000 to 1.8000 in *nfet_L4_vds.tbl}
+
 # VERDICT OF SIZE_LDO
 test verdict-listed {an unmet budget on the list prints as a known miss} -body {
     sizer::size::verdict sky130 {noise_loads} {noise_loads}

@@ -277,6 +277,85 @@ test table-vds-off-step {a drain voltage off the sweep's steps fails} -body {
     sizer::table::at_vds [sizer::table::get sky130 ss_cold pfet 0.15 vds] 0.205
 } -returnCodes error -match glob -result {point outside the table: vds = 0.205*}
 
+# TABLES SWEPT IN VDS
+# A hand table of two VDS steps, two gate steps each.
+proc drain_table {name} {
+    set path [file join [scratch $name] table.tbl]
+    sizer::table::write $path {kit sky130 corner tt device sky130_fd_pr__nfet_01v8 l 1 vds swept
+        columns {vgs vds id_w gm_id gm_gds vdsat cgg_w}} {
+        {0.5000 0.1000 1e-7 20 10 0.05 1e-15} {0.6000 0.1000 1e-6 15 20 0.06 1e-15}
+        {0.5000 0.2000 5e-7 20 30 0.05 1e-15} {0.6000 0.2000 1.5e-6 15 60 0.06 1e-15}}
+    sizer::table::load $path
+}
+
+test table-runs {VGS sweeps on every corner; VDS sweeps of the pfet at the least length on every corner and of both kinds at every length at tt, each once} -body {
+    set runs [sizer::table::runs {sky130 ihp}]
+    list [llength $runs] [llength [lsort -unique $runs]] \
+        [llength [lsearch -all -index 4 $runs vgs]] [llength [lsearch -all -index 4 $runs vds]] \
+        [lsearch -all -inline $runs {sky130 ss_cold * * vds}] [llength [lsearch -all -inline $runs {ihp tt * * vds}]]
+} -result {152 152 120 32 {{sky130 ss_cold pfet 0.15 vds}} 12}
+
+test table-runs-nokit {an unknown kit is refused} -body {
+    sizer::table::runs {sky130 nokit}
+} -returnCodes error -match glob -result {unknown kit: nokit*}
+
+test table-drain-steps {the VDS steps of a table, lowest first, once each} -body {
+    sizer::table::drain_steps [drain_table drain_steps]
+} -result {0.1000 0.2000}
+
+test table-drain-steps-vgs {a table swept in VGS has no VDS steps} -body {
+    sizer::table::drain_steps $small
+} -returnCodes error -match glob -result {*small_sky130.tbl: not a VDS table}
+
+test table-vds-interpolate {halfway between two VDS steps, by hand} -body {
+    # at 0.1 V, ID/W 1e-6 is the second row: VGS 0.6, gm/gds 20, gm/ID 15
+    # at 0.2 V it lies halfway: VGS 0.55, gm/gds 45, gm/ID 17.5
+    set point [sizer::table::lookup_vds [drain_table drain_half] 0.15 id_w 1e-6]
+    lmap column {vgs vds gm_gds gm_id} {format %.4f [dict get $point $column]}
+} -result {0.5750 0.1500 32.5000 16.2500}
+
+test table-vds-on-step {on a VDS step the point is that step's} -body {
+    set point [sizer::table::lookup_vds [drain_table drain_step] 0.2 id_w 1e-6]
+    lmap column {vgs vds gm_gds} {format %.4f [dict get $point $column]}
+} -result {0.5500 0.2000 45.0000}
+
+test table-vds-outside-low {a VDS just below the table fails} -body {
+    sizer::table::lookup_vds [drain_table drain_low] 0.0999 id_w 1e-6
+} -returnCodes error -match glob -result {point outside the table: vds = 0.0999, the table spans 0.1000 to 0.2000 in *}
+
+test table-vds-outside-high {a VDS just above the table fails} -body {
+    sizer::table::lookup_vds [drain_table drain_high] 0.2001 id_w 1e-6
+} -returnCodes error -match glob -result {point outside the table: vds = 0.2001, the table spans 0.1000 to 0.2000 in *}
+
+test table-vds-outside-density {an ID/W past one step's rows fails, though the other step holds it} -body {
+    # 1.2e-6 lies inside the 0.2 V rows but above the 0.1 V rows
+    sizer::table::lookup_vds [drain_table drain_density] 0.15 id_w 1.2e-6
+} -returnCodes error -match glob -result {point outside the table: id_w = 1.2e-6*}
+
+test table-vds-garbled {a VDS that is not a number fails} -body {
+    sizer::table::lookup_vds [drain_table drain_garbled] 0.1x id_w 1e-6
+} -returnCodes error -result {vds is not a number: 0.1x}
+
+test table-vds-missing {a VDS table that was not built fails and names it} -body {
+    sizer::table::get sky130 ss_cold nfet 4 vds
+} -returnCodes error -match glob -result {table not found: *ss_cold*nfet_L4_vds.tbl}
+
+# Between two VDS steps of a built table against a direct run of the same device:
+# the nfet of the M10 stack of SKY130 and the pfet of its M4 stack near their knee,
+# and the nfet of the M1 stack of SG13G2.
+foreach {kit kind l vgs vds} {sky130 nfet 4 0.72 0.255 sky130 pfet 4 1.18 0.255 ihp nfet 2 0.30 0.315} {
+    test table-vds-direct-$kit-$kind "a $kit $kind L=$l point between VDS steps against a direct run" -body {
+        set table [sizer::table::get $kit tt $kind $l vds]
+        set point [sizer::table::lookup_vds $table $vds vgs $vgs]
+        set run [direct $kit tt $kind $l $vgs $vds direct_vds_${kit}_$kind]
+        set match {}
+        foreach {column tolerance} {id_w 0.01 gm_id 0.03 gm_gds 0.05 cgg_w 0.02} {
+            lappend match [near [dict get $point $column] [dict get $run $column] $tolerance]
+        }
+        set match
+    } -result {1 1 1 1}
+}
+
 # SENSE AND BOUNDS
 # gm/ID against the slope of ln(ID/W) over the two neighbouring rows. The gm that
 # the sky130 model reports runs above the slope of its terminal current, by 2 % at

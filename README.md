@@ -20,7 +20,7 @@ empty HOME. Other targets:
 
 | Target | Does |
 |---|---|
-| `make tables` | gm/ID, intrinsic-gain and current-density tables of both kits and every corner, into build/tables/ |
+| `make tables` | gm/ID, intrinsic-gain and current-density tables of both kits and every corner, and tables swept in VDS (the pfet at the least length on every corner, both kinds at every length at tt), into build/tables/ |
 | `make sizes` | `bin/size_ldo` for both kits into build/KIT/params.tcl; budgets listed in design/KIT.unmet print as known misses |
 | `tclsh bin/size_ldo --kit KIT --jobs 8` | sizes one kit and writes its parameter file design/KIT.params.tcl, to be committed |
 | `make schematics` | types out the schematics and symbols in xschem/ from the parameter files (`xschem/draw.tcl`), to be committed |

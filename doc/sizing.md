@@ -49,6 +49,9 @@ doc/operating_point.md.
   Voltage Subtractor Stage, Section III), with R_OUT equal to roP (ideal current load,
   unity feedback), A_EA as the product of the three stage gains and A_EAdd from
   eq. (7). The output voltage comes from eq. (1) at beta = 1.
+- The stage-1 gain at tt reads every device of the folded cascode at its own VDS, from
+  tables swept in VDS for both kinds at every length at tt and interpolated between VDS
+  steps (see Stage 1 at its own drain voltages below).
 - Cc and Cm (the nested Miller capacitor from vout to the MP gate) are counts of one MIM
   unit, with the M13:M12 ratio taken by the compensation search of the next section.
   Magic counts the met4 over met3 inside each unit as
@@ -109,7 +112,8 @@ ratio of 7) and at ss_hot on SG13G2 (9.3).
 | Least out2 pole at 0.5 mA (nominal) | 4.43 MHz at ff_cold | 1.92 MHz at ff_hot |
 | Least gate pole at 0.5 mA, vout held, pass cell alone (Cm adds to it, see the parameter files) | 312 kHz at ff_cold | 505 kHz at ff_hot |
 | Highest quiescent current, I13 at +3 sigma | 24.37 uA (ff_hot, 10 mA) | 25.87 uA (ff_hot, 10 mA) |
-| DC PSR at tt, 0.5 mA and 10 mA | -140.5 dB and -118.0 dB | -117.7 dB and -92.0 dB |
+| Stage-1 gain at tt, 0.5 mA and 10 mA | 9,602 and 9,607 | 1,470 and 1,375 |
+| DC PSR at tt, 0.5 mA and 10 mA | -124.8 dB and -100.9 dB | -110.2 dB and -83.9 dB |
 | Offset sigma (pair, loads, total) | 0.62, 1.21, 1.36 mV | 0.98, 1.04, 1.43 mV |
 | Systematic plus 3 sigma | 5.57 mV | 5.78 mV |
 | Noise of pair and loads | 19.4 uV and 24.6 uV | 10.9 uV and 18.3 uV |
@@ -142,6 +146,60 @@ The largest sink at the nominal bias (IB2 times the ratio) is 21 uA on SKY130 an
 27 uA on SG13G2, 2.2 and 2.7 times the ss_cold need, not the 1.3 times of the plan. It no longer bounds the ground current in dropout
 below the lowest input of the specification. No row of the specification is judged
 there.
+
+## Stage 1 at its own drain voltages
+
+The tables swept in VGS hold VDS at half the lowest input, while the cascodes, the
+input pair and the stacks of stage 1 run at 0.15 V to 0.76 V. The sizer therefore takes
+the stage-1 gain of Section IV-B at tt from the tables swept in VDS, each device at its
+own VDS and current. A series stack is read as one device of that many unit lengths at
+the VDS across the stack.
+
+- The currents come from the bias block's run at tt: M4 carries its count of the pfet
+  unit current, the pair half of MT's count of the nfet unit current, and the cascode
+  branch the difference (1.97 uA on SKY130 and 1.86 uA on SG13G2, against the plan's
+  2 uA).
+- The node voltages come from small operating points of the devices drawn as the
+  schematic draws them, units of 1 um in parallel and in series, bodies on their rails.
+  x1 is the gate of M11 carrying IB2 less I12, the mirror gate that of M9, the folding
+  node and the mirror drains are the sources of M6 and M8 on the bias run's vcp and vcn,
+  and the tail is the source of M1 on vref. The tables hold one device 5 um wide at
+  VSB = 0, so nodes read from them, as the headroom check reads them at ss_cold and
+  ff_hot, miss the body effect and the threshold of the 1 um units by tens of
+  millivolts, and the gds of the M4 and M10 stacks, which run just above their knee,
+  moves steeply with that.
+
+The table below gives the predicted VDS against the schematic at tt, from `make sizes
+JOBS=4` (build/KIT/sizes.txt) and `make op JOBS=4` (the run logs build/op/KIT/tt_*),
+both on the tree committed with this section. A stack's VDS is the sum over its units.
+
+| Device | SKY130 0.5 mA | SKY130 10 mA | SG13G2 0.5 mA | SG13G2 10 mA |
+|---|---|---|---|---|
+| M1, M2 | 0.699 / 0.699 | 0.699 / 0.699 | 0.314 / 0.317 | 0.314 / 0.317 |
+| M4 (stack of four) | 0.258 / 0.259 | 0.258 / 0.259 | 0.216 / 0.218 | 0.216 / 0.218 |
+| M6 | 0.707 / 0.702 | 0.763 / 0.758 | 0.539 / 0.534 | 0.580 / 0.577 |
+| M8 | 0.579 / 0.579 | 0.523 / 0.524 | 0.188 / 0.190 | 0.149 / 0.149 |
+| M10 (stack of four) | 0.256 / 0.256 | 0.256 / 0.256 | 0.256 / 0.258 | 0.255 / 0.256 |
+
+| Figure at tt (predicted / schematic) | SKY130 0.5 mA | SKY130 10 mA | SG13G2 0.5 mA | SG13G2 10 mA |
+|---|---|---|---|---|
+| Stage-1 gain, at half the input before | 35,662 / 10,535 | 35,662 / 10,355 | 3,491 / 2,243 | 3,491 / 2,094 |
+| Stage-1 gain, each device at its own VDS | 9,602 / 10,535 | 9,607 / 10,355 | 1,470 / 2,243 | 1,375 / 2,094 |
+| DC PSR of eq. (6), against 10 Hz closed loop | -124.8 / -111.7 dB | -100.9 / -98.3 dB | -110.2 / -100.2 dB | -83.9 / -83.4 dB |
+
+Every VDS lands within 2 % of the schematic's. On SKY130 the gain now holds within the
+factor of 1.5 of tests/predict.test. On SG13G2 it is 0.66 of the schematic's at both
+loads. The M1 stack of two units and the M4 and M10 stacks of four are read as one
+device 5 um wide, the width of the tables, while the schematic draws units 1 um wide,
+and the gain of Section IV-B leaves out the body effect of the cascodes M6 and M8.
+Both cases stay listed in tests/misses.
+
+Eq. (6) takes the ripple at the MP gate from eq. (7) alone. In the schematic it also
+arrives through stages 1 and 2 and the bias block, amplified by stages 2 and 3, and at
+0.5 mA, where stage 2 gains about 15, that path sets the PSR: the prediction is 13 dB
+better than the schematic on SKY130 and 10 dB on SG13G2, and both cases stay listed. At 10 mA, where
+stage 2 gains about 1, eq. (6) now holds within the factor of 1.5 on both kits. We have
+not written that path as a term of the equation.
 
 ## Parameter files
 
