@@ -39,13 +39,14 @@ set choice(pair_series)    2
 set choice(load_series)    4
 # M11 is a stack too, so that its gate (x1) sits high enough for the NMOS cascode of
 # stage 1 when stage 2 passes most of its current to M12 at full load.
-set choice(m11_series)     4
+set choice(m11_series)     6
+set choice(m15_gate)       nbias ;# the stage-2 cascode on nbias holds the M11 drain near 0.5 V at ff_hot
 set choice(min_intrinsic_gain) 25
 
 # CURRENTS AT TT
 set choice(ib1)            4e-6
 set choice(branch)         2e-6
-set choice(ib2)            3e-6
+set choice(ib2)            3.5e-6 ;# M11 keeps x1 above the stage-1 cascode floor at 10 mA on ff_hot
 set choice(bias_core)      1e-6
 set choice(bias_legs)      1e-6
 
@@ -88,7 +89,7 @@ set choice(MBC4_m)   1 ; set choice(MBC4_series) 12
 set choice(gmid_pair)      18
 set choice(gmid_source)    8
 set choice(gmid_cascode)   20
-set choice(gmid_stage2)    12
+set choice(gmid_stage2)    8   ;# M11 one unit wide, so that x1 stays above the NMOS cascode's floor at 10 mA
 
 # STAGES 2 AND 3
 # M12 and M13 are stacks of four units. The loop holds out2 at the VGS of M13 for I13,

@@ -72,6 +72,7 @@ set param(MS3_m) 1
 set param(MS3_series) 16
 set param(MS4_m) 1
 set param(MS4_series) 2
+set param(m15_gate) none
 set param(mp_l) 0.15
 set param(mp_finger_w) 5
 set param(mp_fingers) 441

@@ -45,6 +45,7 @@ set choice(load_series)    4
 # M11 is a stack too, so that its gate (x1) sits high enough for the NMOS cascode of
 # stage 1 when stage 2 passes most of its current to M12 at full load.
 set choice(m11_series)     4
+set choice(m15_gate)       none  ;# out2 stays above 0.41 V here; the cascode costs light-load margin (doc/t11_headroom.md)
 set choice(min_intrinsic_gain) 50
 
 # CURRENTS AT TT

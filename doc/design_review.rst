@@ -8,16 +8,20 @@ architecture. Rows S1 to S3 come from the second review of the plan, whose cases
 first found by reading and then simulated here where the part exists. Rows T1 to T14
 come from the review of the sized design before the schematic: its equations, budgets,
 re-simulated figures and tests. Rows U1 to U11 come from a fresh review of the
-compensation revision of doc/stability_study.md (a nested Miller capacitor Cm from
-vout to the MP gate, M13:M12 at 6, Cc near 20 pF). The reviewer read only the
-specification and the changed plan and worked the cases with a macro-model of its own
-(kit devices for MP, M14, M11 to M13; ideal stage 1, Cc, Cm and load). The revision is
-drawn on both kits: Cm is an array of kit MIM units, and the sizer's compensation search
-(sizer/stability.tcl, doc/stability_psr.md) takes the M13:M12 ratio and the counts of
-Cm and Cc. Each U row below names its covering run; the rows still open say why. Rows
-B1 to B7 come from runs of the benches on SG13G2 during the repair of the stability
-benches, and B8 from the sign-off run once Cm was drawn; they concern the benches and the
-simulator, not the circuit.
+compensation revision of doc/stability_study.md (a nested Miller capacitor Cm from vout
+to the MP gate, M13:M12 at 6, Cc near 20 pF). The reviewer read only the specification
+and the changed plan and worked the cases with a macro-model of its own (kit devices for
+MP, M14, M11 to M13; ideal stage 1, Cc, Cm and load). The revision is drawn on both
+kits: Cm is an array of kit MIM units, and the sizer's compensation search
+(sizer/stability.tcl, doc/stability_psr.md) takes the M13:M12 ratio and the counts of Cm
+and Cc. Each U row below names its covering run; the rows still open say why. Rows V1 to
+V13 come from a fresh review of the stage-2 cascode M15 (the M11 drain on a node of its
+own, d, and M15 from d to out2 with its gate on nbias), given only the specification and
+the changed plan; the reviewer worked the cases with a stage-2 bench and a loop
+macro-model of its own on SG13G2 (ideal stage 1 and bias). Rows B1 to B7 come from runs
+of the benches on SG13G2 during the repair of the stability benches, B8 from the
+sign-off run once Cm was drawn, and B9 from the sign-off run once M15 was drawn; they
+concern the benches and the simulator, not the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -333,8 +337,8 @@ simulator, not the circuit.
        input of the limits file) and the phase_margin and ringing rows. Open: ff_cold at
        0.5 mA and 100 pF is the least margin of the drawn SKY130 design (37.0 degrees in
        the search with the MIM low, 44.34 degrees in the sign-off run), ff_hot that of
-       SG13G2 (22.1 degrees in the search); doc/stability_psr.md lists every candidate
-       tried.
+       SG13G2 (22.1 degrees in the search, 12.0 once M15 was drawn, row V8);
+       doc/stability_psr.md lists every candidate tried.
    * - U3. The vfb probe can't see the problem, in the Cc rule either
      - The model's vfb probe reads 80.3 degrees (tt) and 77.6 degrees (ff_cold) where the
        M11 gate reads 49.8 and 39.1. With Cc at 5 pF (the quarter_cc fault) vfb reads 48.7
@@ -419,8 +423,108 @@ simulator, not the circuit.
        on SG13G2, which needs about 22.
      - low
      - Update the area budget and the floorplan, with the unit count per kit. Drawn: 28
-       units (17,500 um2) on SKY130 and 38 units (23,750 um2) on SG13G2.
+       units (17,500 um2) on SKY130 and 40 units (25,000 um2) on SG13G2.
      - Open: the area row on the SKY130 layout, which is not laid out whole.
+   * - V1. M11 at ff_hot and 0.5 mA is back at the edge
+     - With M11 one unit by six and M15 two units, the reviewer's stage-2 bench (ideal
+       bias, IB2 3 uA) put d at 0.39 V against 0.40 V of VDSsat for M11: 10 mV in
+       triode, because M12 at VDS = out2 carries 12.6 nA, not I13 / 9.
+     - high
+     - M15 is one unit, whose higher VSG lifts d, and IB2 is 3.5 uA on SG13G2 (M11 one
+       unit by six, gm/ID target of stage 2 at 8).
+     - The operating-point report (``make op``, doc/operating_point.md): M11 at ff_hot
+       and 0.5 mA in saturation with 13 mV of spare; the sizer's headroom_ff_hot_M11
+       checks (the one at 0.5 mA is listed in design/ihp.unmet: by the tables it falls
+       23 mV short of its 50 mV margin).
+   * - V2. M15's body on its source would undo the fix
+     - The body on d lowers d by 35 mV to 135 mV. In a study copy of the netlist with
+       the body on d (M11 one unit by four), M11 at ff_hot and 0.5 mA was 42 mV short.
+     - medium
+     - M15's body is on vin, so it can share the n-well of the other pfets of the
+       amplifier.
+     - The operating-point report; LVS of the amplifier once it is laid out (not yet).
+   * - V3. x1 under the NMOS cascode's need at 10 mA on the ff corners
+     - The reviewer's bench gave x1 of 0.47 V at 10 mA on ff_cold and ff_hot, under the
+       0.52 V that M8 needs on ff_hot.
+     - medium
+     - IB2 of 3.5 uA raises M11's current at 10 mA and with it x1. With 3 uA M8 was 11
+       mV short at ff_hot and 10 mA in the operating-point run; with M11 two units wide,
+       54 mV to 111 mV short on the hot corners.
+     - The operating-point report: M8 and M10 on every corner at 10 mA (M8 at least 46
+       mV of spare, at ff_hot; M10 at least 6 mV, at ss_cold).
+   * - V4. The largest sink at ss_cold with x1 at zero
+     - d rises to 0.98 V, which leaves MB2 17 mV of saturation (reviewer's bench). I12
+       at most is 2.81 uA, and I13 at most 27 uA against the 11.3 uA that 10 mA needs.
+     - low
+     - None needed: the sink is 2.4 times the need.
+     - The sizer's sink check takes IB2 times the ratio at -3 sigma and does not model
+       d; not run with x1 forced to zero here.
+   * - V5. The stage-2 sink collapses at a higher input
+     - With M15, I12 reaches 90 % of IB2 at vin = 1.15 V on ss_cold (0.73 V without it),
+       50 mV under the lowest input of the specification.
+     - medium
+     - None: the specification's input starts at 1.2 V.
+     - The dropout_accuracy row at 1.2 V and 10 mA on every corner (met on the
+       schematic, at most 0.017 % at ff_hot).
+   * - V6. Start-up from vin = 0
+     - The pass device gets its drive later on the ramp (0.83 V against 0.49 V on
+       ss_cold); no latched state was found.
+     - low
+     - None.
+     - The start_up row on every corner of the SG13G2 schematic (met on the schematic,
+       at most 0.023 % at 100 us).
+   * - V7. Recovery when I11 exceeds IB2
+     - M15 turns off, d falls to 0.07 V to 0.13 V and out2 to near zero; I13 is back to
+       90 % in 31 ns to 34 ns at 10 mA and 130 ns to 310 ns at 0.5 mA (stage 2 alone).
+     - low
+     - None.
+     - Open: the load-step bench is not built (U8).
+   * - V8. The pole at d at light load
+     - In the reviewer's macro-model (ideal stage 1), 0, 10, 25 and 50 fF added at d
+       take the phase margin at ff_hot, 0.5 mA and 100 pF from 47.5 to 45.9, 42.8 and
+       33.9 degrees.
+     - high
+     - None found within the PSR bound on Cc. The search on the drawn design takes the
+       candidate short by the least (12.0 degrees at ff_hot, 0.5 mA and 100 pF with the
+       MIM low); a weaker M11 lowers the margin further (one unit by eight: 3.8 degrees
+       in the search).
+     - The compensation search and the phase_margin rows: 18.0 degrees at ff_hot, 0.5 mA
+       and 100 pF in the sign-off run of the schematic, against 22.5 before M15; listed
+       in signoff/pending.
+   * - V9. 10 pF at light load, and full load
+     - The macro-model gives 54 to 48.5 degrees at 0.5 mA and 10 pF over the same sweep,
+       and 57 to 81 degrees at 10 mA, with a stage-2 gain of 0.65 to 0.70 at 10 mA.
+     - low
+     - None.
+     - The phase_margin_10pf rows (20.0 degrees at ff_hot, 0.5 mA and 10 pF; 9 of 19
+       points under 45 degrees).
+   * - V10. PSR at 10 kHz and 10 mA
+     - -45.5 dB at ss_hot in the macro-model, which has no supply path through stage 1
+       or the bias.
+     - medium
+     - The compensation search holds -41 dB with the MIM high and I13 at +3 sigma.
+     - The psr_10k row on every corner of the schematic (met on the schematic, at most
+       -43.56 dB at ss_hot).
+   * - V11. Mismatch of M15
+     - Its threshold only moves d; the offset is not affected, but a shift of d at
+       ff_hot and 0.5 mA eats M11's spare.
+     - low
+     - None.
+     - The offset row (40 samples at tt and 0.5 mA); M11's region per sample is not
+       logged.
+   * - V12. DC convergence of d and out2
+     - With M15 off (zero load, or I11 above IB2) out2 is held only by M12 and M15 at
+       leakage currents. The iq bench, which swept the load from zero (row B2), lost its
+       operating point at ss_cold and ff_cold and 0.5 mA.
+     - medium
+     - See B9.
+     - The quiescent_current row at every corner of both schematics.
+   * - V13. M15 sized at full load
+     - The sizer sizes M15 at IB2 / 2, while its pole at d follows I12 at 0.5 mA, which
+       is near I13 / 9 or below.
+     - medium
+     - M15 is the smallest device, one unit, on SG13G2.
+     - The compensation search, which simulates the drawn M15 at every light-load point.
    * - B1. The load's kink at 0.2 V left the loop-gain deck without an operating point
      - SG13G2, ss_cold, 0.5 mA, every Cc count of the sweep: dynamic gmin, true gmin and
        source stepping all fail with the load scaled by min(max(vout / 0.2 V, 0), 1). The
@@ -438,7 +542,8 @@ simulator, not the circuit.
        10 mA sweep failed in the kit's default mode, in fifty steps it did not.
      - medium
      - The three benches sweep the load from zero in a hundred steps and read the last
-       point; the load-regulation sweep starts from zero too.
+       point; the load-regulation sweep starts from zero too. Since M15 was drawn, the iq
+       bench takes its point directly (B9).
      - The quiescent_current, dropout_accuracy and offset rows at every corner, and the
        benches-KIT-iq test against the operating-point run.
    * - B3. The sizer and sign-off ran SG13G2 in different compatibility modes
@@ -508,3 +613,21 @@ simulator, not the circuit.
        its stack of eight, whose decks converge; its sizing was not rerun in this change.
      - The phase-margin rows of SG13G2 at ss_cold; the sizer's search, which counts the
        runs that gave no figure.
+   * - B9. With M15, the iq bench's sweep from zero load lost its operating point
+     - SG13G2 with M15, ss_cold and ff_cold at 0.5 mA: the dc sweep of the load from
+       zero stops at its first step. At zero load the loop is out of regulation (vout
+       1.17 V, x1 at the rail, M15 off), and out2 is held only by leakage. A direct
+       operating point with the smooth load converges at every corner and both loads of
+       both kits. The old arrangement also loses its point at ss_cold for some loads
+       with an ideal sink (0.3, 0.7 and 3 mA in a study run of the committed netlist),
+       while a study copy with M15 and ideal bias voltages in place of the bias block
+       converges at each of those loads. In the sign-off run of the drawn design one loop-gain deck (ss_cold, 1 mA,
+       both capacitances) still finds no point; the same deck with the input 0.1 mV
+       higher converges at vout 1.00003 V, so the point hangs on the path of the solver,
+       not on the circuit.
+     - medium
+     - The iq bench and the operating-point report take the operating point directly,
+       with the smooth load of the other benches.
+     - The quiescent_current rows at every corner of both schematics and ``make op``.
+       Open: the phase-margin, ringing and clearance rows of SG13G2 at ss_cold and 1 mA,
+       listed in signoff/pending.

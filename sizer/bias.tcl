@@ -57,7 +57,7 @@ proc sizer::bias::deck {kit corner netlist choices} {
     set control [list "op" \
         "let ip = abs(i(vrp))" "let in = abs(i(vrn))" "let block = -i(vin) - ip" \
         "echo \"fig: unit_p = \$&ip\"" "echo \"fig: unit_n = \$&in\"" "echo \"fig: block = \$&block\"" \
-        "echo \"fig: vcp = \$&v(vcp)\"" "echo \"fig: vcn = \$&v(vcn)\""]
+        "echo \"fig: vcp = \$&v(vcp)\"" "echo \"fig: vcn = \$&v(vcn)\"" "echo \"fig: nbias = \$&v(nbias)\""]
     sizer::spice::deck "bias block, [dict get $corner name]" $kit $corner 0 $circuit $control
 }
 
@@ -104,7 +104,7 @@ proc sizer::bias::first_unit {name choices} {
 }
 
 proc sizer::bias::figures {text where} {
-    set figures [sizer::spice::figures $text {unit_p unit_n block vcp vcn} $where]
+    set figures [sizer::spice::figures $text {unit_p unit_n block vcp vcn nbias} $where]
     foreach key {unit_p unit_n block} {
         if {[dict get $figures $key] <= 0} {
             error "$where: $key is [dict get $figures $key]"

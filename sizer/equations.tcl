@@ -63,6 +63,11 @@ proc sizer::eq::wideband_stage {gm11 gm12 gout cout} {
     list [expr {$gm11 / $conductance}] [expr {$conductance / (2 * acos(-1) * $cout)}]
 }
 
+# Output conductance of a cascode whose source sees the conductance $below.
+proc sizer::eq::cascoded {below gm gds} {
+    expr {$gds * $below / ($gm + $gds + $below)}
+}
+
 # A pole from a conductance and a capacitance, in Hz.
 proc sizer::eq::pole {conductance capacitance} {
     if {$capacitance <= 0} {

@@ -22,7 +22,7 @@ namespace eval sizer::kit {
     dict set facts ihp nfet        sg13_lv_nmos
     dict set facts ihp pfet        sg13_lv_pmos
     dict set facts ihp lmin        0.13
-    dict set facts ihp lengths     {0.13 0.25 0.5 1 2 4}
+    dict set facts ihp lengths     {0.13 0.25 0.5 1 2 4 6 8}
     dict set facts ihp width       5
     dict set facts ihp probe       {n {ids gm gds vdss cgg}}
     dict set facts ihp gate_caps   {cgg cgsol cgdol}

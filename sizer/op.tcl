@@ -65,6 +65,15 @@ proc sizer::op::probe {kit path model parameter} {
     return "@$letter.$path.$letter$model\[$parameter\]"
 }
 
+# LOAD
+# The load of the sign-off benches: the row's current while vout is above 0.2 V,
+# falling smoothly to zero at 0 V, so that no operating-point search can pull vout
+# below ground. Above 0.2 V it is an ideal current source, at DC and at AC.
+proc sizer::op::load {current} {
+    set u "min(max(v(vout) / 0.2, 0), 1)"
+    return "bload vout 0 i = $current * $u * $u * (3 - 2 * $u)"
+}
+
 # OPERATING-POINT DECK
 # The regulator closed (vfb on vout) with an ideal reference and load. Each device
 # prints "fig: device = index vds vdsat id", with the kit's names of those values.
@@ -73,7 +82,7 @@ proc sizer::op::deck {kit corner netlist cell load devices} {
     set circuit [list ".include [file normalize $netlist]" \
         "vin vin 0 [dict get $corner vdd]" \
         "vref vref 0 [dict get $corner params vref]" \
-        "iload vout 0 $load" \
+        [load $load] \
         "xdut vin vout vout vref 0 $cell"]
     set control [list "op" \
         "echo \"fig: vout = \$&v(vout)\"" \
@@ -380,7 +389,7 @@ proc sizer::op::document {sections command commit} {
 proc sizer::op::ac_deck {kit corner netlist cell load bench} {
     set circuit [list ".include [file normalize $netlist]" \
         "vref vref 0 [dict get $corner params vref]" \
-        "iload vout 0 $load"]
+        [load $load]]
     set vdd [dict get $corner vdd]
     switch -- $bench {
         gains {

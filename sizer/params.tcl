@@ -77,6 +77,7 @@ proc sizer::params::drawn {result} {
     dict for {name value} [sizer::bias::counts $choices [dict get $result bias series]] {
         dict set params $name $value
     }
+    dict set params m15_gate [dict get $choices m15_gate]
     dict set params mp_l [dict get $choices mp_l]
     dict set params mp_finger_w [dict get $choices mp_finger_w]
     dict set params mp_fingers [dict get $pass fingers]

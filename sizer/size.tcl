@@ -9,12 +9,14 @@ namespace eval sizer::size {
         cc_unit_w cc_unit_l cm_unit_w cm_unit_l cc_least cc_most cm_least cm_most cm_step ratio_candidates
         stability_margin clearance_margin psr_margin
     }
+    variable nets {m15_gate {nbias vss none}}
 }
 
 # CHOICES
 # design/KIT.tcl is read in a safe interpreter, so it can only set values.
 proc sizer::size::choices {kit {path ""}} {
     variable required
+    variable nets
     sizer::kit::get $kit nfet
     if {$path eq ""} {
         set path [file join $sizer::root design $kit.tcl]
@@ -41,6 +43,11 @@ proc sizer::size::choices {kit {path ""}} {
         }
         if {![string is double -strict [dict get $choices $key]]} {
             error "choices file $path: $key is not a number: [dict get $choices $key]"
+        }
+    }
+    dict for {key allowed} $nets {
+        if {![dict exists $choices $key] || [dict get $choices $key] ni $allowed} {
+            error "choices file $path: $key must be one of [join $allowed {, }]"
         }
     }
     return $choices
@@ -405,6 +412,9 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
         M9 nfet $branch gmid_source $load      M10 nfet $branch gmid_source $load \
         M11 nfet [expr {$ib2 / 2.0}] gmid_stage2 [dict get $choices m11_series] \
         MB2 pfet $ib2 gmid_source $load]
+    if {[dict get $choices m15_gate] ne "none"} {
+        lappend plan M15 pfet [expr {$ib2 / 2.0}] gmid_stage2 1
+    }
     set shapes [dict create]
     set currents [dict create]
     foreach {name kind current key series} $plan {
@@ -852,6 +862,14 @@ proc sizer::size::headroom {resultVar kit corner choices shapes currents rows vo
         M1 [expr {$fold - $tail}] [dict get $op(M1) vdsat] \
         M7 [expr {[dict get $op(M9) vgs] - $drain10}] [dict get $op(M7) vdsat]]
 
+    # Where M15 is drawn, M11's drain sits one VSG of M15 above M15's gate. The tables
+    # hold VSB = 0, and M15's body is on vin, so this drain is read low: safe for M11
+    # and M15, not for MB2.
+    switch -- [dict get $choices m15_gate] {
+        nbias { set gate15 [dict get $result bias corners $corner nbias] }
+        vss { set gate15 0.0 }
+        default { set gate15 "" }
+    }
     set row [lindex $rows [lsearch -index 1 $rows $corner]]
     set n12 [dict get $shapes M12 parallel]
     set n13 [dict get $shapes M13 parallel]
@@ -868,12 +886,18 @@ proc sizer::size::headroom {resultVar kit corner choices shapes currents rows vo
         set m13 [device $kit $corner $choices $shapes M13 $i13]
         set x1 [dict get $m11 vgs]
         set out2 [dict get $m12 vgs]
+        set drain11 $out2
+        if {$gate15 ne ""} {
+            set m15 [device $kit $corner $choices $shapes M15 $i12]
+            set drain11 [expr {$gate15 + [dict get $m15 vgs]}]
+            lappend entries M15_${load}mA [expr {$drain11 - $out2}] [dict get $m15 vdsat]
+        }
         set gate [expr {$vin - [dict get $row vsg_$index]}]
         lappend entries \
             M5_${load}mA [expr {$fold - $x1}] [dict get $op(M5) vdsat] \
             M8_${load}mA [expr {$x1 - $drain10}] [dict get $op(M7) vdsat] \
-            M11_${load}mA $out2 [dict get $m11 vdsat] \
-            MB2_${load}mA [expr {$vin - $out2}] [dict get $op(MB2) vdsat] \
+            M11_${load}mA $drain11 [dict get $m11 vdsat] \
+            MB2_${load}mA [expr {$vin - $drain11}] [dict get $op(MB2) vdsat] \
             M13_${load}mA $gate [dict get $m13 vdsat]
     }
     lassign [headroom_verdicts $entries $m] verdicts spare

@@ -50,7 +50,8 @@ proc sizer::size::mirror_area_limit {kit} {
 # STAGE 2 AT ONE POINT
 # IB2 splits into the diode M12, which carries I13 over the mirror ratio, and M11,
 # which keeps the rest. Gain and out2 pole follow Section IV-B of the reference
-# paper, with M13's gate on out2.
+# paper, with M13's gate on out2. Where the drawing has the cascode M15 between the
+# M11 drain and out2, the drains of M11 and MB2 reach out2 through it.
 proc sizer::size::stage2 {kit corner choices shapes ib2 i12} {
     set i11 [expr {$ib2 - $i12}]
     set point [dict create ib2 $ib2 i12 $i12 i11 $i11 gain 0.0 pole 0.0 gm_id12 0.0]
@@ -63,8 +64,12 @@ proc sizer::size::stage2 {kit corner choices shapes ib2 i12} {
     set m11 [device $kit $corner $choices $shapes M11 $i11]
     set m13 [device $kit $corner $choices $shapes M13 [expr {$i12 * $ratio}]]
     set mb2 [device $kit $corner $choices $shapes MB2 $ib2]
-    lassign [sizer::eq::wideband_stage [dict get $m11 gm] [dict get $m12 gm] \
-        [expr {[dict get $m11 gds] + [dict get $mb2 gds]}] \
+    set gout [expr {[dict get $m11 gds] + [dict get $mb2 gds]}]
+    if {[dict exists $shapes M15]} {
+        set m15 [device $kit $corner $choices $shapes M15 $i12]
+        set gout [sizer::eq::cascoded $gout [dict get $m15 gm] [dict get $m15 gds]]
+    }
+    lassign [sizer::eq::wideband_stage [dict get $m11 gm] [dict get $m12 gm] $gout \
         [expr {[dict get $m12 cgg] + [dict get $m13 cgg]}]] gain pole
     dict merge $point [dict create gain $gain pole $pole]
 }

@@ -39,7 +39,7 @@ test bias-started-edges {a start-up just within 1 % passes, just past it fails, 
 } -result {1 0 0 1 0}
 
 # FIGURES
-set text "fig: unit_p = 2.5e-7\nfig: unit_n = 2.5e-7\nfig: block = 1.5e-6\nfig: vcp = 0.42\nfig: vcn = 1.02\n"
+set text "fig: unit_p = 2.5e-7\nfig: unit_n = 2.5e-7\nfig: block = 1.5e-6\nfig: vcp = 0.42\nfig: vcn = 1.02\nfig: nbias = 0.61\n"
 
 test bias-figures {a bias run's figures read} -body {
     dict get [sizer::bias::figures $text test] block
@@ -52,6 +52,10 @@ test bias-figures-zero {a bias run whose unit carries no current fails} -body {
 test bias-figures-missing {a bias run without vcn fails} -body {
     sizer::bias::figures [string map {"fig: vcn = 1.02\n" ""} $text] test
 } -returnCodes error -result {test: figure vcn missing}
+
+test bias-figures-no-nbias {a bias run without nbias fails, since the headroom of M11 reads it} -body {
+    sizer::bias::figures [string map {"fig: nbias = 0.61\n" ""} $text] test
+} -returnCodes error -result {test: figure nbias missing}
 
 # The unit current of the bias run at tt against a second simulation: the drawn
 # bias cell with an ideal 2.5 V source across an M3-sized mirror (16 units), whose

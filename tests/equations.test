@@ -66,6 +66,14 @@ test wideband-hand {gm11 30 uS into gm12 10 uS and gout 5 uS with 100 fF} -body 
     list [format %.3f $gain] [format %.4e $pole]
 } -result {2.000 2.3873e+07}
 
+test cascoded-hand {gds 0.5 uS over 5 uS below with gm 10 uS gives 0.5 x 5 / 15.5 uS} -body {
+    format %.5f [expr {[sizer::eq::cascoded 5e-6 10e-6 0.5e-6] * 1e6}]
+} -result 0.16129
+
+test cascoded-ends {a cascode over a short reads its own gds, over an open nothing} -body {
+    list [format %.4f [expr {[sizer::eq::cascoded 1e3 10e-6 0.5e-6] * 1e6}]] [sizer::eq::cascoded 0.0 10e-6 0.5e-6]
+} -result {0.5000 0.0}
+
 test pole-hand {10 uS into 1 pF} -body {
     # 1e-5 / (2 pi 1e-12) = 1.5915e6 Hz
     format %.4e [sizer::eq::pole 1e-5 1e-12]

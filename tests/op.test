@@ -24,6 +24,21 @@ test op-probe {probes name the kit's device inside its subcircuit} -body {
         [sizer::op::probe ihp xdut.xm13 sg13_lv_nmos vdss]] " "
 } -result {@m.xdut.xpass.xmp.msky130_fd_pr__pfet_01v8[vdsat] @n.xdut.xm13.nsg13_lv_nmos[vdss]}
 
+# LOAD
+# The load line in a deck of its own, a source on vout at 1.0 V, 0.2 V, 0.1 V and
+# 0 V: the current there is the whole row's current twice, then half and nothing.
+test op-load-direct {the bench load draws the row's current above 0.2 V and falls to zero at 0 V} -body {
+    set dir [scratch op_load]
+    set lines [list "* load of the operating-point deck" "vout vout 0 1.0" [sizer::op::load 2e-3] ".control" "op"]
+    foreach {name level} {top 1.0 edge 0.2 half 0.1 zero 0.0} {
+        lappend lines "alter vout dc = $level" "op" "let i$name = -i(vout)" "echo \"fig: $name = \$&i$name\""
+    }
+    lappend lines ".endc" ".end"
+    sizer::spice::prepare $dir sky130 [join $lines \n]\n
+    set figures [sizer::spice::figures [dict get [sizer::spice::run [list $dir]] $dir] {top edge half zero}]
+    lmap name {top edge half zero} {format %.3e [dict get $figures $name]}
+} -result {2.000e-03 2.000e-03 1.000e-03 0.000e+00}
+
 # PARSER
 set scalars "fig: vout = 1.5\nfig: iq = 2e-5\nfig: gate = 0.9\nfig: x1 = 0.8\nfig: out2 = 0.6\n"
 

@@ -35,6 +35,24 @@ test choices-not-a-number {a choice that is not a number fails} -body {
     sizer::size::choices sky130 [write_choices word "$text\nset choice(ib1) four\n"]
 } -returnCodes error -match glob -result {*ib1 is not a number: four}
 
+test choices-gate-net {the stage-2 cascode's gate reads as one of the nets it may take} -body {
+    list [dict get $sky130 m15_gate] [dict get [sizer::size::choices ihp] m15_gate]
+} -result {none nbias}
+
+test choices-gate-unknown {a gate net other than nbias, vss or none fails} -body {
+    set fh [open [file join $root design sky130.tcl]]
+    set text [read $fh]
+    close $fh
+    sizer::size::choices sky130 [write_choices gate "$text\nset choice(m15_gate) vcp\n"]
+} -returnCodes error -match glob -result {*m15_gate must be one of nbias, vss, none}
+
+test choices-gate-missing {a choices file without the gate net fails} -body {
+    set fh [open [file join $root design sky130.tcl]]
+    set text [read $fh]
+    close $fh
+    sizer::size::choices sky130 [write_choices nogate [regsub -line {^set choice\(m15_gate\).*$} $text {}]]
+} -returnCodes error -match glob -result {*m15_gate must be one of nbias, vss, none}
+
 test choices-no-commands {a choices file can't run commands} -body {
     sizer::size::choices sky130 [write_choices exec "exec true\n"]
 } -returnCodes error -match glob -result {choices file * does not read*}
@@ -402,6 +420,33 @@ test stage2-direct {predicted stage-2 gain and out2 pole against a direct run} -
     list [near [dict get $figures i12] 0.5e-6 0.02] [near [dict get $predicted gain] [dict get $figures gain] 0.15] \
         [near [dict get $predicted pole] [dict get $figures pole] 0.35]
 } -result {1 1 1}
+
+# The same with the cascode M15 (gate on vss) between the M11
+# drain and out2: the gain is still near gm11 / gm12, since the cascode lifts the
+# output resistance of the M11 side far above 1 / gm12.
+test stage2-cascode-direct {predicted stage-2 gain and out2 pole with the cascode against a direct run} -body {
+    set shapes [dict create M11 {kind nfet parallel 2 series 4} M12 {kind nfet parallel 1 series 1} \
+        M13 {kind nfet parallel 17 series 1} MB2 {kind pfet parallel 11 series 4} M15 {kind pfet parallel 2 series 1}]
+    set choices [dict merge $sky130 {unit_w 1.0 unit_l 1.0}]
+    set predicted [sizer::size::stage2 sky130 tt $choices $shapes 3e-6 0.5e-6]
+    set plain [sizer::size::stage2 sky130 tt $choices [dict remove $shapes M15] 3e-6 0.5e-6]
+    set dir [scratch stage2_cascode]
+    sizer::spice::prepare $dir sky130 [join [list "* stage 2 with its cascode, direct" [sizer::kit::models sky130 [sizer::limits::kit_corner sky130 tt]] ".temp 27" \
+        "vdd vdd 0 1.8" "ib vdd d 3u" "vgate gate 0 0.9" "vx1 x1 0 dc 0.5 ac 1" "v12 out2 d12 0" \
+        "x15 out2 0 d vdd [sizer::kit::instance sky130 pfet 2 1]" \
+        "x12 d12 out2 0 0 [sizer::kit::instance sky130 nfet 1 1]" \
+        "x11 d x1 0 0 [sizer::kit::instance sky130 nfet 2 4]" \
+        "x13 gate out2 0 0 [sizer::kit::instance sky130 nfet 17 1]" \
+        ".control" "dc vx1 0.2 1.0 0.5m" "meas dc bias when i(v12)=0.5u" \
+        "alter vx1 dc = \$&bias" "op" "echo \"fig: i12 = \$&i(v12)\"" "echo \"fig: d = \$&v(d)\"" \
+        "ac dec 50 100 1g" "let gain = mag(v(out2))" "let knee = gain\[0\] / 1.41421356" \
+        "set knee = \"\$&knee\"" "meas ac pole when gain=\$knee cross=1" \
+        "let flat = gain\[0\]" "echo \"fig: gain = \$&flat\"" "echo \"fig: pole = \$&pole\"" ".endc" ".end"] \n]\n
+    set figures [sizer::spice::figures [dict get [sizer::spice::run [list $dir]] $dir] {i12 d gain pole}]
+    list [near [dict get $figures i12] 0.5e-6 0.02] [near [dict get $predicted gain] [dict get $figures gain] 0.15] \
+        [near [dict get $predicted pole] [dict get $figures pole] 0.35] \
+        [expr {[dict get $predicted gain] > [dict get $plain gain]}]
+} -result {1 1 1 1}
 
 # The gate pole of the mirror run at ff_cold and 0.5 mA, against an .ac run in which
 # an ideal sink draws the found I13 from the M14 stack and injects the test current.

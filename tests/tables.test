@@ -288,12 +288,14 @@ proc drain_table {name} {
     sizer::table::load $path
 }
 
+# Six lengths on SKY130 and eight on SG13G2, whose M11 is a stack of six: 140 VGS
+# sweeps, and 36 VDS sweeps (the least length on every corner, every length at tt).
 test table-runs {VGS sweeps on every corner; VDS sweeps of the pfet at the least length on every corner and of both kinds at every length at tt, each once} -body {
     set runs [sizer::table::runs {sky130 ihp}]
     list [llength $runs] [llength [lsort -unique $runs]] \
         [llength [lsearch -all -index 4 $runs vgs]] [llength [lsearch -all -index 4 $runs vds]] \
         [lsearch -all -inline $runs {sky130 ss_cold * * vds}] [llength [lsearch -all -inline $runs {ihp tt * * vds}]]
-} -result {152 152 120 32 {{sky130 ss_cold pfet 0.15 vds}} 12}
+} -result {176 176 140 36 {{sky130 ss_cold pfet 0.15 vds}} 16}
 
 test table-runs-nokit {an unknown kit is refused} -body {
     sizer::table::runs {sky130 nokit}

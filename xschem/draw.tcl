@@ -178,6 +178,7 @@ proc ldo_cm {cell} {
 # ERROR AMPLIFIER
 # Stages 1 and 2, the cell that the guard ring of the layout surrounds.
 proc ldo_amp {cell} {
+    global param
     start $cell
     ports {vin vss vfb vref nbias pbias vcp vcn x1 out2}
 
@@ -194,9 +195,15 @@ proc ldo_amp {cell} {
     stack nfet M9 b1 a1 vss vss
     stack nfet M10 b2 a1 vss vss
 
-    # stage 2: M11 against the M12 diode on IB2
-    stack pfet MB2 out2 pbias vin vin
-    stack nfet M11 out2 x1 vss vss
+    # stage 2: M11 against the M12 diode on IB2. Where the kit draws the cascode M15,
+    # M11 keeps its VDS when out2 sits at the VGS of M12 for a few tens of nA; its
+    # gate on nbias lifts the M11 drain where the supply is low.
+    set drain [expr {$param(m15_gate) eq "none" ? "out2" : "d"}]
+    stack pfet MB2 $drain pbias vin vin
+    stack nfet M11 $drain x1 vss vss
+    if {$param(m15_gate) ne "none"} {
+        stack pfet M15 out2 $param(m15_gate) d vin
+    }
     stack nfet M12 out2 out2 vss vss
     finish $cell
     symbol $cell {vin vss vfb vref nbias pbias vcp vcn x1 out2}

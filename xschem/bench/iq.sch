@@ -33,22 +33,8 @@ C {code_shown.sym} -400 150 0 0 {name=control only_toplevel=false value=".param 
 * that no operating-point search can pull vout below ground. It falls as
 * 3 u^2 - 2 u^3 of u = vout / 0.2 V, without a kink at 0.2 V: with a straight
 * ramp no operating point of the SG13G2 loop-gain deck was found at ss_cold.
-* The operating point is reached by raising the load from zero in a hundred
-* steps: at ss_cold and 0.5 mA on SG13G2 neither gmin nor source stepping
-* finds it at the full load, while each step of the sweep does.
 .control
-let top = @vset[dc]
-let inc = top / 100
-dc vset 0 $&top $&inc
-let last = length(v(vout)) - 1
-* a sweep that stopped short prints no figure, so that the run fails
-let reached = abs(v(set)[last] - top) le 1e-6 * top
-if reached eq 0
-  let stopped = v(set)[last]
-  echo the load sweep stopped at $&stopped A of $&top A
-end
-if reached ne 0
-  let iq_ua = (-i(vvin)[last] - i(vsense)[last]) * 1e6
-  echo iq_ua = $&iq_ua
-end
+op
+let iq_ua = (-i(vvin) - i(vsense)) * 1e6
+echo iq_ua = $&iq_ua
 .endc"}

@@ -10,6 +10,11 @@ Low-Dropout Regulators Using a Voltage Subtractor Stage (Section IV), drawn on t
 | SKY130 | 1.7 V to 1.98 V | 1.5 V | 0.5 mA to 10 mA | up to 100 pF |
 | SG13G2 | 1.2 V to 1.32 V | 1.0 V | 0.5 mA to 10 mA | up to 100 pF |
 
+The arrangement is the same on both kits but for one device: on SG13G2 a PMOS cascode
+(M15) sits between the drain of the stage-2 input M11 and the M12 diode, so that M11
+stays in saturation when the diode's voltage falls to 0.1 V at 125 C. SKY130 does not
+need it and does not draw it (doc/t11_headroom.md).
+
 ## Commands
 
     make          # tables, sizes, netlists, layouts and operating points of both kits, into build/

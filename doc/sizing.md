@@ -79,8 +79,8 @@ search (sizer/stability.tcl, doc/stability_psr.md), which simulates PSR at 10 kH
   with the highest least out2 pole at 0.5 mA is kept, because M12 carries only tens of
   nA there and M13's gate loads out2. The first four such drawings, least ratio first,
   are the candidates of the compensation search: 4 (M12 7 units), 5, 6 and 7 (M12 one
-  unit) on SKY130, 6 to 9 (M12 one stack of four) on SG13G2. The search takes 7 on
-  SKY130 and 9 on SG13G2.
+  unit) on SKY130, 5 to 8 (M12 one stack of four) on SG13G2. The search takes 7 on
+  SKY130 and 8 on SG13G2.
 - The quiescent current adds I13 at +3 sigma to the stage currents at that corner's
   bias factor and the bias block's own current there.
 
@@ -88,7 +88,7 @@ PSR at 10 kHz and 10 mA is the open-loop ripple over the outer loop (gm1 over 2 
 about 32 dB with gm1 of 47.5 uS (SKY130) or 50.0 uS (SG13G2) and Cc at 20 pF) and over
 one plus the inner loop (stage 2 times M13 into the M14 diode times gmP roP). At the
 nominal bias the inner loop at 10 mA is least at ff_hot on SKY130 (5.3 at the drawn
-ratio of 7) and at ss_hot on SG13G2 (9.3).
+ratio of 7) and at ss_hot on SG13G2 (6.1).
 
 ## Results
 
@@ -96,7 +96,7 @@ ratio of 7) and at ss_hot on SG13G2 (9.3).
 |---|---|---|
 | Unit transistor | 1 um by 1 um | 1 um by 1 um |
 | Input pair | 57 units a side | 14 by 2 units a side |
-| MT, M3 and M4, MB2 | 16 x 4, 16 x 4, 12 x 4 | 16 x 4, 16 x 4, 12 x 4 |
+| MT, M3 and M4, MB2 | 16 x 4, 16 x 4, 12 x 4 | 16 x 4, 16 x 4, 14 x 4 (IB2 3.5 uA) |
 | MBR (bias block) | 16 units in series | 17 units in series |
 | Bias factor over the corners | 0.994 (ss_hot) to 1.259 (ff_cold) | 0.752 (ss_cold) to 1.231 (ff_hot) |
 | Bias block's own current | 1.48 uA to 1.88 uA | 1.14 uA to 1.87 uA |
@@ -104,46 +104,47 @@ ratio of 7) and at ss_hot on SG13G2 (9.3).
 | M14 | two of 2.80 um in series, drawn K 1,575 | two of 3.96 um in series, drawn K 1,126 |
 | Worst I13 at 10 mA | 9.59 uA at ss_cold | 10.01 uA at ss_cold |
 | Sigma of I13 at 10 mA (tt, 200 samples) | 5.6 % | 3.2 % |
-| M11, M12, M13 (units) | 2 x 4, 1 x 1, 7 x 1 | 2 x 4, 1 x 4, 9 x 4 |
-| M13:M12 ratio | 7 | 9 |
-| Least stage-2 gain at 10 mA, worst point | 0.51 (ss_cold) | 1.02 (ss_cold) |
-| Standing current of M11 there | 1.03 uA | 0.93 uA |
-| Largest sink there, against I13 at +3 sigma | 16.6 uA against 11.2 uA | 18.7 uA against 11.0 uA |
-| Least out2 pole at 0.5 mA (nominal) | 4.43 MHz at ff_cold | 1.92 MHz at ff_hot |
+| M11, M12, M13 (units) | 2 x 4, 1 x 1, 7 x 1 | 1 x 6, 1 x 4, 8 x 4 |
+| M15, the stage-2 cascode | not drawn | 1 x 1, gate on nbias |
+| M13:M12 ratio | 7 | 8 |
+| Least stage-2 gain at 10 mA, worst point | 0.51 (ss_cold) | 0.73 (ss_cold) |
+| Standing current of M11 there | 1.03 uA | 1.15 uA |
+| Largest sink there, against I13 at +3 sigma | 16.6 uA against 11.2 uA | 19.4 uA against 11.0 uA |
+| Least out2 pole at 0.5 mA (nominal) | 4.43 MHz at ff_cold | 1.43 MHz at ff_hot |
 | Least gate pole at 0.5 mA, vout held, pass cell alone (Cm adds to it, see the parameter files) | 312 kHz at ff_cold | 505 kHz at ff_hot |
-| Highest quiescent current, I13 at +3 sigma | 24.37 uA (ff_hot, 10 mA) | 25.87 uA (ff_hot, 10 mA) |
-| Stage-1 gain at tt, 0.5 mA and 10 mA | 9,602 and 9,607 | 1,470 and 1,375 |
-| DC PSR at tt, 0.5 mA and 10 mA | -124.8 dB and -100.9 dB | -110.2 dB and -83.9 dB |
+| Highest quiescent current, I13 at +3 sigma | 24.37 uA (ff_hot, 10 mA) | 26.52 uA (ff_hot, 10 mA) |
+| Stage-1 gain at tt, 0.5 mA and 10 mA | 9,602 and 9,607 | 1,517 and 1,523 |
+| DC PSR at tt, 0.5 mA and 10 mA | -124.8 dB and -100.9 dB | -109.7 dB and -81.1 dB |
 | Offset sigma (pair, loads, total) | 0.62, 1.21, 1.36 mV | 0.98, 1.04, 1.43 mV |
 | Systematic plus 3 sigma | 5.57 mV | 5.78 mV |
 | Noise of pair and loads | 19.4 uV and 24.6 uV | 10.9 uV and 18.3 uV |
-| Cc, Cm (units of 25 um by 25 um, typical MIM) | 16 units, 20.30 pF; 12 units, 15.23 pF | 26 units, 24.48 pF; 12 units, 11.30 pF |
+| Cc, Cm (units of 25 um by 25 um, typical MIM) | 16 units, 20.30 pF; 12 units, 15.23 pF | 16 units, 15.06 pF; 24 units, 22.60 pF |
 
 Stage 2 at the nominal bias and no mismatch:
 
 | Corner | SKY130 gain at 0.5 mA / 10 mA | SKY130 out2 pole at 0.5 mA | SG13G2 gain at 0.5 mA / 10 mA | SG13G2 out2 pole at 0.5 mA |
 |---|---|---|---|---|
-| tt | 16.3 / 1.05 | 6.76 MHz | 14.5 / 1.77 | 2.63 MHz |
-| ss_cold | 13.7 / 0.91 | 8.97 MHz | 14.2 / 1.74 | 3.22 MHz |
-| ss_hot | 15.7 / 0.99 | 5.98 MHz | 13.8 / 1.73 | 2.01 MHz |
-| ff_hot | 17.5 / 1.00 | 5.48 MHz | 14.5 / 1.80 | 1.92 MHz |
-| ff_cold | 30.2 / 1.64 | 4.43 MHz | 16.3 / 2.07 | 3.02 MHz |
+| tt | 16.3 / 1.05 | 6.76 MHz | 13.5 / 1.21 | 2.05 MHz |
+| ss_cold | 13.7 / 0.91 | 8.97 MHz | 12.8 / 1.19 | 2.60 MHz |
+| ss_hot | 15.7 / 0.99 | 5.98 MHz | 13.2 / 1.18 | 1.51 MHz |
+| ff_hot | 17.5 / 1.00 | 5.48 MHz | 14.1 / 1.24 | 1.43 MHz |
+| ff_cold | 30.2 / 1.64 | 4.43 MHz | 15.5 / 1.42 | 2.31 MHz |
 
 Predicted quiescent current at 10 mA (uA), with I13 at +3 sigma:
 
 | Corner | SKY130 | SG13G2 |
 |---|---|---|
-| tt | 22.21 | 23.07 |
-| ss_cold | 24.28 | 20.37 |
-| ss_hot | 22.59 | 23.10 |
-| ff_hot | 24.37 | 25.87 |
-| ff_cold | 22.22 | 21.24 |
+| tt | 22.21 | 23.57 |
+| ss_cold | 24.28 | 20.74 |
+| ss_hot | 22.59 | 23.59 |
+| ff_hot | 24.37 | 26.52 |
+| ff_cold | 22.22 | 21.73 |
 
 At the highest point (ff_hot) the SKY130 current splits as 1.70 uA for the bias block,
 9.11 uA for stage 1, 1.45 uA in M12, 1.97 uA standing in M11 and 10.14 uA in stage 3.
 
 The largest sink at the nominal bias (IB2 times the ratio) is 21 uA on SKY130 and
-27 uA on SG13G2, 2.2 and 2.7 times the ss_cold need, not the 1.3 times of the plan. It no longer bounds the ground current in dropout
+28 uA on SG13G2, 2.2 and 2.5 times the ss_cold need, not the 1.3 times of the plan. It no longer bounds the ground current in dropout
 below the lowest input of the specification. No row of the specification is judged
 there.
 
@@ -171,7 +172,7 @@ the VDS across the stack.
 
 The table below gives the predicted VDS against the schematic at tt, from `make sizes
 JOBS=4` (build/KIT/sizes.txt) and `make op JOBS=4` (the run logs build/op/KIT/tt_*),
-both on the tree committed with this section. A stack's VDS is the sum over its units.
+both on the tree of commit 5ce8c4d, before the stage-2 cascode M15 was drawn on SG13G2. A stack's VDS is the sum over its units.
 
 | Device | SKY130 0.5 mA | SKY130 10 mA | SG13G2 0.5 mA | SG13G2 10 mA |
 |---|---|---|---|---|
@@ -192,14 +193,20 @@ factor of 1.5 of tests/predict.test. On SG13G2 it is 0.66 of the schematic's at 
 loads. The M1 stack of two units and the M4 and M10 stacks of four are read as one
 device 5 um wide, the width of the tables, while the schematic draws units 1 um wide,
 and the gain of Section IV-B leaves out the body effect of the cascodes M6 and M8.
-Both cases stay listed in tests/misses.
+Both cases stay listed in tests/misses. With M15 drawn (the sizing run and `make op` of
+the tree committed with doc/t11_headroom.md), the SG13G2 stage-1 gain at tt is 1,517
+predicted against 2,358 at 0.5 mA and 1,523 against 2,351 at 10 mA.
 
 Eq. (6) takes the ripple at the MP gate from eq. (7) alone. In the schematic it also
 arrives through stages 1 and 2 and the bias block, amplified by stages 2 and 3, and at
 0.5 mA, where stage 2 gains about 15, that path sets the PSR: the prediction is 13 dB
 better than the schematic on SKY130 and 10 dB on SG13G2, and both cases stay listed. At 10 mA, where
-stage 2 gains about 1, eq. (6) now holds within the factor of 1.5 on both kits. We have
-not written that path as a term of the equation.
+stage 2 gains about 1, eq. (6) held within the factor of 1.5 on both kits at commit
+5ce8c4d. With M15 drawn, SG13G2 reads -84.9 dB at 0.5 mA against -109.7 dB predicted
+(M15's body on vin adds a path from the input to I12), and -87.5 dB at 10 mA against
+-81.1 dB, where the predicted stage-1 gain at 0.65 of the schematic's costs 3.8 dB of
+the 6.4 dB; both stay listed. We have not written the path through stages 1 and 2 as a
+term of the equation.
 
 ## Parameter files
 
@@ -252,15 +259,11 @@ misses. No limit was changed for them.
   length. The four configurations tried were loads of 2 um units in parallel (50.9 uV),
   stacks of four with gm/ID targets of 8 (26.2 uV), 6 (26.2 uV) and 10 (24.6 uV). A
   target of 12 makes M3 larger than the mismatch table's 64 um2, which the sizer refuses.
-- SG13G2, headroom at ff_hot (five checks). At 125 C the lv devices' thresholds are low.
-  The pair's VGS falls to about 0.1 V, so its source rises to 0.9 V under a folding node
-  that can't go above about 0.95 V, and the loop holds the stage-2 output at the VGS of
-  M13 for I13, about 50 mV at 0.5 mA with M12 and M13 as stacks of four. The check of M11
-  at 10 mA closes with those stacks, and doc/t11_headroom.md has the schematic runs.
-  The configurations tried were stacks of 1, 2 and 4 for the loads with gm/ID targets of
-  8 to 16, cascode targets of 12, 16 and 20, M11 stacks of 2 and 4, and pair stacks of 1,
-  2 and 4. The pair stack of two took the VDS of M1 from -0.01 V to 0.05 V, still short
-  of its 0.20 V need. The check of M8 at ss_cold and 10 mA closes now that M11 keeps a
-  standing current. The remaining levers are in the
-  schematic: a wide-swing bias for the NMOS mirror, a standing current in M12, and a
-  stage-2 output that does not rest on one diode.
+- SG13G2, headroom at ff_hot (four checks). At 125 C the lv devices' thresholds are
+  low. The pair's VGS falls to about 0.1 V, so its source rises under a folding node that
+  can't go above about 0.95 V (M1), and the low-voltage cascode mirror of stage 1 needs
+  more than the VGS of M9 (M7). The checks of M8 at 10 mA and of M11 at 0.5 mA fail by
+  the tables alone: they read the M11 drain one VSG of M15 at VSB = 0 over nbias, and x1
+  as the VGS of M11, each against VDSsat plus the 50 mV margin. The schematic holds M8 and
+  M11 in saturation, and M1, M2 and M7 out by 19 mV and 84 mV; doc/t11_headroom.md has
+  the operating point of every corner and the attempts.

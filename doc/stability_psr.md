@@ -166,156 +166,154 @@ PSR with the MIM high and I13 at +3 sigma, 10 mA, 100 pF: tt -46.4 dB at 10 kHz,
 
 From the compensation search written by bin/size_ldo --kit ihp.
 
-Drawn: M13:M12 9, Cm 12 units and Cc 26 units of 25 um by 25 um (23750 um2 of MIM).
+Drawn: M13:M12 8, Cm 24 units and Cc 16 units of 25 um by 25 um (25000 um2 of MIM).
 
 ### At the drawn point
 
 | Corner | Load (mA) | Cload (pF) | Margin around MP (deg) | Its crossover (MHz) | Margin at the M13 drain (deg) | Its crossover (MHz) | Lesser margin (deg) | Clearance (deg) | Ringing ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5 | 100 | 100.2 | 15 | 31.1 | 1.62 | 31.1 | 12.6 | 0.1270 |
-| tt | 0.5 | 10 | 99.9 | 125 | 35.5 | 1.63 | 35.5 | 12.8 | 0.0912 |
-| ss_cold | 0.5 | 100 | 100.1 | 19.3 | 27.9 | 1.92 | 27.9 | 14.6 | 0.1686 |
-| ss_cold | 0.5 | 10 | 99.7 | 161 | 32.0 | 1.94 | 32.0 | 14.8 | 0.1337 |
-| ss_hot | 0.5 | 100 | 100.2 | 12.4 | 51.8 | 0.462 | 51.8 | 16.5 | 0.0216 |
-| ss_hot | 0.5 | 10 | 99.9 | 103 | 53.5 | 0.464 | 53.5 | 16.7 | 0.0230 |
-| ff_hot | 0.5 | 100 | 100.6 | 11.4 | 22.1 | 0.123 | 22.1 | 15.0 | 0.2630 |
-| ff_hot | 0.5 | 10 | 100.4 | 94.7 | 22.6 | 0.124 | 22.6 | 15.2 | 0.2572 |
-| ff_cold | 0.5 | 100 | 99.7 | 17.5 | 22.7 | 2.01 | 22.7 | 9.3 | 0.2281 |
-| ff_cold | 0.5 | 10 | 99.5 | 147 | 27.4 | 2.03 | 27.4 | 9.5 | 0.1643 |
-| tt | 1 | 100 | 100.8 | 27.4 | 33.7 | 2.03 | 33.7 | 19.9 | not run |
-| tt | 1 | 10 | 100.2 | 229 | 36.7 | 2.04 | 36.7 | 20.1 | not run |
-| tt | 3 | 100 | 102.2 | 65.1 | 45.3 | 2.43 | 45.3 | 37.4 | not run |
-| tt | 3 | 10 | 101.2 | 538 | 46.7 | 2.44 | 46.7 | 37.7 | not run |
-| tt | 10 | 100 | 105.5 | 144 | 63.9 | 2.24 | 63.9 | 63.9 | not run |
-| tt | 10 | 10 | 104.1 | 1.18e+03 | 64.5 | 2.25 | 64.5 | 64.5 | not run |
-| ss_cold | 1 | 100 | 100.8 | 34.6 | 35.4 | 2.24 | 35.4 | 23.1 | not run |
-| ss_cold | 1 | 10 | 100.1 | 287 | 38.0 | 2.25 | 38.0 | 23.3 | not run |
-| ss_cold | 3 | 100 | 102.2 | 77.7 | 49.5 | 2.54 | 49.5 | 41.9 | not run |
-| ss_cold | 3 | 10 | 101.2 | 640 | 50.7 | 2.55 | 50.7 | 42.1 | not run |
-| ss_cold | 10 | 100 | 105.1 | 163 | 68.9 | 2.03 | 68.9 | 68.9 | not run |
-| ss_cold | 10 | 10 | 103.7 | 1.33e+03 | 69.4 | 2.04 | 69.4 | 69.4 | not run |
-| ss_hot | 1 | 100 | 100.9 | 23 | 53.9 | 1.05 | 53.9 | 23.5 | not run |
-| ss_hot | 1 | 10 | 100.3 | 191 | 55.7 | 1.05 | 55.7 | 23.7 | not run |
-| ss_hot | 3 | 100 | 102.4 | 55.6 | 48.8 | 1.78 | 48.8 | 41.9 | not run |
-| ss_hot | 3 | 10 | 101.5 | 458 | 50.0 | 1.79 | 50.0 | 42.1 | not run |
-| ss_hot | 10 | 100 | 106.6 | 124 | 67.3 | 1.61 | 67.3 | 67.3 | not run |
-| ss_hot | 10 | 10 | 105.3 | 1.02e+03 | 67.8 | 1.62 | 67.8 | 67.8 | not run |
-| ff_hot | 1 | 100 | 101.2 | 21.4 | 39.2 | 0.264 | 39.2 | 21.9 | not run |
-| ff_hot | 1 | 10 | 100.7 | 178 | 39.9 | 0.265 | 39.9 | 22.1 | not run |
-| ff_hot | 3 | 100 | 102.6 | 53.4 | 62.3 | 1.06 | 62.3 | 38.4 | not run |
-| ff_hot | 3 | 10 | 101.8 | 442 | 63.1 | 1.06 | 63.1 | 38.6 | not run |
-| ff_hot | 10 | 100 | 106.3 | 125 | 61.2 | 2.01 | 61.2 | 61.2 | not run |
-| ff_hot | 10 | 10 | 105.1 | 1.03e+03 | 61.7 | 2.02 | 61.7 | 61.7 | not run |
-| ff_cold | 1 | 100 | 100.2 | 32.3 | 28.7 | 2.43 | 28.7 | 15.5 | not run |
-| ff_cold | 1 | 10 | 99.7 | 270 | 31.7 | 2.45 | 31.7 | 15.6 | not run |
-| ff_cold | 3 | 100 | 101.0 | 76.4 | 40.4 | 2.97 | 40.4 | 29.3 | not run |
-| ff_cold | 3 | 10 | 100.1 | 634 | 41.9 | 2.99 | 41.9 | 29.4 | not run |
-| ff_cold | 10 | 100 | 102.3 | 171 | 57.4 | 3.01 | 57.4 | 51.4 | not run |
-| ff_cold | 10 | 10 | 101.0 | 1.4e+03 | 58.0 | 3.02 | 58.0 | 51.6 | not run |
+| tt | 0.5 | 100 | 96.4 | 16.8 | 17.6 | 0.915 | 17.6 | 4.5 | 0.2932 |
+| tt | 0.5 | 10 | 96.3 | 140 | 20.1 | 0.917 | 20.1 | 4.7 | 0.2476 |
+| ss_cold | 0.5 | 100 | 96.4 | 21.8 | 24.6 | 0.992 | 24.6 | 6.5 | 0.1636 |
+| ss_cold | 0.5 | 10 | 96.2 | 180 | 26.7 | 0.995 | 26.7 | 6.6 | 0.1481 |
+| ss_hot | 0.5 | 100 | 96.6 | 13.9 | 19.3 | 0.673 | 19.3 | 5.5 | 0.2562 |
+| ss_hot | 0.5 | 10 | 96.5 | 115 | 21.4 | 0.675 | 21.4 | 5.7 | 0.2243 |
+| ff_hot | 0.5 | 100 | 96.8 | 12.8 | 12.0 | 0.675 | 12.0 | 3.7 | 0.4504 |
+| ff_hot | 0.5 | 10 | 96.8 | 106 | 14.3 | 0.677 | 14.3 | 3.9 | 0.3876 |
+| ff_cold | 0.5 | 100 | 96.0 | 19.8 | 12.2 | 1.12 | 12.2 | 2.7 | 0.4447 |
+| ff_cold | 0.5 | 10 | 95.9 | 165 | 14.8 | 1.12 | 14.8 | 2.9 | 0.3821 |
+| tt | 1 | 100 | 97.0 | 31 | 30.2 | 1.02 | 30.2 | 9.8 | not run |
+| tt | 1 | 10 | 96.6 | 256 | 31.7 | 1.02 | 31.7 | 9.9 | not run |
+| tt | 3 | 100 | 98.1 | 74.1 | 44.3 | 1.07 | 44.3 | 21.0 | not run |
+| tt | 3 | 10 | 97.3 | 607 | 45.0 | 1.07 | 45.0 | 21.1 | not run |
+| tt | 10 | 100 | 100.8 | 166 | 54.3 | 0.918 | 54.3 | 41.2 | not run |
+| tt | 10 | 10 | 99.6 | 1.35e+03 | 54.6 | 0.92 | 54.6 | 41.3 | not run |
+| ss_cold | 1 | 100 | failed | | | | | | | |
+| ss_cold | 1 | 10 | failed | | | | | | | |
+| ss_cold | 3 | 100 | 98.2 | 88.4 | 47.9 | 1.08 | 47.9 | 23.9 | not run |
+| ss_cold | 3 | 10 | 97.3 | 723 | 48.4 | 1.08 | 48.4 | 24.0 | not run |
+| ss_cold | 10 | 100 | 100.6 | 188 | 55.6 | 0.845 | 55.6 | 44.0 | not run |
+| ss_cold | 10 | 10 | 99.3 | 1.52e+03 | 55.8 | 0.847 | 55.8 | 44.1 | not run |
+| ss_hot | 1 | 100 | 97.1 | 25.8 | 31.8 | 0.756 | 31.8 | 11.2 | not run |
+| ss_hot | 1 | 10 | 96.8 | 213 | 33.1 | 0.758 | 33.1 | 11.3 | not run |
+| ss_hot | 3 | 100 | 98.4 | 62.9 | 45.6 | 0.79 | 45.6 | 23.7 | not run |
+| ss_hot | 3 | 10 | 97.7 | 515 | 46.2 | 0.792 | 46.2 | 23.8 | not run |
+| ss_hot | 10 | 100 | 101.9 | 143 | 56.5 | 0.661 | 56.5 | 47.2 | not run |
+| ss_hot | 10 | 10 | 100.8 | 1.16e+03 | 56.8 | 0.662 | 56.8 | 47.4 | not run |
+| ff_hot | 1 | 100 | 97.3 | 24.1 | 25.1 | 0.825 | 25.1 | 8.9 | not run |
+| ff_hot | 1 | 10 | 97.1 | 200 | 26.7 | 0.827 | 26.7 | 9.0 | not run |
+| ff_hot | 3 | 100 | 98.5 | 60.7 | 40.9 | 0.922 | 40.9 | 20.1 | not run |
+| ff_hot | 3 | 10 | 97.9 | 499 | 41.6 | 0.924 | 41.6 | 20.2 | not run |
+| ff_hot | 10 | 100 | 101.6 | 145 | 53.2 | 0.834 | 53.2 | 41.4 | not run |
+| ff_hot | 10 | 10 | 100.5 | 1.18e+03 | 53.5 | 0.836 | 53.5 | 41.6 | not run |
+| ff_cold | 1 | 100 | 96.4 | 36.5 | 25.3 | 1.26 | 25.3 | 7.2 | not run |
+| ff_cold | 1 | 10 | 96.0 | 303 | 26.9 | 1.27 | 26.9 | 7.3 | not run |
+| ff_cold | 3 | 100 | 97.1 | 87.1 | 40.7 | 1.37 | 40.7 | 16.0 | not run |
+| ff_cold | 3 | 10 | 96.3 | 716 | 41.4 | 1.37 | 41.4 | 16.1 | not run |
+| ff_cold | 10 | 100 | 98.1 | 196 | 51.0 | 1.25 | 51.0 | 30.1 | not run |
+| ff_cold | 10 | 10 | 96.9 | 1.6e+03 | 51.3 | 1.25 | 51.3 | 30.2 | not run |
 
-PSR with the MIM high and I13 at +3 sigma, 10 mA, 100 pF: tt -46.4 dB at 10 kHz, -26.8 dB at 100 kHz; ss_cold -44.5 dB at 10 kHz, -24.7 dB at 100 kHz; ss_hot -41.2 dB at 10 kHz, -22.0 dB at 100 kHz; ff_hot -45.4 dB at 10 kHz, -26.1 dB at 100 kHz; ff_cold -53.8 dB at 10 kHz, -33.1 dB at 100 kHz.
+PSR with the MIM high and I13 at +3 sigma, 10 mA, 100 pF: tt -46.3 dB at 10 kHz, -25.2 dB at 100 kHz; ss_cold -44.4 dB at 10 kHz, -23.2 dB at 100 kHz; ss_hot -41.0 dB at 10 kHz, -19.9 dB at 100 kHz; ff_hot -45.6 dB at 10 kHz, -24.1 dB at 100 kHz; ff_cold -53.8 dB at 10 kHz, -31.2 dB at 100 kHz.
 
 ### Every candidate
 
 | M13:M12 | Cm units | Cc units | Runs | Least phase margin (deg) | Least clearance (deg) | Worst PSR at 10 kHz, 10 mA (dB) | Load steps at the light load |
 |---|---|---|---|---|---|---|---|
-| 6 | 4 | 32 | 5 | none | none | -34.6 (ss_hot) |  |
-| 6 | 4 | 4 | 5 | none | none | -48.2 (ff_hot) |  |
-| 6 | 4 | 18 | 5 | none | none | -39.5 (ss_hot) |  |
-| 6 | 4 | 11 | 5 | none | none | -43.5 (ss_hot) |  |
-| 6 | 4 | 14 | 20 | 13.2 (ff_cold 0.5e-3 A 100e-12 F), 2 runs failed | 10.9 (ff_cold 0.5e-3 A 100e-12 F) | -41.6 (ss_hot) |  |
-| 6 | 4 | 16 | 5 | none | none | -40.4 (ss_hot) |  |
-| 6 | 4 | 15 | 5 | none | none | -41.0 (ss_hot) |  |
-| 6 | 8 | 14 | 15 | 21.2 (ff_hot 0.5e-3 A 100e-12 F), 2 runs failed | 8.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.6 (ss_hot) |  |
-| 6 | 12 | 14 | 15 | 17.9 (ff_hot 0.5e-3 A 100e-12 F) | 6.5 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
-| 6 | 16 | 14 | 15 | 15.8 (ff_hot 0.5e-3 A 100e-12 F), 1 runs failed | 5.6 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
-| 6 | 20 | 14 | 15 | 14.3 (ff_hot 0.5e-3 A 100e-12 F), 2 runs failed | 4.9 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
-| 6 | 24 | 14 | 15 | 13.2 (ff_hot 0.5e-3 A 100e-12 F), 2 runs failed | 4.4 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
-| 7 | 4 | 32 | 5 | none | none | -36.7 (ss_hot) |  |
-| 7 | 4 | 4 | 5 | none | none | -51.5 (ff_hot) |  |
-| 7 | 4 | 18 | 5 | none | none | -41.6 (ss_hot) |  |
-| 7 | 4 | 25 | 5 | none | none | -38.8 (ss_hot) |  |
-| 7 | 4 | 21 | 5 | none | none | -40.3 (ss_hot) |  |
-| 7 | 4 | 19 | 20 | 11.6 (ff_cold 0.5e-3 A 100e-12 F), 2 runs failed | 11.6 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
-| 7 | 4 | 20 | 5 | none | none | -40.7 (ss_hot) |  |
-| 7 | 8 | 19 | 15 | 21.8 (ff_cold 0.5e-3 A 100e-12 F), 2 runs failed | 9.7 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
-| 7 | 12 | 19 | 15 | 20.3 (ff_hot 0.5e-3 A 100e-12 F) | 7.9 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
-| 7 | 16 | 19 | 15 | 17.9 (ff_hot 0.5e-3 A 100e-12 F), 2 runs failed | 6.8 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
-| 7 | 20 | 19 | 15 | 16.2 (ff_hot 0.5e-3 A 100e-12 F), 2 runs failed | 6.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
-| 7 | 24 | 19 | 15 | 14.9 (ff_hot 0.5e-3 A 100e-12 F), 2 runs failed | 5.4 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
-| 8 | 4 | 32 | 5 | none | none | -38.2 (ss_hot) |  |
-| 8 | 4 | 4 | 5 | none | none | -53.9 (ff_hot) |  |
-| 8 | 4 | 18 | 5 | none | none | -43.2 (ss_hot) |  |
-| 8 | 4 | 25 | 5 | none | none | -40.3 (ss_hot) |  |
-| 8 | 4 | 21 | 5 | none | none | -41.8 (ss_hot) |  |
-| 8 | 4 | 23 | 20 | 9.2 (ff_cold 0.5e-3 A 100e-12 F) | 9.2 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
-| 8 | 4 | 24 | 5 | none | none | -40.7 (ss_hot) |  |
-| 8 | 8 | 23 | 15 | 19.5 (ff_cold 0.5e-3 A 100e-12 F) | 10.8 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
-| 8 | 12 | 23 | 15 | 21.5 (ff_hot 0.5e-3 A 100e-12 F) | 8.8 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
-| 8 | 16 | 23 | 15 | 19.0 (ff_hot 0.5e-3 A 100e-12 F) | 7.6 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
-| 8 | 20 | 23 | 15 | 17.2 (ff_hot 0.5e-3 A 100e-12 F) | 6.7 (ff_cold 0.5e-3 A 100e-12 F) | -41.0 (ss_hot) |  |
-| 8 | 24 | 23 | 15 | 15.8 (ff_hot 0.5e-3 A 100e-12 F) | 6.1 (ff_cold 0.5e-3 A 100e-12 F) | -41.0 (ss_hot) |  |
-| 9 | 4 | 32 | 5 | none | none | -39.4 (ss_hot) |  |
-| 9 | 4 | 4 | 5 | none | none | -55.7 (ff_hot) |  |
-| 9 | 4 | 18 | 5 | none | none | -44.3 (ss_hot) |  |
-| 9 | 4 | 25 | 5 | none | none | -41.5 (ss_hot) |  |
-| 9 | 4 | 28 | 5 | none | none | -40.5 (ss_hot) |  |
-| 9 | 4 | 26 | 20 | 6.9 (ff_cold 0.5e-3 A 100e-12 F) | 6.9 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
-| 9 | 4 | 27 | 5 | none | none | -40.8 (ss_hot) |  |
-| 9 | 8 | 26 | 15 | 17.0 (ff_cold 0.5e-3 A 100e-12 F) | 11.4 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
-| 9 | 12 | 26 | 55 | 22.1 (ff_hot 0.5e-3 A 100e-12 F) | 9.3 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) | greatest, 0.2630 |
-| 9 | 16 | 26 | 15 | 19.5 (ff_hot 0.5e-3 A 100e-12 F) | 8.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
-| 9 | 20 | 26 | 15 | 17.6 (ff_hot 0.5e-3 A 100e-12 F) | 7.1 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
-| 9 | 24 | 26 | 15 | 16.2 (ff_hot 0.5e-3 A 100e-12 F) | 6.5 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
-| 9 | 12 | 25 | 10 |  |  |  | greatest, 0.2692 |
+| 5 | 4 | 32 | 5 | none | none | -28.9 (ss_cold) |  |
+| 5 | 4 | 4 | 5 | none | none | -46.8 (ss_cold) |  |
+| 5 | 4 | 18 | 5 | none | none | -33.8 (ss_cold) |  |
+| 5 | 4 | 11 | 5 | none | none | -38.1 (ss_cold) |  |
+| 5 | 4 | 7 | 20 | -2.3 (ff_cold 0.5e-3 A 100e-12 F) | 0.0 (ff_hot 0.5e-3 A 100e-12 F) | -42.0 (ss_cold) |  |
+| 5 | 4 | 9 | 5 | none | none | -39.8 (ss_cold) |  |
+| 5 | 4 | 8 | 5 | none | none | -40.9 (ss_cold) |  |
+| 5 | 8 | 7 | 15 | 3.0 (ff_hot 0.5e-3 A 100e-12 F) | 3.0 (ff_hot 0.5e-3 A 100e-12 F) | -42.0 (ss_cold) |  |
+| 5 | 12 | 7 | 15 | 4.3 (ff_hot 0.5e-3 A 100e-12 F) | 2.5 (ff_cold 0.5e-3 A 100e-12 F) | -42.0 (ss_cold) |  |
+| 5 | 16 | 7 | 15 | 4.7 (ff_hot 0.5e-3 A 100e-12 F) | 2.0 (ff_cold 0.5e-3 A 100e-12 F) | -42.0 (ss_cold) |  |
+| 5 | 20 | 7 | 15 | 4.8 (ff_hot 0.5e-3 A 100e-12 F) | 1.7 (ff_cold 0.5e-3 A 100e-12 F) | -42.0 (ss_cold) |  |
+| 5 | 24 | 7 | 15 | 4.7 (ff_hot 0.5e-3 A 100e-12 F) | 1.4 (ff_cold 0.5e-3 A 100e-12 F) | -42.0 (ss_cold) |  |
+| 6 | 4 | 32 | 5 | none | none | -32.0 (ss_hot) |  |
+| 6 | 4 | 4 | 5 | none | none | -49.9 (ss_hot) |  |
+| 6 | 4 | 18 | 5 | none | none | -37.0 (ss_hot) |  |
+| 6 | 4 | 11 | 20 | 0.6 (ff_cold 0.5e-3 A 100e-12 F) | 0.6 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
+| 6 | 4 | 14 | 5 | none | none | -39.1 (ss_hot) |  |
+| 6 | 4 | 12 | 5 | none | none | -40.5 (ss_hot) |  |
+| 6 | 8 | 11 | 15 | 8.1 (ff_cold 0.5e-3 A 100e-12 F) | 5.2 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
+| 6 | 12 | 11 | 15 | 11.0 (ff_hot 0.5e-3 A 100e-12 F) | 4.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
+| 6 | 16 | 11 | 15 | 11.7 (ff_hot 0.5e-3 A 100e-12 F) | 3.3 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
+| 6 | 20 | 11 | 15 | 11.9 (ff_hot 0.5e-3 A 100e-12 F) | 2.8 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
+| 6 | 24 | 11 | 15 | 11.8 (ff_hot 0.5e-3 A 100e-12 F) | 2.4 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
+| 7 | 4 | 32 | 5 | none | none | -33.8 (ss_hot) |  |
+| 7 | 4 | 4 | 5 | none | none | -51.7 (ss_hot) |  |
+| 7 | 4 | 18 | 5 | none | none | -38.7 (ss_hot) |  |
+| 7 | 4 | 11 | 5 | none | none | -43.0 (ss_hot) |  |
+| 7 | 4 | 14 | 5 | none | none | -40.9 (ss_hot) |  |
+| 7 | 4 | 12 | 5 | none | none | -42.2 (ss_hot) |  |
+| 7 | 4 | 13 | 20 | -2.9 (ff_cold 0.5e-3 A 100e-12 F) | 0.0 (ff_hot 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
+| 7 | 8 | 13 | 15 | 5.0 (ff_cold 0.5e-3 A 100e-12 F) | 5.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
+| 7 | 12 | 13 | 15 | 8.6 (ff_cold 0.5e-3 A 100e-12 F) | 4.2 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
+| 7 | 16 | 13 | 15 | 10.4 (ff_hot 0.5e-3 A 100e-12 F) | 3.4 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
+| 7 | 20 | 13 | 15 | 11.0 (ff_hot 0.5e-3 A 100e-12 F) | 2.8 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
+| 7 | 24 | 13 | 15 | 11.2 (ff_hot 0.5e-3 A 100e-12 F) | 2.4 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
+| 8 | 4 | 32 | 5 | none | none | -35.1 (ss_hot) |  |
+| 8 | 4 | 4 | 5 | none | none | -53.0 (ss_hot) |  |
+| 8 | 4 | 18 | 5 | none | none | -40.0 (ss_hot) |  |
+| 8 | 4 | 11 | 5 | none | none | -44.3 (ss_hot) |  |
+| 8 | 4 | 14 | 5 | none | none | -42.2 (ss_hot) |  |
+| 8 | 4 | 16 | 20 | -4.7 (ff_cold 0.5e-3 A 100e-12 F) | 0.0 (ff_hot 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
+| 8 | 4 | 17 | 5 | none | none | -40.5 (ss_hot) |  |
+| 8 | 8 | 16 | 15 | 3.4 (ff_cold 0.5e-3 A 100e-12 F) | 3.4 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
+| 8 | 12 | 16 | 15 | 7.5 (ff_cold 0.5e-3 A 100e-12 F) | 4.7 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
+| 8 | 16 | 16 | 15 | 9.9 (ff_cold 0.5e-3 A 100e-12 F) | 3.8 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
+| 8 | 20 | 16 | 15 | 11.3 (ff_cold 0.5e-3 A 100e-12 F) | 3.2 (ff_cold 0.5e-3 A 100e-12 F) | -41.0 (ss_hot) |  |
+| 8 | 24 | 16 | 55 | 12.0 (ff_hot 0.5e-3 A 100e-12 F), 2 runs failed | 2.7 (ff_cold 0.5e-3 A 100e-12 F) | -41.0 (ss_hot) | greatest, 0.4504 |
+| 8 | 24 | 15 | 10 |  |  |  | greatest, 0.5148 |
 
-  ratio 6, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -34.6 dB (ss_hot)
-  ratio 6, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -48.2 dB (ff_hot)
-  ratio 6, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -39.5 dB (ss_hot)
-  ratio 6, Cm  4, Cc 11 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -43.5 dB (ss_hot)
-  ratio 6, Cm  4, Cc 14 units: 20 runs, least phase margin 13.2 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 10.9 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.6 dB (ss_hot), failed at 2 runs
-  ratio 6, Cm  4, Cc 16 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.4 dB (ss_hot)
-  ratio 6, Cm  4, Cc 15 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -41.0 dB (ss_hot)
-  ratio 6, Cm  8, Cc 14 units: 15 runs, least phase margin 21.2 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 8.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.6 dB (ss_hot), failed at 2 runs
-  ratio 6, Cm 12, Cc 14 units: 15 runs, least phase margin 17.9 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 6.5 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
-  ratio 6, Cm 16, Cc 14 units: 15 runs, least phase margin 15.8 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 5.6 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot), failed at 1 runs
-  ratio 6, Cm 20, Cc 14 units: 15 runs, least phase margin 14.3 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 4.9 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot), failed at 2 runs
-  ratio 6, Cm 24, Cc 14 units: 15 runs, least phase margin 13.2 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 4.4 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot), failed at 2 runs
-  ratio 7, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -36.7 dB (ss_hot)
-  ratio 7, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -51.5 dB (ff_hot)
-  ratio 7, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -41.6 dB (ss_hot)
-  ratio 7, Cm  4, Cc 25 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -38.8 dB (ss_hot)
-  ratio 7, Cm  4, Cc 21 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.3 dB (ss_hot)
-  ratio 7, Cm  4, Cc 19 units: 20 runs, least phase margin 11.6 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 11.6 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot), failed at 2 runs
-  ratio 7, Cm  4, Cc 20 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.7 dB (ss_hot)
-  ratio 7, Cm  8, Cc 19 units: 15 runs, least phase margin 21.8 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 9.7 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot), failed at 2 runs
-  ratio 7, Cm 12, Cc 19 units: 15 runs, least phase margin 20.3 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 7.9 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
-  ratio 7, Cm 16, Cc 19 units: 15 runs, least phase margin 17.9 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 6.8 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot), failed at 2 runs
-  ratio 7, Cm 20, Cc 19 units: 15 runs, least phase margin 16.2 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 6.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot), failed at 2 runs
-  ratio 7, Cm 24, Cc 19 units: 15 runs, least phase margin 14.9 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 5.4 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot), failed at 2 runs
-  ratio 8, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -38.2 dB (ss_hot)
-  ratio 8, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -53.9 dB (ff_hot)
-  ratio 8, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -43.2 dB (ss_hot)
-  ratio 8, Cm  4, Cc 25 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.3 dB (ss_hot)
-  ratio 8, Cm  4, Cc 21 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -41.8 dB (ss_hot)
-  ratio 8, Cm  4, Cc 23 units: 20 runs, least phase margin 9.2 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 9.2 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
-  ratio 8, Cm  4, Cc 24 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.7 dB (ss_hot)
-  ratio 8, Cm  8, Cc 23 units: 15 runs, least phase margin 19.5 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 10.8 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
-  ratio 8, Cm 12, Cc 23 units: 15 runs, least phase margin 21.5 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 8.8 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
-  ratio 8, Cm 16, Cc 23 units: 15 runs, least phase margin 19.0 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 7.6 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
-  ratio 8, Cm 20, Cc 23 units: 15 runs, least phase margin 17.2 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 6.7 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.0 dB (ss_hot)
-  ratio 8, Cm 24, Cc 23 units: 15 runs, least phase margin 15.8 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 6.1 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.0 dB (ss_hot)
-  ratio 9, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -39.4 dB (ss_hot)
-  ratio 9, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -55.7 dB (ff_hot)
-  ratio 9, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -44.3 dB (ss_hot)
-  ratio 9, Cm  4, Cc 25 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -41.5 dB (ss_hot)
-  ratio 9, Cm  4, Cc 28 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.5 dB (ss_hot)
-  ratio 9, Cm  4, Cc 26 units: 20 runs, least phase margin 6.9 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 6.9 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
-  ratio 9, Cm  4, Cc 27 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.8 dB (ss_hot)
-  ratio 9, Cm  8, Cc 26 units: 15 runs, least phase margin 17.0 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 11.4 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
-  ratio 9, Cm 12, Cc 26 units: 45 runs, least phase margin 22.1 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 9.3 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
-  ratio 9, Cm 16, Cc 26 units: 15 runs, least phase margin 19.5 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 8.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
-  ratio 9, Cm 20, Cc 26 units: 15 runs, least phase margin 17.6 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 7.1 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
-  ratio 9, Cm 24, Cc 26 units: 15 runs, least phase margin 16.2 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 6.5 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
-  ratio 9, Cm 12, Cc 25 units: load steps at 10 points, greatest settled ratio 0.2692 (ff_hot 100e-12 F)
-  ratio 9, Cm 12, Cc 26 units: load steps at 10 points, greatest settled ratio 0.2630 (ff_hot 100e-12 F)
+  ratio 5, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -28.9 dB (ss_cold)
+  ratio 5, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -46.8 dB (ss_cold)
+  ratio 5, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -33.8 dB (ss_cold)
+  ratio 5, Cm  4, Cc 11 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -38.1 dB (ss_cold)
+  ratio 5, Cm  4, Cc  7 units: 20 runs, least phase margin -2.3 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 0.0 deg (ff_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -42.0 dB (ss_cold)
+  ratio 5, Cm  4, Cc  9 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -39.8 dB (ss_cold)
+  ratio 5, Cm  4, Cc  8 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.9 dB (ss_cold)
+  ratio 5, Cm  8, Cc  7 units: 15 runs, least phase margin 3.0 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 3.0 deg (ff_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -42.0 dB (ss_cold)
+  ratio 5, Cm 12, Cc  7 units: 15 runs, least phase margin 4.3 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 2.5 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -42.0 dB (ss_cold)
+  ratio 5, Cm 16, Cc  7 units: 15 runs, least phase margin 4.7 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 2.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -42.0 dB (ss_cold)
+  ratio 5, Cm 20, Cc  7 units: 15 runs, least phase margin 4.8 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 1.7 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -42.0 dB (ss_cold)
+  ratio 5, Cm 24, Cc  7 units: 15 runs, least phase margin 4.7 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 1.4 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -42.0 dB (ss_cold)
+  ratio 6, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -32.0 dB (ss_hot)
+  ratio 6, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -49.9 dB (ss_hot)
+  ratio 6, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -37.0 dB (ss_hot)
+  ratio 6, Cm  4, Cc 11 units: 20 runs, least phase margin 0.6 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 0.6 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
+  ratio 6, Cm  4, Cc 14 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -39.1 dB (ss_hot)
+  ratio 6, Cm  4, Cc 12 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.5 dB (ss_hot)
+  ratio 6, Cm  8, Cc 11 units: 15 runs, least phase margin 8.1 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 5.2 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
+  ratio 6, Cm 12, Cc 11 units: 15 runs, least phase margin 11.0 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 4.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
+  ratio 6, Cm 16, Cc 11 units: 15 runs, least phase margin 11.7 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 3.3 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
+  ratio 6, Cm 20, Cc 11 units: 15 runs, least phase margin 11.9 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 2.8 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
+  ratio 6, Cm 24, Cc 11 units: 15 runs, least phase margin 11.8 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 2.4 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
+  ratio 7, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -33.8 dB (ss_hot)
+  ratio 7, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -51.7 dB (ss_hot)
+  ratio 7, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -38.7 dB (ss_hot)
+  ratio 7, Cm  4, Cc 11 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -43.0 dB (ss_hot)
+  ratio 7, Cm  4, Cc 14 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.9 dB (ss_hot)
+  ratio 7, Cm  4, Cc 12 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -42.2 dB (ss_hot)
+  ratio 7, Cm  4, Cc 13 units: 20 runs, least phase margin -2.9 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 0.0 deg (ff_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
+  ratio 7, Cm  8, Cc 13 units: 15 runs, least phase margin 5.0 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 5.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
+  ratio 7, Cm 12, Cc 13 units: 15 runs, least phase margin 8.6 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 4.2 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
+  ratio 7, Cm 16, Cc 13 units: 15 runs, least phase margin 10.4 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 3.4 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
+  ratio 7, Cm 20, Cc 13 units: 15 runs, least phase margin 11.0 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 2.8 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
+  ratio 7, Cm 24, Cc 13 units: 15 runs, least phase margin 11.2 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 2.4 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
+  ratio 8, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -35.1 dB (ss_hot)
+  ratio 8, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -53.0 dB (ss_hot)
+  ratio 8, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.0 dB (ss_hot)
+  ratio 8, Cm  4, Cc 11 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -44.3 dB (ss_hot)
+  ratio 8, Cm  4, Cc 14 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -42.2 dB (ss_hot)
+  ratio 8, Cm  4, Cc 16 units: 20 runs, least phase margin -4.7 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 0.0 deg (ff_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
+  ratio 8, Cm  4, Cc 17 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.5 dB (ss_hot)
+  ratio 8, Cm  8, Cc 16 units: 15 runs, least phase margin 3.4 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 3.4 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
+  ratio 8, Cm 12, Cc 16 units: 15 runs, least phase margin 7.5 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 4.7 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
+  ratio 8, Cm 16, Cc 16 units: 15 runs, least phase margin 9.9 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 3.8 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
+  ratio 8, Cm 20, Cc 16 units: 15 runs, least phase margin 11.3 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 3.2 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.0 dB (ss_hot)
+  ratio 8, Cm 24, Cc 16 units: 45 runs, least phase margin 12.0 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 2.7 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.0 dB (ss_hot), failed at 2 runs
+  ratio 8, Cm 24, Cc 15 units: load steps at 10 points, greatest settled ratio 0.5148 (ff_cold 100e-12 F)
+  ratio 8, Cm 24, Cc 16 units: load steps at 10 points, greatest settled ratio 0.4504 (ff_hot 100e-12 F)

@@ -16,11 +16,12 @@ From the sizing runs of `make all` on the tree committed with this note (8 cores
 | Kit | M13:M12 | M12, M13 | Cm | Cc | MIM area |
 |---|---|---|---|---|---|
 | SKY130 | 7 | 1 x 1, 7 x 1 units | 12 units, 15.23 pF | 16 units, 20.30 pF | 17,500 um2 |
-| SG13G2 | 9 | 1 x 4, 9 x 4 units | 12 units, 11.30 pF | 26 units, 24.48 pF | 23,750 um2 |
+| SG13G2 | 8 | 1 x 4, 8 x 4 units | 24 units, 22.60 pF | 16 units, 15.06 pF | 25,000 um2 |
 
-The capacitances are at the typical MIM. Each search ran 270 loop-gain AC runs, 260 PSR
-runs and 20 loop-gain runs with load-step records, over 24 candidates of four M13:M12
-drawings.
+The SG13G2 row is that of the sizing run with the stage-2 cascode M15 (doc/t11_headroom.md);
+the SKY130 row is unchanged by it. The capacitances are at the typical MIM. Each search
+ran 270 loop-gain AC runs, 255 to 260 PSR runs and 20 loop-gain runs with load-step
+records, over 24 candidates of four M13:M12 drawings.
 
 ## How the search judges
 
@@ -28,7 +29,7 @@ drawings.
   over 2 pi f Cc. The search runs it with the MIM high and M14 widened so that I13 sits
   at +3 sigma of the mirror run, and asks for -41 dB (the row less the 1 dB margin of
   design/KIT.tcl). This bounds Cc from above: 5, 9, 12 and 16 units for the ratios 4 to
-  7 on SKY130, 14, 19, 23 and 26 units for 6 to 9 on SG13G2.
+  7 on SKY130, 7, 11, 13 and 16 units for 5 to 8 on SG13G2.
 - The margins (the lesser of the two breaks of the successive closure, at least 50
   degrees) and the phase clearance (at least 25 degrees) rise with Cc, on every corner
   with the MIM low, at the light load first and at every load of the phase-margin rows
@@ -40,8 +41,11 @@ drawings.
 
 No candidate holds on either kit. On SKY130 the drawn point holds 50 degrees on every
 corner at 0.5 mA but ff_cold (37.0 degrees with 100 pF), and the clearance at 0.5 mA is
-10.3 to 16.1 degrees. On SG13G2 the least margin is 22.1 degrees (ff_hot, 0.5 mA,
-100 pF) and the least clearance 9.3 degrees (ff_cold).
+10.3 to 16.1 degrees. On SG13G2 the least margin is 12.0 degrees (ff_hot, 0.5 mA,
+100 pF) and the least clearance 2.7 degrees (ff_cold). Before M15 it was 22.1 and 9.3
+degrees: with M11 in saturation at light load, stage 2 gains more there, and with M11
+weak enough for the stage-1 cascode at 10 mA, it gains less at full load, which lowers
+the PSR bound on Cc.
 
 ## Why the clearance stays short
 
@@ -126,63 +130,66 @@ corner and at 1 mA at ff_cold.
 
 ### SG13G2
 
+From `signoff run signoff/ldo_ihp.toml` on the working tree committed with the stage-2
+cascode M15 (schematic), printed by `tclsh bin/compensation_table ihp`, which fails on
+the one point whose run found no operating point (row B9 of doc/design_review.rst).
+
 | Corner | Load (mA) | Cload (pF) | Margin around MP (deg) | Its crossover (MHz) | Margin at the M13 drain (deg) | Its crossover (MHz) | Clearance (deg) | Ringing ratio |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.5 | 100 | 99.4 | 15.3 | 33.9 | 1.51 | 12.9 | 0.1050 |
-| tt | 0.5 | 10 | 99.2 | 128 | 38.0 | 1.52 | 13.1 | 0.0831 |
-| tt | 1 | 100 | 100.0 | 28.1 | 36.3 | 1.9 | 20.2 | 0.0936 |
-| tt | 1 | 10 | 99.5 | 234 | 39.1 | 1.91 | 20.4 | 0.0817 |
-| tt | 3 | 100 | 101.4 | 66.7 | 47.7 | 2.26 | 37.9 | 0.0564 |
-| tt | 3 | 10 | 100.5 | 551 | 49.0 | 2.27 | 38.1 | 0.0536 |
-| tt | 10 | 100 | 104.5 | 148 | 65.7 | 2.06 | 65.7 | 0.0020 |
-| tt | 10 | 10 | 103.2 | 1.21e+03 | 66.2 | 2.07 | 66.2 | 0.0020 |
-| ss_cold | 0.5 | 100 | 100.1 | 19.3 | 27.9 | 1.92 | 14.6 | 0.1686 |
-| ss_cold | 0.5 | 10 | 99.7 | 161 | 32.0 | 1.94 | 14.8 | 0.1337 |
-| ss_cold | 1 | 100 | 100.8 | 34.6 | 35.4 | 2.24 | 23.1 | 0.1072 |
-| ss_cold | 1 | 10 | 100.1 | 287 | 38.0 | 2.25 | 23.3 | 0.0949 |
-| ss_cold | 3 | 100 | 102.2 | 77.7 | 49.5 | 2.54 | 41.9 | 0.0468 |
-| ss_cold | 3 | 10 | 101.2 | 640 | 50.7 | 2.55 | 42.1 | 0.0428 |
-| ss_cold | 10 | 100 | 105.1 | 163 | 68.9 | 2.03 | 68.9 | 0.0027 |
-| ss_cold | 10 | 10 | 103.7 | 1.33e+03 | 69.4 | 2.04 | 69.4 | 0.0183 |
-| ss_hot | 0.5 | 100 | 100.2 | 12.4 | 51.8 | 0.462 | 16.5 | 0.0216 |
-| ss_hot | 0.5 | 10 | 99.9 | 103 | 53.5 | 0.464 | 16.7 | 0.0230 |
-| ss_hot | 1 | 100 | 100.9 | 23 | 53.9 | 1.05 | 23.5 | 0.0210 |
-| ss_hot | 1 | 10 | 100.3 | 191 | 55.7 | 1.05 | 23.7 | 0.0021 |
-| ss_hot | 3 | 100 | 102.4 | 55.6 | 48.8 | 1.78 | 41.9 | 0.0698 |
-| ss_hot | 3 | 10 | 101.5 | 458 | 50.0 | 1.79 | 42.1 | 0.0671 |
-| ss_hot | 10 | 100 | 106.6 | 124 | 67.3 | 1.61 | 67.3 | 0.0022 |
-| ss_hot | 10 | 10 | 105.3 | 1.02e+03 | 67.8 | 1.62 | 67.8 | 0.0020 |
-| ff_hot | 0.5 | 100 | 99.2 | 11.8 | 22.5 | 0.102 | 15.3 | 0.2584 |
-| ff_hot | 0.5 | 10 | 99.1 | 98.5 | 23.0 | 0.102 | 15.4 | 0.2525 |
-| ff_hot | 1 | 100 | 99.8 | 22.3 | 40.1 | 0.219 | 22.3 | 0.0816 |
-| ff_hot | 1 | 10 | 99.4 | 185 | 40.6 | 0.22 | 22.4 | 0.0799 |
-| ff_hot | 3 | 100 | 101.1 | 55.9 | 64.7 | 0.89 | 39.0 | 0.0020 |
-| ff_hot | 3 | 10 | 100.4 | 461 | 65.4 | 0.895 | 39.2 | 0.0188 |
-| ff_hot | 10 | 100 | 104.6 | 132 | 64.7 | 1.72 | 64.7 | 0.0020 |
-| ff_hot | 10 | 10 | 103.4 | 1.08e+03 | 65.2 | 1.73 | 65.2 | 0.0020 |
-| ff_cold | 0.5 | 100 | 98.3 | 18.3 | 28.0 | 1.78 | 9.8 | 0.1544 |
-| ff_cold | 0.5 | 10 | 98.2 | 153 | 32.1 | 1.79 | 10.0 | 0.1216 |
-| ff_cold | 1 | 100 | 98.8 | 33.7 | 33.6 | 2.16 | 16.0 | 0.1161 |
-| ff_cold | 1 | 10 | 98.4 | 281 | 36.3 | 2.16 | 16.1 | 0.1075 |
-| ff_cold | 3 | 100 | 99.6 | 80 | 45.0 | 2.61 | 30.0 | 0.0489 |
-| ff_cold | 3 | 10 | 98.7 | 662 | 46.3 | 2.62 | 30.1 | 0.0429 |
-| ff_cold | 10 | 100 | 100.8 | 179 | 61.2 | 2.58 | 52.3 | 0.0020 |
-| ff_cold | 10 | 10 | 99.6 | 1.47e+03 | 61.7 | 2.59 | 52.5 | 0.0020 |
+| tt | 0.5 | 100 | 96.1 | 17 | 20.8 | 0.843 | 4.8 | 0.2297 |
+| tt | 0.5 | 10 | 96.0 | 141 | 23.1 | 0.845 | 4.9 | 0.1977 |
+| tt | 1 | 100 | 96.6 | 31.4 | 32.9 | 0.936 | 10.0 | 0.0831 |
+| tt | 1 | 10 | 96.2 | 259 | 34.2 | 0.938 | 10.1 | 0.0763 |
+| tt | 3 | 100 | 97.7 | 75.1 | 46.1 | 0.975 | 21.3 | 0.0259 |
+| tt | 3 | 10 | 96.9 | 615 | 46.7 | 0.978 | 21.4 | 0.0263 |
+| tt | 10 | 100 | 100.4 | 169 | 55.3 | 0.832 | 41.5 | 0.0117 |
+| tt | 10 | 10 | 99.2 | 1.37e+03 | 55.6 | 0.834 | 41.7 | 0.0067 |
+| ss_cold | 0.5 | 100 | 96.4 | 21.8 | 24.6 | 0.992 | 6.5 | 0.1636 |
+| ss_cold | 0.5 | 10 | 96.2 | 180 | 26.7 | 0.995 | 6.6 | 0.1481 |
+| ss_cold | 1 | 100 | no operating point | no operating point | no operating point | no operating point | no operating point | no operating point |
+| ss_cold | 1 | 10 | no operating point | no operating point | no operating point | no operating point | no operating point | no operating point |
+| ss_cold | 3 | 100 | 98.2 | 88.4 | 47.9 | 1.08 | 23.9 | 0.0293 |
+| ss_cold | 3 | 10 | 97.3 | 723 | 48.4 | 1.08 | 24.0 | 0.0297 |
+| ss_cold | 10 | 100 | 100.6 | 188 | 55.6 | 0.845 | 44.0 | 0.0089 |
+| ss_cold | 10 | 10 | 99.3 | 1.52e+03 | 55.8 | 0.847 | 44.1 | 0.8031 |
+| ss_hot | 0.5 | 100 | 96.6 | 13.9 | 19.3 | 0.673 | 5.5 | 0.2562 |
+| ss_hot | 0.5 | 10 | 96.5 | 115 | 21.4 | 0.675 | 5.7 | 0.2243 |
+| ss_hot | 1 | 100 | 97.1 | 25.8 | 31.8 | 0.756 | 11.2 | 0.0909 |
+| ss_hot | 1 | 10 | 96.8 | 213 | 33.1 | 0.758 | 11.3 | 0.0851 |
+| ss_hot | 3 | 100 | 98.4 | 62.9 | 45.6 | 0.79 | 23.7 | 0.0302 |
+| ss_hot | 3 | 10 | 97.7 | 515 | 46.2 | 0.792 | 23.8 | 0.0291 |
+| ss_hot | 10 | 100 | 101.9 | 143 | 56.5 | 0.661 | 47.2 | 0.0054 |
+| ss_hot | 10 | 10 | 100.8 | 1.16e+03 | 56.8 | 0.662 | 47.4 | 0.0053 |
+| ff_hot | 0.5 | 100 | 96.2 | 13 | 18.0 | 0.576 | 4.4 | 0.2927 |
+| ff_hot | 0.5 | 10 | 96.2 | 108 | 20.0 | 0.577 | 4.6 | 0.2562 |
+| ff_hot | 1 | 100 | 96.7 | 24.6 | 30.4 | 0.699 | 9.5 | 0.1043 |
+| ff_hot | 1 | 10 | 96.4 | 204 | 31.7 | 0.701 | 9.6 | 0.0976 |
+| ff_hot | 3 | 100 | 97.8 | 62.2 | 44.6 | 0.772 | 20.7 | 0.0323 |
+| ff_hot | 3 | 10 | 97.2 | 511 | 45.2 | 0.774 | 20.8 | 0.0324 |
+| ff_hot | 10 | 100 | 100.8 | 149 | 55.3 | 0.693 | 42.2 | 0.0095 |
+| ff_hot | 10 | 10 | 99.7 | 1.21e+03 | 55.6 | 0.694 | 42.3 | 0.0056 |
+| ff_cold | 0.5 | 100 | 95.3 | 20.2 | 18.5 | 0.961 | 3.2 | 0.2830 |
+| ff_cold | 0.5 | 10 | 95.3 | 168 | 20.7 | 0.963 | 3.3 | 0.2415 |
+| ff_cold | 1 | 100 | 95.7 | 37.4 | 30.8 | 1.08 | 7.6 | 0.0993 |
+| ff_cold | 1 | 10 | 95.4 | 310 | 32.1 | 1.08 | 7.7 | 0.0930 |
+| ff_cold | 3 | 100 | 96.4 | 89.2 | 44.5 | 1.15 | 16.4 | 0.0377 |
+| ff_cold | 3 | 10 | 95.6 | 733 | 45.1 | 1.15 | 16.5 | 0.0337 |
+| ff_cold | 10 | 100 | 97.4 | 202 | 53.2 | 1.04 | 30.7 | 0.0202 |
+| ff_cold | 10 | 10 | 96.2 | 1.64e+03 | 53.5 | 1.04 | 30.8 | 0.0195 |
 
 | Corner | PSR at 10 kHz, 10 mA (dB) | PSR at 100 kHz, 10 mA (dB) | Iq at 0.5 mA (uA) | Iq at 10 mA (uA) |
 |---|---|---|---|---|
-| tt | -48.0 | -28.4 | 12.63 | 21.98 |
-| ss_cold | -47.3 | -27.5 | 9.73 | 19.27 |
-| ss_hot | -43.7 | -24.5 | 12.51 | 22.05 |
-| ff_hot | -46.1 | -26.6 | 15.65 | 24.75 |
-| ff_cold | -54.5 | -33.7 | 12.38 | 20.23 |
+| tt | -47.9 | -26.9 | 13.10 | 22.44 |
+| ss_cold | -47.1 | -26.2 | 10.07 | 19.60 |
+| ss_hot | -43.6 | -22.9 | 12.98 | 22.50 |
+| ff_hot | -46.2 | -24.6 | 16.23 | 25.34 |
+| ff_cold | -54.4 | -31.7 | 12.84 | 20.68 |
 
-Every point settles now that MS1 is one unit (review row B8), but the margin is under
-45 degrees at 9 of 20 points with 100 pF, least at ff_hot and 0.5 mA (22.5 degrees,
-ringing ratio 0.258), and the clearance under 20 degrees at 0.5 mA on every corner and
-at 1 mA at ff_cold. Devices of stages 1 and 2 of SG13G2 leave saturation at the hot
-corners (review case T11, the next repair); the search sizes the compensation around
-them.
+Every point that ran settles, but the margin is under 45 degrees at 11 of 19 points with
+100 pF, least at ff_hot and 0.5 mA (18.0 degrees, ringing ratio 0.293), and the
+clearance is under 20 degrees at 0.5 mA and 1 mA on every corner that ran. Against the design
+before M15 (22.5 degrees and 0.258 at the same point, clearance at least 9.8 degrees),
+the light-load loop lost margin; PSR at 10 kHz moved by less than 0.2 dB.
 
 ## Earlier lever study
 

@@ -1,64 +1,99 @@
-# Headroom of the SG13G2 regulator at ff_hot (review case T11)
+# Headroom of the regulators (review case T11)
 
-The SG13G2 regulator lost stage 1 at ff_hot (125 C, 1.2 V) and 0.5 mA. The loop holds
-out2 at the VGS of M13 for I13, which there was about 50 mV. M11, whose drain is out2,
-went into triode and needed x1 at 0.85 V to carry IB2. That put M6 and the input pair
-out of saturation, and vout rose to 1.0176 V. With the choices of this note every run
-regulates within 0.03 %, and the quiescent current stays at 24.7 uA or less. Ten
-devices are still out of saturation in at least one run. Four of them are diodes (MBN1,
-MBN4 and the top units of M12 and M14), which op_run now marks as out of saturation by
-design, so six remain against the design (M1, M2, M7, M8, M10 and M11). The runs at tt and 10 mA,
-on ss_cold and on ff_cold are clean. What is left needs a change of arrangement, which we
-propose below for a separate review.
+Stage 2 of the SG13G2 regulator has a PMOS cascode, M15, between the drain of M11 and
+out2. MB2 and M11 meet at a node of their own, d, and M15 carries their difference
+(IB2 less I11, which is I12) from d to the M12 diode. Its gate is on nbias and its body
+on vin, so d sits one VSG of M15 over nbias: 0.25 V on ff_hot at 0.5 mA and 0.87 V on
+ss_cold at 10 mA. M11 therefore keeps a VDS of its own when out2, the VGS of M12 at a few
+tens of nA, falls to 0.106 V on ff_hot. The sense of stage 2 and its largest sink (I12 at
+most IB2) are those of the arrangement without M15. M11 is one unit by six in series,
+so that its gate x1 sits high enough for the NMOS cascode M8 of stage 1, and IB2 is
+3.5 uA, so that M11 still carries enough current at 10 mA to hold x1 there. M15 is one
+unit, the narrowest that the units allow, whose VSG gives the highest d.
 
-Every figure comes from the flow of the README. It runs from design/ihp.tcl as given in
-each row, starting with `tclsh bin/size_ldo --kit ihp --jobs 3 --known design/ihp.unmet`
-(called "the sizer" below). The schematic is then drawn with
-`tclsh xschem/draw.tcl ihp design/ihp.params.tcl xschem` and netlisted with
-`make build/netlist/sim/ldo_ihp.spice`. Last comes
-`tclsh bin/op_run --kits ihp --jobs 3 --out build/op` ("op_run"). Spares per corner
-are read from the op_run logs (build/op/ihp/CORNER_LOADmA/run.log). Devices marked out
-of saturation by design (MP, MBR, MBC2, MBC4, MS2) are left out of every count.
+SKY130 does not draw M15 (`m15_gate none` in design/sky130.tcl). Its out2 never falls
+below 0.41 V, every device is in saturation without the cascode, and the cascode costs the
+light-load loop: the sizer's compensation search with M15 drawn (gate on vss; on nbias
+MB2 went into triode at 10 mA and the loop lost regulation) took M13:M12 of 6, Cm 20 and
+Cc 12 units with a least margin of 29.2 degrees at ff_cold, 0.5 mA and 100 pF, and a
+settled ringing ratio of 0.161 at ff_cold, against 37.0 degrees and the ringing row
+met in the committed design. The phase_margin row, already short on SKY130, would move
+further from its limit, and the ringing row, met now, would fail.
 
-## Choices changed
+The figures come from the flow of the README: `make sizes` with design/ihp.tcl as
+committed, the schematic drawn by xschem/draw.tcl, and `tclsh bin/op_run --kits ihp`
+(the run behind doc/operating_point.md). Spares are VDS less VDSsat of each judged
+device, with stacks judged by their top unit and diodes and the devices named in
+sizer/op.tcl left out as op_run leaves them out.
 
-| Choice | Was | Now | Effect |
-|---|---|---|---|
-| m12_series | 2 | 4 | M12 1 x 4, M13 9 x 4 (ratio 9); out2 at ff_hot and 0.5 mA from 48 mV to 100 mV, x1 there from 0.85 V to 0.53 V |
-| MBC3_series, MBC4_series | 3, 22 | 2, 12 | vcp up by 0.12 V on ff_hot; folding node at 0.92 V on ff_hot, 1.03 V on ss_cold |
-| MBC2_series | 48 | 58 | vcn up by 18 mV to 36 mV; top units of M9 and M10 saturated on tt, ss_cold and ff_cold |
+## Operating point of the SG13G2 design
 
-design/ihp.unmet loses headroom_ff_hot_M11_10mA, which the sizer now meets (VDS 0.281 V
-against 0.219 V plus the margin). The reason given for headroom_ff_hot_M11_0.5mA is
-updated.
+| Corner | Load (mA) | vout (V) | Iq (uA) | x1 (V) | out2 (V) | d (V) | Least spare (mV) | Out of saturation (spare in mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.5 | 1.0001 | 13.10 | 0.610 | 0.243 | 0.518 | 7 (M9) | none |
+| tt | 10 | 1.0000 | 22.44 | 0.542 | 0.425 | 0.698 | 7 (M9) | none |
+| ss_cold | 0.5 | 1.0000 | 10.07 | 0.609 | 0.346 | 0.708 | 5 (M9) | none |
+| ss_cold | 10 | 1.0000 | 19.60 | 0.537 | 0.497 | 0.867 | 5 (M9) | none |
+| ss_hot | 0.5 | 1.0001 | 12.98 | 0.696 | 0.211 | 0.427 | 5 (M4) | none |
+| ss_hot | 10 | 1.0001 | 22.50 | 0.601 | 0.453 | 0.654 | 5 (M4) | none |
+| ff_hot | 0.5 | 1.0002 | 16.23 | 0.646 | 0.106 | 0.245 | -84 (M7) | M1 -19, M2 -18, M7 -84 |
+| ff_hot | 10 | 1.0002 | 25.34 | 0.571 | 0.341 | 0.461 | -84 (M7) | M1 -19, M2 -19, M7 -84 |
+| ff_cold | 0.5 | 1.0000 | 12.84 | 0.541 | 0.239 | 0.543 | 8 (M9) | none |
+| ff_cold | 10 | 1.0000 | 20.68 | 0.497 | 0.378 | 0.682 | 8 (M9) | none |
 
-The longer M12 and M13 have a cost. The sizer's least out2 pole at 0.5 mA falls from
-3.13 MHz to 1.92 MHz (ff_hot), against a gate pole of 0.505 MHz. The inner loop at
-10 mA on ff_hot falls from 15.1 to 10.6. Phase margin and PSR were not rerun for this
-note, so the Cc sweep and the loop-gain and PSR benches must be repeated before the
-design is taken further.
+M11 has 13 mV of spare on ff_hot at 0.5 mA (267 mV short before the cascode), M15 and
+MB2 at least 30 mV on every run, and M8 and M10, which left saturation at 10 mA on the hot
+corners, at least 30 mV and 6 mV. Three devices stay out on ff_hot alone, listed below.
 
-## Operating point of the final design
+## Stage 2: the runs that chose the drawing
 
-From op_run on the final choices:
+Rows S1 to S6 are hand-edited copies of the committed SG13G2 netlist (M13:M12 of 9, Cm 12
+and Cc 26 units) run through op_run's decks; they are outside the repository. Rows S7 to
+S11 are sizer runs (`bin/size_ldo --kit ihp --set ...`), whose compensation search redraws
+the ratio, Cm and Cc; the margin is the search's least phase margin with the MIM low, and
+the spares of S7 to S11 come from op_run on the drawing that each run took.
 
-| Corner | Load (mA) | vout (V) | Iq (uA) | x1 (V) | out2 (V) | Least spare (mV) | Out of saturation (spare in mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.5 | 1.0000 | 12.63 | 0.448 | 0.238 | -1 | M11 -1 |
-| tt | 10 | 1.0000 | 21.98 | 0.405 | 0.414 | 4 | none |
-| ss_cold | 0.5 | 1.0000 | 9.73 | 0.490 | 0.342 | 4 | none |
-| ss_cold | 10 | 1.0000 | 19.27 | 0.444 | 0.488 | 3 | none |
-| ss_hot | 0.5 | 1.0000 | 12.51 | 0.489 | 0.205 | -103 | M11 -103, M8 -5 |
-| ss_hot | 10 | 0.9999 | 22.04 | 0.420 | 0.439 | -69 | M8 -69, M10 -1 |
-| ff_hot | 0.5 | 1.0001 | 15.61 | 0.526 | 0.100 | -267 | M11 -267, M12 -91, M7 -84, MBN1 -71, M1 -19, M2 -19, MBN4 -10, M14 -1 |
-| ff_hot | 10 | 0.9997 | 24.72 | 0.362 | 0.327 | -135 | M8 -135, M7 -84, MBN1 -71, M10 -23, M1 -19, M2 -19, MBN4 -10 |
-| ff_cold | 0.5 | 1.0000 | 12.38 | 0.410 | 0.236 | 7 | none |
-| ff_cold | 10 | 1.0000 | 20.23 | 0.382 | 0.369 | 6 | none |
+| Row | Change | M11 at ff_hot, 0.5 mA | M8 at ff_hot, 10 mA | Search margin | Note |
+|---|---|---|---|---|---|
+| S1 | M15 2 units, gate nbias, body vin; M11 2 x 4 | in saturation | -139 mV | | ss_cold at 0.5 mA found no operating point with the ideal sink |
+| S2 | S1 with M11 1 x 4 | in saturation | -59 mV | | |
+| S3 | S2 with M15's body on d | -42 mV | -58 mV | | |
+| S4 | S1 with M11 1 x 8 | -56 mV | in saturation | | x1 0.68 V at 0.5 mA |
+| S5 | S1 with M11 1 x 6 | 8 mV | 13 mV | | the choice taken into the sizer |
+| S6 | S5 with M15's gate on vss | -188 mV | 17 mV | | M15 51 mV to 69 mV short at 10 mA |
+| S7 | M11 3 x 6, M15 2 (gm/ID target 12) | | | 17.1 deg | the sizer's own headroom check of M8 fails |
+| S8 | M11 2 x 6, M15 1 (target 10) | in saturation | -111 mV | 16.3 deg | M8 also 51 mV short at ss_hot |
+| S9 | M11 1 x 6, M15 1 (target 8), IB2 3 uA | in saturation | -11 mV | 9.0 deg | sign-off run: 14.8 deg |
+| S10 | S9 with M11 1 x 8 | | | 3.8 deg | |
+| S11 | S9 with IB2 4 uA | under 1 mV short | in saturation | 14.4 deg | Iq 25.94 uA at ff_hot, 10 mA |
+| drawn | S9 with IB2 3.5 uA | 13 mV | in saturation | 12.0 deg | |
 
-Stacks are judged by their top unit, as op_run does (M12 is M12_1, M14 is
-xpass/M14_1).
+A stronger M11 buys phase margin, since the PSR bound on Cc rises with the stage-2 gain at
+10 mA, and costs x1 at 10 mA, which M8 needs on the hot corners. IB2 moves both ends of
+that trade together, at 1.2 uA of quiescent current a microampere of IB2 on ff_hot.
 
-## Attempts
+## What is still out, and the attempts
+
+- M1 and M2 on ff_hot, 19 mV short. The folding node sits at vcp plus VSG of M5, and
+  rising further takes M3 under its VSDsat on ss_hot (5 mV of spare left). Attempts, on
+  copies of S5: the pair at 10 x 2 units (7 mV short), at 10 x 3 (7 mV short) and at
+  7 x 4 (5 mV of spare at ff_hot, no other device changed). The 7 x 4 pair keeps the
+  gate area of 14 x 2, but its gm/ID at tt falls from 25 to 17.7, and the sizer's offset
+  budgets then fail by its own tables: the loads referred to the input 1.47 mV against
+  1.30 mV, sigma 1.76 mV against 1.65 mV, systematic plus 3 sigma 6.79 mV against
+  6.5 mV. A sizer run with a pair stack of four could not finish: its PSR decks at
+  ss_cold and ff_cold found no operating point (row B9 of doc/design_review.rst). The
+  earlier attempts A6 and A9 below are the other two.
+- M7 on ff_hot, 84 mV short. The low-voltage cascode mirror needs the VGS of M9 (0.43 V
+  there) to cover the drop of the M9 stack and VDSsat of M7, and vcn only moves the
+  shortfall between M7 and M9 (A9 against A11 below). Attempts: M9 and M10 as stacks of
+  two on a copy of S3 (154 mV short, since a1 fell by 70 mV with vcn unchanged), and on
+  copies of S5 as stacks of eight (M7 in saturation, but the top units of M9 and M10 50 mV to 90 mV short
+  on every corner), and M7 and M8 at eight units (111 mV short at ff_hot, 24 mV at
+  ss_hot). What is left is an arrangement with a level shift between a1 and the mirror
+  gates, at a bias current of its own, which is not drawn.
+
+## Attempts before the cascode
 
 Each row is one change of design/ihp.tcl, from the committed design unless the row says
 otherwise. The columns give the least spare of op_run and where it was, the devices out
@@ -106,67 +141,3 @@ the folding node as 0.168 V on ss_cold and 0.273 V on ff_hot. op_run then gave 0
 and 0.279 V. The levels of vcn in A11 come from the sizer's bias run (vcn 0.591 V on
 ff_hot, 0.589 V on ss_cold).
 
-## What is still out, and why
-
-- M11 at light load. The loop sets out2 to the VGS of M13 for I13, and M11's drain is
-  out2. On ff_hot at 0.5 mA that is 0.100 V (op_run), under the VDSsat of any lv nmos
-  at 125 C (0.142 V at VGS = 0 in the ff_hot tables). Longer M12 and M13 are the only
-  choice that lifts it, and four units is the longest the tables hold. A smaller M13
-  ratio lifts out2 by only about 30 mV for each halving (n Ut ln 2 at 125 C), and it
-  breaks the sink and the stage-2 gain floor at 10 mA. M11 is also 103 mV short on
-  ss_hot and 1 mV short on tt at 0.5 mA.
-- x1 between the loads. On ff_hot x1 must stay above about 0.47 V (b2 at 0.30 V plus
-  VDSsat of M8) and below about 0.76 V (the folding node at 0.92 V less VSDsat of M6).
-  M11 of 1 x 4 units holds 0.48 V at 10 mA but needs 0.91 V at 0.5 mA (A8). M11 of
-  8 x 4 keeps the loads close, at 0.23 V and 0.32 V, but under the floor (A4). The
-  drawn 2 x 4 sits at 0.36 V and 0.53 V, which leaves M8 out at 10 mA on the hot
-  corners.
-- M7 on ff_hot, and M10 at 10 mA on the hot corners. The mirror needs VGS of M9 to
-  cover the VDS of the M9 stack and VDSsat of M7. On ff_hot a1 is 0.43 V, M7 needs
-  0.166 V and the top unit of M9 needs b1 near 0.34 V, which is about 75 mV short. M9
-  is already one unit at the longest tabulated length. vcn only moves the shortfall
-  between M7 and M9 (A9 against A11). M10 at 10 mA also loses what M8 in triode takes
-  from b2.
-- M1 and M2 on ff_hot. The folding node can rise no further without taking M3 below
-  its VSDsat on ss_hot (6 mV left). M3's VSDsat is that of the bias unit, 0.159 V on
-  ss_hot and 0.163 V on ff_hot. It falls only with more units for the same current,
-  which the mismatch table (A1, A5), the bias block (A2) or the offset and noise
-  budgets (A10) refuse.
-- MBN1, MBN4 and the top units of M12 and M14 are diodes at 0.05 uA to 0.45 uA. Their
-  VDS is their own VGS, which on ff_hot is below the weak-inversion VDSsat. They carry
-  their current as diodes do (VGD = 0), but op_run judges them like any other device.
-
-## Proposed changes for review
-
-None of these is made here. Each changes the arrangement in xschem/draw.tcl or the
-judge in sizer/op.tcl.
-
-- A stage-2 input whose drain is not out2, or a level shift between them that has a
-  bias current of its own. We tried a level shift by hand in a copy of the A9 netlist:
-  one 4 x 1 pfet diode (body on its source) between the M11 and MB2 drains and out2,
-  carrying I12. M11 on ff_hot at 0.5 mA went from -267 mV to -113 mV and vout stayed
-  within 0.04 %. The shift was only 0.11 V there (47 nA), though, and took 0.48 V on
-  ss_cold at 10 mA, leaving MB2 76 mV, so a shift carried by I12 is not enough.
-- A wide-swing bias for the NMOS mirror of stage 1, so that M7's headroom does not
-  come out of VGS of M9. It needs about 75 mV more than the present form gives on
-  ff_hot.
-- In sizer/op.tcl, judge diode-connected devices by VGD rather than by VDS against
-  VDSsat, or list them as out of saturation by design. This clears MBN1, MBN4, M12 and
-  M14 in the figures above, and was taken: op_run lists a device whose drain is its
-  gate as out of saturation by design, with its figures.
-
-## Tests
-
-`tclsh tests/all.tcl`, after `make sizes netlists JOBS=3`, gives 265 passed and 7
-failed. None of the failures comes from these choices:
-
-- predict-sky130-read finds no build/op/sky130/op.txt, because only the SG13G2 op_run
-  was made here (`make op` writes both).
-- predict-ihp-stage1 at both loads and predict-ihp-psr at both loads. The schematic's
-  stage-1 gain at tt is 2,243 at 0.5 mA and 2,094 at 10 mA against 3,491 predicted. On
-  the committed design the same tests fail at 1,613 and 1,560, and predict-ihp-stage2
-  at 0.5 mA fails too (9.1 against 16.3), which now holds.
-- rest-current-hand (size.test) calls sizer::size::bias_points without a bias run, and
-  spice.test calls sizer::size::pair_netlist with an older argument list. Both are out
-  of step with the code of the bias-block commit, and neither reads the SG13G2 files
-  changed here.
