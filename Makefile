@@ -9,7 +9,8 @@ CELLS    = $(foreach kit,$(KITS),ldo_$(kit) ldo_amp_$(kit) ldo_sink_$(kit) ldo_p
 NETLISTS = $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/sim/%.spice)
 BENCHES  = iq loopgain psr loadreg dropout offset startup
 DECKS    = $(foreach kit,$(KITS),$(BENCHES:%=build/bench/$(kit)/%.spice))
-LAYOUTS  = $(SKY130_CELLS:%=build/gds/%.gds)
+LAYOUTS  = $(SKY130_CELLS:%=build/gds/%.gds) build/pex/ldo_pass_sky130.spice
+PASS_GROUPS = 21
 PARAMS   = $(KITS:%=design/%.params.tcl)
 
 .PHONY: all netlists layouts tables sizes schematics op stability halved-mp test unit signoff pending mirror mismatch clean
@@ -44,11 +45,25 @@ build/gds/%.gds: layout/sky130/%.tcl layout/sky130/build.tcl layout/sky130/paint
 	    > build/log/magic_$*.log 2>&1 < /dev/null || { tail -30 build/log/magic_$*.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; tail -30 build/log/magic_$*.log; exit 1; }
 
+# The pass cell's coarse network, which sign-off simulates (extracted in
+# signoff/ldo_sky130.toml): Magic's resistance network with the capacitances of
+# its plain extraction, and the fingers joined in groups. The whole network is
+# kept beside it for the comparison test.
+build/pex/ldo_pass_sky130.spice: build/gds/ldo_pass_sky130.gds layout/sky130/extract.tcl layout/coarse.tcl
+	@mkdir -p build/pex build/log
+	rm -f $@
+	CELL=ldo_pass_sky130 GDS_IN=$< PEX_DIR=build/pex/magic magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/sky130/extract.tcl > build/log/extract_ldo_pass_sky130.log 2>&1 < /dev/null \
+	    || { tail -30 build/log/extract_ldo_pass_sky130.log; exit 1; }
+	bash bin/stage coarse_network tclsh layout/coarse.tcl --full build/pex/magic/ldo_pass_sky130.res.spice \
+	    --lumped build/pex/magic/ldo_pass_sky130.lumped.spice --ground vsubs \
+	    --whole build/pex/ldo_pass_sky130.whole.spice --out $@ --groups $(PASS_GROUPS) --work build/pex/work
+
 # gm/ID tables of both kits at every corner
 tables: build/tables/.done
 
 build/tables/.done: bin/make_tables sizer/tables.tcl sizer/kit.tcl sizer/spice.tcl sizer/limits.tcl $(wildcard signoff/*.limits.toml)
-	tclsh bin/make_tables --jobs $(JOBS)
+	bash bin/stage tables tclsh bin/make_tables --jobs $(JOBS)
 	@touch $@
 
 # sizes of every device on both kits, into build/KIT/params.tcl, which a test
@@ -56,11 +71,16 @@ build/tables/.done: bin/make_tables sizer/tables.tcl sizer/kit.tcl sizer/spice.t
 # design/KIT.unmet are known misses
 sizes: build/sizes.done
 
+# Both kits size at once, each with every core, so that neither's searches leave
+# cores idle between their batches. Each report goes to build/KIT/size_ldo.log
+# and is printed once both are done; the search's progress lines come as they go.
 build/sizes.done: build/tables/.done bin/size_ldo xschem/draw.tcl $(wildcard sizer/*.tcl design/sky130.tcl design/ihp.tcl design/*.unmet tables/*/mismatch.txt signoff/*.limits.toml xschem/bench/*)
 	@rm -f $@
-	for kit in $(KITS); do \
-	    tclsh bin/size_ldo --kit $$kit --jobs $(JOBS) --known design/$$kit.unmet --params build/$$kit/params.tcl || exit 1; \
-	done
+	@pids=""; for kit in $(KITS); do mkdir -p build/$$kit; \
+	    bash bin/stage sizing_$$kit tclsh bin/size_ldo --kit $$kit --jobs $(JOBS) --known design/$$kit.unmet \
+	        --params build/$$kit/params.tcl > build/$$kit/size_ldo.log & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for kit in $(KITS); do cat build/$$kit/size_ldo.log; done; exit $$status
 	@touch $@
 
 # the compensation searches of the sizing runs, into doc/stability_psr.md
@@ -71,7 +91,7 @@ stability: build/sizes.done bin/stability_doc
 op: build/op/.done
 
 build/op/.done: bin/op_run sizer/op.tcl $(KITS:%=build/netlist/sim/ldo_%.spice)
-	tclsh bin/op_run --jobs $(JOBS) --doc doc/operating_point.md > /dev/null
+	bash bin/stage op tclsh bin/op_run --jobs $(JOBS) --doc doc/operating_point.md > /dev/null
 	@touch $@
 
 # mirror of MP and M14 on every corner, written to doc/pass_device.md
@@ -94,11 +114,11 @@ pending:
 	@echo "== signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending
 
 test: all
-	tclsh tests/all.tcl
-	@start=$$(date +%s); status=0; \
-	for kit in $(KITS); do signoff run signoff/ldo_$$kit.toml || status=1; done; \
-	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
+	bash bin/stage unit_tests tclsh tests/all.tcl
+	@status=0; \
+	for kit in $(KITS); do bash bin/stage signoff_$$kit signoff run signoff/ldo_$$kit.toml || status=1; done; \
 	tclsh bin/results_doc doc/results.md || status=1; \
+	tclsh bin/flow_time build/flow/flow_time.md || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

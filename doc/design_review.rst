@@ -20,8 +20,9 @@ own, d, and M15 from d to out2 with its gate on nbias), given only the specifica
 the changed plan; the reviewer worked the cases with a stage-2 bench and a loop
 macro-model of its own on SG13G2 (ideal stage 1 and bias). Rows B1 to B7 come from runs
 of the benches on SG13G2 during the repair of the stability benches, B8 from the
-sign-off run once Cm was drawn, and B9 from the sign-off run once M15 was drawn; they
-concern the benches and the simulator, not the circuit.
+sign-off run once Cm was drawn, B9 from the sign-off run once M15 was drawn, and B10
+from the runs of the CI repair; they concern the benches and the simulator, not the
+circuit. Rows W2 and W3 come from the review of the CI budget and the layout steps.
 
 .. list-table::
    :header-rows: 1
@@ -631,3 +632,39 @@ concern the benches and the simulator, not the circuit.
      - The quiescent_current rows at every corner of both schematics and ``make op``.
        Open: the phase-margin, ringing and clearance rows of SG13G2 at ss_cold and 1 mA,
        listed in signoff/pending.
+   * - B10. In SKY130's compatibility mode a dc sweep restarts at every point
+     - The offset, dropout and loadreg benches on SKY130 raised the load from zero in a
+       hundred steps. In the kit's hsa mode each step started dynamic gmin stepping,
+       failed it and ended by true gmin stepping, about 95 s a run on the schematic, as
+       ngspice in HSPICE compatibility starts every point of a dc sweep from a cold
+       operating point. Without hsa, 2 of 10 steps needed gmin stepping.
+     - medium
+     - In hsa mode the three benches take the loads of their figures alone (half and full
+       load, or 0.5 mA and 10 mA). At ss_cold on the SKY130 schematic the offset, dropout
+       and load-regulation figures read the same as with the old sweep to the digits
+       printed, and vout to ten digits at ff_cold; SG13G2 keeps the sweep.
+     - The offset, dropout_accuracy and load_regulation rows of SKY130; doc/flow_time.md.
+   * - W2. 30 minutes on 8 cores is 120 minutes on 2 before any serial part
+     - 30 minutes of CI on 8 cores is 240 CPU-minutes; on the 2 cores that a later
+       machine may have, that is 120 minutes before any serial part, and the faults,
+       CACE and the extracted amplifier and top cell still to come each add runs.
+     - high
+     - The gate is the projected 2-core time, the serial wall time plus the summed
+       ngspice seconds over 2, within 100 minutes, kept by every landing. The flow prints
+       each stage's wall time (bin/stage) and bin/flow_time sums the ngspice seconds per
+       phase, kit and bench from the run folders; it takes the whole wall time on this
+       machine as the serial part, which overstates the projection.
+     - doc/flow_time.md from the clean-clone CI run of each landing; tests/flow.test.
+   * - W3. A comparison of the coarse pass network must look where the wiring acts
+     - A DC drop through MP with its gate held (0.2 V to 0.3 V of channel) and the lesser
+       margin near 1 MHz (set by stage 1 and Cc) can't see a coarse network with its
+       wires zeroed.
+     - high
+     - The coarse network is compared with Magic's whole network of the same layout on
+       the spine drops at 10 mA (vin port to the mean source of the fingers, their mean
+       drain to the vout port) within 10 %, and on the margin and crossover of the loop
+       around MP at tt, 10 mA and 10 pF, where the gate-bus pole sits, within 1 degree
+       and 5 %. A copy with its resistances halved must fail, and so must a missing
+       netlist. The coarse network is built by the layout target from the GDS.
+     - tests/pex.test (pex-pass-coarse, pex-pass-halved, pex-pass-missing and the cases
+       of the reduction and the judgement).

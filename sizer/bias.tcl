@@ -118,7 +118,7 @@ proc sizer::bias::figures {text where} {
 # builder (deck or startup_deck) run at each named corner. Returns each corner's output.
 proc sizer::bias::outputs {kit choices series corners work jobs builder} {
     set folder [file join $work mbr_$series]
-    set netlist [sizer::size::cell_netlist $kit [dict merge [dict create kit $kit unit_w [dict get $choices unit_w] \
+    set netlist [sizer::decks::cell_netlist $kit [dict merge [dict create kit $kit unit_w [dict get $choices unit_w] \
         unit_l [dict get $choices unit_l]] [counts $choices $series]] ldo_bias_$kit [file join $folder bias.spice]]
     set dirs {}
     foreach name $corners {

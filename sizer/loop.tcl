@@ -305,10 +305,14 @@ proc sizer::loop::check {plan records} {
 # the plan needs them, ringing_slow.txt and ringing_long.txt, in a run folder. Returns the figures as a
 # list of names and values, and the notes. With records 0 the run has only its loop
 # gains (a screening run of the sizer, record=0 in the deck), and only their
-# figures are returned.
-proc sizer::loop::figures {dir {records 1}} {
+# figures are returned. With compare 0 the run has no break at vfb (vfb=0 in the
+# deck, as the sizer runs it).
+proc sizer::loop::figures {dir {records 1} {compare 1}} {
     variable successive
     variable compared
+    if {!$compare} {
+        set compared {}
+    }
     set loops [read [file join $dir loopgain.txt]]
     set hz [dict get $loops hz]
     set margins [dict create]

@@ -192,63 +192,17 @@ proc sizer::size::at_least {value limit} {
     expr {$value >= $limit - 1e-15}
 }
 
-# CELLS FROM THEIR SCHEMATICS
-# A cell is simulated from its own schematic: a candidate parameter file is
-# written, the schematic drawn from it and netlisted, as the build does. The
-# regulator brings every cell of the kit, drawn from the same file.
-proc sizer::size::cell_netlist {kit params cell path} {
-    set folder [file dirname $path]
-    file mkdir $folder
-    set file [sizer::params::write [file join $folder params.tcl] "a sizing run" $params {}]
-    set cells [expr {$cell eq "ldo_$kit" ? {} : [list $cell]}]
-    exec tclsh [file join $sizer::root xschem draw.tcl] $kit $file $folder {*}$cells
-    set ::env(LDO_PARAMS) $file
-    set code [catch {exec bash [file join $sizer::root bin netlist] [file join $folder $cell.sch] $path sim} message]
-    unset ::env(LDO_PARAMS)
-    if {$code} {
-        error "netlist of $cell failed: $message"
-    }
-    return $path
-}
-
-# PASS DEVICE AND M14 PAIR
-proc sizer::size::pair_netlist {kit choices fingers m14_width stack path} {
-    cell_netlist $kit [dict create kit $kit mp_l [dict get $choices mp_l] mp_finger_w [dict get $choices mp_finger_w] \
-        mp_fingers $fingers m14_w [format %.3f $m14_width] m14_stack $stack] ldo_pass_$kit $path
-}
-
-# Mirror rows of the pair on every corner.
-proc sizer::size::pair_rows {kit choices fingers m14_width stack work jobs} {
-    set netlist [pair_netlist $kit $choices $fingers $m14_width $stack [file join $work pair.spice]]
-    set vout [sizer::kit::get $kit vout]
-    set dirs {}
-    set names [sizer::limits::corner_names $kit]
-    foreach name $names {
-        set corner [sizer::limits::kit_corner $kit $name]
-        set dir [file join $work $name]
-        file delete -force $dir
-        sizer::spice::prepare $dir $kit [sizer::pass::mirror_deck $kit $corner $netlist $vout]
-        lappend dirs $dir
-    }
-    set outputs [sizer::spice::run $dirs $jobs]
-    set rows {}
-    foreach name $names dir $dirs {
-        lappend rows [sizer::pass::mirror_row $kit $name [dict get $outputs $dir]]
-    }
-    return $rows
-}
-
 # The M14 width that puts the worst corner's I13 at the heavy load on the target.
 # I13 is close to proportional to the width, so a few rescaling steps settle it.
 proc sizer::size::m14_width {kit choices fingers stack work jobs} {
     set target [dict get $choices i13_target]
     set width [expr {$fingers * [dict get $choices mp_finger_w] * $stack / 1500.0}]   ;# a drawn K of 1,500 to start
     for {set step 0} {$step < 4} {incr step} {
-        set rows [pair_rows $kit $choices $fingers $width $stack $work $jobs]
+        set rows [sizer::decks::pair_rows $kit $choices $fingers $width $stack $work $jobs]
         set worst [i13_worst $rows]
         set width [expr {round(100 * $width * $target / [dict get $worst i13_1]) / 100.0}]
     }
-    set rows [pair_rows $kit $choices $fingers $width $stack $work $jobs]
+    set rows [sizer::decks::pair_rows $kit $choices $fingers $width $stack $work $jobs]
     return [list $width $rows]
 }
 
@@ -260,29 +214,6 @@ proc sizer::size::mim_unit {kit choices which} {
     set w [dict get $choices ${which}_unit_w]
     set l [dict get $choices ${which}_unit_l]
     expr {$area * $w * $l + 2 * $fringe * ($w + $l)}
-}
-
-# NOISE
-# Input-referred noise of one device, integrated from 100 Hz to 100 kHz, at tt. The
-# gate is biased from the table for the current; a noiseless current-controlled
-# source turns the drain current into the output voltage.
-proc sizer::size::noise_deck {kit kind width l current} {
-    set sign [expr {$kind eq "pfet" ? -1 : 1}]
-    set vds [expr {$sign * [lindex [sizer::kit::get $kit vin] 0] / 2.0}]
-    set point [sizer::table::lookup [sizer::table::get $kit tt $kind $l] id_w [expr {$current / $width}]]
-    set vgs [expr {$sign * [dict get $point vgs]}]
-    sizer::spice::deck "noise of one $kind, $width x $l" $kit [sizer::limits::kit_corner $kit tt] 0 \
-        [list "vd d 0 $vds" "vg g 0 dc $vgs ac 1" "hout out 0 vd 1" \
-            "xm d g 0 0 [sizer::kit::instance $kit $kind $width $l]"] \
-        [list "noise v(out) vg dec 20 100 100k" "setplot noise2" "echo \"fig: noise = \$&inoise_total\""]
-}
-
-proc sizer::size::noise {kit kind width l current work jobs} {
-    set dir [file join $work noise_${kind}_[format %.4g $width]]
-    file delete -force $dir
-    sizer::spice::prepare $dir $kit [noise_deck $kit $kind $width $l $current]
-    set figures [sizer::spice::figures [dict get [sizer::spice::run [list $dir] $jobs] $dir] noise]
-    dict get $figures noise
 }
 
 # DEVICES OF THE ERROR AMPLIFIER
@@ -367,36 +298,54 @@ proc sizer::size::dc_psr {gmp gdsp beta amplifier subtractor} {
 }
 
 # SIZING
-# Returns a dict of sizes, predicted figures and budget verdicts for one kit.
+# Returns a dict of sizes, predicted figures and budget verdicts for one kit. Each
+# step reads what the steps before it left in the result and adds its own.
 proc sizer::size::run {kit jobs {changes {}} {work ""}} {
     set choices [change [choices $kit] $changes]
     if {$work eq ""} {
         set work [file join $sizer::root build size $kit]
     }
     file mkdir $work
-    set w [dict get $choices unit_w]
-    set l [dict get $choices unit_l]
-    set vout [sizer::kit::get $kit vout]
-    set iq_limit [sizer::limits::spec_value [sizer::limits::path $kit] quiescent_current max]
-    set vref [dict get [sizer::limits::kit_corner $kit tt] params vref]
-    set loads [sizer::limits::kit_loads $kit]
-    set heavy [lindex $loads end]
-    set result [dict create kit $kit choices $choices loads $loads checks {}]
+    set result [dict create kit $kit choices $choices loads [sizer::limits::kit_loads $kit] checks {} \
+        work $work jobs $jobs vout [sizer::kit::get $kit vout]]
+    foreach step {output_voltage unit_transistor device_plan current_sources bias_block input_pair
+            pass_device compensation quiescent_current stage_gains corners headroom_checks offset noise} {
+        step_$step result
+    }
+    foreach key {work jobs currents op pair_current pair_noise} {
+        dict unset result $key
+    }
+    return $result
+}
 
-    # output voltage, eq. (1) at unity feedback
+# Output voltage, eq. (1) at unity feedback.
+proc sizer::size::step_output_voltage {resultVar} {
+    upvar 1 $resultVar result
+    set kit [dict get $result kit]
+    set vref [dict get [sizer::limits::kit_corner $kit tt] params vref]
     set beta 1.0
     set predicted [sizer::eq::output_voltage $vref $beta]
+    set vout [dict get $result vout]
     dict set result vout $predicted
     check result output_voltage [expr {abs($predicted - $vout) < 1e-9}] \
         [format "eq. (1) gives %.3f V from %.3f V at beta %g, the kit's output is %.3f V" $predicted $vref $beta $vout]
+}
 
-    # unit transistor
-    lassign [unit_check $kit $choices] gain kind key density
-    dict set result unit [dict create w $w l $l least_gain $gain least_kind $kind least_at $key]
+proc sizer::size::step_unit_transistor {resultVar} {
+    upvar 1 $resultVar result
+    set choices [dict get $result choices]
+    lassign [unit_check [dict get $result kit] $choices] gain kind key density
+    dict set result unit [dict create w [dict get $choices unit_w] l [dict get $choices unit_l] \
+        least_gain $gain least_kind $kind least_at $key]
     check result intrinsic_gain [at_least $gain [dict get $choices min_intrinsic_gain]] \
         [format "least gm/gds %.1f (%s at %s), at least %s" $gain $kind $key [dict get $choices min_intrinsic_gain]]
+}
 
-    # name, kind, current at tt, gm/ID target, units in series
+# Every device of the amplifier: name, kind, current at tt, gm/ID target, units in series.
+proc sizer::size::step_device_plan {resultVar} {
+    upvar 1 $resultVar result
+    set kit [dict get $result kit]
+    set choices [dict get $result choices]
     set pair_current [expr {[dict get $choices ib1] / 2.0}]
     set source_current [expr {$pair_current + [dict get $choices branch]}]
     set branch [dict get $choices branch]
@@ -422,51 +371,83 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
             [dict get $choices $key]] $series]
         dict set currents $name $current
     }
+    dict set result shapes $shapes
+    dict set result currents $currents
+    dict set result pair_current $pair_current
+}
 
-    # current sources: mirrors of one unit of the bias block (MBP2 and MBN4), so
-    # their counts are whole multiples of the reference current
+# Current sources: mirrors of one unit of the bias block (MBP2 and MBN4), so their
+# counts are whole multiples of the reference current.
+proc sizer::size::step_current_sources {resultVar} {
+    upvar 1 $resultVar result
+    set choices [dict get $result choices]
+    set load [dict get $choices load_series]
     set reference [dict get $choices bias_reference]
     foreach name {MBP2 MBN4} {
         if {![dict exists $choices ${name}_series] || [dict get $choices ${name}_series] != $load} {
             error "$name must be one unit of load_series ($load) in series to mirror the current sources"
         }
     }
-    foreach {name current} [list MT [dict get $choices ib1] M3 $source_current M4 $source_current MB2 $ib2] {
+    set source_current [dict get $result currents M3]
+    foreach {name current} [list MT [dict get $choices ib1] M3 $source_current M4 $source_current MB2 [dict get $choices ib2]] {
         set units [expr {max(1, int(round($current / $reference)))}]
-        dict set shapes $name parallel $units
-        dict set currents $name [expr {$units * $reference}]
+        dict set result shapes $name parallel $units
+        dict set result currents $name [expr {$units * $reference}]
         check result mirror_$name [expr {abs($units * $reference - $current) <= 0.02 * $current}] \
             [format "%d units of %.3g A give %.3g A for %.3g A" $units $reference [expr {$units * $reference}] $current]
     }
+}
 
-    # bias block: MBR's length for the reference at tt, then every corner
-    set mbr [sizer::bias::search $kit $choices [file join $work bias] $jobs]
-    set bias [sizer::bias::corners $kit $choices $mbr [file join $work bias] $jobs]
+# Bias block: MBR's length for the reference at tt, then every corner.
+proc sizer::size::step_bias_block {resultVar} {
+    upvar 1 $resultVar result
+    set kit [dict get $result kit]
+    set choices [dict get $result choices]
+    set work [file join [dict get $result work] bias]
+    set mbr [sizer::bias::search $kit $choices $work [dict get $result jobs]]
+    set bias [sizer::bias::corners $kit $choices $mbr $work [dict get $result jobs]]
     dict set result bias [dict create series $mbr corners $bias]
     dict for {corner entry} $bias {
-        check result bias_startup_$corner [sizer::bias::started $entry $reference] \
+        check result bias_startup_$corner [sizer::bias::started $entry [dict get $choices bias_reference]] \
             [format "unit current at 100 us %.4f of its DC value, start-up devices %.3g A" \
                 [dict get $entry started] [dict get $entry startup]]
     }
+}
 
-    # input pair: the larger of the gm/ID, offset and noise needs
-    set need [dict get $shapes M1 parallel]
+# Input pair: the larger of the gm/ID, offset and noise needs.
+proc sizer::size::step_input_pair {resultVar} {
+    upvar 1 $resultVar result
+    set kit [dict get $result kit]
+    set choices [dict get $result choices]
+    set w [dict get $choices unit_w]
+    set l [dict get $choices unit_l]
+    set pair [dict get $choices pair_series]
+    set need [dict get $result shapes M1 parallel]
     for {set count $need} {$count < 400} {incr count} {
         if {[sizer::mismatch::sigma $kit nfet [expr {$count * $pair * $w * $l}]] * 1e-3 <= [dict get $choices offset_pair]} break
     }
     set offset_count $count
     set pair_count [expr {max($need, $offset_count)}]
     for {set step 0} {$step < 200} {incr step} {
-        set pair_noise [expr {sqrt(2) * [noise $kit nfet [expr {$pair_count * $w}] [expr {$pair * $l}] $pair_current $work $jobs]}]
+        set pair_noise [expr {sqrt(2) * [sizer::decks::noise $kit nfet [expr {$pair_count * $w}] [expr {$pair * $l}] \
+            [dict get $result pair_current] [dict get $result work] [dict get $result jobs]]}]
         if {$pair_noise <= [dict get $choices noise_pair]} break
         incr pair_count [expr {max(1, $pair_count / 8)}]
     }
-    dict set shapes M1 parallel $pair_count
-    dict set shapes M2 parallel $pair_count
+    dict set result shapes M1 parallel $pair_count
+    dict set result shapes M2 parallel $pair_count
     dict set result pair_needs [dict create gmid $need offset $offset_count noise $pair_count]
+    dict set result pair_noise $pair_noise
+}
 
-    # pass device, the M14 stack and the spread of I13
-    set pass [pass_width $kit $choices $heavy]
+# Pass device, the M14 stack and the spread of I13.
+proc sizer::size::step_pass_device {resultVar} {
+    upvar 1 $resultVar result
+    set kit [dict get $result kit]
+    set choices [dict get $result choices]
+    set work [dict get $result work]
+    set jobs [dict get $result jobs]
+    set pass [pass_width $kit $choices [lindex [dict get $result loads] end]]
     dict set result pass $pass
     set stack [expr {int([dict get $choices m14_stack])}]
     lassign [m14_width $kit $choices [dict get $pass fingers] $stack [file join $work pair] $jobs] m14 rows
@@ -476,28 +457,34 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
     dict set result rows $rows
     set spread [i13_spread $kit $choices [dict get $pass fingers] $m14 $stack $rows \
         [expr {int([dict get $choices i13_samples])}] [file join $work spread] $jobs]
-    dict set spread bias $bias
+    dict set spread bias [dict get $result bias corners]
     dict set result spread $spread
     set worst [i13_worst $rows]
     dict set result worst $worst
     set high [expr {[dict get $worst i13_1] * (1 + 3 * [dict get $spread relative_1])}]
     check result i13_budget [at_most $high [dict get $choices i13_budget]] \
-        [format "I13 at %s mA %.2f uA at %s and +3 sigma, at most %.2f uA" [sizer::pass::milliamps $heavy] \
+        [format "I13 at %s mA %.2f uA at %s and +3 sigma, at most %.2f uA" \
+            [sizer::pass::milliamps [lindex [dict get $result loads] end]] \
             [expr {$high * 1e6}] [dict get $worst corner] [expr {[dict get $choices i13_budget] * 1e6}]]
+}
 
-    # stages 2 and 3: the M13:M12 drawings that sink I13, then the compensation
-    # search, which takes the drawing and the counts of Cm and Cc
-    set drawings [stage3 $kit $choices $shapes $rows $spread]
-    dict set result shapes $shapes
+# Stages 2 and 3: the M13:M12 drawings that sink I13, then the compensation search,
+# which takes the drawing and the counts of Cm and Cc.
+proc sizer::size::step_compensation {resultVar} {
+    upvar 1 $resultVar result
+    set kit [dict get $result kit]
+    set choices [dict get $result choices]
+    set spread [dict get $result spread]
+    set drawings [stage3 $kit $choices [dict get $result shapes] [dict get $result rows] $spread]
     dict set result drawings $drawings
-    set compensation [sizer::stability::compensate $kit $result $drawings $spread [file join $work stability] $jobs]
+    set compensation [sizer::stability::compensate $kit $result $drawings $spread \
+        [file join [dict get $result work] stability] [dict get $result jobs]]
     dict set result compensation $compensation
     dict set result stability [dict get $compensation records]
     set stage3 [lindex $drawings [dict get $compensation drawing]]
     set series [dict get $choices m12_series]
-    dict set shapes M12 [shape nfet [dict get $stage3 n12] $series]
-    dict set shapes M13 [shape nfet [expr {[dict get $stage3 n12] * [dict get $stage3 ratio]}] $series]
-    dict set result shapes $shapes
+    dict set result shapes M12 [shape nfet [dict get $stage3 n12] $series]
+    dict set result shapes M13 [shape nfet [expr {[dict get $stage3 n12] * [dict get $stage3 ratio]}] $series]
     dict set result stage3 $stage3
     dict set result cc [list [dict get $compensation cc] [mim_unit $kit $choices cc]]
     dict set result cm [list [dict get $compensation cm] [mim_unit $kit $choices cm]]
@@ -509,22 +496,41 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
                 [expr {[dict get $point sink] * 1e6}] [expr {[dict get $point need] * 1e6}]]
     }
     dict set result stage2 [dict get $stage3 nominal]
+}
 
-    # quiescent current on every corner, bias end and load
-    set highest [iq_worst [dict get $stage3 points] $loads]
+# Quiescent current on every corner, bias end and load.
+proc sizer::size::step_quiescent_current {resultVar} {
+    upvar 1 $resultVar result
+    set kit [dict get $result kit]
+    set iq_limit [sizer::limits::spec_value [sizer::limits::path $kit] quiescent_current max]
+    set highest [iq_worst [dict get $result stage3 points] [dict get $result loads]]
     dict set result iq_worst $highest
     check result quiescent_current [iq_ok [lindex $highest 3] $iq_limit] \
         [format "%.2f uA at %s, %s bias and %g mA, at most %g uA" [expr {[lindex $highest 3] * 1e6}] \
             [lindex $highest 0] [lindex $highest 1] [expr {[lindex $highest 2] * 1e3}] $iq_limit]
+}
+
+# Stage gains and DC PSR at tt, eq. (4) to (7); stage 1 at the currents of the bias
+# run and each device at its own VDS, which moves with x1 and so with the load.
+proc sizer::size::step_stage_gains {resultVar} {
+    upvar 1 $resultVar result
+    set kit [dict get $result kit]
+    set choices [dict get $result choices]
+    set shapes [dict get $result shapes]
+    set bias [dict get $result bias corners]
+    set rows [dict get $result rows]
+    set stage3 [dict get $result stage3]
+    set vref [dict get [sizer::limits::kit_corner $kit tt] params vref]
+    set beta 1.0
+    set ib2 [dict get $choices ib2]
 
     # operating points at tt, for offset and noise
     set op [dict create]
     foreach name {M1 M3 M9} {
-        dict set op $name [device $kit tt $choices $shapes $name [dict get $currents $name]]
+        dict set op $name [device $kit tt $choices $shapes $name [dict get $result currents $name]]
     }
+    dict set result op $op
 
-    # stage gains and DC PSR at tt, eq. (4) to (7); stage 1 at the currents of the
-    # bias run and each device at its own VDS, which moves with x1 and so with the load
     set tt [lindex $rows [lsearch -index 1 $rows tt]]
     set ratio [dict get $stage3 ratio]
     set stage1 [stage1_currents $shapes [dict get $bias tt]]
@@ -532,8 +538,8 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
     foreach index {0 1} {
         lappend points $index [expr {[dict get $stage1 ib2] - [dict get $tt i13_$index] / $ratio}]
     }
-    set nodes [stage1_nodes $kit tt $choices $shapes $stage1 [dict get $bias tt] $vref $points \
-        [file join $work stage1] $jobs]
+    set nodes [sizer::decks::stage1_nodes $kit tt $choices $shapes $stage1 [dict get $bias tt] $vref $points \
+        [file join [dict get $result work] stage1] [dict get $result jobs]]
     set gains [dict create currents $stage1]
     foreach index {0 1} {
         set vds [stage1_vds [dict get $nodes $index]]
@@ -552,23 +558,39 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
             stage2 [dict get $second gain] stage2_pole [dict get $second pole] stage3 $third subtractor $subtractor]]
     }
     dict set result gains $gains
+}
 
-    # gate pole at the light load, least over the corners
+# Gate pole at the light load, least over the corners, and the supply and the
+# current of the bias block, stage 1 and stage 2 on each corner.
+proc sizer::size::step_corners {resultVar} {
+    upvar 1 $resultVar result
+    set kit [dict get $result kit]
+    set rows [dict get $result rows]
     dict set result gate_pole [gate_pole $rows]
-
-    # supply and the current of the bias block, stage 1 and stage 2 on each corner
     foreach row $rows {
         set corner [dict get $row corner]
         dict set result vin $corner [dict get [sizer::limits::kit_corner $kit $corner] vdd]
-        dict set result rest $corner [rest_current $choices [dict get $bias $corner factor] [dict get $bias $corner block]]
+        dict set result rest $corner [rest_current [dict get $result choices] [dict get $result bias corners $corner factor] \
+            [dict get $result bias corners $corner block]]
     }
+}
 
-    # headroom at the lowest input, ss_cold and ff_hot
+# Headroom at the lowest input, ss_cold and ff_hot.
+proc sizer::size::step_headroom_checks {resultVar} {
+    upvar 1 $resultVar result
     foreach corner {ss_cold ff_hot} {
-        headroom result $kit $corner $choices $shapes $currents $rows $vout $loads $work
+        headroom result [dict get $result kit] $corner [dict get $result choices] [dict get $result shapes] \
+            [dict get $result currents] [dict get $result rows] [sizer::kit::get [dict get $result kit] vout] \
+            [dict get $result loads] [dict get $result work]
     }
+}
 
-    # offset
+proc sizer::size::step_offset {resultVar} {
+    upvar 1 $resultVar result
+    set kit [dict get $result kit]
+    set choices [dict get $result choices]
+    set shapes [dict get $result shapes]
+    set op [dict get $result op]
     set gm1 [dict get $op M1 gm]
     set pair_sigma [expr {[sizer::mismatch::sigma $kit nfet [area $choices $shapes M1]] * 1e-3}]
     set terms {}
@@ -590,23 +612,30 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
     check result offset_budget [at_most $bound [dict get $choices offset_budget]] \
         [format "systematic plus 3 sigma %.2f mV, at most %.2f mV" [expr {$bound * 1e3}] \
             [expr {[dict get $choices offset_budget] * 1e3}]]
+}
 
-    # noise of the loads referred to the input; each load is a pair of devices
+# Noise of the loads referred to the input; each load is a pair of devices.
+proc sizer::size::step_noise {resultVar} {
+    upvar 1 $resultVar result
+    set kit [dict get $result kit]
+    set choices [dict get $result choices]
+    set shapes [dict get $result shapes]
+    set op [dict get $result op]
     set terms {}
     foreach {name kind} {M3 pfet M9 nfet} {
         set shape [dict get $shapes $name]
-        lappend terms [noise $kit $kind [expr {[dict get $shape parallel] * $w}] \
-            [expr {[dict get $shape series] * $l}] [dict get $currents $name] $work $jobs] \
+        lappend terms [sizer::decks::noise $kit $kind [expr {[dict get $shape parallel] * [dict get $choices unit_w]}] \
+            [expr {[dict get $shape series] * [dict get $choices unit_l]}] [dict get $result currents $name] \
+            [dict get $result work] [dict get $result jobs]] \
             [dict get $op $name gm]
     }
-    set load_noise [referred $gm1 $terms 2]
+    set load_noise [referred [dict get $op M1 gm] $terms 2]
+    set pair_noise [dict get $result pair_noise]
     dict set result noise [dict create pair $pair_noise loads $load_noise]
     check result noise_pair [at_most $pair_noise [dict get $choices noise_pair]] \
         [format "pair %.1f uV, at most %.1f uV" [expr {$pair_noise * 1e6}] [expr {[dict get $choices noise_pair] * 1e6}]]
     check result noise_loads [at_most $load_noise [dict get $choices noise_loads]] \
         [format "loads %.1f uV, at most %.1f uV" [expr {$load_noise * 1e6}] [expr {[dict get $choices noise_loads] * 1e6}]]
-
-    return $result
 }
 
 proc sizer::size::iq_ok {iq limit_ua} {
@@ -616,23 +645,6 @@ proc sizer::size::iq_ok {iq limit_ua} {
 proc sizer::size::check {resultVar name ok text} {
     upvar 1 $resultVar result
     dict lappend result checks [list $name [expr {$ok ? "met" : "NOT MET"}] $text]
-}
-
-# TAIL NODE
-# The input pair's source with its body at ground, from an operating point of one
-# side: the tables hold VSB = 0 only, which would put the tail high by the body effect.
-proc sizer::size::tail_voltage {kit corner choices shapes current vref work} {
-    set facts [sizer::limits::kit_corner $kit $corner]
-    set shape [dict get $shapes M1]
-    set width [expr {[dict get $shape parallel] * [dict get $choices unit_w]}]
-    set length [expr {[dict get $shape series] * [dict get $choices unit_l]}]
-    set dir [file join $work tail_$corner]
-    file delete -force $dir
-    sizer::spice::prepare $dir $kit [sizer::spice::deck "tail node, $corner" $kit $facts 0 \
-        [list "vd d 0 [dict get $facts vdd]" "vg g 0 $vref" "itail tail 0 $current" \
-            "xm d g tail 0 [sizer::kit::instance $kit nfet $width $length]"] \
-        [list "op" "echo \"fig: tail = \$&v(tail)\""]]
-    dict get [sizer::spice::figures [dict get [sizer::spice::run [list $dir]] $dir] tail "tail run $corner"] tail
 }
 
 # STAGE 1 AT ITS OWN DRAIN VOLTAGES
@@ -657,142 +669,6 @@ proc sizer::size::stage1_currents {shapes entry} {
     }
     dict create pair $pair source $source branch $branch \
         ib2 [expr {[dict get $shapes MB2 parallel] * [dict get $entry unit_p]}]
-}
-
-# NODES FROM SMALL OPERATING POINTS
-# A device drawn as the schematic draws it, units of the unit width in parallel
-# (m) and in series, every gate on g and every body on the device's rail (ground,
-# or the supply for a pfet), from node top to node bottom. The tables hold one
-# device of the kit's width at VSB = 0, which misses the body effect and the
-# threshold of the narrow short units by tens of millivolts: M6 of SKY130 as one
-# device 3 um wide put the folding node 41 mV above three units of 1 um.
-proc sizer::size::stack_lines {kit choices shapes name top bottom rail} {
-    set shape [dict get $shapes $name]
-    set kind [dict get $shape kind]
-    foreach key {parallel series} {
-        set count [dict get $shape $key]
-        if {![string is integer -strict $count] || $count < 1} {
-            error "$name: units $key is not a whole count: $count"
-        }
-    }
-    set series [dict get $shape series]
-    set device "[sizer::kit::instance $kit $kind [dict get $choices unit_w] [dict get $choices unit_l]]\
-        m=[dict get $shape parallel]"
-    # a pfet's source is the upper node, an nfet's the lower
-    set lines {}
-    set upper $top
-    for {set index 1} {$index <= $series} {incr index} {
-        set lower [expr {$index == $series ? $bottom : "n$index"}]
-        if {$kind eq "pfet"} {
-            lappend lines "xm$index $lower g $upper $rail $device"
-        } else {
-            lappend lines "xm$index $upper g $lower $rail $device"
-        }
-        set upper $lower
-    }
-    return $lines
-}
-
-proc sizer::size::node_numbers {name args} {
-    foreach {what value} $args {
-        if {![string is double -strict $value]} {
-            error "$name: the $what is not a number: $value"
-        }
-    }
-}
-
-# The source voltage of a device with its current forced into the source and its
-# gate and drain held.
-proc sizer::size::source_deck {kit corner choices shapes name gate drain current} {
-    node_numbers $name gate $gate drain $drain current $current
-    if {$current <= 0} {
-        error "$name: no current to force: $current"
-    }
-    set facts [sizer::limits::kit_corner $kit $corner]
-    if {[dict get $shapes $name kind] eq "pfet"} {
-        set circuit [list "vrail rail 0 [dict get $facts vdd]" "isource rail s $current" \
-            {*}[stack_lines $kit $choices $shapes $name s d rail]]
-    } else {
-        set circuit [list "vrail rail 0 0" "isource s 0 $current" {*}[stack_lines $kit $choices $shapes $name d s rail]]
-    }
-    sizer::spice::deck "source of $name, $corner" $kit $facts 0 [list "vd d 0 $drain" "vg g 0 $gate" {*}$circuit] \
-        [list "op" "echo \"fig: node = \$&v(s)\""]
-}
-
-# The gate voltage of a device carrying its current with its drain on its gate.
-proc sizer::size::diode_deck {kit corner choices shapes name current} {
-    node_numbers $name current $current
-    if {$current <= 0} {
-        error "$name: no current to force: $current"
-    }
-    set facts [sizer::limits::kit_corner $kit $corner]
-    if {[dict get $shapes $name kind] eq "pfet"} {
-        set circuit [list "vrail rail 0 [dict get $facts vdd]" "isource g 0 $current" \
-            {*}[stack_lines $kit $choices $shapes $name rail g rail]]
-    } else {
-        set circuit [list "vrail rail 0 0" "isource 0 g $current" {*}[stack_lines $kit $choices $shapes $name g 0 rail]]
-    }
-    sizer::spice::deck "gate of $name, $corner" $kit $facts 0 $circuit \
-        [list "op" "echo \"fig: node = \$&v(g)\""]
-}
-
-# Node voltages of stage 1 at one corner, each from the sizer's own figures: x1
-# as the gate of M11 and the mirror gate a1 as that of M9, the folding node and
-# the mirror drains as the sources of the cascodes M6 and M8 on the bias run's vcp
-# and vcn with their drains on x1, the tail as the source of M1 on vref. Points is
-# a list of a name and an M11 current, one a load; returns a dict of name to nodes.
-proc sizer::size::stage1_nodes {kit corner choices shapes currents entry vref points work jobs} {
-    set vin [dict get [sizer::limits::kit_corner $kit $corner] vdd]
-    foreach key {vcp vcn} {
-        if {![dict exists $entry $key] || ![string is double -strict [dict get $entry $key]]} {
-            error "the bias run gives no $key"
-        }
-    }
-    set branch [dict get $currents branch]
-    set decks [list [list a1 "" [diode_deck $kit $corner $choices $shapes M9 $branch]] \
-        [list tail "" [source_deck $kit $corner $choices $shapes M1 $vref $vin [dict get $currents pair]]]]
-    foreach {point i11} $points {
-        if {![string is double -strict $i11] || $i11 <= 0} {
-            error "M11 carries no current at $point: $i11"
-        }
-        lappend decks [list x1 $point [diode_deck $kit $corner $choices $shapes M11 $i11]]
-    }
-    set shared [run_nodes $kit $corner $decks $work $jobs]
-    set found [dict create]
-    set decks {}
-    foreach {point i11} $points {
-        set x1 [dict get $shared x1 $point]
-        dict set found $point [dict create vin $vin x1 $x1 a1 [dict get $shared a1 ""] tail [dict get $shared tail ""]]
-        lappend decks [list fold $point [source_deck $kit $corner $choices $shapes M6 [dict get $entry vcp] $x1 $branch]] \
-            [list drain10 $point [source_deck $kit $corner $choices $shapes M8 [dict get $entry vcn] $x1 $branch]]
-    }
-    dict for {node values} [run_nodes $kit $corner $decks $work $jobs] {
-        dict for {point value} $values {
-            dict set found $point $node $value
-        }
-    }
-    return $found
-}
-
-# Runs decks given as node, point and deck text; returns a dict of node and point
-# to the node voltage.
-proc sizer::size::run_nodes {kit corner decks work jobs} {
-    set dirs {}
-    foreach entry $decks {
-        lassign $entry node point deck
-        set dir [file join $work stage1_${corner}_$node[expr {$point eq "" ? "" : "_$point"}]]
-        file delete -force $dir
-        sizer::spice::prepare $dir $kit $deck
-        lappend dirs $dir
-    }
-    set outputs [sizer::spice::run $dirs $jobs]
-    set found [dict create]
-    foreach entry $decks dir $dirs {
-        lassign $entry node point
-        dict set found $node $point [dict get [sizer::spice::figures [dict get $outputs $dir] node \
-            "$node run[expr {$point eq "" ? "" : " at $point"}], $corner"] node]
-    }
-    return $found
 }
 
 # The VDS of each stage-1 device from its nodes, in magnitudes; a stack is one
@@ -853,7 +729,7 @@ proc sizer::size::headroom {resultVar kit corner choices shapes currents rows vo
         set op($name) [device $kit $corner $choices $shapes $name [dict get $currents $name]]
     }
 
-    set tail [tail_voltage $kit $corner $choices $shapes [dict get $currents M1] $vout \
+    set tail [sizer::decks::tail_voltage $kit $corner $choices $shapes [dict get $currents M1] $vout \
         $work]
     set fold [expr {$vin - [dict get $op(M3) vdsat] - $m}]
     set drain10 [expr {[dict get $op(M9) vdsat] + $m}]

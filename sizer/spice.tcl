@@ -6,6 +6,14 @@ namespace eval sizer::spice {
     variable done 0
 }
 
+# Processors of this machine, for the runs of a test.
+proc sizer::spice::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
 # Writes one deck into its own folder.
 proc sizer::spice::prepare {dir kit deck} {
     file mkdir $dir
@@ -27,7 +35,8 @@ proc sizer::spice::deck {title kit corner mismatch circuit control} {
 }
 
 # RUNS
-# Runs each folder's deck.sp in batch mode, at most $jobs at once, one thread each.
+# Runs each folder's deck.sp in batch mode, at most $jobs at once, one thread each,
+# and leaves the CPU time of each run in its folder's cpu.txt.
 # Returns a dict of folder to output; a run that fails raises an error naming it,
 # unless $tolerant is set, when every run goes on and failed ones keep their output.
 proc sizer::spice::run {dirs {jobs 1} {tolerant 0}} {
@@ -55,7 +64,8 @@ proc sizer::spice::start_next {} {
     variable running
     set dir [lindex $pending 0]
     set pending [lrange $pending 1 end]
-    set cmd [list | sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $dir]
+    # the shell's times builtin gives the run's CPU seconds, kept beside its log
+    set cmd [list | sh -c {cd "$1" || exit 1; ngspice -b deck.sp 2>&1; status=$?; times > cpu.txt; exit $status} sh $dir]
     set fh [open $cmd r]
     fconfigure $fh -blocking 0
     fileevent $fh readable [list sizer::spice::collect $fh $dir]

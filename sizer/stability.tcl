@@ -15,7 +15,7 @@ proc sizer::stability::bench {kit name folder} {
 # A bench deck with the models of a corner, the regulator's netlist and the row's
 # values. The values follow the bench's own defaults, because ngspice keeps the last
 # .param of a name.
-proc sizer::stability::deck {kit corner bench netlist values} {
+proc sizer::stability::deck {kit corner bench netlist values {options ""}} {
     set fh [open $bench]
     set lines [split [string trimright [read $fh]] \n]
     close $fh
@@ -26,7 +26,7 @@ proc sizer::stability::deck {kit corner bench netlist values} {
     set params [dict merge [dict create vdd [dict get $corner vdd]] [dict get $corner params] $values]
     set deck [list "* [file rootname [file tail $bench]] at [dict get $corner name]" \
         {*}[split [sizer::kit::models $kit $corner] \n] ".temp [dict get $corner temp]" \
-        ".include $netlist" {*}$body]
+        {*}[expr {$options eq "" ? "" : [list ".option $options"]}] ".include $netlist" {*}$body]
     dict for {name value} $params {
         lappend deck ".param $name=$value"
     }
@@ -255,13 +255,13 @@ proc sizer::stability::batch {kit base spread cm cc points psr record work jobs 
     set params [dict replace $base cm_units $cm cc_units $cc]
     set runs {}
     if {[llength $points]} {
-        set netlist [sizer::size::cell_netlist $kit $params ldo_$kit [file join $folder netlist ldo_$kit.spice]]
+        set netlist [sizer::decks::cell_netlist $kit $params ldo_$kit [file join $folder netlist ldo_$kit.spice]]
         set bench [file join $work bench loopgain.spice]
         foreach name [sizer::limits::corner_names $kit] {
             set corner [low_cap $kit [sizer::limits::kit_corner $kit $name]]
             foreach point $points {
                 lassign $point iload cload
-                set values [dict create iload $iload cload $cload record $record]
+                set values [dict create iload $iload cload $cload record $record vfb 0]
                 lappend runs [list $name loopgain $values [deck $kit $corner $bench $netlist $values] \
                     [file join $folder [expr {$record ? "tran" : "ac"}]_${name}_${iload}_$cload]]
             }
@@ -269,7 +269,7 @@ proc sizer::stability::batch {kit base spread cm cc points psr record work jobs 
     }
     if {$psr} {
         set wide [dict replace $params m14_w [format %.3f [expr {[dict get $params m14_w] * (1 + 3 * [dict get $spread relative_1])}]]]
-        set netlist [sizer::size::cell_netlist $kit $wide ldo_$kit [file join $folder wide ldo_$kit.spice]]
+        set netlist [sizer::decks::cell_netlist $kit $wide ldo_$kit [file join $folder wide ldo_$kit.spice]]
         set bench [file join $work bench psr.spice]
         set limits [sizer::limits::path $kit]
         set values [dict create iload [sizer::limits::spec_at $limits psr_10k iload] cload [sizer::limits::spec_at $limits psr_10k cload]]
@@ -318,7 +318,7 @@ proc sizer::stability::reading {record bench text dir records} {
     }
     switch -- $bench {
         loopgain {
-            if {[catch {sizer::loop::figures $dir $records} result]} {
+            if {[catch {sizer::loop::figures $dir $records 0} result]} {
                 dict set record failed $result
                 return $record
             }
@@ -383,7 +383,7 @@ proc sizer::stability::compensate {kit result drawings spread work jobs} {
     }
     variable cache [dict create]
     variable state [dict create kit $kit spread $spread first $first rest $rest needs $needs work $work jobs $jobs \
-        least $least most $most \
+        least $least most $most start [clock seconds] \
         counts [dict create ac 0 psr 0 transient 0] records {}]
     set tried {}
     set pick ""
@@ -463,6 +463,7 @@ proc sizer::stability::psr_holds {cc} {
     set records [batch $kit $base $spread $bound_cm $cc {} 1 0 $work $jobs counts]
     dict set state counts $counts
     dict set state records [concat [dict get $state records] $records]
+    progress "M13:M12 [dict get $base m13_ratio], PSR bound at Cc $cc"
     dict get [judge $records $needs] psr
 }
 
@@ -499,7 +500,17 @@ proc sizer::stability::evaluate {cm cc {whole 0}} {
     dict set state counts $counts
     dict set state records [concat [dict get $state records] $new]
     dict set cache $key [dict create judgement $judgement records $records whole $complete]
+    progress "M13:M12 [dict get $base m13_ratio], Cm $cm, Cc $cc judged"
     return $judgement
+}
+
+# A line on the terminal as each candidate finishes, so that a long search shows
+# that it moves.
+proc sizer::stability::progress {what} {
+    variable state
+    set runs [tcl::mathop::+ {*}[dict values [dict get $state counts]]]
+    puts stderr [format "%s compensation search: %s; %d ngspice runs so far, %d s" [dict get $state kit] $what \
+        $runs [expr {[clock seconds] - [dict get $state start]}]]
 }
 
 # Whether load-step records all settled with at most the ratio needed.

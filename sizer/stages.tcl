@@ -201,7 +201,7 @@ proc sizer::size::stage2_nominal {kit choices shapes rows} {
 # SPREAD OF I13
 # Mismatch samples of the MP and M14 pair at tt.
 proc sizer::size::i13_spread {kit choices fingers m14_width stack rows samples work jobs} {
-    set netlist [pair_netlist $kit $choices $fingers $m14_width $stack [file join $work pair.spice]]
+    set netlist [sizer::decks::pair_netlist $kit $choices $fingers $m14_width $stack [file join $work pair.spice]]
     set row [lindex $rows [lsearch -index 1 $rows tt]]
     set corner [sizer::limits::kit_corner $kit tt]
     sizer::pass::mismatch_spread $kit $corner $netlist [sizer::kit::get $kit vout] $row $samples $work $jobs

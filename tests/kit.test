@@ -41,14 +41,53 @@ proc model_lines {deck} {
 
 test kit-passives-sky130 {a SKY130 deck holds the low MIM corner at ss_cold and the high one at ff_hot} -body {
     set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined
+    set models [file join $::root build models]
     set cold [model_lines [sizer::table::deck sky130 ss_cold nfet 0.15]]
     set hot [model_lines [sizer::table::deck sky130 ff_hot pfet 0.15]]
-    list [expr {$cold eq [list ".lib $lib/sky130.lib.spice ss" \
+    list [expr {$cold eq [list ".include $models/sky130_ss.spice" \
             ".include $lib/continuous/parameters_res_low.spice" ".include $lib/continuous/parameters_cap_low.spice"]}] \
-        [expr {$hot eq [list ".lib $lib/sky130.lib.spice ff" \
+        [expr {$hot eq [list ".include $models/sky130_ff.spice" \
             ".include $lib/continuous/parameters_res_high.spice" ".include $lib/continuous/parameters_cap_high.spice"]}] \
-        [expr {[model_lines [sizer::table::deck sky130 tt nfet 0.15]] eq [list ".lib $lib/sky130.lib.spice tt"]}]
+        [expr {[model_lines [sizer::table::deck sky130 tt nfet 0.15]] eq [list ".include $models/sky130_tt.spice"]}]
 } -result {1 1 1}
+
+# SKY130 SECTIONS
+test kit-section-content {the section keeps its parameters and the two FETs of the kit table alone} -body {
+    set path [sizer::kit::section_file sky130 ss_mm]
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set fets [lindex [regexp -inline {\.include (\S+_fets\.spice)} $text] 1]
+    set fh [open $fets]
+    set subckts [regexp -all -inline -line {^\.subckt\s+\S+} [read $fh]]
+    close $fh
+    list [regexp -line {^\.param MC_MM_SWITCH=1$} $text] [regexp {parameters_fet_ss\.spice} $text] \
+        [regexp {models_bjt|corners/} $text] [lmap line $subckts {lindex $line 1}]
+} -result {1 1 0 {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}}
+
+test kit-section-unknown {a section that the library lacks fails} -body {
+    sizer::kit::section_file sky130 nokit
+} -returnCodes error -match glob -result "no section nokit in *"
+
+# The same device with the whole section of the library and with the kept one: a
+# MIM unit in series with each FET, at ss_cold with mismatch off.
+test kit-section-same {an nfet, a pfet and a MIM read the same with the whole library section} -body {
+    set lib $::env(PDK_ROOT)/sky130A/libs.tech/combined
+    set runs {}
+    foreach form {kept whole} {
+        set dir [scratch section_$form]
+        set models [expr {$form eq "kept" ? ".include [sizer::kit::section_file sky130 ss]" : ".lib $lib/sky130.lib.spice ss"}]
+        sizer::spice::prepare $dir sky130 [join [list "* one of each device" $models ".temp -40" \
+            "vd d 0 0.9" "vg g 0 0.7" "xn d g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15" \
+            "vp p 0 -0.9" "xp p g2 0 0 sky130_fd_pr__pfet_01v8 w=1 l=0.15" "vg2 g2 0 -0.7" \
+            "va a 0 dc 0 ac 1" "xc a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10" "rb b 0 1k" \
+            ".control" "set numdgt=12" "op" "print i(vd) i(vp)" "ac lin 1 1meg 1meg" "print mag(i(va))" ".endc" ".end"] \n]\n
+        lappend runs $dir
+    }
+    set outputs [sizer::spice::run $runs 2]
+    set values [lmap dir $runs {regexp -all -inline -line {^\S+ = \S+$} [dict get $outputs $dir]}]
+    list [llength [lindex $values 0]] [expr {[lindex $values 0] eq [lindex $values 1]}]
+} -result {3 1}
 
 test kit-passives-ihp {an SG13G2 deck holds cap_bcs at ss_cold, cap_wcs at ff_hot and cap_typ at tt} -body {
     set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models

@@ -711,7 +711,7 @@ test loop-spice-records {one crossover and no point within 45 degrees of -180, s
         dict set margins $name [sizer::loop::margins [dict get $loops hz] [dict get $loops $name]]
     }
     list [dict get [sizer::loop::plan $loops $margins] low] [lsort [glob -nocomplain -tails -directory $dir *]]
-} -result {{} {deck.sp loopgain.txt ringing.txt run.log}}
+} -result {{} {cpu.txt deck.sp loopgain.txt ringing.txt run.log}}
 
 test loop-spice-three-pole {43.3 degrees, and 15.6 dB where the phase reaches -180 degrees at 2.24 MHz} -body {
     set loops [sizer::loop::read [file join [bench three_pole] loopgain.txt]]

@@ -148,7 +148,7 @@ test fingers-hand {fingers round the need up, and a whole count stays} -body {
 # the predicted I13 from the M14 stack: MP must then carry the 10 mA.
 test pair-ss-cold-direct {predicted I13 at ss_cold and 10 mA against a direct run} -body {
     set work [scratch pair]
-    set rows [sizer::size::pair_rows sky130 $sky130 [dict get $drawn mp_fingers] [dict get $drawn m14_w] [dict get $drawn m14_stack] $work 2]
+    set rows [sizer::decks::pair_rows sky130 $sky130 [dict get $drawn mp_fingers] [dict get $drawn m14_w] [dict get $drawn m14_stack] $work 2]
     set row [lindex $rows [lsearch -index 1 $rows ss_cold]]
     set i13 [dict get $row i13_1]
     set dir [file join $work direct]
@@ -167,7 +167,7 @@ test pair-noise-direct {predicted pair noise against a .noise run of the pair} -
     set count 57
     set width [expr {$count * [dict get $sky130 unit_w]}]
     set l [dict get $sky130 unit_l]
-    set predicted [expr {sqrt(2) * [sizer::size::noise sky130 nfet $width $l 2e-6 $work 1]}]
+    set predicted [expr {sqrt(2) * [sizer::decks::noise sky130 nfet $width $l 2e-6 $work 1]}]
     set point [sizer::table::lookup [sizer::table::get sky130 tt nfet $l] id_w [expr {2e-6 / $width}]]
     set dir [file join $work pair]
     sizer::spice::prepare $dir sky130 [join [list "* pair noise" [sizer::kit::models sky130 [sizer::limits::kit_corner sky130 tt]] ".temp 27" \
@@ -331,41 +331,41 @@ test stage1-vds-garbled {a garbled node fails} -body {
 
 test stack-lines-hand {units in parallel and in series as the schematic draws them, both kinds} -body {
     set choices [dict merge $sky130 {unit_w 1.0 unit_l 1.0}]
-    list [sizer::size::stack_lines sky130 $choices {M9 {kind nfet parallel 2 series 2}} M9 d s rail] \
-        [sizer::size::stack_lines sky130 $choices {M6 {kind pfet parallel 3 series 1}} M6 s d rail]
+    list [sizer::decks::stack_lines sky130 $choices {M9 {kind nfet parallel 2 series 2}} M9 d s rail] \
+        [sizer::decks::stack_lines sky130 $choices {M6 {kind pfet parallel 3 series 1}} M6 s d rail]
 } -result {{{xm1 d g n1 rail sky130_fd_pr__nfet_01v8 W=1 L=1 m=2} {xm2 n1 g s rail sky130_fd_pr__nfet_01v8 W=1 L=1 m=2}} {{xm1 d g s rail sky130_fd_pr__pfet_01v8 W=1 L=1 m=3}}}
 
 test stack-lines-garbled {a count of units that is not whole fails} -body {
-    list [catch {sizer::size::stack_lines sky130 $sky130 {M9 {kind nfet parallel 2 series 1.5}} M9 d s rail} series] $series \
-        [catch {sizer::size::stack_lines sky130 $sky130 {M9 {kind nfet parallel 0 series 4}} M9 d s rail} parallel] $parallel
+    list [catch {sizer::decks::stack_lines sky130 $sky130 {M9 {kind nfet parallel 2 series 1.5}} M9 d s rail} series] $series \
+        [catch {sizer::decks::stack_lines sky130 $sky130 {M9 {kind nfet parallel 0 series 4}} M9 d s rail} parallel] $parallel
 } -result {1 {M9: units series is not a whole count: 1.5} 1 {M9: units parallel is not a whole count: 0}}
 
 test source-deck-lines {the source of a pfet is fed from the supply, of an nfet drawn to ground} -body {
     set choices [dict merge $sky130 {unit_w 1.0 unit_l 1.0}]
-    set pfet [split [sizer::size::source_deck sky130 tt $choices $stage1_shapes M6 0.42 0.84 1.92e-6] \n]
-    set nfet [split [sizer::size::source_deck sky130 tt $choices $stage1_shapes M8 1.02 0.84 1.92e-6] \n]
+    set pfet [split [sizer::decks::source_deck sky130 tt $choices $stage1_shapes M6 0.42 0.84 1.92e-6] \n]
+    set nfet [split [sizer::decks::source_deck sky130 tt $choices $stage1_shapes M8 1.02 0.84 1.92e-6] \n]
     list [lsearch -inline $pfet "isource *"] [lsearch -inline $pfet "vrail *"] [lsearch -inline $nfet "isource *"] \
         [lsearch -inline $nfet {echo *}]
 } -result {{isource rail s 1.92e-6} {vrail rail 0 1.8} {isource s 0 1.92e-6} {echo "fig: node = $&v(s)"}}
 
 test diode-deck-lines {a diode's current is forced into its gate} -body {
     set choices [dict merge $sky130 {unit_w 1.0 unit_l 1.0}]
-    set deck [split [sizer::size::diode_deck sky130 tt $choices $stage1_shapes M10 1.92e-6] \n]
+    set deck [split [sizer::decks::diode_deck sky130 tt $choices $stage1_shapes M10 1.92e-6] \n]
     list [lsearch -inline $deck "isource *"] [llength [lsearch -all $deck "xm*"]] [lsearch -inline $deck {echo *}]
 } -result {{isource 0 g 1.92e-6} 4 {echo "fig: node = $&v(g)"}}
 
 test source-deck-garbled {a garbled gate and a current of zero fail} -body {
-    list [catch {sizer::size::source_deck sky130 tt $sky130 $stage1_shapes M8 1.0x 0.84 1.92e-6} gate] $gate \
-        [catch {sizer::size::diode_deck sky130 tt $sky130 $stage1_shapes M10 0} current] $current
+    list [catch {sizer::decks::source_deck sky130 tt $sky130 $stage1_shapes M8 1.0x 0.84 1.92e-6} gate] $gate \
+        [catch {sizer::decks::diode_deck sky130 tt $sky130 $stage1_shapes M10 0} current] $current
 } -result {1 {M8: the gate is not a number: 1.0x} 1 {M10: no current to force: 0}}
 
 test stage1-nodes-no-m11-current {a load at which M11 carries no current fails} -body {
-    sizer::size::stage1_nodes sky130 tt $sky130 $stage1_shapes {pair 2e-6 branch 1.9e-6} {vcp 0.42 vcn 1.02} 1.5 \
+    sizer::decks::stage1_nodes sky130 tt $sky130 $stage1_shapes {pair 2e-6 branch 1.9e-6} {vcp 0.42 vcn 1.02} 1.5 \
         {0 2.9e-6 1 -1e-9} [scratch stage1_no_m11] 1
 } -returnCodes error -result {M11 carries no current at 1: -1e-9}
 
 test stage1-nodes-no-vcn {a bias run without vcn fails} -body {
-    sizer::size::stage1_nodes sky130 tt $sky130 $stage1_shapes {pair 2e-6 branch 1.9e-6} {vcp 0.42} 1.5 \
+    sizer::decks::stage1_nodes sky130 tt $sky130 $stage1_shapes {pair 2e-6 branch 1.9e-6} {vcp 0.42} 1.5 \
         {0 2.9e-6} [scratch stage1_no_vcn] 1
 } -returnCodes error -result {the bias run gives no vcn}
 
@@ -452,7 +452,7 @@ test stage2-cascode-direct {predicted stage-2 gain and out2 pole with the cascod
 # an ideal sink draws the found I13 from the M14 stack and injects the test current.
 test gate-pole-direct {predicted gate pole at ff_cold and 0.5 mA against a direct .ac run} -body {
     set work [scratch gate_pole]
-    set rows [sizer::size::pair_rows sky130 $sky130 [dict get $drawn mp_fingers] [dict get $drawn m14_w] [dict get $drawn m14_stack] $work 2]
+    set rows [sizer::decks::pair_rows sky130 $sky130 [dict get $drawn mp_fingers] [dict get $drawn m14_w] [dict get $drawn m14_stack] $work 2]
     set row [lindex $rows [lsearch -index 1 $rows ff_cold]]
     set dir [file join $work direct]
     sizer::spice::prepare $dir sky130 [join [list "* gate pole direct" [sizer::kit::models sky130 [sizer::limits::kit_corner sky130 ff_cold]] \

@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 
-set netlist [sizer::size::pair_netlist sky130 [sizer::size::choices sky130] 441 2.8 2 \
+set netlist [sizer::decks::pair_netlist sky130 [sizer::size::choices sky130] 441 2.8 2 \
     [file join [scratch spice_pair] pair.spice]]
 
 # DECK BUILDER
@@ -34,7 +34,7 @@ test deck-every-proc {the sizer's decks all open with the builder's lines} -body
         mirror [sizer::pass::mirror_deck sky130 $cold $netlist 1.5] [head_lines sky130 ss_cold 0] \
         edge [sizer::pass::edge_deck sky130 $cold 5.0] [head_lines sky130 ss_cold 0] \
         pass_mismatch [sizer::pass::mismatch_deck sky130 $cold $netlist 1.5 0.9 1.1 2 1] [head_lines sky130 ss_cold 1] \
-        noise [sizer::size::noise_deck sky130 nfet 10 1 2e-6] [head_lines sky130 tt 0]]
+        noise [sizer::decks::noise_deck sky130 nfet 10 1 2e-6] [head_lines sky130 tt 0]]
     set wrong {}
     foreach {name deck head} $decks {
         set lines [split $deck \n]
@@ -51,7 +51,7 @@ test deck-every-proc {the sizer's decks all open with the builder's lines} -body
 test deck-tail {the tail run's deck at ff_hot comes from the builder} -body {
     set shapes [dict create M1 {kind nfet parallel 4 series 2}]
     set work [scratch spice_tail]
-    set tail [sizer::size::tail_voltage sky130 ff_hot [sizer::size::choices sky130] $shapes 2e-6 1.5 $work]
+    set tail [sizer::decks::tail_voltage sky130 ff_hot [sizer::size::choices sky130] $shapes 2e-6 1.5 $work]
     set fh [open [file join $work tail_ff_hot deck.sp]]
     set lines [split [read $fh] \n]
     close $fh

@@ -35,11 +35,23 @@ C {code_shown.sym} -400 150 0 0 {name=control only_toplevel=false value=".param 
 * ramp no operating point of the SG13G2 loop-gain deck was found at ss_cold.
 * The operating point is reached by raising the load from zero in a hundred
 * steps: at ss_cold and 0.5 mA on SG13G2 neither gmin nor source stepping
-* finds it at the full load, while each step of the sweep does.
+* found it at the full load, while each step of the sweep did.
+* In the HSPICE compatibility mode that the SKY130 kit sets (hsa), ngspice starts
+* every point of a dc sweep from a cold operating point, so a sweep climbs nothing
+* there and its last point is the direct operating point at the full load. In that
+* mode the sweep takes half the load and the full load alone.
 .control
 let top = @vset[dc]
+let from = 0
 let inc = top / 100
-dc vset 0 $&top $&inc
+if $?ngbehavior
+  strcmp hspice $ngbehavior hsa
+  if $hspice = 0
+    let from = top / 2
+    let inc = top / 2
+  end
+end
+dc vset $&from $&top $&inc
 let last = length(v(vout)) - 1
 * a sweep that stopped short prints no figure, so that the run fails
 let reached = abs(v(set)[last] - top) le 1e-6 * top

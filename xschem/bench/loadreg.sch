@@ -36,8 +36,22 @@ C {code_shown.sym} -400 150 0 0 {name=control only_toplevel=false value=".param 
 * The sweep starts from no load in steps of 0.1 mA: in steps of 0.5 mA SG13G2
 * found no operating point at ss_cold on the way. It runs on to 10.1 mA so that
 * rounding of the steps leaves 10 mA inside it.
+* In the HSPICE compatibility mode that the SKY130 kit sets (hsa), ngspice starts
+* every point of a dc sweep from a cold operating point, so a sweep climbs nothing
+* there. In that mode it takes the two loads alone.
 .control
-dc vset 0 10.1m 0.1m
+let from = 0
+let top = 10.1m
+let inc = 0.1m
+if $?ngbehavior
+  strcmp hspice $ngbehavior hsa
+  if $hspice = 0
+    let from = 0.5m
+    let top = 10m
+    let inc = 9.5m
+  end
+end
+dc vset $&from $&top $&inc
 meas dc vout_light find v(vout) at=0.5m
 meas dc vout_full find v(vout) at=10m
 let regulation = abs(vout_light - vout_full) * 1e3 / 9.5

@@ -76,14 +76,18 @@ C {isource.sym} 400 600 0 0 {name=Iprobe_vfb value="dc 0 ac 0"}
 C {lab_pin.sym} 400 570 0 0 {name=l51 lab=0}
 C {lab_pin.sym} 400 630 0 0 {name=l52 lab=vfb}
 C {vsource.sym} 700 0 0 0 {name=Vrecord value="dc \{record\}"}
+C {lab_pin.sym} 800 -30 0 0 {name=l59 lab=compare}
+C {lab_pin.sym} 800 30 0 0 {name=l60 lab=0}
+C {vsource.sym} 800 0 0 0 {name=Vcompare value="dc \{vfb\}"}
 C {lab_pin.sym} 700 -30 0 0 {name=l57 lab=record}
 C {lab_pin.sym} 700 30 0 0 {name=l58 lab=0}
 C {capa.sym} 500 450 0 0 {name=Cground value=1e-18}
 C {lab_pin.sym} 500 420 0 0 {name=l53 lab=out2}
 C {lab_pin.sym} 500 480 0 0 {name=l54 lab=0}
-C {code_shown.sym} -400 900 0 0 {name=control only_toplevel=false value=".param iload=0.5m cload=100p record=1
+C {code_shown.sym} -400 900 0 0 {name=control only_toplevel=false value=".param iload=0.5m cload=100p record=1 vfb=1
 * The load-step records run only where record is 1: the sizer screens its
-* candidates with the loop gains alone.
+* candidates with the loop gains alone. The break at vfb runs only where vfb
+* is 1: the sizer does not read it.
 * The load current (volts of Vset) falls to zero as vout falls from 0.2 V, so
 * that no operating-point search can pull vout below ground. It falls as
 * 3 u^2 - 2 u^3 of u = vout / 0.2 V, without a kink at 0.2 V: with a straight
@@ -117,12 +121,14 @@ alter iprobe_m13 acmag=0
 
 * VFB
 * The break of the earlier bench, printed for comparison
-alter vprobe_vfb acmag=1
-ac dec 40 1 10g
-alter vprobe_vfb acmag=0
-alter iprobe_vfb acmag=1
-ac dec 40 1 10g
-alter iprobe_vfb acmag=0
+if @vcompare[dc] gt 0.5
+  alter vprobe_vfb acmag=1
+  ac dec 40 1 10g
+  alter vprobe_vfb acmag=0
+  alter iprobe_vfb acmag=1
+  ac dec 40 1 10g
+  alter iprobe_vfb acmag=0
+end
 
 * LOOP GAINS
 * Voltage and current injection combined: T = (Tv Ti - 1) / (Tv + Ti + 2)
@@ -132,10 +138,14 @@ let loop_mp = (tv * ti - 1) / (tv + ti + 2)
 let tv = -ac3.v(m13_drain) / ac3.v(gate)
 let ti = ac4.i(vprobe_m13) / (1 - ac4.i(vprobe_m13))
 let loop_m13 = (tv * ti - 1) / (tv + ti + 2)
-let tv = -ac5.v(vout) / ac5.v(vfb)
-let ti = ac6.i(vprobe_vfb) / (1 - ac6.i(vprobe_vfb))
-let loop_vfb = (tv * ti - 1) / (tv + ti + 2)
-wrdata loopgain.txt loop_mp loop_m13 loop_vfb
+if @vcompare[dc] gt 0.5
+  let tv = -ac5.v(vout) / ac5.v(vfb)
+  let ti = ac6.i(vprobe_vfb) / (1 - ac6.i(vprobe_vfb))
+  let loop_vfb = (tv * ti - 1) / (tv + ti + 2)
+  wrdata loopgain.txt loop_mp loop_m13 loop_vfb
+else
+  wrdata loopgain.txt loop_mp loop_m13
+end
 
 * LOAD STEP
 * From the two loop gains: the fastest crossover (one frequency step above the

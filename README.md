@@ -26,8 +26,10 @@ empty HOME. Other targets:
 | Target | Does |
 |---|---|
 | `make tables` | gm/ID, intrinsic-gain and current-density tables of both kits and every corner, and tables swept in VDS (the pfet at the least length on every corner, both kinds at every length at tt), into build/tables/ |
-| `make sizes` | `bin/size_ldo` for both kits into build/KIT/params.tcl; budgets listed in design/KIT.unmet print as known misses |
+| `make sizes` | `bin/size_ldo` for both kits at once into build/KIT/params.tcl, each report in build/KIT/size_ldo.log; budgets listed in design/KIT.unmet print as known misses |
 | `tclsh bin/size_ldo --kit KIT --jobs 8` | sizes one kit and writes its parameter file design/KIT.params.tcl, to be committed |
+| `make layouts` | the SKY130 cells into build/gds/, and the pass cell's coarse network (build/pex/ldo_pass_sky130.spice) with Magic's whole network beside it |
+| `tclsh bin/flow_time FILE` | the wall time of each stage and the ngspice seconds per phase, kit and bench of the last runs in build/, with the projection to 2 cores (doc/flow_time.md) |
 | `make schematics` | types out the schematics and symbols in xschem/ from the parameter files (`xschem/draw.tcl`), to be committed |
 | `make op` | closed-loop operating point of both regulators on every corner and the small-signal benches at tt, written to doc/operating_point.md |
 | `make halved-mp` | the SKY130 regulator with MP halved, on every corner (review case R3), into build/study/halved_mp/ |
@@ -38,7 +40,7 @@ empty HOME. Other targets:
 | `tclsh bin/compensation_table KIT` | the per-corner figures of the compensation from the last sign-off run of one kit (both margins with their crossovers, clearance, ringing, PSR, Iq), as quoted in doc/stability_study.md |
 | `signoff sim signoff/ldo_KIT.toml BENCH --corner tt --schematic` | one testbench at one corner, while designing |
 
-`make test` ends by writing doc/results.md from the two sign-off runs (`bin/results_doc`).
+`make test` ends by writing doc/results.md from the two sign-off runs (`bin/results_doc`) and build/flow/flow_time.md (`bin/flow_time`); every stage prints its wall time as it ends.
 
 ## Tools
 
@@ -60,10 +62,14 @@ loop-gain deck with `record=0`, which leaves out the load-step records. Every be
 one holds the regulator whole (ldo_dut.sym) with vfb tied to vout. The load is the row's
 current, scaled down to zero as vout falls from 0.2 V (as 3u^2 - 2u^3 of u = vout / 0.2 V,
 without a kink), so that no operating-point search can pull vout below ground. The benches
-that read an operating point alone (iq, dropout, offset) reach it by raising the load from
-zero in a hundred steps of a dc sweep: at ss_cold and 0.5 mA no operating point of the
-SG13G2 regulator is found at the full load in one step, while each step of the sweep
-converges.
+that read an operating point after a sweep (dropout, offset, loadreg) raise the load from
+zero in small steps of a dc sweep on SG13G2, where at ss_cold and 0.5 mA no operating point
+was once found at the full load in one step. In the HSPICE compatibility mode that the
+SKY130 kit sets, ngspice starts every point of a dc sweep from a cold operating point, so
+a sweep there climbs nothing; the same benches then take the loads of their figures alone
+(the direct operating point, with the same vout to ten digits as the last point of the old
+hundred-step sweep), about 3 s a run in place of about 100 s. The iq bench takes the
+operating point directly on both kits.
 
 Two simulator settings hold for every deck, in signoff/benches.toml for sign-off and in
 sizer/kit.tcl for the sizer. No operating point is taken from a transient
@@ -71,10 +77,22 @@ sizer/kit.tcl for the sizer. No operating point is taken from a transient
 and keep its last state as the operating point, which in an oscillating loop is a snapshot
 and not a DC solution. Each kit runs in the compatibility mode of its own start-up file, as
 sign-off runs it: hsa on SKY130, none on SG13G2. Sign-off of SKY130 also runs
-with ngspice's KLU solver (signoff/ldo_sky130.toml): the extracted pass cell holds about
-19,000 resistors, and with the default sparse solver one operating point took over ten
-minutes, against about 25 s with KLU. One loop-gain point on the extracted pass cell takes
-about 340 s, six ac runs and two load-step records. With the start-up leg of the bias
+with ngspice's KLU solver (signoff/ldo_sky130.toml).
+
+Sign-off simulates a coarse network of the pass cell's layout (`extracted` in
+signoff/ldo_sky130.toml). Magic's whole network holds 443 devices and about 19,000 to
+25,000 resistors, and one loop-gain point on it took about 340 s. The layout target
+extracts the GDS with Magic twice (layout/sky130/extract.tcl): once plainly, for the
+capacitances, and once with its resistance network. Magic's resistance extraction adds a
+capacitance to the substrate at each node of its network, about nine times the plain
+extraction's on this cell, so the network takes the plain capacitances on the ports.
+layout/coarse.tcl then joins the MP fingers in 21 groups of fingers that the wiring treats
+alike (k-means on the voltage of each finger's source, drain and gate with every finger
+drawing the same current) and reduces the wiring exactly onto the joined terminals, the
+ports and M14's nodes, using ngspice for the linear solves. tests/pex.test holds the
+coarse network to the whole one where the wiring acts: the spine drops at 10 mA within
+10 % and the margin and crossover of the loop around MP at tt, 10 mA, 10 pF within 1
+degree and 5 %; a copy with its resistances halved must fail. With the start-up leg of the bias
 core as a stack (MS1, eight devices in series, off in the running state), seven inner
 nodes are held by leakage alone, gmin stepping fails, and the point hangs on source
 stepping; once Cm was drawn, some SG13G2 decks found no point with either solver. MS1 of
@@ -99,11 +117,11 @@ step too small in the bias core.
 | Bench | Analysis | Figures |
 |---|---|---|
 | iq | dc sweep of the load from zero to the row's current | iq_ua, the input current less the load, at the row's current |
-| loopgain | six ac runs (three breaks, voltage and current injection), then one or two load-step records | pm_deg (the lesser of the two breaks), phase_clearance_deg, ring_ratio and ring_hz (or ring_unsettled_mv), crossover_hz, gain_margin_db, dc_gain_db; pm_, crossover_, clearance_ and dc_gain_ of each break (mp, m13, vfb) |
+| loopgain | six ac runs (three breaks, voltage and current injection; four with vfb=0, as the sizer runs it), then one or two load-step records | pm_deg (the lesser of the two breaks), phase_clearance_deg, ring_ratio and ring_hz (or ring_unsettled_mv), crossover_hz, gain_margin_db, dc_gain_db; pm_, crossover_, clearance_ and dc_gain_ of each break (mp, m13, vfb) |
 | psr | ac on vin | psr_10_db, psr_10k_db, psr_100k_db |
-| loadreg | dc sweep of the load from zero to 10 mA | load_reg_mv_per_ma, between 0.5 mA and 10 mA |
-| dropout | dc sweep of the load from zero, at the row's input | vout_error_pct |
-| offset | dc sweep of the load from zero, one mismatch sample a run | offset_mv, signed |
+| loadreg | dc sweep of the load from zero to 10 mA (0.5 mA and 10 mA alone in hsa mode) | load_reg_mv_per_ma, between 0.5 mA and 10 mA |
+| dropout | dc sweep of the load from zero (half and full load in hsa mode), at the row's input | vout_error_pct |
+| offset | dc sweep of the load from zero (half and full load in hsa mode), one mismatch sample a run | offset_mv, signed |
 | startup | tran, vin ramps from 0 V in 10 us | settle_error_pct at 100 us, vout_min_v, and vout_low_v and vout_high_v after the ramp |
 
 The phase clearance is the least distance of the loop phase from -180 degrees wherever the
