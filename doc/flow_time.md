@@ -1,0 +1,130 @@
+# Time of the flow
+
+CI's limit is 120 minutes, and a later machine may have 2 cores where this one has
+8. The gate is the projected 2-core time: the serial wall time plus the summed
+ngspice CPU time over 2, at most 100 minutes (review row W2). `make test` writes the
+tables below to build/flow/flow_time.md (`tclsh bin/flow_time`), and `.ci/run` adds
+its own wall time and prints them.
+
+## The run
+
+A clean clone of commit 338be26 with an empty HOME, `bash .ci/run`, on this
+machine's 8 cores, on 2026-12-25. It passed. Two sizing runs of other work (3 and 4
+ngspice jobs) and a layout build ran on the same machine during it, so every wall
+time below is longer than the flow alone would take; a run of the same tree alone,
+before commit, took 9 min 15 s for `make all` and about 9 min for the tests.
+
+CI wall time: 1,287 s (21.5 minutes).
+
+| Stage | Wall time (s) | Exit status |
+|---|---|---|
+| tables | 12 | 0 |
+| sizing_sky130 | 426 | 0 |
+| sizing_ihp | 524 | 0 |
+| coarse_network | 23 | 0 |
+| op | 8 | 0 |
+| unit_tests | 232 | 0 |
+| signoff_sky130 | 222 | 0 |
+| signoff_ihp | 256 | 0 |
+| all stages | 1,703 | |
+
+The two sizing stages run at once, so the stages add up to more than the wall time.
+
+## ngspice seconds
+
+The sizer's runs give their CPU seconds (the shell's `times` around each run). The
+sign-off's runs give the time from the deck's to the log's last change, in whole
+seconds: each is a single-threaded run, so its wall time is its CPU time where the
+machine is not over-subscribed, and more where it is, as here.
+
+| Phase | Kit | Bench or step | Runs | ngspice seconds | Largest run (s) |
+|---|---|---|---|---|---|
+| layout | sky130 | coarse network | 2 | 15 | 13.7 |
+| op | ihp | closed-loop operating point | 16 | 22 | 2.3 |
+| op | sky130 | closed-loop operating point | 16 | 16 | 1.4 |
+| sign-off | ihp | dropout | 5 | 26 | 7.0 |
+| sign-off | ihp | iq | 10 | 14 | 2.0 |
+| sign-off | ihp | loadreg | 5 | 26 | 7.0 |
+| sign-off | ihp | loopgain | 40 | 1,435 | 49.0 |
+| sign-off | ihp | offset | 40 | 387 | 29.0 |
+| sign-off | ihp | psr | 5 | 16 | 6.0 |
+| sign-off | ihp | startup | 10 | 102 | 13.0 |
+| sign-off | sky130 | dropout | 5 | 29 | 7.0 |
+| sign-off | sky130 | iq | 10 | 52 | 8.0 |
+| sign-off | sky130 | loadreg | 5 | 32 | 7.0 |
+| sign-off | sky130 | loopgain | 40 | 1,418 | 59.0 |
+| sign-off | sky130 | offset | 40 | 140 | 6.0 |
+| sign-off | sky130 | psr | 5 | 18 | 5.0 |
+| sign-off | sky130 | startup | 10 | 36 | 5.0 |
+| sizing | ihp | search, PSR | 235 | 296 | 2.6 |
+| sizing | ihp | search, loop gain with load steps | 20 | 388 | 23.8 |
+| sizing | ihp | search, loop gain | 270 | 1,167 | 13.6 |
+| sizing | ihp | the other steps | 44 | 26 | 3.1 |
+| sizing | sky130 | search, PSR | 240 | 245 | 1.7 |
+| sizing | sky130 | search, loop gain with load steps | 20 | 238 | 15.1 |
+| sizing | sky130 | search, loop gain | 270 | 814 | 5.1 |
+| sizing | sky130 | the other steps | 53 | 19 | 1.7 |
+| tables | ihp | sweeps | 100 | 10 | 0.2 |
+| tables | sky130 | sweeps | 76 | 5 | 0.2 |
+| unit tests | - | every case | 80 | 234 | 144.2 |
+| all | | | | 7,226 | |
+
+Projected time on 2 cores: 1,287 s of wall time plus 7,226 s of ngspice over 2,
+81.7 minutes, within the 100. It is an upper bound, since the wall time already
+holds the ngspice runs once, spread over the cores.
+
+Against the CI run at 800b5e5 (65 to 70 minutes on 8 cores), the SKY130 sign-off's
+loop-gain runs fell from 15,279 s to 1,418 s, its offset runs from 3,388 s to 140 s,
+and its dropout and loadreg runs from 490 s and 463 s to 29 s and 32 s.
+
+## Where the two largest benches spend their time
+
+The loop-gain bench is the largest of both sign-offs. One run holds eight operating
+points (one for each of its six AC analyses of the two-injection breaks, one before
+them, one for the load-step records), six AC sweeps and two or three transient
+records. Single runs of the sign-off's own deck, outside CI on the tree of this change
+with nothing else running, timed analysis by analysis from ngspice's own statistics:
+
+| Kit | Point | Operating point (s) | Each AC with its operating point (s) | Records (s) | Whole analysis (s) |
+|---|---|---|---|---|---|
+| SKY130 | tt, 10 mA, 100 pF | 0.81 | 0.76 to 0.87 | 4.94, 3.96 | 14.9 |
+| SKY130 | ff_cold, 0.5 mA, 100 pF | 1.55 | 1.24 to 1.68 | 5.58, 5.05, 1.63 | 22.3 |
+| SG13G2 | ff_cold, 0.5 mA, 100 pF | 1.25 | 0.80 to 1.21 | 6.33, 6.21, 2.00 | 21.7 |
+| SG13G2 | tt, 10 mA, 100 pF | | | 9.90, 6.50 | 21.8 |
+
+The transient records take about half of each run, the AC analyses, nearly all of it
+their operating points, about a third. The SKY130 model section is now cut to the
+devices the project draws (sizer::kit::section_file), which brought the parse of each
+SKY130 deck from 4.2 s to 1.6 s with the same loop-gain figures. The search's AC run
+of SG13G2 takes 3.6 s, of which the parse is 0.37 s and each operating point about
+0.65 s.
+
+## What was cut, and what it changed
+
+- The SKY130 offset, dropout and loadreg benches reached their point by a load sweep
+  of 101 steps, and in ngspice's hsa mode, which the SKY130 models need, every step
+  starts from a cold operating point by gmin stepping. In hsa mode the sweep now
+  takes its two points only (half and full load, or the two row loads); SG13G2 keeps
+  the sweep from zero load that review row B2 asked for. The last point of the sweep
+  equals a direct operating point to 10 digits, and at ss_cold the old and new
+  benches gave the same offset (0.0038313 mV), dropout error (0.00011436 %) and load
+  regulation (0.00063158 mV/mA). No row of results.md moved.
+- The SKY130 sign-off simulates the coarse network of the pass cell's layout, 21
+  groups of MP's fingers with the wiring reduced exactly onto their terminals,
+  instead of Magic's whole network (443 devices, about 19,000 resistors). One
+  loop-gain point took about 5 s on it against 138 s to 207 s on the whole network.
+  tests/pex.test holds it to the whole network in CI (review row W3). In the run above,
+  at tt, 10 mA and 10 pF, the whole network gave 94.66 degrees and 953.4 MHz for the loop around MP and
+  the coarse one 94.50 degrees and 961.2 MHz; the spine drops at 10 mA were 3.765 mV
+  and 3.759 mV (vin to the MP source net) and 3.809 mV and 3.796 mV (MP drain net to
+  vout). Against the last sign-off on the whole network, the margins and clearances
+  of results.md moved by at most 0.05 degrees, and the ringing ratio with 10 pF at
+  10 mA moved from 0.0176 to 0.0196 at tt, 0.0132 to 0.0130 at ss_hot, 0.0104 to
+  0.0103 at ff_hot and 0.0081 to 0.0091 at ff_cold; every ringing figure stays under
+  the row's 0.055. signoff/pending gives the new greatest.
+- The compensation searches skip the vfb break, whose figure they do not read (the
+  loop-gain bench's `vfb` parameter, 1 in every sign-off run), run both kits at once,
+  and print a line as each candidate finishes. They pick the same points: the params
+  test reproduces both committed parameter files.
+- Nothing of the sign-off was dropped or read more coarsely: every row, corner, load
+  point, output capacitance and the 40 offset samples run as before.
