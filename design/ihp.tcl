@@ -3,6 +3,24 @@ set choice(mp_l)           0.13
 set choice(mp_finger_w)    5.0
 set choice(m14_stack)      2
 
+# HELPER DIODE
+# M14A, copies of the M14 stack beside it from s14a to the gate, fed from vin
+# through M14C, a pbias-gated stack of load_series units: in triode at light load,
+# where it adds its conductance to M14's (only the load over K there), and a cap of
+# about one bias unit each at full load, which M13 sinks too. The sizer takes
+# M14C's units from the quiescent budget at the heavy load (I13 at +3 sigma, less
+# helper_reserve) and the copies, one and doubled up to m14a_most, from a short
+# screen at the light load with both output capacitances at helper_corners, with
+# M13:M12 (M12 one unit) and the counts of Cm and Cc held at the values below,
+# the point of a study with single-unit M12 and M13; then M14C's units fall while
+# the screen still holds. Neither is an axis of the compensation search.
+set choice(m14a_most)      32  ;# more copies lower M14A's VSG at the cap current, which M14C needs as VSD at 10 mA
+set choice(helper_reserve) 1e-6
+set choice(helper_corners) {ff_hot ff_cold}
+set choice(helper_ratio)   9
+set choice(helper_cm)      10
+set choice(helper_cc)      19
+
 # MILLER CAPACITORS
 # Cc (vout to x1) and Cm (the nested Miller capacitor, vout to the MP gate) are
 # arrays of one MIM unit. The sizer screens candidates by AC runs: the M13:M12
@@ -92,10 +110,14 @@ set choice(gmid_cascode)   20
 set choice(gmid_stage2)    8   ;# M11 one unit wide, so that x1 stays above the NMOS cascode's floor at 10 mA
 
 # STAGES 2 AND 3
-# M12 and M13 are stacks of four units. The loop holds out2 at the VGS of M13 for I13,
-# which at 0.5 mA on ff_hot is about 0.1 V with four and 0.05 V with two. With two,
-# M11 in triode there pulled x1 up to 0.85 V and stage 1 lost the output.
-set choice(m12_series)     4
+# M12 and M13 are single units. As stacks of four (review row T11), out2 carried
+# M13's whole gate area while M12 carried about 0.1 uA at 0.5 mA, and that pole
+# set the light-load phase near 1.3 MHz; single units moved it to about 2.5 MHz in
+# a study. Stacks were drawn because the loop holds out2 at the VGS of M13 for I13
+# (about 0.05 V at 0.5 mA on ff_hot with two units), where M11 in triode pulled x1
+# up to 0.85 V; the stage-2 cascode M15 now holds M11's drain, and the sizer's
+# headroom checks judge M11 and M15 at every corner.
+set choice(m12_series)     1
 # The M13:M12 ratio is taken by the compensation search above: PSR at 10 kHz and
 # 10 mA is simulated at each candidate, in place of the stage-2 gain floor that
 # stood in for it and would drive the ratio back up.
@@ -105,7 +127,7 @@ set choice(i13_samples)    200
 
 # MARGINS AND BUDGETS
 set choice(headroom_margin) 0.05
-set choice(i13_target)     10e-6
+set choice(i13_target)     8.5e-6  ;# a larger K leaves the helper the quiescent budget's room (doc/stability_study.md, attempt 4 of the helper)
 set choice(i13_budget)     12e-6
 set choice(offset_budget)  6.5e-3
 set choice(offset_systematic) 1.5e-3

@@ -10,6 +10,24 @@ set choice(mp_finger_w)    5.0
 # sizer sets their width; two keep the mismatch of I13 near 5 %.
 set choice(m14_stack)      2
 
+# HELPER DIODE
+# M14A, copies of the M14 stack beside it from s14a to the gate, fed from vin
+# through M14C, a pbias-gated stack of load_series units: in triode at light load,
+# where it adds its conductance to M14's (only the load over K there), and a cap of
+# about one bias unit each at full load, which M13 sinks too. The sizer takes
+# M14C's units from the quiescent budget at the heavy load (I13 at +3 sigma, less
+# helper_reserve) and the copies, one and doubled up to m14a_most, from a short
+# screen at the light load with both output capacitances at helper_corners, with
+# M13:M12 (M12 one unit) and the counts of Cm and Cc held at the values below,
+# the point drawn before the helper; then M14C's units fall while the screen
+# still holds. Neither is an axis of the compensation search.
+set choice(m14a_most)      32  ;# more copies lower M14A's VSG at the cap current, which M14C needs as VSD at 10 mA
+set choice(helper_reserve) 1e-6
+set choice(helper_corners) {ff_cold ss_hot}
+set choice(helper_ratio)   7
+set choice(helper_cm)      12
+set choice(helper_cc)      16
+
 # MILLER CAPACITORS
 # Cc (vout to x1) and Cm (the nested Miller capacitor, vout to the MP gate) are
 # arrays of one MIM unit. The sizer screens candidates by AC runs: the M13:M12

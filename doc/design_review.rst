@@ -20,9 +20,14 @@ own, d, and M15 from d to out2 with its gate on nbias), given only the specifica
 the changed plan; the reviewer worked the cases with a stage-2 bench and a loop
 macro-model of its own on SG13G2 (ideal stage 1 and bias). Rows B1 to B7 come from runs
 of the benches on SG13G2 during the repair of the stability benches, B8 from the
-sign-off run once Cm was drawn, B9 from the sign-off run once M15 was drawn, and B10
-from the runs of the CI repair; they concern the benches and the simulator, not the
+sign-off run once Cm was drawn, B9 from the sign-off run once M15 was drawn, B10
+from the runs of the CI repair, and B11 from those of the helper repair; they concern the benches and the simulator, not the
 circuit. Rows W2 and W3 come from the review of the CI budget and the layout steps.
+Rows W0 and W1 come from the review of the light-load repair, and rows W0.1 to W0.12
+from a fresh review of the helper diode M14A with its feed M14C, given only the
+specification and the changed plan; the reviewer worked its cases by hand and with
+small ngspice point runs of kit devices of its own sizes (M14C 12 units, M14A up to
+8 copies), not the drawn ones, and marked each figure as a run or an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -644,6 +649,152 @@ circuit. Rows W2 and W3 come from the review of the CI budget and the layout ste
        and load-regulation figures read the same as with the old sweep to the digits
        printed, and vout to ten digits at ff_cold; SG13G2 keeps the sweep.
      - The offset, dropout_accuracy and load_regulation rows of SKY130; doc/flow_time.md.
+   * - B11. With the helper, the sweep from zero load lost its point on SG13G2
+     - On the SG13G2 schematic with the helper (attempt 4 of doc/stability_study.md), the
+       loadreg and dropout benches at ss_cold found no operating point on the way up
+       from zero load (gmin and source stepping failed at the second step), while the
+       direct points at 0.5 mA and 10 mA were found (0.0021 mV/mA).
+     - medium
+     - Both kits take the loads of the figures alone, each a direct operating point
+       (half and full load, or 0.5 mA and 10 mA); the sweep of row B2 is gone. On SKY130
+       the benches run as before.
+     - The offset, dropout_accuracy and load_regulation rows of both sign-offs, all five
+       SG13G2 corners measured in the sign-off run of the helper repair.
+   * - W0. The MP gate's conductance is least where the margin is least
+     - At 0.5 mA M14 carries only the load over K (about 0.3 uA to 0.5 uA), so the gate
+       pole and the frequency where the loop around MP lifts are lowest at light load:
+       SKY130 44.3 degrees and a clearance of 10.7 degrees at ff_cold, SG13G2 18.0
+       degrees and 3.2 degrees. A sink from the gate in parallel with M13 can't raise
+       g14, since M14 carries the load over K whatever hangs on the gate.
+     - high
+     - The helper diode M14A (copies of the M14 stack from s14a to the gate) fed from
+       vin through M14C (pbias-gated stacks of four units), in the pass cell, which
+       gains a pbias port, on both kits and in the SKY130 layout. The sizer draws 16
+       copies and 16 units on SKY130, 32 copies and 12 units on SG13G2, and its search
+       then holds 50 degrees and 25 degrees on SKY130 (M13:M12 8, Cm 8, Cc 13). On
+       SG13G2, M12 and M13 are single units and M14 is drawn for 8.5 uA of I13 (K of
+       1,327), which leaves the helper more of the quiescent budget (four attempts in
+       doc/stability_study.md).
+     - The sizer's report (build/KIT/sizes.txt: the helper's budget, screen and
+       currents); the phase-margin, ringing and phase-clearance rows of both
+       sign-offs; doc/stability_study.md.
+   * - W1. Two more axes would multiply the search by about 12
+     - The helper's copies and M14C's units as axes of the compensation search would
+       take about 5 hours on 8 cores.
+     - high
+     - M14C's units come from the quiescent budget at the heavy load (I13 at +3 sigma,
+       less 1 uA kept back), the copies from a screen of one and doubled up to 32 at
+       the light load with both output capacitances at two corners, with the other
+       counts held (24 AC runs a kit). Neither is an axis of the search.
+     - tests/helper.test (the budget's units and the screen's pick, with the cases
+       past each edge and in both orders); the run counts of the sizer's report and
+       doc/flow_time.md.
+   * - W0.1. Light load at ff_cold and ss_hot
+     - M14C is in triode at 0.5 mA and costs part of the helper's conductance in
+       series; more copies buy little once M14C limits, least at ss_hot.
+     - medium
+     - As reasoned: the screen runs ff_cold and ss_hot on SKY130 and ff_hot and ff_cold
+       on SG13G2. The sizer's mirror rows with the helper give M14C 32 mV to 81 mV at
+       0.5 mA on SKY130 and 49 mV to 74 mV on SG13G2. On SKY130 the clearance at ss_hot
+       rose from 23.6 to 24.0 degrees from 8 to 16 copies and fell to 23.5 at 32, so
+       the screen drew 16.
+     - The sizer's report (helper lines and screen); the phase_clearance rows.
+   * - W0.2. The helper fades between 1 mA and 3 mA
+     - The screen runs 0.5 mA only, and 3 mA is a row point where M14C leaves triode.
+     - low
+     - The compensation search runs every load of the phase-margin rows (0.5 mA to 10
+       mA, both output capacitances, every corner) on each candidate that holds at
+       the light load, and sign-off runs them all.
+     - doc/stability_psr.md (the search's records); the phase rows of both
+       sign-offs at 3 mA.
+   * - W0.3. The helper's share of the quiescent row at ff_hot
+     - With the helper near 4 uA at full load, the 30 uA row keeps only 0.6 uA to 1.9
+       uA at +3 sigma of I13.
+     - medium
+     - M14C's units are the spare at the worst corner less 1 uA, with I13 at +3 sigma
+       of the mirror's spread. The sizer's check reads 29.58 uA on SKY130 and 29.03 uA
+       on SG13G2 at ff_hot, 10 mA, with I13 and the helper at +3 sigma. The run at 10
+       mA over mismatch samples is not built (the quiescent_current row of
+       signoff/pending).
+     - The sizer's quiescent_current check; the quiescent_current row of both
+       sign-offs; open: the mismatch run at 10 mA.
+   * - W0.4. The sink must carry the helper's current too
+     - A sink limit set near 1.3 times I14 alone leaves 6 % with the helper, and falls
+       short at +3 sigma, which puts dropout and load regulation out at ss corners.
+     - high
+     - The sizer's mirror rows run the pass cell with the helper from a pbias
+       reference, so I13 is the current that M13 sinks, M14's and the helper's
+       together, in the stage-3 drawings, the budget points, the sink checks and the
+       predicted I13. The sink checks hold on every corner (SKY130: at least 19.47 uA
+       against 15.95 uA at ss_cold; SG13G2: 15.83 uA against 11.76 uA at ss_cold).
+     - The sizer's sink checks; tests/predict.test (I13 and the helper's current at
+       10 mA on every corner against the closed regulator); the dropout_accuracy and
+       load_regulation rows.
+   * - W0.5. PSR at 10 kHz with the helper
+     - The helper raises I13, and with it gds13, more than it adds to the gate's
+       conductance at 10 mA; with IB2 shared by M11 and M12, stage 2 could lose gain.
+     - medium
+     - The search judges PSR at 10 kHz and 10 mA with the helper drawn, the MIM high
+       and M14 widened to +3 sigma of I13, on every corner.
+     - The search's PSR runs (worst -42.7 dB on SKY130, -41.3 dB on SG13G2 at
+       ss_hot); the psr_10k rows of both sign-offs.
+   * - W0.6. Start-up with the helper
+     - The helper can only pull the gate up, so it can hold MP off but not leave it on;
+       M13 at its limit during start-up is the link.
+     - low
+     - None needed.
+     - The start_up rows of both sign-offs; the slow ramp stays open (the start_up row
+       of signoff/pending).
+   * - W0.7. Mismatch of the helper against M14
+     - The helper adds to I13's mean more than to its spread; no row judges the
+       light-load margin over mismatch.
+     - medium
+     - The I13 spread is M14's (200 samples at tt: 5.6 % on SKY130, 3.4 % on SG13G2 at
+       10 mA), applied to the current with the helper. A light-load loop-gain run
+       over mismatch samples was not run.
+     - The sizer's sink and quiescent checks; open: loop gain at 0.5 mA over
+       mismatch samples (not built, not a row).
+   * - W0.8. Load release from 10 mA to 0.5 mA
+     - The helper's current speeds the gate's rise, which lowers the overshoot.
+     - low
+     - None needed.
+     - Open: the loadstep bench is not built (release1:bench_loadstep).
+   * - W0.9. Load step from 0.5 mA to 10 mA
+     - The helper takes part of M13's pull-down, so the gate falls 40 % to 70 % slower
+       and the undershoot grows.
+     - medium
+     - Not changed here.
+     - Open: the loadstep bench and the load_step_undershoot stretch row
+       (release1:bench_loadstep).
+   * - W0.10. The open_subtractor_diode fault
+     - Both joints must open, or the helper alone keeps the loop regulating; a cut on
+       the gate side leaves a net without a DC path, which ngspice can't solve.
+     - medium
+     - For the faults issue: the patch cuts the drain side of M14's and M14A's joints,
+       and the psr bench prints the DC error beside PSR.
+     - Open: release1:fault_open_subtractor_diode.
+   * - W0.11. Does the MP-drain break still open every loop around MP?
+     - The reviewer found the helper a shunt on the gate, with loops through pbias
+       under 5 %. On an SG13G2 screen deck with the helper (4 copies, 8 units, M13:M12
+       9, Cm 10, Cc 19, ff_hot, 0.5 mA, 100 pF), the loop around MP read +0.6 dB at 1
+       Hz, against about -71 dB without the helper in the search before it.
+     - medium
+     - A path through pbias: with out2 at AC ground, stage 1 swings x1 by its full DC
+       gain, and the amplifier's pbias-gated devices (M3, M4 and MB2) move pbias,
+       which M14C turns into gate current. Holding the pass cell's pbias at AC ground
+       put the loop at -79 dB at 1 Hz, the amplifier's at -118 dB. Every such loop
+       still passes the MP drain, so the break opens it. Below 0 dB, the same loop's
+       phase on SKY130 turned through -180 degrees near 20 Hz and a margin read -264
+       degrees; the phase is now unwrapped from the first point at 0 dB or more.
+     - doc/stability_study.md; tests/loop.test (loop-polar-low, loop-polar-low-margin).
+   * - W0.12. Single-unit M12 and M13 on SG13G2
+     - Single units raise gds13 about four times and double the M13:M12 mirror's
+       sigma, which costs PSR and tightens the sink.
+     - low
+     - Drawn, with the sizer's checks: the sink holds with the mirror's sigma of single
+       units, and PSR is judged at +3 sigma; the stage-1 cascode M8 at ff_hot, 0.5 mA
+       falls 10 mV short of its margin by the tables (design/ihp.unmet).
+     - The sizer's sink and headroom checks; the psr_10k row; doc/operating_point.md.
    * - W2. 30 minutes on 8 cores is 120 minutes on 2 before any serial part
      - 30 minutes of CI on 8 cores is 240 CPU-minutes; on the 2 cores that a later
        machine may have, that is 120 minutes before any serial part, and the faults,

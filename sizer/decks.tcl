@@ -20,14 +20,21 @@ proc sizer::decks::cell_netlist {kit params cell path} {
 }
 
 # PASS DEVICE AND M14 PAIR
-proc sizer::decks::pair_netlist {kit choices fingers m14_width stack path} {
+# The pass cell alone, with the helper where $helper gives its counts {copies
+# units} (M14A's copies of the M14 stack, M14C's units in parallel, each a stack of
+# load_series units), or without it.
+proc sizer::decks::pair_netlist {kit choices fingers m14_width stack path {helper {}}} {
+    lassign [expr {[llength $helper] ? $helper : {0 0}}] copies units
     cell_netlist $kit [dict create kit $kit mp_l [dict get $choices mp_l] mp_finger_w [dict get $choices mp_finger_w] \
-        mp_fingers $fingers m14_w [format %.3f $m14_width] m14_stack $stack] ldo_pass_$kit $path
+        mp_fingers $fingers m14_w [format %.3f $m14_width] m14_stack $stack m14a_copies $copies \
+        unit_w [dict get $choices unit_w] unit_l [dict get $choices unit_l] \
+        M14C_m $units M14C_series [dict get $choices load_series]] ldo_pass_$kit $path
 }
 
-# Mirror rows of the pair on every corner.
-proc sizer::decks::pair_rows {kit choices fingers m14_width stack work jobs} {
-    set netlist [pair_netlist $kit $choices $fingers $m14_width $stack [file join $work pair.spice]]
+# Mirror rows of the pair on every corner. With the helper, $bias gives the bias
+# run of each corner, whose pfet unit current feeds the pbias reference.
+proc sizer::decks::pair_rows {kit choices fingers m14_width stack work jobs {helper {}} {bias {}}} {
+    set netlist [pair_netlist $kit $choices $fingers $m14_width $stack [file join $work pair.spice] $helper]
     set vout [sizer::kit::get $kit vout]
     set dirs {}
     set names [sizer::limits::corner_names $kit]
@@ -35,13 +42,18 @@ proc sizer::decks::pair_rows {kit choices fingers m14_width stack work jobs} {
         set corner [sizer::limits::kit_corner $kit $name]
         set dir [file join $work $name]
         file delete -force $dir
-        sizer::spice::prepare $dir $kit [sizer::pass::mirror_deck $kit $corner $netlist $vout]
+        set pbias ""
+        if {[llength $helper]} {
+            set pbias [list [dict get $bias $name unit_p] [dict get $choices load_series] \
+                [dict get $choices unit_w] [dict get $choices unit_l]]
+        }
+        sizer::spice::prepare $dir $kit [sizer::pass::mirror_deck $kit $corner $netlist $vout $pbias]
         lappend dirs $dir
     }
     set outputs [sizer::spice::run $dirs $jobs]
     set rows {}
     foreach name $names dir $dirs {
-        lappend rows [sizer::pass::mirror_row $kit $name [dict get $outputs $dir]]
+        lappend rows [sizer::pass::mirror_row $kit $name [dict get $outputs $dir] [llength $helper]]
     }
     return $rows
 }

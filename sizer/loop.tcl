@@ -57,12 +57,17 @@ proc sizer::loop::read {path} {
 }
 
 # MAGNITUDE AND PHASE
-# The phase in degrees is unwrapped from its principal value at the lowest
-# frequency, so that a loop whose phase passes -180 degrees reads below it. A gain
-# of exactly zero has no phase. ngspice gives it where a loop is far below 0 dB
-# (the loop around MP of a design without Cm, near 1e-13): it reads as a floor of
-# -400 dB with the phase before it, and fails where a gain at 0 dB or more follows,
-# whose phase would be unwrapped across it.
+# The phase in degrees is unwrapped from its principal value at the first
+# frequency where the gain is at 0 dB or more (the lowest frequency where it never
+# is), forward and back from there, so that a loop whose phase passes -180 degrees
+# above 0 dB reads below it. Where the gain is below 0 dB at the lowest frequencies,
+# its phase there can turn through -180 degrees without any effect on the loop (the
+# loop around MP with the helper diode at 1 Hz to 100 Hz, near -120 dB); unwrapped
+# from the lowest frequency, it would read a whole turn down. A gain of exactly zero
+# has no phase. ngspice gives it where a loop is far below 0 dB (the loop around MP
+# of a design without Cm, near 1e-13): it reads as a floor of -400 dB with the phase
+# before it, and fails where a gain at 0 dB or more follows, whose phase would be
+# unwrapped across it.
 proc sizer::loop::polar {gains} {
     set pi [expr {acos(-1)}]
     set magnitudes [lmap gain $gains {
@@ -70,12 +75,16 @@ proc sizer::loop::polar {gains} {
         expr {hypot($real, $imaginary)}
     }]
     set top -1
+    set first -1
     foreach magnitude $magnitudes index [lsearch -all $magnitudes *] {
-        if {$magnitude >= 1} { set top $index }
+        if {$magnitude >= 1} {
+            set top $index
+            if {$first < 0} { set first $index }
+        }
     }
+    set anchor [expr {$first < 0 ? 0 : $first}]
     set decibels {}
-    set phases {}
-    set previous ""
+    set principal {}
     foreach gain $gains magnitude $magnitudes index [lsearch -all $magnitudes *] {
         lassign $gain real imaginary
         if {$magnitude == 0} {
@@ -83,18 +92,29 @@ proc sizer::loop::polar {gains} {
                 error "the loop gain is zero at a frequency below one where it is at 0 dB or more, so the phase there is undefined"
             }
             lappend decibels -400.0
-            set phase [expr {$previous eq "" ? 0.0 : $previous}]
-            lappend phases $phase
-            set previous $phase
+            lappend principal ""
             continue
         }
         lappend decibels [expr {20 * log10($magnitude)}]
-        set phase [expr {atan2($imaginary, $real) * 180 / $pi}]
-        if {$previous ne ""} {
-            set phase [expr {$phase + 360 * round(($previous - $phase) / 360.0)}]
+        lappend principal [expr {atan2($imaginary, $real) * 180 / $pi}]
+    }
+    set phases $principal
+    if {[lindex $phases $anchor] eq ""} {
+        lset phases $anchor 0.0
+    }
+    for {set index [expr {$anchor + 1}]} {$index < [llength $phases]} {incr index} {
+        set previous [lindex $phases $index-1]
+        set phase [lindex $phases $index]
+        if {$phase eq ""} {
+            lset phases $index $previous
+        } else {
+            lset phases $index [expr {$phase + 360 * round(($previous - $phase) / 360.0)}]
         }
-        lappend phases $phase
-        set previous $phase
+    }
+    for {set index [expr {$anchor - 1}]} {$index >= 0} {incr index -1} {
+        set next [lindex $phases $index+1]
+        set phase [lindex $phases $index]
+        lset phases $index [expr {$phase + 360 * round(($next - $phase) / 360.0)}]
     }
     list $decibels $phases
 }

@@ -166,6 +166,7 @@ proc sizer::op::by_design {name {nets {}}} {
         MBC2 "the lower device of the nfet self-cascode diode, in triode"
         MBC4 "the lower device of the pfet self-cascode diode, in triode"
         MS2  "the start-up leg's pull-up, held in triode once the core runs"
+        M14C "the helper's feed, in triode at light load, where it adds its conductance to M14's, and a current cap at full load"
     }
     set base [regsub {_[0-9]+$} [string toupper $name] {}]
     if {[dict exists $reasons $base]} {
@@ -200,15 +201,25 @@ proc sizer::op::least_spares {devices runs} {
 
 # RESULTS FILE
 # One line a run and one a judged device, each a list of a kind and key-value pairs.
-proc sizer::op::i13 {devices figures} {
+# The current of the device named by the last part of its path, one of $names: M13's
+# is I13, M14C's top unit the helper's feed.
+proc sizer::op::current {devices figures names what} {
     set index 0
     foreach device $devices {
-        if {[lindex [split [lindex $device 0] .] end] in {xm13 xm13_1}} {
-            return [lindex [dict get $figures devices] $index 2]
+        if {[lindex [split [lindex $device 0] .] end] in $names} {
+            return [expr {abs([lindex [dict get $figures devices] $index 2])}]
         }
         incr index
     }
-    error "no M13 among the devices"
+    error "no $what among the devices"
+}
+
+proc sizer::op::i13 {devices figures} {
+    current $devices $figures {xm13 xm13_1} M13
+}
+
+proc sizer::op::helper {devices figures} {
+    current $devices $figures {xm14c_1} M14C
 }
 
 proc sizer::op::write {path devices results {small {}}} {
@@ -223,7 +234,7 @@ proc sizer::op::write {path devices results {small {}}} {
         foreach key {vout iq gate x1 out2} {
             lappend line $key [dict get $figures $key]
         }
-        lappend line i13 [i13 $devices $figures]
+        lappend line i13 [i13 $devices $figures] helper [helper $devices $figures]
         lappend lines $line
     }
     foreach row [least_spares $devices $results] {
@@ -278,7 +289,7 @@ proc sizer::op::read {path} {
         }
         switch -- [lindex $line 0] {
             run {
-                dict set runs [key {*}[lrange $line 1 2]] [numbers $path $number run [lrange $line 3 end] 12]
+                dict set runs [key {*}[lrange $line 1 2]] [numbers $path $number run [lrange $line 3 end] 14]
             }
             ac {
                 dict set small [key {*}[lrange $line 1 2]] [numbers $path $number ac [lrange $line 3 end]]
@@ -305,13 +316,14 @@ proc sizer::op::read {path} {
 proc sizer::op::section {kit devices results {small {}} {predicted {}}} {
     set vin {}
     set text [list "## $kit (ldo_$kit)" "" \
-        "| Corner | Load (mA) | vout (V) | Iq (uA) | I13 (uA) | MP gate (V) | x1 (V) | out2 (V) |" \
-        "|---|---|---|---|---|---|---|---|"]
+        "| Corner | Load (mA) | vout (V) | Iq (uA) | I13 (uA) | Helper (uA) | MP gate (V) | x1 (V) | out2 (V) |" \
+        "|---|---|---|---|---|---|---|---|---|"]
     foreach result $results {
         lassign $result corner load figures
-        lappend text [format "| %s | %s | %.4f | %.2f | %.2f | %.3f | %.3f | %.3f |" $corner [sizer::pass::milliamps $load] \
+        lappend text [format "| %s | %s | %.4f | %.2f | %.2f | %.2f | %.3f | %.3f | %.3f |" $corner [sizer::pass::milliamps $load] \
             [dict get $figures vout] [expr {[dict get $figures iq] * 1e6}] \
-            [expr {[i13 $devices $figures] * 1e6}] [dict get $figures gate] [dict get $figures x1] [dict get $figures out2]]
+            [expr {[i13 $devices $figures] * 1e6}] [expr {[helper $devices $figures] * 1e6}] \
+            [dict get $figures gate] [dict get $figures x1] [dict get $figures out2]]
     }
     if {[llength $small]} {
         lappend text "" "Small-signal benches at tt, each against the sizer's prediction in design/$kit.params.tcl\

@@ -83,6 +83,7 @@ proc sizer::params::drawn {result} {
     dict set params mp_fingers [dict get $pass fingers]
     dict set params m14_w [dict get $result m14_width]
     dict set params m14_stack [dict get $result m14_stack]
+    dict set params m14a_copies [dict get $result m14a_copies]
     dict set params k [dict get $result k]
     dict set params m13_ratio [dict get $stage3 ratio]
     dict set params cc_unit_w [dict get $choices cc_unit_w]
@@ -126,6 +127,10 @@ proc sizer::params::values {result} {
         set corner [dict get $row corner]
         set vin [dict get $result vin $corner]
         dict set predicted i13_${heavy}_$corner [dict get $row i13_1]
+        dict set predicted helper_${heavy}_$corner [dict get $row ih_1]
+        if {$corner eq "tt"} {
+            dict set predicted helper_${light}_tt [dict get $row ih_0]
+        }
         dict set predicted iq_${heavy}_$corner [expr {[dict get $result rest $corner] + [dict get $row i13_1]}]
         dict set predicted gate_pole_${light}_$corner [gate_pole $row [dict get $result cm]]
         if {$corner eq "ss_cold"} {

@@ -1,14 +1,31 @@
 namespace eval sizer::pass {}
 
 # The lines that hold vout at the output voltage, vin at the corner's supply and the
-# MP gate on a source, around the pass cell of the netlist.
-proc sizer::pass::pair_circuit {corner netlist vout} {
+# MP gate on a source, around the pass cell of the netlist. The cell's pbias port
+# is tied to vin, which turns the helper off, unless $pbias gives the reference of
+# the bias block: {current series w l}, a diode-connected stack of $series pfet
+# units of $w by $l from vin, as MBP2 is drawn, carrying $current.
+proc sizer::pass::pair_circuit {kit corner netlist vout {pbias ""}} {
     set vin [dict get $corner vdd]
-    list ".include [file normalize $netlist]" \
+    set lines [list ".include [file normalize $netlist]" \
         "vin vin 0 $vin" \
         "vout vout 0 $vout" \
         "vgate gate 0 dc [expr {$vin / 2.0}] ac 1" \
-        "xdut vin gate vout [cellname $netlist]"
+        "xdut vin gate vout [expr {$pbias eq "" ? "vin" : "pbias"}] [cellname $netlist]"]
+    if {$pbias ne ""} {
+        lassign $pbias current series w l
+        if {![string is double -strict $current] || $current <= 0 || ![string is integer -strict $series] || $series < 1} {
+            error "pbias reference is not a current and a count of units: $pbias"
+        }
+        set upper vin
+        for {set index 1} {$index <= $series} {incr index} {
+            set lower [expr {$index == $series ? "pbias" : "pb$index"}]
+            lappend lines "xpb$index $lower pbias $upper vin [sizer::kit::instance $kit pfet $w $l]"
+            set upper $lower
+        }
+        lappend lines "ipbias pbias 0 $current"
+    }
+    return $lines
 }
 
 # A load current in mA as the reports print it.
@@ -22,11 +39,12 @@ proc sizer::pass::milliamps {load} {
 # diode takes from that source at the same point, which is I13. At that point an
 # .ac run of the source's admittance gives the gate pole with vout held: the
 # frequency where the admittance has risen by 3 dB from its low-frequency value.
-proc sizer::pass::mirror_deck {kit corner netlist vout} {
+proc sizer::pass::mirror_deck {kit corner netlist vout {pbias ""}} {
     set vin [dict get $corner vdd]
     set pfet [sizer::kit::get $kit pfet]
     lassign [sizer::kit::get $kit probe] letter params
     set mp "@$letter.xdut.xmp.$letter$pfet"
+    set helper "@$letter.xdut.xm14c_1.$letter$pfet"
     set vdsat [lindex $params 3]
     set loads [sizer::limits::kit_loads $kit]
     set control [list \
@@ -54,7 +72,15 @@ proc sizer::pass::mirror_deck {kit corner netlist vout} {
             "echo \"fig: vdsat_$index = \$&$mp\[$vdsat\]\"" \
             "echo \"fig: gmp_$index = \$&$mp\[gm\]\"" \
             "echo \"fig: gdsp_$index = \$&$mp\[gds\]\"" \
-            "echo \"fig: g14_$index = \$conductance$index\"" \
+            "echo \"fig: g14_$index = \$conductance$index\""
+        if {$pbias ne ""} {
+            lappend control \
+                "let vsd14c = v(vin) - v(xdut.s14a)" \
+                "echo \"fig: vsd14c_$index = \$&vsd14c\"" \
+                "let ih = abs($helper\[[lindex $params 0]\])" \
+                "echo \"fig: ih_$index = \$&ih\""
+        }
+        lappend control \
             "ac dec 50 100 10g" \
             "let admittance = mag(i(vgate))" \
             "let knee = 1.41421356 * admittance\[0\]" \
@@ -64,7 +90,7 @@ proc sizer::pass::mirror_deck {kit corner netlist vout} {
         incr index
     }
     sizer::spice::deck "mirror of MP and M14, [dict get $corner name]" $kit $corner 0 \
-        [pair_circuit $corner $netlist $vout] $control
+        [pair_circuit $kit $corner $netlist $vout $pbias] $control
 }
 
 # The first .subckt of a netlist names the cell.
@@ -81,12 +107,22 @@ proc sizer::pass::cellname {netlist} {
     return $name
 }
 
-# Figures of one corner's run, as a row of the table.
-proc sizer::pass::mirror_row {kit name text} {
+# Figures of one corner's run, as a row of the table. With the helper on (a run
+# whose deck was given pbias), the row adds M14C's source-drain voltage and current.
+# I13 is then the current of M14 and the helper together, which M13 sinks, and g14
+# the conductance of both at the gate.
+proc sizer::pass::mirror_row {kit name text {helper 0}} {
     set loads [sizer::limits::kit_loads $kit]
     set names {}
+    set keys {vsg vdsat gmp gdsp g14 pole}
     foreach index {0 1} {
         lappend names imp_$index i13_$index vsg_$index vdsat_$index gmp_$index gdsp_$index g14_$index pole_$index
+        if {$helper} {
+            lappend names vsd14c_$index ih_$index
+        }
+    }
+    if {$helper} {
+        lappend keys vsd14c ih
     }
     set figures [sizer::spice::figures $text $names "mirror run $name"]
     set row [dict create corner $name]
@@ -106,7 +142,7 @@ proc sizer::pass::mirror_row {kit name text} {
         }
         dict set row ratio_$index [expr {$imp / $i13}]
         dict set row i13_$index $i13
-        foreach key {vsg vdsat gmp gdsp g14 pole} {
+        foreach key $keys {
             dict set row ${key}_$index [dict get $figures ${key}_$index]
         }
     }
@@ -212,7 +248,7 @@ proc sizer::pass::mismatch_deck {kit corner netlist vout vsg_low vsg_high count 
         "  let sample = sample + 1" \
         "end"
     sizer::spice::deck "mirror of MP and M14 over mismatch, [dict get $corner name]" $kit $corner 1 \
-        [pair_circuit $corner $netlist $vout] $control
+        [pair_circuit $kit $corner $netlist $vout] $control
 }
 
 proc sizer::pass::mismatch_samples {text where} {
@@ -303,7 +339,9 @@ proc sizer::pass::report {kit cell rows edges spread command choices} {
         which draws like one device of [format %.2f $m14] um, so the drawn ratio K is [format %.0f [expr {$width / $m14}]].\
         Each corner holds vout at the output voltage and vin at the corner's supply, and sweeps the MP gate.\
         At each load the sweep gives the gate voltage at which MP carries the load current, and I13 is the\
-        current of the M14 stack at that gate voltage. The effective ratio is the load current over I13." ""
+        current of the M14 stack at that gate voltage. The effective ratio is the load current over I13.\
+        The pass cell's pbias port is tied to vin here, which turns the helper diode M14A off, so the table is\
+        of MP and M14 alone; the sizer's own mirror rows run the helper from a pbias reference." ""
     lappend text "| Corner | vin (V) | Ratio at $light | Ratio at $heavy | MP VSG at $heavy (V) | MP VDSsat at $heavy (V) | I13 at $light (uA) | I13 at $heavy (uA) |"
     lappend text "|---|---|---|---|---|---|---|---|"
     foreach row $rows {

@@ -69,9 +69,12 @@ proc sizer::pex::read {path} {
                     [lrange $words $first end]]
             }
             r - c {
-                if {[llength $words] != 4 || [catch {number [lindex $words 3]} value] || $value <= 0} {
+                if {[llength $words] != 4 || [catch {number [lindex $words 3]} value] || $value < 0
+                        || ($value == 0 && [string index $head 0] eq "r")} {
                     error "$path:$number: garbled element: $line"
                 }
+                # Magic writes a coupling below its last digit as a capacitor of 0.
+                if {$value == 0} continue
                 set entry [list [lindex $words 0] [lindex $words 1] [lindex $words 2] $value]
                 if {[string index $head 0] eq "r"} {
                     lappend resistors $entry
@@ -379,6 +382,48 @@ proc sizer::pex::reduce {resistors joined kept work} {
     list $conductances $follows
 }
 
+# PARALLEL DEVICES
+# The other devices that the layout draws in parallel, such as the helper's copies
+# and units beside M14: devices of one model and shape whose channel nodes, gate
+# and bulk lie on the same nets. Each set of two or more is {index source gate drain
+# bulk} a device, the channel nodes put in the order of their nets' names, so that
+# the whole set faces one way. Devices in $skip (the pass device's fingers) are left
+# out.
+proc sizer::pex::parallel {network net skip} {
+    set sets [dict create]
+    set index -1
+    foreach device [dict get $network devices] {
+        incr index
+        if {$index in $skip} continue
+        lassign $device name nodes kind parameters
+        if {[llength $nodes] != 4} continue
+        set shape {}
+        foreach key {w l} {
+            foreach parameter $parameters {
+                if {[regexp "^$key=(\\S+)$" $parameter -> value]} {
+                    lappend shape [number $value]
+                }
+            }
+        }
+        lassign $nodes d g s b
+        set ends [lsort [list [net_of $net $d] [net_of $net $s]]]
+        if {[lindex $ends 0] eq [lindex $ends 1]} continue
+        if {[net_of $net $d] eq [lindex $ends 0]} {
+            set member [list $index $d $g $s $b]
+        } else {
+            set member [list $index $s $g $d $b]
+        }
+        dict lappend sets [list $kind $shape $ends [net_of $net $g] [net_of $net $b]] $member
+    }
+    set result {}
+    dict for {key members} $sets {
+        if {[llength $members] > 1} {
+            lappend result $members
+        }
+    }
+    return $result
+}
+
 # OUTPUT
 # The coarse subcircuit: one device a group with the count of its fingers, the
 # other devices as extracted, one resistor a kept conductance, and the
@@ -432,7 +477,11 @@ proc sizer::pex::write {network fingers groups rename conductances follows path 
         set count [llength $group]
         set nodes [lmap node [lrange [lindex $fingers [lindex $group 0]] 1 3] {dict get $rename $node}]
         lassign $nodes source gate drain
-        set line "xg$number $drain $gate $source $source $model"
+        # the pass device's bulk is its source net; a group of parallel devices
+        # elsewhere has its bulk nodes joined too
+        set bulk [lindex $fingers [lindex $group 0] 4]
+        set bulk [expr {[dict exists $rename $bulk] ? [dict get $rename $bulk] : $source}]
+        set line "xg$number $drain $gate $source $bulk $model"
         foreach key {ad pd as ps} {
             append line [format " %s=%.6g" $key [expr {[dict get $sums $key] / $count}]]
         }
@@ -571,32 +620,72 @@ proc sizer::pex::build {full out count work {source vin} {gate gate} {drain vout
     set fingers [fingers $network $net $source $gate $drain]
     set positions [positions $network $fingers [file join $work positions]]
     set groups [groups $positions $count]
+    set passing [llength $groups]
+    set own [lmap finger $fingers {lindex $finger 0}]
+    set mp $fingers
+
+    # the other devices drawn in parallel, each set one group after the pass
+    # device's, so that their wiring, which carries a few uA, keeps no node a device
+    foreach members [parallel $network $net $own] {
+        set group {}
+        foreach member $members {
+            lappend group [llength $fingers]
+            lappend fingers $member
+        }
+        lappend groups $group
+    }
 
     # joined nodes: a node that fingers of two groups share stays with the first
     set ports [dict get $network ports]
     set rename [dict create]
     set joined {}
+    set heads {}
     set number 0
     foreach group $groups {
         incr number
-        foreach which {1 2 3} port [list $source $gate $drain] {
-            set name ${port}_$number
-            set members [list $name]
-            foreach index $group {
-                set node [lindex $fingers $index $which]
-                if {$node in $ports} {
-                    error "a finger's terminal is the port $node itself"
+        if {$number <= $passing} {
+            foreach which {1 2 3} port [list $source $gate $drain] {
+                set name ${port}_$number
+                set members [list $name]
+                foreach index $group {
+                    set node [lindex $fingers $index $which]
+                    if {$node in $ports} {
+                        error "a finger's terminal is the port $node itself"
+                    }
+                    if {![dict exists $rename $node]} {
+                        dict set rename $node $name
+                        lappend members $node
+                    }
                 }
-                if {![dict exists $rename $node]} {
+                dict set rename $name $name
+                lappend joined $members
+            }
+            continue
+        }
+        # a parallel set: each terminal's nodes joined, under the port's name where
+        # one of them is a port; a terminal whose nodes an earlier group took
+        # stays with it
+        foreach which {1 2 3 4} tag {s g d b} {
+            set nodes [lsort -unique [lmap index $group {lindex $fingers $index $which}]]
+            set name h${number}_$tag
+            foreach node $nodes {
+                if {$node in $ports && ![dict exists $rename $node]} { set name $node }
+            }
+            set members [list $name]
+            foreach node $nodes {
+                if {$node ne $name && ![dict exists $rename $node]} {
                     dict set rename $node $name
                     lappend members $node
                 }
             }
-            dict set rename $name $name
-            lappend joined $members
+            if {[llength $members] > 1} {
+                dict set rename $name $name
+                lappend joined $members
+                lappend heads $name
+            }
         }
     }
-    foreach finger $fingers {
+    foreach finger $mp {
         set bulk [lindex $finger 4]
         if {[net_of $net $bulk] ne [net_of $net $source]} {
             error "the bulk $bulk of a finger is not on the net of $source"
@@ -604,7 +693,10 @@ proc sizer::pex::build {full out count work {source vin} {gate gate} {drain vout
     }
 
     # kept as themselves: the ports and the nodes of every other device
-    set kept $ports
+    set kept [lmap port $ports {
+        if {$port in $heads} continue
+        set port
+    }]
     set index -1
     set own [lmap finger $fingers {lindex $finger 0}]
     foreach device [dict get $network devices] {
@@ -618,7 +710,7 @@ proc sizer::pex::build {full out count work {source vin} {gate gate} {drain vout
     }
     lassign [reduce [dict get $network resistors] $joined $kept [file join $work reduce]] conductances follows
     set capacitors [write $network $fingers $groups $rename $conductances $follows $out \
-        "[dict get $network cell], coarse network of [file tail $full] in [llength $groups] groups, by layout/coarse.tcl"]
+        "[dict get $network cell], coarse network of [file tail $full] in $passing groups of the pass device and [expr {[llength $groups] - $passing}] sets of parallel devices, by layout/coarse.tcl"]
     list [expr {[llength $groups] + [llength [dict get $network devices]] - [llength $fingers]}] \
         [llength $conductances] $capacitors
 }
@@ -637,13 +729,17 @@ proc sizer::pex::build {full out count work {source vin} {gate gate} {drain vout
 # The drops at tt from the vin port to the mean source of the fingers and from
 # their mean drain to the vout port, each finger weighted by its count, with the
 # gate driven so that the port carries the heavy load at the kit's output voltage.
+# pbias sits on vin, which holds the helper beside M14 off.
+# That leaves the nodes inside the helper's stacks floating, and with KLU the
+# whole network then settled on a false operating point (the gate at -945 V), so
+# every node gets a shunt of 1 Tohm to ground, under 0.1 uA in all.
 proc sizer::pex::drops_deck {kit netlist} {
     set corner [sizer::limits::kit_corner $kit tt]
     set load [lindex [sizer::limits::kit_loads $kit] end]
     sizer::spice::deck "spine drops of the pass cell at tt" $kit $corner 0 \
-        [list ".include $netlist" "xpass vin gate vout ldo_pass_$kit" "vvin vin 0 [dict get $corner vdd]" \
+        [list ".include $netlist" "xpass vin gate vout vin ldo_pass_$kit" "vvin vin 0 [dict get $corner vdd]" \
             "vref ref 0 [sizer::kit::get $kit vout]" "iload vout 0 $load" "egate gate 0 vout ref 1000"] \
-        [list "set numdgt=10" "option klu" op "print all"]
+        [list "set numdgt=10" "option klu" "option rshunt=1e12" op "print all"]
 }
 
 proc sizer::pex::drops {kit netlist output} {
@@ -675,10 +771,15 @@ proc sizer::pex::drops {kit netlist output} {
         set sums [lmap sum $sums voltage $voltages {expr {$sum + $m * $voltage}}]
         incr count $m
     }
-    foreach port {vin vout} {
+    foreach port {vin vout gate} {
         if {![dict exists $values $port]} {
             error "the spine-drop run of $netlist gives no voltage at $port"
         }
+    }
+    # an operating point off the rails (KLU once settled the gate at -945 V with
+    # the helper's inner nodes floating) is no figure
+    if {[dict get $values gate] < 0 || [dict get $values gate] > [dict get $values vin]} {
+        error [format "the spine-drop run of %s holds the gate at %.3g V, outside 0 V to vin" $netlist [dict get $values gate]]
     }
     lassign $sums source drain
     dict create fingers $count source [expr {[dict get $values vin] - $source / $count}] \

@@ -8,6 +8,7 @@ namespace eval sizer::size {
         offset_budget offset_systematic offset_sigma offset_pair offset_loads noise_pair noise_loads
         cc_unit_w cc_unit_l cm_unit_w cm_unit_l cc_least cc_most cm_least cm_most cm_step ratio_candidates
         stability_margin clearance_margin psr_margin
+        m14a_most helper_reserve helper_ratio helper_cm helper_cc
     }
     variable nets {m15_gate {nbias vss none}}
 }
@@ -309,7 +310,7 @@ proc sizer::size::run {kit jobs {changes {}} {work ""}} {
     set result [dict create kit $kit choices $choices loads [sizer::limits::kit_loads $kit] checks {} \
         work $work jobs $jobs vout [sizer::kit::get $kit vout]]
     foreach step {output_voltage unit_transistor device_plan current_sources bias_block input_pair
-            pass_device compensation quiescent_current stage_gains corners headroom_checks offset noise} {
+            pass_device helper compensation quiescent_current stage_gains corners headroom_checks offset noise} {
         step_$step result
     }
     foreach key {work jobs currents op pair_current pair_noise} {
@@ -466,6 +467,84 @@ proc sizer::size::step_pass_device {resultVar} {
         [format "I13 at %s mA %.2f uA at %s and +3 sigma, at most %.2f uA" \
             [sizer::pass::milliamps [lindex [dict get $result loads] end]] \
             [expr {$high * 1e6}] [dict get $worst corner] [expr {[dict get $choices i13_budget] * 1e6}]]
+}
+
+# The screen's candidates in the order run: copies, units, and the least margin and
+# clearance with their places, or the count of runs without a figure.
+proc sizer::size::helper_lines {records} {
+    set groups [dict create]
+    foreach record $records {
+        dict lappend groups [list [dict get $record copies] [dict get $record units]] $record
+    }
+    set lines {}
+    dict for {key group} $groups {
+        set judgement [sizer::stability::judge $group {pm 0 clearance 0 psr 0}]
+        if {[dict get $judgement failed] || [dict get $judgement least_pm] eq ""} {
+            lappend lines {*}$key "[dict get $judgement failed] runs without a figure" ""
+            continue
+        }
+        lappend lines {*}$key [format "%.1f deg at %s" {*}[dict get $judgement least_pm]] \
+            [format "%.1f deg at %s" {*}[dict get $judgement least_clearance]]
+    }
+    return $lines
+}
+
+# Helper diode: M14A, copies of the M14 stack beside it, fed from vin through M14C,
+# a pbias-gated stack of units. M14C's units come from the quiescent budget at the
+# heavy load, the copies from a short screen at the worst light-load points
+# (sizer::stability::helper_screen). The mirror rows are then run again with the
+# helper, and every later step reads them: I13 is the current that M13 sinks, M14's
+# and the helper's together, and g14 the conductance of both at the gate.
+proc sizer::size::step_helper {resultVar} {
+    upvar 1 $resultVar result
+    set kit [dict get $result kit]
+    set choices [dict get $result choices]
+    set work [dict get $result work]
+    set jobs [dict get $result jobs]
+    set bias [dict get $result bias corners]
+    set limit [expr {[sizer::limits::spec_value [sizer::limits::path $kit] quiescent_current max] * 1e-6}]
+    set budget [helper_units $choices [dict get $result rows] [dict get $result spread] $bias $limit]
+    check result helper_budget [expr {[dict get $budget units] >= 1}] \
+        [format "%d units of M14C from %.2f uA spare at %s and the heavy load, %.3f uA a unit" \
+            [dict get $budget units] [expr {[dict get $budget spare] * 1e6}] [dict get $budget corner] \
+            [expr {[dict get $budget unit] * 1e6}]]
+    set screen [sizer::stability::helper_screen $kit $result [expr {max(1, [dict get $budget units])}] \
+        [file join $work helper] $jobs]
+    set copies [dict get $screen copies]
+    set units [dict get $screen units]
+    dict set result m14a_copies $copies
+    dict set result shapes M14C [shape pfet $units [dict get $choices load_series]]
+    dict set result helper [dict merge $screen [dict create budget $budget]]
+    dict set result rows [sizer::decks::pair_rows $kit $choices [dict get $result pass fingers] \
+        [dict get $result m14_width] [dict get $result m14_stack] [file join $work helper pair] $jobs \
+        [list $copies $units] $bias]
+}
+
+# M14C's units from the quiescent budget: at each corner the heavy load's quiescent
+# current with I13 at +3 sigma (the bias block, stage 1, stage 2 and I13) is taken
+# from the limit, less helper_reserve, and divided by the current of one unit, the
+# bias run's pfet unit there. The least over the corners is taken; returns units,
+# corner, spare and unit.
+proc sizer::size::helper_units {choices rows spread bias limit} {
+    set pick ""
+    foreach row $rows {
+        set corner [dict get $row corner]
+        if {![dict exists $bias $corner unit_p] || ![dict exists $bias $corner factor]} {
+            error "no bias run at $corner for the helper's budget"
+        }
+        set unit [dict get $bias $corner unit_p]
+        set iq [expr {[rest_current $choices [dict get $bias $corner factor] [block_current $spread $corner]] \
+            + [dict get $row i13_1] * (1 + 3 * [dict get $spread relative_1])}]
+        set spare [expr {$limit - [dict get $choices helper_reserve] - $iq}]
+        set units [expr {int(floor($spare / $unit + 1e-9))}]
+        if {$pick eq "" || $units < [dict get $pick units]} {
+            set pick [dict create units $units corner $corner spare $spare unit $unit]
+        }
+    }
+    if {$pick eq ""} {
+        error "no mirror rows for the helper's budget"
+    }
+    return $pick
 }
 
 # Stages 2 and 3: the M13:M12 drawings that sink I13, then the compensation search,
@@ -775,6 +854,12 @@ proc sizer::size::headroom {resultVar kit corner choices shapes currents rows vo
             M11_${load}mA $drain11 [dict get $m11 vdsat] \
             MB2_${load}mA [expr {$vin - $drain11}] [dict get $op(MB2) vdsat] \
             M13_${load}mA $gate [dict get $m13 vdsat]
+        # the helper's feed caps its current at the heavy load only; at the light
+        # load it is in triode by design
+        if {$index == 1} {
+            set m14c [device $kit $corner $choices $shapes M14C [dict get $row ih_1]]
+            lappend entries M14C_${load}mA [dict get $row vsd14c_1] [dict get $m14c vdsat]
+        }
     }
     lassign [headroom_verdicts $entries $m] verdicts spare
     foreach {name ok text} $verdicts {
@@ -823,6 +908,23 @@ proc sizer::size::report {result} {
         [dict get $choices mp_finger_w] [dict get $pass width]]
     lappend lines [format "M14: %d in series of %.2f um, drawn K %.0f" [dict get $result m14_stack] \
         [dict get $result m14_width] [dict get $result k]]
+    set helper [dict get $result helper]
+    set budget [dict get $helper budget]
+    lappend lines [format "helper: M14A %d copies of the M14 stack, M14C %d units of %d in series (the budget allows %d: %.2f uA spare at %s)" \
+        [dict get $result m14a_copies] [dict get $result shapes M14C parallel] [dict get $result shapes M14C series] \
+        [dict get $budget units] [expr {[dict get $budget spare] * 1e6}] [dict get $budget corner]]
+    lappend lines [format "  screen with M13:M12 %d, Cm %d and Cc %d held, at %s, 0.5 mA: %s" [dict get $helper ratio] \
+        [dict get $helper cm] [dict get $helper cc] [join [dict get $helper corners] " and "] \
+        [expr {[dict get $helper holds] ? "the pick holds the search's margins" \
+            : "no count holds the search's margins, so the copies short of them by the least are drawn"}]]
+    foreach {copies units pm clearance} [helper_lines [dict get $helper records]] {
+        lappend lines [format "  screen: %d copies, %d units: least margin %s, least clearance %s" $copies $units $pm $clearance]
+    }
+    foreach row [dict get $result rows] {
+        lappend lines [format "  %-8s helper %.3f uA, M14C VSD %.3f V at %s mA; %.3f uA, %.3f V at %s mA" [dict get $row corner] \
+            [expr {[dict get $row ih_0] * 1e6}] [dict get $row vsd14c_0] $light \
+            [expr {[dict get $row ih_1] * 1e6}] [dict get $row vsd14c_1] $heavy]
+    }
     set bias [dict get $result bias]
     lappend lines [format "bias block: MBR %d units in series; at each corner the unit current over the reference of %.3g A, the block's own current, vcp and vcn:" \
         [dict get $bias series] [dict get $choices bias_reference]]

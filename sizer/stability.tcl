@@ -248,16 +248,19 @@ proc sizer::stability::better {a b} {
 # load-step records), and PSR at the psr_10k row with the MIM high and M14 widened
 # by three of I13's sigmas, which raises I13 by that much. Returns the records, one
 # a run, each with its drawing's ratio and the counts.
-proc sizer::stability::batch {kit base spread cm cc points psr record work jobs countsVar} {
+proc sizer::stability::batch {kit base spread cm cc points psr record work jobs countsVar {corners {}}} {
     upvar 1 $countsVar counts
-    set tag ratio[dict get $base m13_ratio]_cm${cm}_cc$cc
+    set tag ratio[dict get $base m13_ratio]_cm${cm}_cc$cc[expr {[dict exists $base m14a_copies] ? "_h[dict get $base m14a_copies]x[dict get $base M14C_m]" : ""}]
     set folder [file join $work $tag]
     set params [dict replace $base cm_units $cm cc_units $cc]
     set runs {}
     if {[llength $points]} {
         set netlist [sizer::decks::cell_netlist $kit $params ldo_$kit [file join $folder netlist ldo_$kit.spice]]
         set bench [file join $work bench loopgain.spice]
-        foreach name [sizer::limits::corner_names $kit] {
+        if {![llength $corners]} {
+            set corners [sizer::limits::corner_names $kit]
+        }
+        foreach name $corners {
             set corner [low_cap $kit [sizer::limits::kit_corner $kit $name]]
             foreach point $points {
                 lassign $point iload cload
@@ -297,6 +300,7 @@ proc sizer::stability::batch {kit base spread cm cc points psr record work jobs 
     foreach run $runs dir $dirs {
         lassign $run name bench values
         set record [dict create m13 [dict get $base m13_ratio] n12 [dict get $base M12_m] cm $cm cc $cc \
+            copies [dict get $base m14a_copies] units [dict get $base M14C_m] \
             corner $name bench $bench iload [dict get $values iload] cload [dict get $values cload]]
         if {$bench eq "loopgain"} {
             dict set record kind [expr {[dict get $values record] ? "transient" : "ac"}]
@@ -346,6 +350,97 @@ proc sizer::stability::reading {record bench text dir records} {
         }
     }
     return $record
+}
+
+# HELPER SCREEN
+# The copies of M14A, one and then twice as many up to m14a_most, at the units of
+# M14C that the
+# quiescent budget allows, each with M13:M12 and the counts of Cm and Cc held at
+# helper_ratio, helper_cm and helper_cc of design/KIT.tcl (M12 one unit), by loop
+# gain with the MIM low at the light load with both output capacitances, at the
+# corners of helper_corners. The least copies that hold the needs are taken, or
+# where none holds, those short of them by the least. Then M14C's units fall by a
+# quarter of the budget's at a time, at most three times, while the needs still
+# hold, so that the cap takes the least current that holds them. Returns copies,
+# units, holds, the judgement of the pick, every record and the count of runs.
+proc sizer::stability::helper_screen {kit result units work jobs} {
+    set choices [dict get $result choices]
+    set needs [needs $kit $choices]
+    set light [lindex [points $kit] 0 0]
+    set first {}
+    foreach point [points $kit] {
+        if {[lindex $point 0] == $light} { lappend first $point }
+    }
+    set corners [dict get $choices helper_corners]
+    foreach name $corners {
+        sizer::limits::kit_corner $kit $name
+    }
+    set most [expr {int([dict get $choices m14a_most])}]
+    if {$most < 1 || $units < 1} {
+        error "the helper screen has nothing to try: $most copies, $units units of M14C"
+    }
+    file mkdir [file join $work bench]
+    bench $kit loopgain [file join $work bench]
+    set drawing [dict create n12 1 ratio [expr {int([dict get $choices helper_ratio])}]]
+    set cm [expr {int([dict get $choices helper_cm])}]
+    set cc [expr {int([dict get $choices helper_cc])}]
+    set start [clock seconds]
+    set counts [dict create ac 0 psr 0 transient 0]
+    set records {}
+    set tried {}
+    set try {{copies units} {
+        upvar 1 result result drawing drawing kit kit cm cm cc cc first first work work jobs jobs counts counts \
+            corners corners records records needs needs start start
+        dict set result m14a_copies $copies
+        dict set result shapes M14C [sizer::size::shape pfet $units [dict get $result choices load_series]]
+        set base [candidate_params $result $drawing]
+        set new [batch $kit $base [dict get $result spread] $cm $cc $first 0 0 $work $jobs counts $corners]
+        lappend records {*}$new
+        set judgement [judge $new $needs]
+        puts stderr [format "%s helper screen: M14A copies %d, M14C units %d judged; %d ngspice runs so far, %d s" \
+            $kit $copies $units [tcl::mathop::+ {*}[dict values $counts]] [expr {[clock seconds] - $start}]]
+        return $judgement
+    } ::sizer::stability}
+    for {set copies 1} {$copies <= $most} {set copies [expr {2 * $copies}]} {
+        set judgement [apply $try $copies $units]
+        lappend tried [list $copies $judgement]
+        if {[dict get $judgement margins]} break
+    }
+    lassign [helper_pick $tried] copies judgement holds
+    if {$holds} {
+        set step [expr {max(1, $units / 4)}]
+        for {set fall 1} {$fall <= 3 && $units - $step >= 1} {incr fall} {
+            set fewer [apply $try $copies [expr {$units - $step}]]
+            if {![dict get $fewer margins]} break
+            set units [expr {$units - $step}]
+            set judgement $fewer
+        }
+    }
+    dict create copies $copies units $units holds $holds judgement $judgement records $records counts $counts \
+        needs $needs corners $corners cm $cm cc $cc ratio [dict get $drawing ratio]
+}
+
+# The screen's pick from its tries, each {copies judgement} in the order run: the
+# first whose margins hold, or where none holds, the one short of the needs by the
+# least (ties to the fewer copies). Returns copies, judgement and whether it holds.
+proc sizer::stability::helper_pick {tried} {
+    foreach entry $tried {
+        if {[dict get [lindex $entry 1] margins]} {
+            return [list {*}$entry 1]
+        }
+    }
+    set pick ""
+    foreach entry $tried {
+        set short [dict get [lindex $entry 1] short]
+        if {$short eq ""} continue
+        if {$pick eq "" || $short > [dict get [lindex $pick 1] short]} {
+            set pick $entry
+        }
+    }
+    if {$pick eq ""} {
+        error "no run of the helper screen gave a figure"
+    }
+    list {*}$pick 0
 }
 
 # COMPENSATION

@@ -119,6 +119,25 @@ test loop-polar {the phase unwraps past -180 degrees} -body {
     list [lmap value $decibels {format %.2f $value}] [lmap value $phases {format %.2f $value}]
 } -result {{20.00 20.00 0.00 0.00 0.00 -20.00} {0.00 -90.00 -179.94 -180.06 -270.00 -360.00}}
 
+# A loop 60 dB down whose phase turns from -99 through -180 degrees to +170 before
+# the gain rises to 6 dB at +80 degrees and falls through 0 dB towards -84: the
+# phase is unwrapped from the first point at 0 dB or more, so the turn below 0 dB
+# does not take a whole turn off the margin (the loop around MP with the helper).
+proc at {magnitude degrees} {
+    set radians [expr {$degrees * acos(-1) / 180}]
+    list [expr {$magnitude * cos($radians)}] [expr {$magnitude * sin($radians)}]
+}
+test loop-polar-low {below 0 dB at the lowest frequencies the phase follows the first point at 0 dB or more} -body {
+    lassign [sizer::loop::polar [list [at 1e-3 -99] [at 1e-3 -170] [at 1e-3 170] [at 2 80] [at 0.5 -84]]] decibels phases
+    lmap value $phases {format %.1f $value}
+} -result {261.0 190.0 170.0 80.0 -84.0}
+
+test loop-polar-low-margin {the margin of that loop is read from the phase at its crossover} -body {
+    set margins [sizer::loop::margins {1 10 100 1000 10000} [list [at 1e-3 -99] [at 1e-3 -170] [at 1e-3 170] [at 2 80] [at 0.5 -84]]]
+    # crossover halfway in log frequency from 1 kHz to 10 kHz: 80 - 164 / 2 = -2 degrees
+    format %.1f [dict get $margins pm_deg]
+} -result 178.0
+
 # A zero gain where no point at 0 dB or more follows reads as -400 dB with the
 # phase before it; before a point at 0 dB or more, or at the first point before
 # one, it fails.

@@ -160,7 +160,7 @@ test mirror-ratio-direct {effective ratio at tt against two direct operating poi
     set direct [scratch mirror_direct]
     set deck [join [list "* direct operating point" [sizer::kit::models sky130 $tt] \
         ".include $netlist" ".temp 27" "vin vin 0 1.8" "vout vout 0 1.5" \
-        "isink gate 0 $i13" "xdut vin gate vout ldo_pass_sky130" \
+        "isink gate 0 $i13" "xdut vin gate vout vin ldo_pass_sky130" \
         ".control" "op" "echo \"fig: imp = \$&i(vout)\"" ".endc" ".end"] \n]
     sizer::spice::prepare $direct sky130 $deck\n
     set imp [dict get [sizer::spice::figures [dict get [sizer::spice::run [list $direct]] $direct] imp] imp]

@@ -104,7 +104,7 @@ proc write_results {name text} {
     return $path
 }
 
-set good "run tt 0.01 vout 1.5 iq 2e-5 gate 0.9 x1 0.8 out2 0.6 i13 8e-6\ndevice xdut.xm13 spare 0.5 corner tt load 0.01 vds 0.7 vdsat 0.2\nac tt 0.01 stage1_gain 3e4\n"
+set good "run tt 0.01 vout 1.5 iq 2e-5 gate 0.9 x1 0.8 out2 0.6 i13 8e-6 helper 3e-6\ndevice xdut.xm13 spare 0.5 corner tt load 0.01 vds 0.7 vdsat 0.2\nac tt 0.01 stage1_gain 3e4\n"
 
 test op-read {a results file reads back} -body {
     lassign [sizer::op::read [write_results good $good]] runs devices small

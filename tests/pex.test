@@ -16,6 +16,20 @@ test pex-garbled {a resistor without a value fails} -body {
     sizer::pex::read [file join $cases garbled.spice]
 } -returnCodes error -match glob -result "*garbled element*"
 
+test pex-zero {a capacitor of 0 is left out, a resistor of 0 fails} -body {
+    set work [scratch pex_zero]
+    set lines {".subckt cell vin gate vout" "x1 vout gate vin vin sky130_fd_pr__pfet_01v8 w=5 l=0.15"
+        "r1 vin na 1k" "c1 na vout 0" "c2 na gate 1f" ".ends"}
+    set fh [open [file join $work zero_c.spice] w]
+    puts $fh [join $lines \n]
+    close $fh
+    set fh [open [file join $work zero_r.spice] w]
+    puts $fh [join [lreplace $lines 2 2 "r1 vin na 0"] \n]
+    close $fh
+    list [lmap capacitor [dict get [sizer::pex::read [file join $work zero_c.spice]] capacitors] {lindex $capacitor 0}] \
+        [catch {sizer::pex::read [file join $work zero_r.spice]} message] [string match "*garbled element*" $message]
+} -result {c2 1 1}
+
 test pex-unended {a subcircuit without .ends fails} -body {
     sizer::pex::read [file join $cases unended.spice]
 } -returnCodes error -match glob -result "*no .ends"
@@ -33,6 +47,45 @@ test pex-ladder {the ladder reduces to its series and parallel sum, the finger k
     list [dict get $values {vin vin_1}] [dict get $values {gate gate_1}] [dict get $values {vout vout_1}] \
         [dict size $values] [lindex [dict get $network devices] 0 3] [llength [dict get $network capacitors]]
 } -result {3727.27 10.00 5.00 3 {ad=0.7 pd=5.28 as=0.9 ps=5.6 w=5 l=0.15 mult=1 m=1} 1}
+
+# The spine drops of the ladder's one finger from a run's printed voltages; a gate
+# off the rails, or one just past either rail, is no figure.
+proc drop_output {gate} {
+    return "vin = 1.8\nvout = 1.5\ngate = $gate\nxpass.n1 = 1.79\nxpass.d1 = 1.51\n"
+}
+test pex-drops-hand {drops from the printed voltages, a gate on either rail still read} -body {
+    lmap gate {0.0 0.9 1.8} {
+        set drops [sizer::pex::drops sky130 [file join $cases ladder.spice] [drop_output $gate]]
+        format "%.3f %.3f" [dict get $drops source] [dict get $drops drain]
+    }
+} -result {{0.010 0.010} {0.010 0.010} {0.010 0.010}}
+
+test pex-drops-off-rails {a gate just under 0 V or just over vin fails} -body {
+    lmap gate {-0.001 1.801 -945} {
+        catch {sizer::pex::drops sky130 [file join $cases ladder.spice] [drop_output $gate]} message
+        string match "*outside 0 V to vin*" $message
+    }
+} -result {1 1 1}
+
+# Devices drawn in parallel beside the pass device: two pairs, each with one device
+# written the other way round, and a single device, which stays as it is.
+test pex-parallel {each pair is one set, faced one way, and the single device is left} -body {
+    set network [sizer::pex::read [file join $cases parallel.spice]]
+    set net [sizer::pex::nets [dict get $network resistors]]
+    lsort [lmap members [sizer::pex::parallel $network $net {0}] {
+        lmap member $members {
+            set found [sizer::pex::net_of $net [lindex $member 1]]
+            list [lindex $member 0] [lindex {vin gate mid.a} [lsearch [lmap node {vin gate mid.a} {sizer::pex::net_of $net $node}] $found]]
+        }
+    }]
+} -result {{{1 mid.a} {2 mid.a}} {{3 gate} {4 gate}}}
+
+test pex-parallel-coarse {the coarse network joins each set into one device of its count} -body {
+    set work [scratch pex_parallel]
+    lassign [sizer::pex::build [file join $cases parallel.spice] [file join $work coarse.spice] 1 $work] devices
+    set network [sizer::pex::read [file join $work coarse.spice]]
+    list $devices [lsort [lmap device [dict get $network devices] {regexp -inline {m=\d+} [lindex $device 3]}]]
+} -result {4 {{} m=1 m=2 m=2}}
 
 test pex-groups {two clusters are found whichever way the fingers are listed} -body {
     set points {{0 0 0} {0.1 0 0.1} {1 1 1} {0.9 1 0.95}}

@@ -117,7 +117,15 @@ foreach kit {sky130 ihp} {
         test predict-$kit-iq-$corner "quiescent current at 10 mA, $corner" -body {
             verdict iq [dict get $run iq] [dict get $predicted iq_[lindex $names 1]_$corner] 1.5
         } -result holds
+        # the helper's current, from the sizer's mirror rows with a pbias reference,
+        # against M14C's in the closed regulator
+        test predict-$kit-helper-$corner "helper current at 10 mA, $corner" -body {
+            verdict helper [dict get $run helper] [dict get $predicted helper_[lindex $names 1]_$corner] 1.5
+        } -result holds
     }
+    test predict-$kit-helper-light "helper current at 0.5 mA, tt" -body {
+        verdict helper [dict get $runs [sizer::op::key tt $light] helper] [dict get $predicted helper_[lindex $names 0]_tt] 1.5
+    } -result holds
 }
 
 cleanupTests

@@ -154,7 +154,7 @@ test pair-ss-cold-direct {predicted I13 at ss_cold and 10 mA against a direct ru
     set dir [file join $work direct]
     sizer::spice::prepare $dir sky130 [join [list "* direct pair" [sizer::kit::models sky130 [sizer::limits::kit_corner sky130 ss_cold]] \
         ".include [file join $work pair.spice]" ".temp -40" "vin vin 0 1.7" "vout vout 0 1.5" \
-        "isink gate 0 $i13" "xdut vin gate vout ldo_pass_sky130" ".control" "op" \
+        "isink gate 0 $i13" "xdut vin gate vout vin ldo_pass_sky130" ".control" "op" \
         "echo \"fig: imp = \$&i(vout)\"" ".endc" ".end"] \n]\n
     set imp [dict get [sizer::spice::figures [dict get [sizer::spice::run [list $dir]] $dir] imp] imp]
     list [near $imp 10e-3 0.03] [near [expr {$imp / $i13}] [dict get $row ratio_1] 0.03]
@@ -457,7 +457,7 @@ test gate-pole-direct {predicted gate pole at ff_cold and 0.5 mA against a direc
     set dir [file join $work direct]
     sizer::spice::prepare $dir sky130 [join [list "* gate pole direct" [sizer::kit::models sky130 [sizer::limits::kit_corner sky130 ff_cold]] \
         ".include [file join $work pair.spice]" ".temp -40" "vin vin 0 1.98" "vout vout 0 1.5" \
-        "isink gate 0 dc [dict get $row i13_0] ac 1" "xdut vin gate vout ldo_pass_sky130" ".control" "op" \
+        "isink gate 0 dc [dict get $row i13_0] ac 1" "xdut vin gate vout vin ldo_pass_sky130" ".control" "op" \
         "echo \"fig: imp = \$&i(vout)\"" "ac dec 50 100 1g" "let z = mag(v(gate))" \
         "let knee = z\[0\] / 1.41421356" "set knee = \"\$&knee\"" "meas ac pole when z=\$knee cross=1" \
         "echo \"fig: pole = \$&pole\"" ".endc" ".end"] \n]\n

@@ -139,20 +139,37 @@ proc symbol {cell names} {
 }
 
 # PASS CELL
-# MP at minimum L, and the M14 diode stack from vin down to the gate.
+# MP at minimum L, the M14 diode stack from vin down to the gate, and the helper
+# diode beside it: M14A, copies of the M14 stack from s14a down to the gate (one
+# instance a device of the stack, the copies as the kit's count), fed from vin
+# through M14C, a pbias-gated stack of units, in triode at light load and a current
+# cap at full load. A pair of the sizer without the helper (no copies) keeps the
+# pbias port, open inside.
 proc ldo_pass {cell} {
     global param
     start $cell
-    ports {vin gate vout}
+    ports {vin gate vout pbias}
     device pfet MP {vout gate vin vin} [sizes pfet mp_finger_w mp_l mp_fingers]
-    set top gate
-    for {set index 1} {$index <= $param(m14_stack)} {incr index} {
-        set bottom [expr {$index == $param(m14_stack) ? "vin" : "m14_$index"}]
-        device pfet M14_$index [list $top gate $bottom vin] [sizes pfet m14_w mp_l 1]
-        set top $bottom
+    diode_stack M14 vin 1
+    if {$param(m14a_copies) > 0} {
+        diode_stack M14A s14a m14a_copies
+        stack pfet M14C s14a pbias vin vin
     }
     finish $cell
-    symbol $cell {vin gate vout}
+    symbol $cell {vin gate vout pbias}
+}
+
+# A stack of m14_stack devices of M14's width at MP's length, from $source down to
+# the gate, every gate on the gate; $count is the kit's count of each device.
+proc diode_stack {name source count} {
+    global param
+    set top gate
+    set prefix [string tolower $name]
+    for {set index 1} {$index <= $param(m14_stack)} {incr index} {
+        set bottom [expr {$index == $param(m14_stack) ? $source : "${prefix}_$index"}]
+        device pfet ${name}_$index [list $top gate $bottom vin] [sizes pfet m14_w mp_l $count]
+        set top $bottom
+    }
 }
 
 # MILLER CAPACITORS
@@ -228,7 +245,7 @@ proc ldo {cell} {
     block ldo_bias_$kit xbias {vin vss nbias pbias vcp vcn}
     block ldo_amp_$kit xamp {vin vss vfb vref nbias pbias vcp vcn x1 out2}
     block ldo_sink_$kit xsink {gate out2 vss}
-    block ldo_pass_$kit xpass {vin gate vout}
+    block ldo_pass_$kit xpass {vin gate vout pbias}
     block ldo_cc_$kit xcc {x1 vout}
     block ldo_cm_$kit xcm {gate vout}
     finish $cell

@@ -19,6 +19,10 @@ array set rule {
     tap_over_cut     0.12
     tap_to_diff      0.27
     well_over_diff   0.20
+    diff_space       0.27
+    poly_space       0.21
+    m1_space         0.14
+    bar_width        0.20
 }
 
 # BOXES
@@ -87,6 +91,110 @@ proc pfet_row {x y gates width length} {
         sd_column $column $y1 $y2
     }
     return [list $columns $gate_edges $right]
+}
+
+# PFET CHAINS
+# Count chains of gates devices in series, chains to a row, every second one
+# turned round so that neighbours share an end column. Rows stack up from y with
+# each column's strap running through them all, and a short row goes on the side
+# away from the gate strip (side "above" or "below", where the poly runs to
+# strip_edge). Nested met1 bars join the columns of each node: above the rows
+# around the columns that chains 0 and 1 (2 and 3, ...) share, below them around
+# those of chains 1 and 2 (3 and 4, ...). The caller wires the last node. Returns
+# a dict of columns, nodes (index along the chain), spans ({y1 y2} of each
+# strap), gate_edges, right and top.
+proc pfet_chains {x y count chains gates width length side strip_edge} {
+    global rule
+    set rows [expr {($count + $chains - 1) / $chains}]
+    set short [expr {$side eq "above" ? 0 : $rows - 1}]
+    set row_pitch [expr {$width + $rule(diff_space)}]
+    set top [expr {$y + ($rows - 1) * $row_pitch + $width}]
+
+    # ROWS
+    set filled {}
+    set columns {}
+    set right 0.0
+    for {set row 0} {$row < $rows} {incr row} {
+        set in_row [expr {$row == $short ? $count - ($rows - 1) * $chains : $chains}]
+        lassign [pfet_row $x [expr {$y + $row * $row_pitch}] [expr {$in_row * $gates}] $width $length] \
+            row_columns row_gates row_right
+        if {[llength $row_columns] > [llength $columns]} {
+            set columns $row_columns
+            set gate_edges $row_gates
+        }
+        set right [expr {max($right, $row_right)}]
+        lappend filled $in_row
+    }
+
+    # STRAPS
+    set half [expr {$rule(via_width) / 2.0}]
+    set nodes {}
+    set spans {}
+    set index 0
+    foreach column $columns {
+        set present [lsearch -all [lmap in_row $filled {expr {$index <= $in_row * $gates}}] 1]
+        set y1 [expr {$y + [lindex $present 0] * $row_pitch}]
+        set y2 [expr {$y + [lindex $present end] * $row_pitch + $width}]
+        set middle [expr {$column + $rule(cut) / 2.0}]
+        paint_box metal1 [expr {$middle - $half}] $y1 [expr {$middle + $half}] $y2
+        set turn [expr {$index % (2 * $gates)}]
+        lappend nodes [expr {$turn <= $gates ? $turn : 2 * $gates - $turn}]
+        lappend spans [list $y1 $y2]
+        incr index
+    }
+
+    # GATES
+    set index 0
+    foreach edge $gate_edges {
+        set present [lsearch -all [lmap in_row $filled {expr {$index / $gates < $in_row}}] 1]
+        if {$side eq "above"} {
+            set y1 [expr {$y + [lindex $present 0] * $row_pitch - $rule(poly_endcap)}]
+            set y2 $strip_edge
+        } else {
+            set y1 $strip_edge
+            set y2 [expr {$y + [lindex $present end] * $row_pitch + $width + $rule(poly_endcap)}]
+        }
+        paint_box poly $edge $y1 [expr {$edge + $length}] $y2
+        incr index
+    }
+
+    # BARS
+    set bar $rule(bar_width)
+    set space $rule(m1_space)
+    for {set boundary 1} {$boundary < $chains} {incr boundary} {
+        set centre [expr {$boundary * $gates}]
+        set above [expr {$boundary % 2}]
+        for {set depth 1} {$depth <= $gates - !$above} {incr depth} {
+            set first [expr {$centre - $depth}]
+            set last [expr {$centre + $depth}]
+            if {$above} {
+                set y1 [expr {$top + $depth * $space + ($depth - 1) * $bar}]
+                set y2 [expr {$y1 + $bar}]
+            } else {
+                set y2 [expr {$y - $depth * $space - ($depth - 1) * $bar}]
+                set y1 [expr {$y2 - $bar}]
+            }
+            foreach end [list $first $last] {
+                set middle [expr {[lindex $columns $end] + $rule(cut) / 2.0}]
+                lassign [lindex $spans $end] span_y1 span_y2
+                if {$above} {
+                    paint_box metal1 [expr {$middle - $half}] $span_y2 [expr {$middle + $half}] $y2
+                } else {
+                    paint_box metal1 [expr {$middle - $half}] $y1 [expr {$middle + $half}] $span_y1
+                }
+            }
+            paint_box metal1 [expr {[lindex $columns $first] + $rule(cut) / 2.0 - $half}] $y1 \
+                [expr {[lindex $columns $last] + $rule(cut) / 2.0 + $half}] $y2
+        }
+    }
+    dict create columns $columns nodes $nodes spans $spans gate_edges $gate_edges right $right top $top
+}
+
+# Depth of the bars below and above the rows of pfet_chains.
+proc chain_bars {chains gates} {
+    global rule
+    set pitch [expr {$rule(m1_space) + $rule(bar_width)}]
+    list [expr {$chains > 2 ? ($gates - 1) * $pitch : 0.0}] [expr {$chains > 1 ? $gates * $pitch : 0.0}]
 }
 
 # Poly fingers from y1 to y2.

@@ -33,24 +33,17 @@ C {code_shown.sym} -400 150 0 0 {name=control only_toplevel=false value=".param 
 * that no operating-point search can pull vout below ground. It falls as
 * 3 u^2 - 2 u^3 of u = vout / 0.2 V, without a kink at 0.2 V: with a straight
 * ramp no operating point of the SG13G2 loop-gain deck was found at ss_cold.
-* The operating point is reached by raising the load from zero in a hundred
-* steps: at ss_cold and 0.5 mA on SG13G2 neither gmin nor source stepping
-* found it at the full load, while each step of the sweep did.
-* In the HSPICE compatibility mode that the SKY130 kit sets (hsa), ngspice starts
-* every point of a dc sweep from a cold operating point, so a sweep climbs nothing
-* there and its last point is the direct operating point at the full load. In that
-* mode the sweep takes half the load and the full load alone.
+* The sweep takes half the load and the full load alone, each point a direct
+* operating point. A sweep from zero load in a hundred steps was drawn for SG13G2
+* at ss_cold, where the direct point at 0.5 mA was not found before the helper
+* diode (review row B2); with the helper, that sweep lost its point on the way
+* and the direct points are found. In the HSPICE compatibility mode that the
+* SKY130 kit sets (hsa), ngspice starts every point of a sweep from a cold
+* operating point anyway (review row B10).
 .control
 let top = @vset[dc]
-let from = 0
-let inc = top / 100
-if $?ngbehavior
-  strcmp hspice $ngbehavior hsa
-  if $hspice = 0
-    let from = top / 2
-    let inc = top / 2
-  end
-end
+let from = top / 2
+let inc = top / 2
 dc vset $&from $&top $&inc
 let last = length(v(vout)) - 1
 * a sweep that stopped short prints no figure, so that the run fails

@@ -33,24 +33,16 @@ C {code_shown.sym} -400 150 0 0 {name=control only_toplevel=false value=".param 
 * that no operating-point search can pull vout below ground. It falls as
 * 3 u^2 - 2 u^3 of u = vout / 0.2 V, without a kink at 0.2 V: with a straight
 * ramp no operating point of the SG13G2 loop-gain deck was found at ss_cold.
-* The sweep starts from no load in steps of 0.1 mA: in steps of 0.5 mA SG13G2
-* found no operating point at ss_cold on the way. It runs on to 10.1 mA so that
-* rounding of the steps leaves 10 mA inside it.
-* In the HSPICE compatibility mode that the SKY130 kit sets (hsa), ngspice starts
-* every point of a dc sweep from a cold operating point, so a sweep climbs nothing
-* there. In that mode it takes the two loads alone.
+* The sweep takes the two loads alone, each point a direct operating point. A
+* sweep from zero load in steps of 0.1 mA was drawn for SG13G2 at ss_cold, where
+* the direct points were not found before the helper diode (review row B2); with
+* the helper, that sweep lost its point on the way and the direct points are
+* found. In the HSPICE compatibility mode that the SKY130 kit sets (hsa), ngspice
+* starts every point of a sweep from a cold operating point anyway (row B10).
 .control
-let from = 0
-let top = 10.1m
-let inc = 0.1m
-if $?ngbehavior
-  strcmp hspice $ngbehavior hsa
-  if $hspice = 0
-    let from = 0.5m
-    let top = 10m
-    let inc = 9.5m
-  end
-end
+let from = 0.5m
+let top = 10m
+let inc = 9.5m
 dc vset $&from $&top $&inc
 meas dc vout_light find v(vout) at=0.5m
 meas dc vout_full find v(vout) at=10m

@@ -30,6 +30,7 @@ C {pass_dut.sym} 0 600 0 0 {name=xpass cell="tcleval(ldo_pass_$::ldo_kit)"}
 C {lab_pin.sym} -100 600 0 0 {name=l20 lab=vin}
 C {lab_pin.sym} -100 620 0 0 {name=l21 lab=gate}
 C {lab_pin.sym} -100 640 0 0 {name=l22 lab=mp_drain}
+C {lab_pin.sym} -100 660 0 0 {name=l61 lab=pbias}
 C {cc_dut.sym} 0 720 0 0 {name=xcc cell="tcleval(ldo_cc_$::ldo_kit)"}
 C {lab_pin.sym} -100 720 0 0 {name=l23 lab=x1}
 C {lab_pin.sym} -100 740 0 0 {name=l24 lab=vout}

@@ -15,6 +15,14 @@ The arrangement is the same on both kits but for one device: on SG13G2 a PMOS ca
 stays in saturation when the diode's voltage falls to 0.1 V at 125 C. SKY130 does not
 need it and does not draw it (doc/t11_headroom.md).
 
+Both kits draw a helper diode beside M14 in the pass cell: M14A, copies of the M14
+stack with gate and drain on the MP gate, fed from vin through M14C, stacks of pbias-gated
+units, so the pass cell has a pbias port. At light load M14C is in triode and the helper
+adds its conductance to M14's, which is only the load over K there; at full load M14C
+caps it near a few uA, which M13 sinks too. The sizer takes M14C's units from the
+quiescent budget and the copies from a short screen at the worst light-load points
+(doc/stability_study.md, review rows W0 and W1).
+
 ## Commands
 
     make          # tables, sizes, netlists, layouts and operating points of both kits, into build/
@@ -62,13 +70,13 @@ loop-gain deck with `record=0`, which leaves out the load-step records. Every be
 one holds the regulator whole (ldo_dut.sym) with vfb tied to vout. The load is the row's
 current, scaled down to zero as vout falls from 0.2 V (as 3u^2 - 2u^3 of u = vout / 0.2 V,
 without a kink), so that no operating-point search can pull vout below ground. The benches
-that read an operating point after a sweep (dropout, offset, loadreg) raise the load from
-zero in small steps of a dc sweep on SG13G2, where at ss_cold and 0.5 mA no operating point
-was once found at the full load in one step. In the HSPICE compatibility mode that the
-SKY130 kit sets, ngspice starts every point of a dc sweep from a cold operating point, so
-a sweep there climbs nothing; the same benches then take the loads of their figures alone
-(the direct operating point, with the same vout to ten digits as the last point of the old
-hundred-step sweep), about 3 s a run in place of about 100 s. The iq bench takes the
+that read an operating point at a load (dropout, offset, loadreg) take the loads of their
+figures alone, each a direct operating point, on both kits. They once raised the load from
+zero in a hundred steps, because on SG13G2 at ss_cold and 0.5 mA no direct point was found
+(review row B2); with the helper diode that sweep lost its point on the way and the direct
+points are found (row B11). In the HSPICE compatibility mode that the SKY130 kit sets,
+ngspice starts every point of a dc sweep from a cold operating point anyway, so the sweep
+had cost about 100 s a run there against about 3 s (row B10). The iq bench takes the
 operating point directly on both kits.
 
 Two simulator settings hold for every deck, in signoff/benches.toml for sign-off and in
@@ -89,7 +97,7 @@ extraction's on this cell, so the network takes the plain capacitances on the po
 layout/coarse.tcl then joins the MP fingers in 21 groups of fingers that the wiring treats
 alike (k-means on the voltage of each finger's source, drain and gate with every finger
 drawing the same current) and reduces the wiring exactly onto the joined terminals, the
-ports and M14's nodes, using ngspice for the linear solves. tests/pex.test holds the
+ports and the nodes of M14 and the helper, using ngspice for the linear solves. tests/pex.test holds the
 coarse network to the whole one where the wiring acts: the spine drops at 10 mA within
 10 % and the margin and crossover of the loop around MP at tt, 10 mA, 10 pF within 1
 degree and 5 %; a copy with its resistances halved must fail. With the start-up leg of the bias
@@ -116,12 +124,12 @@ step too small in the bias core.
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| iq | dc sweep of the load from zero to the row's current | iq_ua, the input current less the load, at the row's current |
+| iq | operating point at the row's current | iq_ua, the input current less the load, at the row's current |
 | loopgain | six ac runs (three breaks, voltage and current injection; four with vfb=0, as the sizer runs it), then one or two load-step records | pm_deg (the lesser of the two breaks), phase_clearance_deg, ring_ratio and ring_hz (or ring_unsettled_mv), crossover_hz, gain_margin_db, dc_gain_db; pm_, crossover_, clearance_ and dc_gain_ of each break (mp, m13, vfb) |
 | psr | ac on vin | psr_10_db, psr_10k_db, psr_100k_db |
-| loadreg | dc sweep of the load from zero to 10 mA (0.5 mA and 10 mA alone in hsa mode) | load_reg_mv_per_ma, between 0.5 mA and 10 mA |
-| dropout | dc sweep of the load from zero (half and full load in hsa mode), at the row's input | vout_error_pct |
-| offset | dc sweep of the load from zero (half and full load in hsa mode), one mismatch sample a run | offset_mv, signed |
+| loadreg | direct operating points at 0.5 mA and 10 mA | load_reg_mv_per_ma, between 0.5 mA and 10 mA |
+| dropout | direct operating points at half and full load, at the row's input | vout_error_pct |
+| offset | direct operating points at half and full load, one mismatch sample a run | offset_mv, signed |
 | startup | tran, vin ramps from 0 V in 10 us | settle_error_pct at 100 us, vout_min_v, and vout_low_v and vout_high_v after the ramp |
 
 The phase clearance is the least distance of the loop phase from -180 degrees wherever the

@@ -105,7 +105,8 @@ of SG13G2 takes 3.6 s, of which the parse is 0.37 s and each operating point abo
   of 101 steps, and in ngspice's hsa mode, which the SKY130 models need, every step
   starts from a cold operating point by gmin stepping. In hsa mode the sweep now
   takes its two points only (half and full load, or the two row loads); SG13G2 keeps
-  the sweep from zero load that review row B2 asked for. The last point of the sweep
+  the sweep from zero load that review row B2 asked for (since dropped on both kits,
+  row B11). The last point of the sweep
   equals a direct operating point to 10 digits, and at ss_cold the old and new
   benches gave the same offset (0.0038313 mV), dropout error (0.00011436 %) and load
   regulation (0.00063158 mV/mA). No row of results.md moved.

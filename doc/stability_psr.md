@@ -8,312 +8,287 @@ The sizer (sizer/stability.tcl) screens candidates by AC runs: the M13:M12 drawi
 
 From the compensation search written by bin/size_ldo --kit sky130.
 
-Drawn: M13:M12 7, Cm 12 units and Cc 16 units of 25 um by 25 um (17500 um2 of MIM).
+Drawn: M13:M12 8, Cm 8 units and Cc 13 units of 25 um by 25 um (13125 um2 of MIM).
 
 ### At the drawn point
 
 | Corner | Load (mA) | Cload (pF) | Margin around MP (deg) | Its crossover (MHz) | Margin at the M13 drain (deg) | Its crossover (MHz) | Lesser margin (deg) | Clearance (deg) | Ringing ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5 | 100 | 98.6 | 10.2 | 50.1 | 1.59 | 50.1 | 14.6 | 0.0122 |
-| tt | 0.5 | 10 | 97.2 | 81 | 56.7 | 1.6 | 56.7 | 14.9 | 0.0153 |
-| ss_cold | 0.5 | 100 | 96.8 | 13.2 | 52.3 | 1.86 | 52.3 | 15.4 | 0.0137 |
-| ss_cold | 0.5 | 10 | 95.2 | 104 | 58.5 | 1.89 | 58.5 | 15.7 | 0.0169 |
-| ss_hot | 0.5 | 100 | 97.3 | 8 | 51.4 | 1.27 | 51.4 | 13.6 | 0.0124 |
-| ss_hot | 0.5 | 10 | 96.2 | 63.4 | 58.3 | 1.29 | 58.3 | 13.9 | 0.0158 |
-| ff_hot | 0.5 | 100 | 103.0 | 7.56 | 49.8 | 1.26 | 49.8 | 15.7 | 0.0113 |
-| ff_hot | 0.5 | 10 | 101.8 | 59.9 | 56.3 | 1.27 | 56.3 | 16.1 | 0.0143 |
-| ff_cold | 0.5 | 100 | 101.7 | 12.7 | 37.0 | 1.86 | 37.0 | 10.3 | 0.0591 |
-| ff_cold | 0.5 | 10 | 100.3 | 101 | 42.8 | 1.87 | 42.8 | 10.5 | 0.0244 |
-| tt | 1 | 100 | 98.8 | 20.1 | 61.2 | 1.65 | 61.2 | 21.5 | not run |
-| tt | 1 | 10 | 97.0 | 160 | 64.7 | 1.66 | 64.7 | 21.8 | not run |
-| tt | 3 | 100 | 99.1 | 53.6 | 70.6 | 1.6 | 70.6 | 35.6 | not run |
-| tt | 3 | 10 | 96.8 | 422 | 71.9 | 1.6 | 71.9 | 35.8 | not run |
-| tt | 10 | 100 | 100.0 | 127 | 74.3 | 1.26 | 74.3 | 54.6 | not run |
-| tt | 10 | 10 | 97.4 | 992 | 74.8 | 1.27 | 74.8 | 54.8 | not run |
-| ss_cold | 1 | 100 | 97.0 | 25.7 | 62.9 | 1.92 | 62.9 | 22.3 | not run |
-| ss_cold | 1 | 10 | 95.0 | 202 | 66.2 | 1.93 | 66.2 | 22.5 | not run |
-| ss_cold | 3 | 100 | 97.5 | 65.4 | 71.3 | 1.83 | 71.3 | 35.8 | not run |
-| ss_cold | 3 | 10 | 95.1 | 511 | 72.6 | 1.84 | 72.6 | 36.0 | not run |
-| ss_cold | 10 | 100 | 100.1 | 142 | 74.4 | 1.37 | 74.4 | 56.3 | not run |
-| ss_cold | 10 | 10 | 97.5 | 1.11e+03 | 74.9 | 1.38 | 74.9 | 56.5 | not run |
-| ss_hot | 1 | 100 | 97.6 | 15.8 | 61.8 | 1.35 | 61.8 | 20.0 | not run |
-| ss_hot | 1 | 10 | 96.1 | 125 | 65.6 | 1.36 | 65.6 | 20.2 | not run |
-| ss_hot | 3 | 100 | 98.8 | 42.2 | 70.6 | 1.3 | 70.6 | 34.0 | not run |
-| ss_hot | 3 | 10 | 96.8 | 331 | 71.9 | 1.3 | 71.9 | 34.2 | not run |
-| ss_hot | 10 | 100 | 107.8 | 92.9 | 76.1 | 0.923 | 76.1 | 64.9 | not run |
-| ss_hot | 10 | 10 | 105.5 | 723 | 76.5 | 0.926 | 76.5 | 65.1 | not run |
-| ff_hot | 1 | 100 | 103.5 | 14.9 | 59.9 | 1.41 | 59.9 | 23.1 | not run |
-| ff_hot | 1 | 10 | 101.8 | 118 | 63.6 | 1.42 | 63.6 | 23.4 | not run |
-| ff_hot | 3 | 100 | 104.8 | 39.8 | 69.9 | 1.4 | 69.9 | 39.1 | not run |
-| ff_hot | 3 | 10 | 102.6 | 312 | 71.3 | 1.41 | 71.3 | 39.3 | not run |
-| ff_hot | 10 | 100 | 113.7 | 86.2 | 76.9 | 1.05 | 76.9 | 67.7 | not run |
-| ff_hot | 10 | 10 | 111.2 | 670 | 77.3 | 1.05 | 77.3 | 67.9 | not run |
-| ff_cold | 1 | 100 | 102.0 | 24.9 | 49.7 | 2.1 | 49.7 | 16.1 | not run |
-| ff_cold | 1 | 10 | 100.1 | 198 | 53.1 | 2.11 | 53.1 | 16.3 | not run |
-| ff_cold | 3 | 100 | 102.2 | 64.8 | 65.4 | 2.24 | 65.4 | 29.8 | not run |
-| ff_cold | 3 | 10 | 99.7 | 511 | 66.8 | 2.25 | 66.8 | 30.0 | not run |
-| ff_cold | 10 | 100 | 102.4 | 150 | 74.3 | 2.02 | 74.3 | 52.0 | not run |
-| ff_cold | 10 | 10 | 99.5 | 1.18e+03 | 74.9 | 2.03 | 74.9 | 52.2 | not run |
+| tt | 0.5 | 100 | 101.0 | 9.43 | 55.9 | 2.59 | 55.9 | 28.3 | 0.0140 |
+| tt | 0.5 | 10 | 98.6 | 75.5 | 67.8 | 2.7 | 67.8 | 29.3 | 0.0172 |
+| ss_cold | 0.5 | 100 | 99.1 | 12.2 | 57.3 | 3.02 | 57.3 | 27.6 | 0.0166 |
+| ss_cold | 0.5 | 10 | 96.5 | 97.2 | 68.4 | 3.14 | 68.4 | 28.5 | 0.0190 |
+| ss_hot | 0.5 | 100 | 99.7 | 7.43 | 55.4 | 2.13 | 55.4 | 25.9 | 0.0136 |
+| ss_hot | 0.5 | 10 | 97.5 | 59.2 | 68.1 | 2.23 | 68.1 | 26.8 | 0.0174 |
+| ff_hot | 0.5 | 100 | 106.0 | 6.99 | 54.4 | 2.27 | 54.4 | 32.1 | 0.0123 |
+| ff_hot | 0.5 | 10 | 103.6 | 55.6 | 67.4 | 2.37 | 67.4 | 33.3 | 0.0197 |
+| ff_cold | 0.5 | 100 | 104.2 | 11.8 | 50.5 | 3.56 | 50.5 | 28.9 | 0.0111 |
+| ff_cold | 0.5 | 10 | 101.8 | 94 | 62.5 | 3.69 | 62.5 | 29.8 | 0.0181 |
+| tt | 1 | 100 | 100.6 | 18.6 | 65.1 | 2.57 | 65.1 | 32.9 | not run |
+| tt | 1 | 10 | 98.2 | 149 | 71.3 | 2.61 | 71.3 | 33.4 | not run |
+| tt | 3 | 100 | 100.5 | 49.4 | 72.4 | 2.39 | 72.4 | 42.7 | not run |
+| tt | 3 | 10 | 98.0 | 392 | 74.6 | 2.41 | 74.6 | 43.1 | not run |
+| tt | 10 | 100 | 101.3 | 117 | 76.1 | 1.83 | 76.1 | 59.3 | not run |
+| tt | 10 | 10 | 98.5 | 921 | 76.9 | 1.84 | 76.9 | 59.5 | not run |
+| ss_cold | 1 | 100 | 98.8 | 23.7 | 66.0 | 2.99 | 66.0 | 32.5 | not run |
+| ss_cold | 1 | 10 | 96.1 | 188 | 71.8 | 3.04 | 71.8 | 33.0 | not run |
+| ss_cold | 3 | 100 | 99.0 | 60.2 | 72.9 | 2.75 | 72.9 | 42.7 | not run |
+| ss_cold | 3 | 10 | 96.2 | 475 | 75.0 | 2.77 | 75.0 | 43.1 | not run |
+| ss_cold | 10 | 100 | 101.7 | 131 | 76.2 | 1.95 | 76.2 | 61.1 | not run |
+| ss_cold | 10 | 10 | 98.8 | 1.02e+03 | 76.9 | 1.97 | 76.9 | 61.4 | not run |
+| ss_hot | 1 | 100 | 99.4 | 14.6 | 64.9 | 2.12 | 64.9 | 30.2 | not run |
+| ss_hot | 1 | 10 | 97.3 | 116 | 71.5 | 2.16 | 71.5 | 30.7 | not run |
+| ss_hot | 3 | 100 | 100.3 | 39 | 72.3 | 1.95 | 72.3 | 40.6 | not run |
+| ss_hot | 3 | 10 | 98.0 | 308 | 74.6 | 1.96 | 74.6 | 40.9 | not run |
+| ss_hot | 10 | 100 | 110.1 | 84.9 | 78.3 | 1.32 | 78.3 | 69.6 | not run |
+| ss_hot | 10 | 10 | 107.6 | 665 | 78.9 | 1.33 | 78.9 | 69.9 | not run |
+| ff_hot | 1 | 100 | 105.8 | 13.8 | 64.4 | 2.26 | 64.4 | 36.9 | not run |
+| ff_hot | 1 | 10 | 103.5 | 110 | 71.1 | 2.3 | 71.1 | 37.6 | not run |
+| ff_hot | 3 | 100 | 106.7 | 36.5 | 72.2 | 2.1 | 72.2 | 47.4 | not run |
+| ff_hot | 3 | 10 | 104.2 | 289 | 74.6 | 2.11 | 74.6 | 47.8 | not run |
+| ff_hot | 10 | 100 | 116.5 | 78 | 79.1 | 1.52 | 79.1 | 72.4 | not run |
+| ff_hot | 10 | 10 | 113.7 | 612 | 79.8 | 1.52 | 79.8 | 72.7 | not run |
+| ff_cold | 1 | 100 | 104.0 | 23 | 61.4 | 3.58 | 61.4 | 33.6 | not run |
+| ff_cold | 1 | 10 | 101.5 | 184 | 67.8 | 3.63 | 67.8 | 34.1 | not run |
+| ff_cold | 3 | 100 | 103.8 | 59.6 | 70.4 | 3.44 | 70.4 | 42.3 | not run |
+| ff_cold | 3 | 10 | 101.1 | 474 | 72.9 | 3.46 | 72.9 | 42.6 | not run |
+| ff_cold | 10 | 100 | 103.9 | 138 | 76.2 | 2.99 | 76.2 | 58.6 | not run |
+| ff_cold | 10 | 10 | 100.8 | 1.09e+03 | 77.1 | 3 | 77.1 | 58.9 | not run |
 
-PSR with the MIM high and I13 at +3 sigma, 10 mA, 100 pF: tt -46.4 dB at 10 kHz, -24.6 dB at 100 kHz; ss_cold -45.9 dB at 10 kHz, -24.8 dB at 100 kHz; ss_hot -41.0 dB at 10 kHz, -19.6 dB at 100 kHz; ff_hot -41.5 dB at 10 kHz, -20.7 dB at 100 kHz; ff_cold -52.1 dB at 10 kHz, -30.7 dB at 100 kHz.
+PSR with the MIM high and I13 at +3 sigma, 10 mA, 100 pF: tt -48.1 dB at 10 kHz, -27.4 dB at 100 kHz; ss_cold -47.4 dB at 10 kHz, -27.2 dB at 100 kHz; ss_hot -42.7 dB at 10 kHz, -22.1 dB at 100 kHz; ff_hot -43.3 dB at 10 kHz, -23.1 dB at 100 kHz; ff_cold -53.5 dB at 10 kHz, -33.6 dB at 100 kHz.
 
 ### Every candidate
 
 | M13:M12 | Cm units | Cc units | Runs | Least phase margin (deg) | Least clearance (deg) | Worst PSR at 10 kHz, 10 mA (dB) | Load steps at the light load |
 |---|---|---|---|---|---|---|---|
-| 4 | 4 | 32 | 5 | none | none | -25.3 (ss_hot) |  |
-| 4 | 4 | 4 | 5 | none | none | -43.3 (ss_hot) |  |
-| 4 | 4 | 18 | 5 | none | none | -30.3 (ss_hot) |  |
-| 4 | 4 | 11 | 5 | none | none | -34.5 (ss_hot) |  |
-| 4 | 4 | 7 | 5 | none | none | -38.5 (ss_hot) |  |
-| 4 | 4 | 5 | 20 | -15.2 (ff_cold 0.5e-3 A 100e-12 F) | 0.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.4 (ss_hot) |  |
-| 4 | 4 | 6 | 5 | none | none | -39.8 (ss_hot) |  |
-| 4 | 8 | 5 | 15 | -10.2 (ff_cold 0.5e-3 A 100e-12 F) | 0.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.4 (ss_hot) |  |
-| 4 | 12 | 5 | 15 | -8.4 (ff_cold 0.5e-3 A 100e-12 F) | 0.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.3 (ss_hot) |  |
-| 4 | 16 | 5 | 15 | -7.3 (ff_cold 0.5e-3 A 100e-12 F) | 0.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.3 (ss_hot) |  |
-| 4 | 20 | 5 | 15 | -6.7 (ff_cold 0.5e-3 A 100e-12 F) | 0.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.3 (ss_hot) |  |
-| 4 | 24 | 5 | 15 | -6.3 (ff_cold 0.5e-3 A 100e-12 F) | 0.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.3 (ss_hot) |  |
-| 5 | 4 | 32 | 5 | none | none | -30.1 (ss_hot) |  |
-| 5 | 4 | 4 | 5 | none | none | -48.1 (ss_hot) |  |
-| 5 | 4 | 18 | 5 | none | none | -35.1 (ss_hot) |  |
-| 5 | 4 | 11 | 5 | none | none | -39.3 (ss_hot) |  |
-| 5 | 4 | 7 | 5 | none | none | -43.2 (ss_hot) |  |
-| 5 | 4 | 9 | 20 | 24.6 (ff_cold 0.5e-3 A 100e-12 F) | 12.8 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
-| 5 | 4 | 10 | 5 | none | none | -40.2 (ss_hot) |  |
-| 5 | 8 | 9 | 15 | 33.6 (ff_cold 0.5e-3 A 100e-12 F) | 9.1 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
-| 5 | 12 | 9 | 15 | 34.1 (ff_cold 0.5e-3 A 100e-12 F) | 7.4 (ff_cold 0.5e-3 A 100e-12 F) | -41.0 (ss_hot) |  |
-| 5 | 16 | 9 | 15 | 32.7 (ff_cold 0.5e-3 A 100e-12 F) | 6.3 (ff_cold 0.5e-3 A 100e-12 F) | -41.0 (ss_hot) |  |
-| 5 | 20 | 9 | 15 | 31.0 (ff_cold 0.5e-3 A 100e-12 F) | 5.6 (ff_cold 0.5e-3 A 100e-12 F) | -41.0 (ss_hot) |  |
-| 5 | 24 | 9 | 15 | 29.3 (ff_cold 0.5e-3 A 100e-12 F) | 5.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.0 (ss_hot) |  |
-| 6 | 4 | 32 | 5 | none | none | -33.0 (ss_hot) |  |
-| 6 | 4 | 4 | 5 | none | none | -51.0 (ss_hot) |  |
-| 6 | 4 | 18 | 5 | none | none | -38.0 (ss_hot) |  |
-| 6 | 4 | 11 | 5 | none | none | -42.3 (ss_hot) |  |
-| 6 | 4 | 14 | 5 | none | none | -40.2 (ss_hot) |  |
-| 6 | 4 | 12 | 20 | 20.1 (ff_cold 0.5e-3 A 100e-12 F) | 15.1 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
-| 6 | 4 | 13 | 5 | none | none | -40.8 (ss_hot) |  |
-| 6 | 8 | 12 | 15 | 33.1 (ff_cold 0.5e-3 A 100e-12 F) | 10.7 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
-| 6 | 12 | 12 | 15 | 36.6 (ff_cold 0.5e-3 A 100e-12 F) | 8.7 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
-| 6 | 16 | 12 | 15 | 36.9 (ff_cold 0.5e-3 A 100e-12 F) | 7.4 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
-| 6 | 20 | 12 | 15 | 36.2 (ff_cold 0.5e-3 A 100e-12 F) | 6.6 (ff_cold 0.5e-3 A 100e-12 F) | -41.4 (ss_hot) |  |
-| 6 | 24 | 12 | 15 | 35.0 (ff_cold 0.5e-3 A 100e-12 F) | 6.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.4 (ss_hot) |  |
-| 7 | 4 | 32 | 5 | none | none | -35.0 (ss_hot) |  |
-| 7 | 4 | 4 | 5 | none | none | -53.0 (ss_hot) |  |
-| 7 | 4 | 18 | 5 | none | none | -40.0 (ss_hot) |  |
-| 7 | 4 | 11 | 5 | none | none | -44.3 (ss_hot) |  |
-| 7 | 4 | 14 | 5 | none | none | -42.2 (ss_hot) |  |
-| 7 | 4 | 16 | 20 | 16.0 (ff_cold 0.5e-3 A 100e-12 F) | 16.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.0 (ss_hot) |  |
-| 7 | 4 | 17 | 5 | none | none | -40.5 (ss_hot) |  |
-| 7 | 8 | 16 | 15 | 31.1 (ff_cold 0.5e-3 A 100e-12 F) | 12.6 (ff_cold 0.5e-3 A 100e-12 F) | -41.0 (ss_hot) |  |
-| 7 | 12 | 16 | 55 | 37.0 (ff_cold 0.5e-3 A 100e-12 F) | 10.3 (ff_cold 0.5e-3 A 100e-12 F) | -41.0 (ss_hot) | greatest, 0.0591 |
-| 7 | 16 | 16 | 15 | 39.3 (ff_cold 0.5e-3 A 100e-12 F) | 8.8 (ff_cold 0.5e-3 A 100e-12 F) | -41.0 (ss_hot) |  |
-| 7 | 20 | 16 | 15 | 39.9 (ff_cold 0.5e-3 A 100e-12 F) | 7.9 (ff_cold 0.5e-3 A 100e-12 F) | -41.0 (ss_hot) |  |
-| 7 | 24 | 16 | 15 | 39.7 (ff_cold 0.5e-3 A 100e-12 F) | 7.1 (ff_cold 0.5e-3 A 100e-12 F) | -40.9 (ss_hot) |  |
-| 7 | 12 | 15 | 10 |  |  |  | greatest, 0.0464 |
+| 6 | 4 | 32 | 5 | none | none | -29.6 (ss_hot) |  |
+| 6 | 4 | 4 | 5 | none | none | -47.6 (ss_hot) |  |
+| 6 | 4 | 18 | 5 | none | none | -34.6 (ss_hot) |  |
+| 6 | 4 | 11 | 5 | none | none | -38.8 (ss_hot) |  |
+| 6 | 4 | 7 | 5 | none | none | -42.8 (ss_hot) |  |
+| 6 | 4 | 9 | 5 | none | none | -40.6 (ss_hot) |  |
+| 6 | 4 | 8 | 20 | 30.6 (ff_cold 0.5e-3 A 100e-12 F) | 26.3 (ss_hot 0.5e-3 A 100e-12 F) | -41.6 (ss_hot) |  |
+| 6 | 8 | 8 | 15 | 40.2 (ff_cold 0.5e-3 A 100e-12 F) | 19.5 (ss_hot 0.5e-3 A 100e-12 F) | -41.6 (ss_hot) |  |
+| 6 | 12 | 8 | 15 | 40.5 (ff_cold 0.5e-3 A 100e-12 F) | 16.1 (ss_hot 0.5e-3 A 100e-12 F) | -41.6 (ss_hot) |  |
+| 6 | 16 | 8 | 15 | 38.8 (ff_cold 0.5e-3 A 100e-12 F) | 14.1 (ss_hot 0.5e-3 A 100e-12 F) | -41.6 (ss_hot) |  |
+| 6 | 20 | 8 | 15 | 36.7 (ff_cold 0.5e-3 A 100e-12 F) | 12.6 (ss_hot 0.5e-3 A 100e-12 F) | -41.6 (ss_hot) |  |
+| 6 | 24 | 8 | 15 | 34.7 (ff_cold 0.5e-3 A 100e-12 F) | 11.6 (ss_hot 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
+| 7 | 4 | 32 | 5 | none | none | -32.7 (ss_hot) |  |
+| 7 | 4 | 4 | 5 | none | none | -50.7 (ss_hot) |  |
+| 7 | 4 | 18 | 5 | none | none | -37.7 (ss_hot) |  |
+| 7 | 4 | 11 | 5 | none | none | -41.9 (ss_hot) |  |
+| 7 | 4 | 14 | 5 | none | none | -39.9 (ss_hot) |  |
+| 7 | 4 | 12 | 20 | 41.7 (ff_cold 0.5e-3 A 100e-12 F) | 33.5 (ss_hot 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
+| 7 | 4 | 13 | 5 | none | none | -40.5 (ss_hot) |  |
+| 7 | 8 | 12 | 15 | 53.3 (ff_cold 0.5e-3 A 100e-12 F) | 24.8 (ss_hot 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
+| 7 | 12 | 12 | 15 | 54.7 (ff_cold 0.5e-3 A 100e-12 F) | 20.6 (ss_hot 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
+| 7 | 16 | 12 | 15 | 53.4 (ff_cold 0.5e-3 A 100e-12 F) | 18.0 (ss_hot 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
+| 7 | 20 | 12 | 15 | 51.1 (ff_hot 0.5e-3 A 100e-12 F) | 16.2 (ss_hot 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
+| 7 | 24 | 12 | 15 | 48.6 (ff_hot 0.5e-3 A 100e-12 F) | 14.8 (ss_hot 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
+| 8 | 4 | 32 | 5 | none | none | -34.9 (ss_hot) |  |
+| 8 | 4 | 4 | 5 | none | none | -52.9 (ss_hot) |  |
+| 8 | 4 | 18 | 5 | none | none | -39.8 (ss_hot) |  |
+| 8 | 4 | 11 | 5 | none | none | -44.1 (ss_hot) |  |
+| 8 | 4 | 14 | 5 | none | none | -42.0 (ss_hot) |  |
+| 8 | 4 | 16 | 5 | none | none | -40.9 (ss_hot) |  |
+| 8 | 4 | 15 | 20 | 36.2 (ff_cold 0.5e-3 A 100e-12 F) | 36.2 (ff_cold 0.5e-3 A 100e-12 F) | -41.4 (ss_hot) |  |
+| 8 | 8 | 15 | 45 | 52.0 (ff_cold 0.5e-3 A 100e-12 F) | 27.9 (ss_hot 0.5e-3 A 100e-12 F) | -41.4 (ss_hot) |  |
+| 8 | 8 | 9 | 15 | 45.3 (ff_cold 0.5e-3 A 100e-12 F) | 21.1 (ss_hot 0.5e-3 A 100e-12 F) | -45.8 (ss_hot) |  |
+| 8 | 8 | 12 | 25 | 49.5 (ff_cold 0.5e-3 A 100e-12 F) | 24.8 (ss_hot 0.5e-3 A 100e-12 F) | -43.3 (ss_hot) | greatest, 0.0200 |
+| 8 | 8 | 13 | 55 | 50.5 (ff_cold 0.5e-3 A 100e-12 F) | 25.9 (ss_hot 0.5e-3 A 100e-12 F) | -42.7 (ss_hot) | greatest, 0.0197 |
+| 8 | 12 | 15 | 15 | 56.2 (ff_cold 0.5e-3 A 100e-12 F) | 23.2 (ss_hot 0.5e-3 A 100e-12 F) | -41.4 (ss_hot) |  |
+| 8 | 16 | 15 | 15 | 56.7 (ff_cold 0.5e-3 A 100e-12 F) | 20.3 (ss_hot 0.5e-3 A 100e-12 F) | -41.4 (ss_hot) |  |
 
-  ratio 4, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -25.3 dB (ss_hot)
-  ratio 4, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -43.3 dB (ss_hot)
-  ratio 4, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -30.3 dB (ss_hot)
-  ratio 4, Cm  4, Cc 11 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -34.5 dB (ss_hot)
-  ratio 4, Cm  4, Cc  7 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -38.5 dB (ss_hot)
-  ratio 4, Cm  4, Cc  5 units: 20 runs, least phase margin -15.2 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 0.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.4 dB (ss_hot)
-  ratio 4, Cm  4, Cc  6 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -39.8 dB (ss_hot)
-  ratio 4, Cm  8, Cc  5 units: 15 runs, least phase margin -10.2 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 0.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.4 dB (ss_hot)
-  ratio 4, Cm 12, Cc  5 units: 15 runs, least phase margin -8.4 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 0.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.3 dB (ss_hot)
-  ratio 4, Cm 16, Cc  5 units: 15 runs, least phase margin -7.3 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 0.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.3 dB (ss_hot)
-  ratio 4, Cm 20, Cc  5 units: 15 runs, least phase margin -6.7 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 0.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.3 dB (ss_hot)
-  ratio 4, Cm 24, Cc  5 units: 15 runs, least phase margin -6.3 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 0.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.3 dB (ss_hot)
-  ratio 5, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -30.1 dB (ss_hot)
-  ratio 5, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -48.1 dB (ss_hot)
-  ratio 5, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -35.1 dB (ss_hot)
-  ratio 5, Cm  4, Cc 11 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -39.3 dB (ss_hot)
-  ratio 5, Cm  4, Cc  7 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -43.2 dB (ss_hot)
-  ratio 5, Cm  4, Cc  9 units: 20 runs, least phase margin 24.6 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 12.8 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
-  ratio 5, Cm  4, Cc 10 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.2 dB (ss_hot)
-  ratio 5, Cm  8, Cc  9 units: 15 runs, least phase margin 33.6 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 9.1 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
-  ratio 5, Cm 12, Cc  9 units: 15 runs, least phase margin 34.1 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 7.4 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.0 dB (ss_hot)
-  ratio 5, Cm 16, Cc  9 units: 15 runs, least phase margin 32.7 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 6.3 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.0 dB (ss_hot)
-  ratio 5, Cm 20, Cc  9 units: 15 runs, least phase margin 31.0 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 5.6 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.0 dB (ss_hot)
-  ratio 5, Cm 24, Cc  9 units: 15 runs, least phase margin 29.3 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 5.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.0 dB (ss_hot)
-  ratio 6, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -33.0 dB (ss_hot)
-  ratio 6, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -51.0 dB (ss_hot)
-  ratio 6, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -38.0 dB (ss_hot)
-  ratio 6, Cm  4, Cc 11 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -42.3 dB (ss_hot)
-  ratio 6, Cm  4, Cc 14 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.2 dB (ss_hot)
-  ratio 6, Cm  4, Cc 12 units: 20 runs, least phase margin 20.1 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 15.1 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
-  ratio 6, Cm  4, Cc 13 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.8 dB (ss_hot)
-  ratio 6, Cm  8, Cc 12 units: 15 runs, least phase margin 33.1 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 10.7 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
-  ratio 6, Cm 12, Cc 12 units: 15 runs, least phase margin 36.6 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 8.7 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
-  ratio 6, Cm 16, Cc 12 units: 15 runs, least phase margin 36.9 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 7.4 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
-  ratio 6, Cm 20, Cc 12 units: 15 runs, least phase margin 36.2 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 6.6 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.4 dB (ss_hot)
-  ratio 6, Cm 24, Cc 12 units: 15 runs, least phase margin 35.0 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 6.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.4 dB (ss_hot)
-  ratio 7, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -35.0 dB (ss_hot)
-  ratio 7, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -53.0 dB (ss_hot)
-  ratio 7, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.0 dB (ss_hot)
-  ratio 7, Cm  4, Cc 11 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -44.3 dB (ss_hot)
-  ratio 7, Cm  4, Cc 14 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -42.2 dB (ss_hot)
-  ratio 7, Cm  4, Cc 16 units: 20 runs, least phase margin 16.0 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 16.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.0 dB (ss_hot)
-  ratio 7, Cm  4, Cc 17 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.5 dB (ss_hot)
-  ratio 7, Cm  8, Cc 16 units: 15 runs, least phase margin 31.1 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 12.6 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.0 dB (ss_hot)
-  ratio 7, Cm 12, Cc 16 units: 45 runs, least phase margin 37.0 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 10.3 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.0 dB (ss_hot)
-  ratio 7, Cm 16, Cc 16 units: 15 runs, least phase margin 39.3 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 8.8 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.0 dB (ss_hot)
-  ratio 7, Cm 20, Cc 16 units: 15 runs, least phase margin 39.9 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 7.9 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.0 dB (ss_hot)
-  ratio 7, Cm 24, Cc 16 units: 15 runs, least phase margin 39.7 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 7.1 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -40.9 dB (ss_hot)
-  ratio 7, Cm 12, Cc 15 units: load steps at 10 points, greatest settled ratio 0.0464 (ff_cold 100e-12 F)
-  ratio 7, Cm 12, Cc 16 units: load steps at 10 points, greatest settled ratio 0.0591 (ff_cold 100e-12 F)
+  ratio 6, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -29.6 dB (ss_hot)
+  ratio 6, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -47.6 dB (ss_hot)
+  ratio 6, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -34.6 dB (ss_hot)
+  ratio 6, Cm  4, Cc 11 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -38.8 dB (ss_hot)
+  ratio 6, Cm  4, Cc  7 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -42.8 dB (ss_hot)
+  ratio 6, Cm  4, Cc  9 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.6 dB (ss_hot)
+  ratio 6, Cm  4, Cc  8 units: 20 runs, least phase margin 30.6 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 26.3 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.6 dB (ss_hot)
+  ratio 6, Cm  8, Cc  8 units: 15 runs, least phase margin 40.2 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 19.5 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.6 dB (ss_hot)
+  ratio 6, Cm 12, Cc  8 units: 15 runs, least phase margin 40.5 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 16.1 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.6 dB (ss_hot)
+  ratio 6, Cm 16, Cc  8 units: 15 runs, least phase margin 38.8 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 14.1 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.6 dB (ss_hot)
+  ratio 6, Cm 20, Cc  8 units: 15 runs, least phase margin 36.7 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 12.6 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.6 dB (ss_hot)
+  ratio 6, Cm 24, Cc  8 units: 15 runs, least phase margin 34.7 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 11.6 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
+  ratio 7, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -32.7 dB (ss_hot)
+  ratio 7, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -50.7 dB (ss_hot)
+  ratio 7, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -37.7 dB (ss_hot)
+  ratio 7, Cm  4, Cc 11 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -41.9 dB (ss_hot)
+  ratio 7, Cm  4, Cc 14 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -39.9 dB (ss_hot)
+  ratio 7, Cm  4, Cc 12 units: 20 runs, least phase margin 41.7 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 33.5 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
+  ratio 7, Cm  4, Cc 13 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.5 dB (ss_hot)
+  ratio 7, Cm  8, Cc 12 units: 15 runs, least phase margin 53.3 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 24.8 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
+  ratio 7, Cm 12, Cc 12 units: 15 runs, least phase margin 54.7 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 20.6 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
+  ratio 7, Cm 16, Cc 12 units: 15 runs, least phase margin 53.4 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 18.0 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
+  ratio 7, Cm 20, Cc 12 units: 15 runs, least phase margin 51.1 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 16.2 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
+  ratio 7, Cm 24, Cc 12 units: 15 runs, least phase margin 48.6 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 14.8 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
+  ratio 8, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -34.9 dB (ss_hot)
+  ratio 8, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -52.9 dB (ss_hot)
+  ratio 8, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -39.8 dB (ss_hot)
+  ratio 8, Cm  4, Cc 11 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -44.1 dB (ss_hot)
+  ratio 8, Cm  4, Cc 14 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -42.0 dB (ss_hot)
+  ratio 8, Cm  4, Cc 16 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.9 dB (ss_hot)
+  ratio 8, Cm  4, Cc 15 units: 20 runs, least phase margin 36.2 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 36.2 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.4 dB (ss_hot)
+  ratio 8, Cm  8, Cc 15 units: 45 runs, least phase margin 52.0 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 27.9 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.4 dB (ss_hot)
+  ratio 8, Cm  8, Cc  9 units: 15 runs, least phase margin 45.3 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 21.1 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -45.8 dB (ss_hot)
+  ratio 8, Cm  8, Cc 12 units: 15 runs, least phase margin 49.5 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 24.8 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -43.3 dB (ss_hot)
+  ratio 8, Cm  8, Cc 13 units: 45 runs, least phase margin 50.5 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 25.9 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -42.7 dB (ss_hot)
+  ratio 8, Cm 12, Cc 15 units: 15 runs, least phase margin 56.2 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 23.2 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.4 dB (ss_hot)
+  ratio 8, Cm 16, Cc 15 units: 15 runs, least phase margin 56.7 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 20.3 deg (ss_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.4 dB (ss_hot)
+  ratio 8, Cm  8, Cc 12 units: load steps at 10 points, greatest settled ratio 0.0200 (tt 10e-12 F)
+  ratio 8, Cm  8, Cc 13 units: load steps at 10 points, greatest settled ratio 0.0197 (ff_hot 10e-12 F)
 
 ## ldo_ihp
 
 From the compensation search written by bin/size_ldo --kit ihp.
 
-Drawn: M13:M12 8, Cm 24 units and Cc 16 units of 25 um by 25 um (25000 um2 of MIM).
+Drawn: M13:M12 8, Cm 8 units and Cc 16 units of 25 um by 25 um (15000 um2 of MIM).
 
 ### At the drawn point
 
 | Corner | Load (mA) | Cload (pF) | Margin around MP (deg) | Its crossover (MHz) | Margin at the M13 drain (deg) | Its crossover (MHz) | Lesser margin (deg) | Clearance (deg) | Ringing ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5 | 100 | 96.4 | 16.8 | 17.6 | 0.915 | 17.6 | 4.5 | 0.2932 |
-| tt | 0.5 | 10 | 96.3 | 140 | 20.1 | 0.917 | 20.1 | 4.7 | 0.2476 |
-| ss_cold | 0.5 | 100 | 96.4 | 21.8 | 24.6 | 0.992 | 24.6 | 6.5 | 0.1636 |
-| ss_cold | 0.5 | 10 | 96.2 | 180 | 26.7 | 0.995 | 26.7 | 6.6 | 0.1481 |
-| ss_hot | 0.5 | 100 | 96.6 | 13.9 | 19.3 | 0.673 | 19.3 | 5.5 | 0.2562 |
-| ss_hot | 0.5 | 10 | 96.5 | 115 | 21.4 | 0.675 | 21.4 | 5.7 | 0.2243 |
-| ff_hot | 0.5 | 100 | 96.8 | 12.8 | 12.0 | 0.675 | 12.0 | 3.7 | 0.4504 |
-| ff_hot | 0.5 | 10 | 96.8 | 106 | 14.3 | 0.677 | 14.3 | 3.9 | 0.3876 |
-| ff_cold | 0.5 | 100 | 96.0 | 19.8 | 12.2 | 1.12 | 12.2 | 2.7 | 0.4447 |
-| ff_cold | 0.5 | 10 | 95.9 | 165 | 14.8 | 1.12 | 14.8 | 2.9 | 0.3821 |
-| tt | 1 | 100 | 97.0 | 31 | 30.2 | 1.02 | 30.2 | 9.8 | not run |
-| tt | 1 | 10 | 96.6 | 256 | 31.7 | 1.02 | 31.7 | 9.9 | not run |
-| tt | 3 | 100 | 98.1 | 74.1 | 44.3 | 1.07 | 44.3 | 21.0 | not run |
-| tt | 3 | 10 | 97.3 | 607 | 45.0 | 1.07 | 45.0 | 21.1 | not run |
-| tt | 10 | 100 | 100.8 | 166 | 54.3 | 0.918 | 54.3 | 41.2 | not run |
-| tt | 10 | 10 | 99.6 | 1.35e+03 | 54.6 | 0.92 | 54.6 | 41.3 | not run |
-| ss_cold | 1 | 100 | failed | | | | | | | |
-| ss_cold | 1 | 10 | failed | | | | | | | |
-| ss_cold | 3 | 100 | 98.2 | 88.4 | 47.9 | 1.08 | 47.9 | 23.9 | not run |
-| ss_cold | 3 | 10 | 97.3 | 723 | 48.4 | 1.08 | 48.4 | 24.0 | not run |
-| ss_cold | 10 | 100 | 100.6 | 188 | 55.6 | 0.845 | 55.6 | 44.0 | not run |
-| ss_cold | 10 | 10 | 99.3 | 1.52e+03 | 55.8 | 0.847 | 55.8 | 44.1 | not run |
-| ss_hot | 1 | 100 | 97.1 | 25.8 | 31.8 | 0.756 | 31.8 | 11.2 | not run |
-| ss_hot | 1 | 10 | 96.8 | 213 | 33.1 | 0.758 | 33.1 | 11.3 | not run |
-| ss_hot | 3 | 100 | 98.4 | 62.9 | 45.6 | 0.79 | 45.6 | 23.7 | not run |
-| ss_hot | 3 | 10 | 97.7 | 515 | 46.2 | 0.792 | 46.2 | 23.8 | not run |
-| ss_hot | 10 | 100 | 101.9 | 143 | 56.5 | 0.661 | 56.5 | 47.2 | not run |
-| ss_hot | 10 | 10 | 100.8 | 1.16e+03 | 56.8 | 0.662 | 56.8 | 47.4 | not run |
-| ff_hot | 1 | 100 | 97.3 | 24.1 | 25.1 | 0.825 | 25.1 | 8.9 | not run |
-| ff_hot | 1 | 10 | 97.1 | 200 | 26.7 | 0.827 | 26.7 | 9.0 | not run |
-| ff_hot | 3 | 100 | 98.5 | 60.7 | 40.9 | 0.922 | 40.9 | 20.1 | not run |
-| ff_hot | 3 | 10 | 97.9 | 499 | 41.6 | 0.924 | 41.6 | 20.2 | not run |
-| ff_hot | 10 | 100 | 101.6 | 145 | 53.2 | 0.834 | 53.2 | 41.4 | not run |
-| ff_hot | 10 | 10 | 100.5 | 1.18e+03 | 53.5 | 0.836 | 53.5 | 41.6 | not run |
-| ff_cold | 1 | 100 | 96.4 | 36.5 | 25.3 | 1.26 | 25.3 | 7.2 | not run |
-| ff_cold | 1 | 10 | 96.0 | 303 | 26.9 | 1.27 | 26.9 | 7.3 | not run |
-| ff_cold | 3 | 100 | 97.1 | 87.1 | 40.7 | 1.37 | 40.7 | 16.0 | not run |
-| ff_cold | 3 | 10 | 96.3 | 716 | 41.4 | 1.37 | 41.4 | 16.1 | not run |
-| ff_cold | 10 | 100 | 98.1 | 196 | 51.0 | 1.25 | 51.0 | 30.1 | not run |
-| ff_cold | 10 | 10 | 96.9 | 1.6e+03 | 51.3 | 1.25 | 51.3 | 30.2 | not run |
+| tt | 0.5 | 100 | 105.1 | 13.1 | 51.5 | 3.5 | 51.5 | 22.9 | 0.0120 |
+| tt | 0.5 | 10 | 103.8 | 110 | 62.4 | 3.63 | 62.4 | 23.6 | 0.0192 |
+| ss_cold | 0.5 | 100 | 104.9 | 16.9 | 57.6 | 3.34 | 57.6 | 24.1 | 0.0171 |
+| ss_cold | 0.5 | 10 | 103.6 | 142 | 65.7 | 3.43 | 65.7 | 24.7 | 0.0184 |
+| ss_hot | 0.5 | 100 | 105.1 | 10.9 | 53.8 | 2.58 | 53.8 | 25.0 | 0.0139 |
+| ss_hot | 0.5 | 10 | 103.8 | 91.1 | 63.5 | 2.66 | 63.5 | 25.7 | 0.0189 |
+| ff_hot | 0.5 | 100 | 105.9 | 9.92 | 47.6 | 3.06 | 47.6 | 23.7 | 0.0098 |
+| ff_hot | 0.5 | 10 | 104.4 | 83.4 | 59.9 | 3.19 | 59.9 | 24.5 | 0.0171 |
+| ff_cold | 0.5 | 100 | 104.6 | 15.3 | 46.1 | 4.76 | 46.1 | 20.2 | 0.0092 |
+| ff_cold | 0.5 | 10 | 103.4 | 129 | 58.5 | 4.97 | 58.5 | 20.8 | 0.0163 |
+| tt | 1 | 100 | 105.3 | 24 | 60.6 | 3.4 | 60.6 | 27.2 | not run |
+| tt | 1 | 10 | 104.1 | 201 | 66.5 | 3.46 | 66.5 | 27.7 | not run |
+| tt | 3 | 100 | 106.6 | 56.6 | 69.0 | 3.05 | 69.0 | 38.3 | not run |
+| tt | 3 | 10 | 105.3 | 470 | 71.2 | 3.08 | 71.2 | 38.6 | not run |
+| tt | 10 | 100 | 110.3 | 124 | 75.7 | 2.32 | 75.7 | 62.4 | not run |
+| tt | 10 | 10 | 108.8 | 1.02e+03 | 76.4 | 2.34 | 76.4 | 62.7 | not run |
+| ss_cold | 1 | 100 | 105.2 | 30.2 | 64.4 | 3.23 | 64.4 | 28.9 | not run |
+| ss_cold | 1 | 10 | 104.0 | 252 | 68.8 | 3.27 | 68.8 | 29.4 | not run |
+| ss_cold | 3 | 100 | 106.6 | 67.6 | 70.9 | 2.87 | 70.9 | 41.3 | not run |
+| ss_cold | 3 | 10 | 105.2 | 559 | 72.6 | 2.9 | 72.6 | 41.6 | not run |
+| ss_cold | 10 | 100 | 109.9 | 141 | 76.6 | 2.02 | 76.6 | 65.6 | not run |
+| ss_cold | 10 | 10 | 108.3 | 1.16e+03 | 77.2 | 2.04 | 77.2 | 65.9 | not run |
+| ss_hot | 1 | 100 | 105.3 | 20.1 | 62.3 | 2.49 | 62.3 | 29.6 | not run |
+| ss_hot | 1 | 10 | 104.1 | 168 | 67.5 | 2.52 | 67.5 | 30.0 | not run |
+| ss_hot | 3 | 100 | 106.7 | 48.5 | 70.2 | 2.2 | 70.2 | 42.2 | not run |
+| ss_hot | 3 | 10 | 105.4 | 402 | 72.1 | 2.22 | 72.1 | 42.6 | not run |
+| ss_hot | 10 | 100 | 111.5 | 107 | 77.9 | 1.62 | 77.9 | 70.2 | not run |
+| ss_hot | 10 | 10 | 110.0 | 879 | 78.5 | 1.63 | 78.5 | 70.6 | not run |
+| ff_hot | 1 | 100 | 105.9 | 18.6 | 58.0 | 3.03 | 58.0 | 27.7 | not run |
+| ff_hot | 1 | 10 | 104.7 | 157 | 64.7 | 3.09 | 64.7 | 28.3 | not run |
+| ff_hot | 3 | 100 | 107.1 | 46.4 | 67.6 | 2.77 | 67.6 | 38.4 | not run |
+| ff_hot | 3 | 10 | 105.9 | 387 | 70.0 | 2.79 | 70.0 | 38.8 | not run |
+| ff_hot | 10 | 100 | 111.3 | 108 | 75.5 | 2.17 | 75.5 | 63.4 | not run |
+| ff_hot | 10 | 10 | 109.9 | 890 | 76.3 | 2.19 | 76.3 | 63.7 | not run |
+| ff_cold | 1 | 100 | 104.6 | 28.1 | 56.4 | 4.71 | 56.4 | 23.6 | not run |
+| ff_cold | 1 | 10 | 103.6 | 237 | 63.3 | 4.8 | 63.3 | 24.0 | not run |
+| ff_cold | 3 | 100 | 105.3 | 66.5 | 66.2 | 4.34 | 66.2 | 31.6 | not run |
+| ff_cold | 3 | 10 | 104.1 | 554 | 68.9 | 4.38 | 68.9 | 31.8 | not run |
+| ff_cold | 10 | 100 | 106.6 | 148 | 72.8 | 3.5 | 72.8 | 47.8 | not run |
+| ff_cold | 10 | 10 | 105.2 | 1.22e+03 | 73.7 | 3.53 | 73.7 | 48.1 | not run |
 
-PSR with the MIM high and I13 at +3 sigma, 10 mA, 100 pF: tt -46.3 dB at 10 kHz, -25.2 dB at 100 kHz; ss_cold -44.4 dB at 10 kHz, -23.2 dB at 100 kHz; ss_hot -41.0 dB at 10 kHz, -19.9 dB at 100 kHz; ff_hot -45.6 dB at 10 kHz, -24.1 dB at 100 kHz; ff_cold -53.8 dB at 10 kHz, -31.2 dB at 100 kHz.
+PSR with the MIM high and I13 at +3 sigma, 10 mA, 100 pF: tt -46.5 dB at 10 kHz, -27.3 dB at 100 kHz; ss_cold -44.3 dB at 10 kHz, -24.8 dB at 100 kHz; ss_hot -41.3 dB at 10 kHz, -22.2 dB at 100 kHz; ff_hot -46.1 dB at 10 kHz, -26.9 dB at 100 kHz; ff_cold -54.1 dB at 10 kHz, -34.4 dB at 100 kHz.
 
 ### Every candidate
 
 | M13:M12 | Cm units | Cc units | Runs | Least phase margin (deg) | Least clearance (deg) | Worst PSR at 10 kHz, 10 mA (dB) | Load steps at the light load |
 |---|---|---|---|---|---|---|---|
-| 5 | 4 | 32 | 5 | none | none | -28.9 (ss_cold) |  |
-| 5 | 4 | 4 | 5 | none | none | -46.8 (ss_cold) |  |
-| 5 | 4 | 18 | 5 | none | none | -33.8 (ss_cold) |  |
-| 5 | 4 | 11 | 5 | none | none | -38.1 (ss_cold) |  |
-| 5 | 4 | 7 | 20 | -2.3 (ff_cold 0.5e-3 A 100e-12 F) | 0.0 (ff_hot 0.5e-3 A 100e-12 F) | -42.0 (ss_cold) |  |
-| 5 | 4 | 9 | 5 | none | none | -39.8 (ss_cold) |  |
-| 5 | 4 | 8 | 5 | none | none | -40.9 (ss_cold) |  |
-| 5 | 8 | 7 | 15 | 3.0 (ff_hot 0.5e-3 A 100e-12 F) | 3.0 (ff_hot 0.5e-3 A 100e-12 F) | -42.0 (ss_cold) |  |
-| 5 | 12 | 7 | 15 | 4.3 (ff_hot 0.5e-3 A 100e-12 F) | 2.5 (ff_cold 0.5e-3 A 100e-12 F) | -42.0 (ss_cold) |  |
-| 5 | 16 | 7 | 15 | 4.7 (ff_hot 0.5e-3 A 100e-12 F) | 2.0 (ff_cold 0.5e-3 A 100e-12 F) | -42.0 (ss_cold) |  |
-| 5 | 20 | 7 | 15 | 4.8 (ff_hot 0.5e-3 A 100e-12 F) | 1.7 (ff_cold 0.5e-3 A 100e-12 F) | -42.0 (ss_cold) |  |
-| 5 | 24 | 7 | 15 | 4.7 (ff_hot 0.5e-3 A 100e-12 F) | 1.4 (ff_cold 0.5e-3 A 100e-12 F) | -42.0 (ss_cold) |  |
-| 6 | 4 | 32 | 5 | none | none | -32.0 (ss_hot) |  |
-| 6 | 4 | 4 | 5 | none | none | -49.9 (ss_hot) |  |
-| 6 | 4 | 18 | 5 | none | none | -37.0 (ss_hot) |  |
-| 6 | 4 | 11 | 20 | 0.6 (ff_cold 0.5e-3 A 100e-12 F) | 0.6 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
-| 6 | 4 | 14 | 5 | none | none | -39.1 (ss_hot) |  |
-| 6 | 4 | 12 | 5 | none | none | -40.5 (ss_hot) |  |
-| 6 | 8 | 11 | 15 | 8.1 (ff_cold 0.5e-3 A 100e-12 F) | 5.2 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
-| 6 | 12 | 11 | 15 | 11.0 (ff_hot 0.5e-3 A 100e-12 F) | 4.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
-| 6 | 16 | 11 | 15 | 11.7 (ff_hot 0.5e-3 A 100e-12 F) | 3.3 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
-| 6 | 20 | 11 | 15 | 11.9 (ff_hot 0.5e-3 A 100e-12 F) | 2.8 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
-| 6 | 24 | 11 | 15 | 11.8 (ff_hot 0.5e-3 A 100e-12 F) | 2.4 (ff_cold 0.5e-3 A 100e-12 F) | -41.2 (ss_hot) |  |
-| 7 | 4 | 32 | 5 | none | none | -33.8 (ss_hot) |  |
-| 7 | 4 | 4 | 5 | none | none | -51.7 (ss_hot) |  |
-| 7 | 4 | 18 | 5 | none | none | -38.7 (ss_hot) |  |
-| 7 | 4 | 11 | 5 | none | none | -43.0 (ss_hot) |  |
-| 7 | 4 | 14 | 5 | none | none | -40.9 (ss_hot) |  |
-| 7 | 4 | 12 | 5 | none | none | -42.2 (ss_hot) |  |
-| 7 | 4 | 13 | 20 | -2.9 (ff_cold 0.5e-3 A 100e-12 F) | 0.0 (ff_hot 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
-| 7 | 8 | 13 | 15 | 5.0 (ff_cold 0.5e-3 A 100e-12 F) | 5.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
-| 7 | 12 | 13 | 15 | 8.6 (ff_cold 0.5e-3 A 100e-12 F) | 4.2 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
-| 7 | 16 | 13 | 15 | 10.4 (ff_hot 0.5e-3 A 100e-12 F) | 3.4 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
-| 7 | 20 | 13 | 15 | 11.0 (ff_hot 0.5e-3 A 100e-12 F) | 2.8 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
-| 7 | 24 | 13 | 15 | 11.2 (ff_hot 0.5e-3 A 100e-12 F) | 2.4 (ff_cold 0.5e-3 A 100e-12 F) | -41.5 (ss_hot) |  |
-| 8 | 4 | 32 | 5 | none | none | -35.1 (ss_hot) |  |
-| 8 | 4 | 4 | 5 | none | none | -53.0 (ss_hot) |  |
-| 8 | 4 | 18 | 5 | none | none | -40.0 (ss_hot) |  |
-| 8 | 4 | 11 | 5 | none | none | -44.3 (ss_hot) |  |
-| 8 | 4 | 14 | 5 | none | none | -42.2 (ss_hot) |  |
-| 8 | 4 | 16 | 20 | -4.7 (ff_cold 0.5e-3 A 100e-12 F) | 0.0 (ff_hot 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
-| 8 | 4 | 17 | 5 | none | none | -40.5 (ss_hot) |  |
-| 8 | 8 | 16 | 15 | 3.4 (ff_cold 0.5e-3 A 100e-12 F) | 3.4 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
-| 8 | 12 | 16 | 15 | 7.5 (ff_cold 0.5e-3 A 100e-12 F) | 4.7 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
-| 8 | 16 | 16 | 15 | 9.9 (ff_cold 0.5e-3 A 100e-12 F) | 3.8 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
-| 8 | 20 | 16 | 15 | 11.3 (ff_cold 0.5e-3 A 100e-12 F) | 3.2 (ff_cold 0.5e-3 A 100e-12 F) | -41.0 (ss_hot) |  |
-| 8 | 24 | 16 | 55 | 12.0 (ff_hot 0.5e-3 A 100e-12 F), 2 runs failed | 2.7 (ff_cold 0.5e-3 A 100e-12 F) | -41.0 (ss_hot) | greatest, 0.4504 |
-| 8 | 24 | 15 | 10 |  |  |  | greatest, 0.5148 |
+| 6 | 4 | 32 | 5 | none | none | -32.2 (ss_hot) |  |
+| 6 | 4 | 4 | 5 | none | none | -50.1 (ss_hot) |  |
+| 6 | 4 | 18 | 5 | none | none | -37.2 (ss_hot) |  |
+| 6 | 4 | 11 | 20 | 41.7 (ff_cold 0.5e-3 A 100e-12 F) | 20.6 (ff_cold 0.5e-3 A 100e-12 F) | -41.4 (ss_hot) |  |
+| 6 | 4 | 14 | 5 | none | none | -39.4 (ss_hot) |  |
+| 6 | 4 | 12 | 5 | none | none | -40.7 (ss_hot) |  |
+| 6 | 8 | 11 | 15 | 50.2 (ff_cold 0.5e-3 A 100e-12 F) | 16.1 (ff_cold 0.5e-3 A 100e-12 F) | -41.4 (ss_hot) |  |
+| 6 | 12 | 11 | 15 | 50.1 (ff_hot 0.5e-3 A 100e-12 F) | 13.8 (ff_cold 0.5e-3 A 100e-12 F) | -41.4 (ss_hot) |  |
+| 6 | 16 | 11 | 15 | 48.3 (ff_hot 0.5e-3 A 100e-12 F) | 12.2 (ff_cold 0.5e-3 A 100e-12 F) | -41.4 (ss_hot) |  |
+| 6 | 20 | 11 | 15 | 46.1 (ff_hot 0.5e-3 A 100e-12 F) | 11.2 (ff_cold 0.5e-3 A 100e-12 F) | -41.4 (ss_hot) |  |
+| 6 | 24 | 11 | 15 | 43.9 (ff_hot 0.5e-3 A 100e-12 F) | 10.4 (ff_cold 0.5e-3 A 100e-12 F) | -41.4 (ss_hot) |  |
+| 7 | 4 | 32 | 5 | none | none | -34.0 (ss_hot) |  |
+| 7 | 4 | 4 | 5 | none | none | -51.9 (ss_hot) |  |
+| 7 | 4 | 18 | 5 | none | none | -39.0 (ss_hot) |  |
+| 7 | 4 | 11 | 5 | none | none | -43.2 (ss_hot) |  |
+| 7 | 4 | 14 | 20 | 36.5 (ff_cold 0.5e-3 A 100e-12 F) | 23.8 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
+| 7 | 4 | 16 | 5 | none | none | -40.0 (ss_hot) |  |
+| 7 | 4 | 15 | 5 | none | none | -40.5 (ss_hot) |  |
+| 7 | 8 | 14 | 15 | 49.7 (ff_cold 0.5e-3 A 100e-12 F) | 18.6 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
+| 7 | 12 | 14 | 15 | 53.4 (ff_hot 0.5e-3 A 100e-12 F) | 15.9 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
+| 7 | 16 | 14 | 15 | 53.2 (ff_hot 0.5e-3 A 100e-12 F) | 14.2 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
+| 7 | 20 | 14 | 15 | 52.1 (ff_hot 0.5e-3 A 100e-12 F) | 12.9 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
+| 7 | 24 | 14 | 15 | 50.5 (ff_hot 0.5e-3 A 100e-12 F) | 12.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.1 (ss_hot) |  |
+| 8 | 4 | 32 | 5 | none | none | -35.3 (ss_hot) |  |
+| 8 | 4 | 4 | 5 | none | none | -53.2 (ss_hot) |  |
+| 8 | 4 | 18 | 5 | none | none | -40.3 (ss_hot) |  |
+| 8 | 4 | 11 | 5 | none | none | -44.5 (ss_hot) |  |
+| 8 | 4 | 14 | 5 | none | none | -42.4 (ss_hot) |  |
+| 8 | 4 | 16 | 20 | 29.4 (ff_cold 0.5e-3 A 100e-12 F) | 25.7 (ff_cold 0.5e-3 A 100e-12 F) | -41.3 (ss_hot) |  |
+| 8 | 4 | 17 | 5 | none | none | -40.8 (ss_hot) |  |
+| 8 | 8 | 16 | 55 | 46.1 (ff_cold 0.5e-3 A 100e-12 F) | 20.2 (ff_cold 0.5e-3 A 100e-12 F) | -41.3 (ss_hot) | greatest, 0.0192 |
+| 8 | 12 | 16 | 15 | 52.2 (ff_cold 0.5e-3 A 100e-12 F) | 17.2 (ff_cold 0.5e-3 A 100e-12 F) | -41.3 (ss_hot) |  |
+| 8 | 16 | 16 | 15 | 54.2 (ff_hot 0.5e-3 A 100e-12 F) | 15.3 (ff_cold 0.5e-3 A 100e-12 F) | -41.3 (ss_hot) |  |
+| 8 | 20 | 16 | 15 | 54.2 (ff_hot 0.5e-3 A 100e-12 F) | 14.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.3 (ss_hot) |  |
+| 8 | 24 | 16 | 15 | 53.4 (ff_hot 0.5e-3 A 100e-12 F) | 13.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.3 (ss_hot) |  |
+| 9 | 4 | 32 | 5 | none | none | -36.3 (ss_hot) |  |
+| 9 | 4 | 4 | 5 | none | none | -54.2 (ss_hot) |  |
+| 9 | 4 | 18 | 20 | 22.0 (ff_cold 0.5e-3 A 100e-12 F) | 22.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.3 (ss_hot) |  |
+| 9 | 4 | 25 | 5 | none | none | -38.4 (ss_hot) |  |
+| 9 | 4 | 21 | 5 | none | none | -39.9 (ss_hot) |  |
+| 9 | 4 | 19 | 5 | none | none | -40.8 (ss_hot) |  |
+| 9 | 8 | 18 | 15 | 41.2 (ff_cold 0.5e-3 A 100e-12 F) | 21.6 (ff_cold 0.5e-3 A 100e-12 F) | -41.3 (ss_hot) |  |
+| 9 | 12 | 18 | 15 | 49.5 (ff_cold 0.5e-3 A 100e-12 F) | 18.5 (ff_cold 0.5e-3 A 100e-12 F) | -41.3 (ss_hot) |  |
+| 9 | 16 | 18 | 15 | 53.2 (ff_cold 0.5e-3 A 100e-12 F) | 16.5 (ff_cold 0.5e-3 A 100e-12 F) | -41.3 (ss_hot) |  |
+| 9 | 20 | 18 | 15 | 54.7 (ff_hot 0.5e-3 A 100e-12 F) | 15.0 (ff_cold 0.5e-3 A 100e-12 F) | -41.3 (ss_hot) |  |
+| 9 | 24 | 18 | 15 | 54.8 (ff_hot 0.5e-3 A 100e-12 F) | 13.9 (ff_cold 0.5e-3 A 100e-12 F) | -41.3 (ss_hot) |  |
+| 8 | 8 | 15 | 10 |  |  |  | greatest, 0.0194 |
 
-  ratio 5, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -28.9 dB (ss_cold)
-  ratio 5, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -46.8 dB (ss_cold)
-  ratio 5, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -33.8 dB (ss_cold)
-  ratio 5, Cm  4, Cc 11 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -38.1 dB (ss_cold)
-  ratio 5, Cm  4, Cc  7 units: 20 runs, least phase margin -2.3 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 0.0 deg (ff_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -42.0 dB (ss_cold)
-  ratio 5, Cm  4, Cc  9 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -39.8 dB (ss_cold)
-  ratio 5, Cm  4, Cc  8 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.9 dB (ss_cold)
-  ratio 5, Cm  8, Cc  7 units: 15 runs, least phase margin 3.0 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 3.0 deg (ff_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -42.0 dB (ss_cold)
-  ratio 5, Cm 12, Cc  7 units: 15 runs, least phase margin 4.3 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 2.5 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -42.0 dB (ss_cold)
-  ratio 5, Cm 16, Cc  7 units: 15 runs, least phase margin 4.7 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 2.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -42.0 dB (ss_cold)
-  ratio 5, Cm 20, Cc  7 units: 15 runs, least phase margin 4.8 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 1.7 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -42.0 dB (ss_cold)
-  ratio 5, Cm 24, Cc  7 units: 15 runs, least phase margin 4.7 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 1.4 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -42.0 dB (ss_cold)
-  ratio 6, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -32.0 dB (ss_hot)
-  ratio 6, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -49.9 dB (ss_hot)
-  ratio 6, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -37.0 dB (ss_hot)
-  ratio 6, Cm  4, Cc 11 units: 20 runs, least phase margin 0.6 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 0.6 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
-  ratio 6, Cm  4, Cc 14 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -39.1 dB (ss_hot)
-  ratio 6, Cm  4, Cc 12 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.5 dB (ss_hot)
-  ratio 6, Cm  8, Cc 11 units: 15 runs, least phase margin 8.1 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 5.2 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
-  ratio 6, Cm 12, Cc 11 units: 15 runs, least phase margin 11.0 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 4.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
-  ratio 6, Cm 16, Cc 11 units: 15 runs, least phase margin 11.7 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 3.3 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
-  ratio 6, Cm 20, Cc 11 units: 15 runs, least phase margin 11.9 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 2.8 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
-  ratio 6, Cm 24, Cc 11 units: 15 runs, least phase margin 11.8 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 2.4 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.2 dB (ss_hot)
-  ratio 7, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -33.8 dB (ss_hot)
-  ratio 7, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -51.7 dB (ss_hot)
-  ratio 7, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -38.7 dB (ss_hot)
-  ratio 7, Cm  4, Cc 11 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -43.0 dB (ss_hot)
-  ratio 7, Cm  4, Cc 14 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.9 dB (ss_hot)
-  ratio 7, Cm  4, Cc 12 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -42.2 dB (ss_hot)
-  ratio 7, Cm  4, Cc 13 units: 20 runs, least phase margin -2.9 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 0.0 deg (ff_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
-  ratio 7, Cm  8, Cc 13 units: 15 runs, least phase margin 5.0 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 5.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
-  ratio 7, Cm 12, Cc 13 units: 15 runs, least phase margin 8.6 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 4.2 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
-  ratio 7, Cm 16, Cc 13 units: 15 runs, least phase margin 10.4 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 3.4 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
-  ratio 7, Cm 20, Cc 13 units: 15 runs, least phase margin 11.0 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 2.8 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
-  ratio 7, Cm 24, Cc 13 units: 15 runs, least phase margin 11.2 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 2.4 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.5 dB (ss_hot)
-  ratio 8, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -35.1 dB (ss_hot)
-  ratio 8, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -53.0 dB (ss_hot)
-  ratio 8, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.0 dB (ss_hot)
-  ratio 8, Cm  4, Cc 11 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -44.3 dB (ss_hot)
-  ratio 8, Cm  4, Cc 14 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -42.2 dB (ss_hot)
-  ratio 8, Cm  4, Cc 16 units: 20 runs, least phase margin -4.7 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 0.0 deg (ff_hot 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
-  ratio 8, Cm  4, Cc 17 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.5 dB (ss_hot)
-  ratio 8, Cm  8, Cc 16 units: 15 runs, least phase margin 3.4 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 3.4 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
-  ratio 8, Cm 12, Cc 16 units: 15 runs, least phase margin 7.5 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 4.7 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
-  ratio 8, Cm 16, Cc 16 units: 15 runs, least phase margin 9.9 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 3.8 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
-  ratio 8, Cm 20, Cc 16 units: 15 runs, least phase margin 11.3 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 3.2 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.0 dB (ss_hot)
-  ratio 8, Cm 24, Cc 16 units: 45 runs, least phase margin 12.0 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 2.7 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.0 dB (ss_hot), failed at 2 runs
-  ratio 8, Cm 24, Cc 15 units: load steps at 10 points, greatest settled ratio 0.5148 (ff_cold 100e-12 F)
-  ratio 8, Cm 24, Cc 16 units: load steps at 10 points, greatest settled ratio 0.4504 (ff_hot 100e-12 F)
+  ratio 6, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -32.2 dB (ss_hot)
+  ratio 6, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -50.1 dB (ss_hot)
+  ratio 6, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -37.2 dB (ss_hot)
+  ratio 6, Cm  4, Cc 11 units: 20 runs, least phase margin 41.7 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 20.6 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.4 dB (ss_hot)
+  ratio 6, Cm  4, Cc 14 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -39.4 dB (ss_hot)
+  ratio 6, Cm  4, Cc 12 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.7 dB (ss_hot)
+  ratio 6, Cm  8, Cc 11 units: 15 runs, least phase margin 50.2 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 16.1 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.4 dB (ss_hot)
+  ratio 6, Cm 12, Cc 11 units: 15 runs, least phase margin 50.1 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 13.8 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.4 dB (ss_hot)
+  ratio 6, Cm 16, Cc 11 units: 15 runs, least phase margin 48.3 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 12.2 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.4 dB (ss_hot)
+  ratio 6, Cm 20, Cc 11 units: 15 runs, least phase margin 46.1 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 11.2 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.4 dB (ss_hot)
+  ratio 6, Cm 24, Cc 11 units: 15 runs, least phase margin 43.9 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 10.4 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.4 dB (ss_hot)
+  ratio 7, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -34.0 dB (ss_hot)
+  ratio 7, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -51.9 dB (ss_hot)
+  ratio 7, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -39.0 dB (ss_hot)
+  ratio 7, Cm  4, Cc 11 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -43.2 dB (ss_hot)
+  ratio 7, Cm  4, Cc 14 units: 20 runs, least phase margin 36.5 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 23.8 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
+  ratio 7, Cm  4, Cc 16 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.0 dB (ss_hot)
+  ratio 7, Cm  4, Cc 15 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.5 dB (ss_hot)
+  ratio 7, Cm  8, Cc 14 units: 15 runs, least phase margin 49.7 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 18.6 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
+  ratio 7, Cm 12, Cc 14 units: 15 runs, least phase margin 53.4 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 15.9 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
+  ratio 7, Cm 16, Cc 14 units: 15 runs, least phase margin 53.2 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 14.2 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
+  ratio 7, Cm 20, Cc 14 units: 15 runs, least phase margin 52.1 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 12.9 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
+  ratio 7, Cm 24, Cc 14 units: 15 runs, least phase margin 50.5 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 12.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.1 dB (ss_hot)
+  ratio 8, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -35.3 dB (ss_hot)
+  ratio 8, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -53.2 dB (ss_hot)
+  ratio 8, Cm  4, Cc 18 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.3 dB (ss_hot)
+  ratio 8, Cm  4, Cc 11 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -44.5 dB (ss_hot)
+  ratio 8, Cm  4, Cc 14 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -42.4 dB (ss_hot)
+  ratio 8, Cm  4, Cc 16 units: 20 runs, least phase margin 29.4 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 25.7 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.3 dB (ss_hot)
+  ratio 8, Cm  4, Cc 17 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.8 dB (ss_hot)
+  ratio 8, Cm  8, Cc 16 units: 45 runs, least phase margin 46.1 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 20.2 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.3 dB (ss_hot)
+  ratio 8, Cm 12, Cc 16 units: 15 runs, least phase margin 52.2 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 17.2 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.3 dB (ss_hot)
+  ratio 8, Cm 16, Cc 16 units: 15 runs, least phase margin 54.2 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 15.3 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.3 dB (ss_hot)
+  ratio 8, Cm 20, Cc 16 units: 15 runs, least phase margin 54.2 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 14.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.3 dB (ss_hot)
+  ratio 8, Cm 24, Cc 16 units: 15 runs, least phase margin 53.4 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 13.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.3 dB (ss_hot)
+  ratio 9, Cm  4, Cc 32 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -36.3 dB (ss_hot)
+  ratio 9, Cm  4, Cc  4 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -54.2 dB (ss_hot)
+  ratio 9, Cm  4, Cc 18 units: 20 runs, least phase margin 22.0 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 22.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.3 dB (ss_hot)
+  ratio 9, Cm  4, Cc 25 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -38.4 dB (ss_hot)
+  ratio 9, Cm  4, Cc 21 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -39.9 dB (ss_hot)
+  ratio 9, Cm  4, Cc 19 units: 5 runs, least phase margin none, least clearance none, worst PSR at 10 kHz -40.8 dB (ss_hot)
+  ratio 9, Cm  8, Cc 18 units: 15 runs, least phase margin 41.2 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 21.6 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.3 dB (ss_hot)
+  ratio 9, Cm 12, Cc 18 units: 15 runs, least phase margin 49.5 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 18.5 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.3 dB (ss_hot)
+  ratio 9, Cm 16, Cc 18 units: 15 runs, least phase margin 53.2 deg (ff_cold 0.5e-3 A 100e-12 F), least clearance 16.5 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.3 dB (ss_hot)
+  ratio 9, Cm 20, Cc 18 units: 15 runs, least phase margin 54.7 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 15.0 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.3 dB (ss_hot)
+  ratio 9, Cm 24, Cc 18 units: 15 runs, least phase margin 54.8 deg (ff_hot 0.5e-3 A 100e-12 F), least clearance 13.9 deg (ff_cold 0.5e-3 A 100e-12 F), worst PSR at 10 kHz -41.3 dB (ss_hot)
+  ratio 8, Cm  8, Cc 15 units: load steps at 10 points, greatest settled ratio 0.0194 (ss_hot 10e-12 F)
+  ratio 8, Cm  8, Cc 16 units: load steps at 10 points, greatest settled ratio 0.0192 (tt 10e-12 F)
