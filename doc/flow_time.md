@@ -8,25 +8,23 @@ its own wall time and prints them.
 
 ## The run
 
-A clean clone of commit 338be26 with an empty HOME, `bash .ci/run`, on this
-machine's 8 cores, on 2026-12-25. It passed. Two sizing runs of other work (3 and 4
-ngspice jobs) and a layout build ran on the same machine during it, so every wall
-time below is longer than the flow alone would take; a run of the same tree alone,
-before commit, took 9 min 15 s for `make all` and about 9 min for the tests.
+A clean clone of commit 52a9c05 (the helper diode) with an empty HOME, `bash
+.ci/run`, on this machine's 8 cores, on 2026-12-25, with nothing else running. It
+passed.
 
-CI wall time: 1,287 s (21.5 minutes).
+CI wall time: 820 s (13.7 minutes).
 
 | Stage | Wall time (s) | Exit status |
 |---|---|---|
 | tables | 12 | 0 |
-| sizing_sky130 | 426 | 0 |
-| sizing_ihp | 524 | 0 |
-| coarse_network | 23 | 0 |
-| op | 8 | 0 |
-| unit_tests | 232 | 0 |
-| signoff_sky130 | 222 | 0 |
-| signoff_ihp | 256 | 0 |
-| all stages | 1,703 | |
+| sizing_sky130 | 351 | 0 |
+| sizing_ihp | 434 | 0 |
+| coarse_network | 32 | 0 |
+| op | 6 | 0 |
+| unit_tests | 140 | 0 |
+| signoff_sky130 | 82 | 0 |
+| signoff_ihp | 108 | 0 |
+| all stages | 1,164 | |
 
 The two sizing stages run at once, so the stages add up to more than the wall time.
 
@@ -35,47 +33,62 @@ The two sizing stages run at once, so the stages add up to more than the wall ti
 The sizer's runs give their CPU seconds (the shell's `times` around each run). The
 sign-off's runs give the time from the deck's to the log's last change, in whole
 seconds: each is a single-threaded run, so its wall time is its CPU time where the
-machine is not over-subscribed, and more where it is, as here.
+machine is not over-subscribed. "The other steps" of the sizing hold the helper's
+screen (24 loop-gain runs a kit) and its mirror rows.
 
 | Phase | Kit | Bench or step | Runs | ngspice seconds | Largest run (s) |
 |---|---|---|---|---|---|
-| layout | sky130 | coarse network | 2 | 15 | 13.7 |
-| op | ihp | closed-loop operating point | 16 | 22 | 2.3 |
-| op | sky130 | closed-loop operating point | 16 | 16 | 1.4 |
-| sign-off | ihp | dropout | 5 | 26 | 7.0 |
-| sign-off | ihp | iq | 10 | 14 | 2.0 |
-| sign-off | ihp | loadreg | 5 | 26 | 7.0 |
-| sign-off | ihp | loopgain | 40 | 1,435 | 49.0 |
-| sign-off | ihp | offset | 40 | 387 | 29.0 |
-| sign-off | ihp | psr | 5 | 16 | 6.0 |
-| sign-off | ihp | startup | 10 | 102 | 13.0 |
-| sign-off | sky130 | dropout | 5 | 29 | 7.0 |
-| sign-off | sky130 | iq | 10 | 52 | 8.0 |
-| sign-off | sky130 | loadreg | 5 | 32 | 7.0 |
-| sign-off | sky130 | loopgain | 40 | 1,418 | 59.0 |
-| sign-off | sky130 | offset | 40 | 140 | 6.0 |
-| sign-off | sky130 | psr | 5 | 18 | 5.0 |
-| sign-off | sky130 | startup | 10 | 36 | 5.0 |
-| sizing | ihp | search, PSR | 235 | 296 | 2.6 |
-| sizing | ihp | search, loop gain with load steps | 20 | 388 | 23.8 |
-| sizing | ihp | search, loop gain | 270 | 1,167 | 13.6 |
-| sizing | ihp | the other steps | 44 | 26 | 3.1 |
-| sizing | sky130 | search, PSR | 240 | 245 | 1.7 |
-| sizing | sky130 | search, loop gain with load steps | 20 | 238 | 15.1 |
-| sizing | sky130 | search, loop gain | 270 | 814 | 5.1 |
-| sizing | sky130 | the other steps | 53 | 19 | 1.7 |
-| tables | ihp | sweeps | 100 | 10 | 0.2 |
-| tables | sky130 | sweeps | 76 | 5 | 0.2 |
-| unit tests | - | every case | 80 | 234 | 144.2 |
-| all | | | | 7,226 | |
+| layout | sky130 | coarse network | 2 | 22 | 20.5 |
+| op | ihp | closed-loop operating point | 16 | 19 | 2.0 |
+| op | sky130 | closed-loop operating point | 16 | 17 | 1.4 |
+| sign-off | ihp | dropout | 5 | 6 | 2.0 |
+| sign-off | ihp | iq | 10 | 12 | 2.0 |
+| sign-off | ihp | loadreg | 5 | 11 | 4.0 |
+| sign-off | ihp | loopgain | 40 | 692 | 27.0 |
+| sign-off | ihp | offset | 40 | 48 | 2.0 |
+| sign-off | ihp | psr | 5 | 5 | 1.0 |
+| sign-off | ihp | startup | 10 | 53 | 7.0 |
+| sign-off | sky130 | dropout | 5 | 11 | 3.0 |
+| sign-off | sky130 | iq | 10 | 16 | 3.0 |
+| sign-off | sky130 | loadreg | 5 | 9 | 3.0 |
+| sign-off | sky130 | loopgain | 40 | 473 | 17.0 |
+| sign-off | sky130 | offset | 40 | 81 | 3.0 |
+| sign-off | sky130 | psr | 5 | 5 | 1.0 |
+| sign-off | sky130 | startup | 10 | 26 | 3.0 |
+| sizing | ihp | search, PSR | 230 | 281 | 2.5 |
+| sizing | ihp | search, loop gain with load steps | 20 | 308 | 19.3 |
+| sizing | ihp | search, loop gain | 270 | 1,053 | 7.9 |
+| sizing | ihp | the other steps | 73 | 105 | 3.7 |
+| sizing | sky130 | search, PSR | 185 | 204 | 1.8 |
+| sizing | sky130 | search, loop gain with load steps | 20 | 184 | 11.1 |
+| sizing | sky130 | search, loop gain | 250 | 752 | 5.7 |
+| sizing | sky130 | the other steps | 82 | 88 | 3.6 |
+| tables | ihp | sweeps | 100 | 11 | 0.2 |
+| tables | sky130 | sweeps | 76 | 6 | 0.3 |
+| unit tests | - | every case | 82 | 162 | 90.0 |
+| all | | | | 4,659 | |
 
-Projected time on 2 cores: 1,287 s of wall time plus 7,226 s of ngspice over 2,
-81.7 minutes, within the 100. It is an upper bound, since the wall time already
-holds the ngspice runs once, spread over the cores.
+Projected time on 2 cores: 820 s of wall time plus 4,659 s of ngspice over 2, 52.5
+minutes, within the 100. It is an upper bound, since the wall time already holds the
+ngspice runs once, spread over the cores.
 
-Against the CI run at 800b5e5 (65 to 70 minutes on 8 cores), the SKY130 sign-off's
-loop-gain runs fell from 15,279 s to 1,418 s, its offset runs from 3,388 s to 140 s,
-and its dropout and loadreg runs from 490 s and 463 s to 29 s and 32 s.
+Against the run of the CI repair below (338be26), the searches ran 185 and 230 PSR
+runs (SKY130, SG13G2) against 240 and 235, and 250 and 270 loop-gain AC runs against
+270 and 270, and the helper's screen added 24 runs a kit, so the search and the
+screen together ran 0.90 times as many runs on SKY130 and 1.04 times on SG13G2
+(review row W1 allows 1.5). Sign-off's loop-gain runs took 473 s and 692 s against
+1,418 s and 1,435 s, partly because nothing else ran beside this run. The offset,
+dropout and loadreg benches take direct points on both kits now (review row B11):
+SG13G2's 40 offset runs took 48 s against 387 s.
+
+## The run of the CI repair
+
+A clean clone of commit 338be26, `bash .ci/run` on 8 cores with two sizing runs of
+other work and a layout build beside it: CI wall time 1,287 s (21.5 minutes),
+7,226 s of ngspice, projected 81.7 minutes on 2 cores. Against the CI run at 800b5e5
+(65 to 70 minutes on 8 cores), the SKY130 sign-off's loop-gain runs fell from 15,279 s
+to 1,418 s, its offset runs from 3,388 s to 140 s, and its dropout and loadreg runs
+from 490 s and 463 s to 29 s and 32 s.
 
 ## Where the two largest benches spend their time
 
