@@ -7,7 +7,7 @@ KITS = sky130 ihp
 SKY130_CELLS = ldo_pass_sky130 ldo_cc_sky130 ldo_cm_sky130
 CELLS    = $(foreach kit,$(KITS),ldo_$(kit) ldo_amp_$(kit) ldo_sink_$(kit) ldo_pass_$(kit) ldo_cc_$(kit) ldo_cm_$(kit) ldo_bias_$(kit))
 NETLISTS = $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/sim/%.spice)
-BENCHES  = iq loopgain psr loadreg dropout offset startup
+BENCHES  = iq loopgain psr loadreg dropout offset startup noise linereg loadstep
 DECKS    = $(foreach kit,$(KITS),$(BENCHES:%=build/bench/$(kit)/%.spice))
 LAYOUTS  = $(SKY130_CELLS:%=build/gds/%.gds) build/pex/ldo_pass_sky130.spice
 PASS_GROUPS = 21

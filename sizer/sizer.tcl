@@ -6,6 +6,6 @@ namespace eval sizer {
     variable root [file dirname $home]
 }
 
-foreach part {limits kit spice decks pass tables mismatch equations size stages bias params op ring loop stability results pex flow} {
+foreach part {limits kit spice decks pass tables mismatch equations size stages bias params op ring loop stability results pex flow noise step} {
     source [file join $sizer::home $part.tcl]
 }

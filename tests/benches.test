@@ -43,7 +43,13 @@ proc run_benches {kit runs} {
         set fh [open $bench w]
         puts -nonewline $fh $text
         close $fh
-        set deck [sizer::stability::deck $kit $corner $bench $netlist $values]
+        # a run may set its own input in place of the corner's
+        set here $corner
+        if {[dict exists $values vdd]} {
+            dict set here vdd [dict get $values vdd]
+            dict unset values vdd
+        }
+        set deck [sizer::stability::deck $kit $here $bench $netlist $values]
         if {$cell ne ""} {
             set deck [string map [list ".include $netlist\n" ".include $netlist\n.include $wrapper\n"] $deck]
         }
@@ -80,6 +86,44 @@ proc op_iq {kit load} {
     error "no tt run at $load in op.txt of $kit"
 }
 
+# The middle of the kit's input range over its corners.
+proc mid_input {kit} {
+    set inputs [lmap corner [sizer::limits::kit_corners $kit] {dict get $corner vdd}]
+    expr {([tcl::mathfunc::min {*}$inputs] + [tcl::mathfunc::max {*}$inputs]) / 2.0}
+}
+
+# The figures of the loadstep run of a kit, read by bin/loadstep as sign-off reads them.
+proc load_step {kit} {
+    global root
+    set dir [file join $root build tests benches_$kit loadstep]
+    set lines [exec tclsh [file join $root bin loadstep] $dir]
+    set figures [dict create]
+    foreach line [split $lines \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name number]} { dict set figures $name $number }
+    }
+    return $figures
+}
+
+# The pair's share of the noise run of a kit, in volts, as bin/noise reads it.
+proc noise_pair {kit} {
+    global root
+    set text [text_of [file join $root build tests benches_$kit noise noise_parts.txt]]
+    set models [list [sizer::kit::get $kit nfet] [sizer::kit::get $kit pfet]]
+    sizer::noise::share [sizer::noise::parts $text $models] [sizer::noise::pair_patterns]
+}
+
+# The pair's noise from the sizer's run of one device at tt: the square root of two
+# times its input-referred noise, at the drawn width and length and half the tail.
+proc pair_alone {kit} {
+    global root
+    set params [dict get [sizer::params::read [file join $root design $kit.params.tcl]] param]
+    set choices [sizer::size::choices $kit]
+    set width [expr {[dict get $params M1_m] * [dict get $params unit_w]}]
+    set length [expr {[dict get $params M1_series] * [dict get $params unit_l]}]
+    set current [expr {[dict get $params MT_m] * [dict get $choices bias_reference] / 2.0}]
+    expr {sqrt(2) * [sizer::decks::noise $kit nfet $width $length $current [scratch pair_noise_$kit] 1]}
+}
+
 foreach kit {sky130 ihp} {
     set light {iload 0.5e-3 cload 100e-12}
     set heavy {iload 10e-3 cload 100e-12}
@@ -89,7 +133,9 @@ foreach kit {sky130 ihp} {
         [list iq iq $light] \
         [list loadreg loadreg {}] [list zout_light zout $light] [list zout_heavy zout $heavy] \
         [list offset offset $light] [list offset_shifted offset $light shifted] \
-        [list dropout dropout {iload 10e-3}] [list dropout_shifted dropout {iload 10e-3} shifted]]]
+        [list dropout dropout {iload 10e-3}] [list dropout_shifted dropout {iload 10e-3} shifted] \
+        [list linereg linereg {iload 10e-3}] [list zedge zout_step $light] [list loadstep loadstep $light] \
+        [list noise noise $heavy] [list psr_mid psr [dict merge $heavy [list vdd [mid_input $kit]]]]]]
 
     test benches-$kit-loop-dc "$kit: the loop gain at 1 Hz from the two-injection probe at vfb against the loop opened there, within 1 dB" -body {
         expr {abs([value loop dc_gain_vfb_db] - [value open_light open_gain_db]) <= 1}
@@ -125,6 +171,39 @@ foreach kit {sky130 ihp} {
         set vref [dict get [sizer::limits::kit_corner $kit tt] params vref]
         set moved [expr {[value dropout_shifted vout_error_pct] - [value dropout vout_error_pct]}]
         expr {abs($moved - 0.5 / $vref) <= 0.01 / $vref}
+    } -result 1
+    # The stretch rows' benches. Line regulation is the DC PSR of the psr bench (at
+    # 10 Hz, 10 mA) over the input range, taken at the middle of the range, since at
+    # the lowest input (SG13G2's tt) MP sits at the dropout and PSR is least: within
+    # a factor of 1.5.
+    test benches-$kit-linereg "$kit: line regulation against the DC PSR of the psr bench at the middle of the input range, within a factor of 1.5" -body {
+        set small [expr {10 ** ([value psr_mid psr_10_db] / 20.0) * 1e3}]
+        set ratio [expr {[value linereg line_reg_mv_per_v] / $small}]
+        expr {$ratio <= 1.5 && $ratio >= 1 / 1.5}
+    } -result 1
+
+    # The undershoot of the step of 9.5 mA in 1 us against the step times the
+    # closed-loop output impedance at 1 / (2 pi 1 us) at the light load: within a
+    # factor of 1.5. The estimate holds where that impedance is inductive (its phase
+    # above 0); the second case asks for that.
+    test benches-$kit-undershoot "$kit: the load-step undershoot against 9.5 mA times the output impedance at 159 kHz, within a factor of 1.5" -body {
+        set figures [load_step $kit]
+        set linear [expr {9.5e-3 * [value zedge zedge_ohm] * 1e3}]
+        set ratio [expr {[dict get $figures undershoot_mv] / $linear}]
+        expr {$ratio <= 1.5 && $ratio >= 1 / 1.5}
+    } -result 1
+
+    test benches-$kit-zedge-inductive "$kit: the output impedance at 159 kHz and 0.5 mA is inductive" -body {
+        expr {[value zedge zedge_deg] > 0}
+    } -result 1
+
+    # The input pair's share of the output noise at 10 mA against the sizer's own
+    # figure: the square root of two times one device of the pair's width and length,
+    # input-referred, from a .noise run of that device alone at half the tail (the
+    # loop's gain from vref to vout is one in the band): within a factor of 1.5.
+    test benches-$kit-noise-pair "$kit: the pair's share of the output noise against two single-device runs, within a factor of 1.5" -body {
+        set ratio [expr {[noise_pair $kit] / [pair_alone $kit]}]
+        expr {$ratio <= 1.5 && $ratio >= 1 / 1.5}
     } -result 1
 }
 
