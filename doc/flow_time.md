@@ -8,23 +8,23 @@ its own wall time and prints them.
 
 ## The run
 
-A clean clone of commit 52a9c05 (the helper diode) with an empty HOME, `bash
-.ci/run`, on this machine's 8 cores, on 2026-12-25, with nothing else running. It
-passed.
+A clean clone of commit 0187c66 (the noise, line-regulation and load-step benches,
+on the helper diode) with an empty HOME, `bash .ci/run`, on this machine's 8 cores,
+on 2026-12-25, with nothing else running. It passed.
 
-CI wall time: 820 s (13.7 minutes).
+CI wall time: 927 s (15.5 minutes).
 
 | Stage | Wall time (s) | Exit status |
 |---|---|---|
-| tables | 12 | 0 |
-| sizing_sky130 | 351 | 0 |
-| sizing_ihp | 434 | 0 |
-| coarse_network | 32 | 0 |
+| tables | 15 | 0 |
+| sizing_sky130 | 354 | 0 |
+| sizing_ihp | 463 | 0 |
+| coarse_network | 35 | 0 |
 | op | 6 | 0 |
-| unit_tests | 140 | 0 |
-| signoff_sky130 | 82 | 0 |
-| signoff_ihp | 108 | 0 |
-| all stages | 1,164 | |
+| unit_tests | 161 | 0 |
+| signoff_sky130 | 96 | 0 |
+| signoff_ihp | 142 | 0 |
+| all stages | 1,272 | |
 
 The two sizing stages run at once, so the stages add up to more than the wall time.
 
@@ -38,48 +38,62 @@ screen (24 loop-gain runs a kit) and its mirror rows.
 
 | Phase | Kit | Bench or step | Runs | ngspice seconds | Largest run (s) |
 |---|---|---|---|---|---|
-| layout | sky130 | coarse network | 2 | 22 | 20.5 |
-| op | ihp | closed-loop operating point | 16 | 19 | 2.0 |
-| op | sky130 | closed-loop operating point | 16 | 17 | 1.4 |
+| layout | sky130 | coarse network | 2 | 22 | 21.2 |
+| op | ihp | closed-loop operating point | 16 | 21 | 2.1 |
+| op | sky130 | closed-loop operating point | 16 | 18 | 1.6 |
 | sign-off | ihp | dropout | 5 | 6 | 2.0 |
-| sign-off | ihp | iq | 10 | 12 | 2.0 |
-| sign-off | ihp | loadreg | 5 | 11 | 4.0 |
-| sign-off | ihp | loopgain | 40 | 692 | 27.0 |
-| sign-off | ihp | offset | 40 | 48 | 2.0 |
-| sign-off | ihp | psr | 5 | 5 | 1.0 |
-| sign-off | ihp | startup | 10 | 53 | 7.0 |
-| sign-off | sky130 | dropout | 5 | 11 | 3.0 |
-| sign-off | sky130 | iq | 10 | 16 | 3.0 |
-| sign-off | sky130 | loadreg | 5 | 9 | 3.0 |
-| sign-off | sky130 | loopgain | 40 | 473 | 17.0 |
-| sign-off | sky130 | offset | 40 | 81 | 3.0 |
+| sign-off | ihp | iq | 10 | 11 | 2.0 |
+| sign-off | ihp | linereg | 5 | 7 | 2.0 |
+| sign-off | ihp | loadreg | 5 | 11 | 3.0 |
+| sign-off | ihp | loadstep | 5 | 160 | 33.0 |
+| sign-off | ihp | loopgain | 40 | 714 | 28.0 |
+| sign-off | ihp | noise | 10 | 12 | 2.0 |
+| sign-off | ihp | offset | 40 | 47 | 2.0 |
+| sign-off | ihp | psr | 5 | 6 | 2.0 |
+| sign-off | ihp | startup | 10 | 44 | 5.0 |
+| sign-off | sky130 | dropout | 5 | 8 | 2.0 |
+| sign-off | sky130 | iq | 10 | 10 | 2.0 |
+| sign-off | sky130 | linereg | 5 | 12 | 3.0 |
+| sign-off | sky130 | loadreg | 5 | 8 | 2.0 |
+| sign-off | sky130 | loadstep | 5 | 79 | 17.0 |
+| sign-off | sky130 | loopgain | 40 | 465 | 19.0 |
+| sign-off | sky130 | noise | 10 | 12 | 2.0 |
+| sign-off | sky130 | offset | 40 | 78 | 3.0 |
 | sign-off | sky130 | psr | 5 | 5 | 1.0 |
-| sign-off | sky130 | startup | 10 | 26 | 3.0 |
-| sizing | ihp | search, PSR | 230 | 281 | 2.5 |
-| sizing | ihp | search, loop gain with load steps | 20 | 308 | 19.3 |
-| sizing | ihp | search, loop gain | 270 | 1,053 | 7.9 |
-| sizing | ihp | the other steps | 73 | 105 | 3.7 |
-| sizing | sky130 | search, PSR | 185 | 204 | 1.8 |
-| sizing | sky130 | search, loop gain with load steps | 20 | 184 | 11.1 |
-| sizing | sky130 | search, loop gain | 250 | 752 | 5.7 |
-| sizing | sky130 | the other steps | 82 | 88 | 3.6 |
+| sign-off | sky130 | startup | 10 | 30 | 4.0 |
+| sizing | ihp | search, PSR | 230 | 285 | 2.5 |
+| sizing | ihp | search, loop gain with load steps | 20 | 346 | 21.7 |
+| sizing | ihp | search, loop gain | 270 | 1,094 | 8.0 |
+| sizing | ihp | the other steps | 73 | 109 | 4.0 |
+| sizing | sky130 | search, PSR | 185 | 200 | 1.6 |
+| sizing | sky130 | search, loop gain with load steps | 20 | 219 | 14.6 |
+| sizing | sky130 | search, loop gain | 250 | 742 | 4.9 |
+| sizing | sky130 | the other steps | 82 | 88 | 3.7 |
 | tables | ihp | sweeps | 100 | 11 | 0.2 |
 | tables | sky130 | sweeps | 76 | 6 | 0.3 |
-| unit tests | - | every case | 82 | 162 | 90.0 |
-| all | | | | 4,659 | |
+| unit tests | - | every case | 94 | 206 | 79.7 |
+| all | | | | 5,093 | |
 
-Projected time on 2 cores: 820 s of wall time plus 4,659 s of ngspice over 2, 52.5
+Projected time on 2 cores: 927 s of wall time plus 5,093 s of ngspice over 2, 57.9
 minutes, within the 100. It is an upper bound, since the wall time already holds the
 ngspice runs once, spread over the cores.
 
-Against the run of the CI repair below (338be26), the searches ran 185 and 230 PSR
-runs (SKY130, SG13G2) against 240 and 235, and 250 and 270 loop-gain AC runs against
-270 and 270, and the helper's screen added 24 runs a kit, so the search and the
-screen together ran 0.90 times as many runs on SKY130 and 1.04 times on SG13G2
-(review row W1 allows 1.5). Sign-off's loop-gain runs took 473 s and 692 s against
-1,418 s and 1,435 s, partly because nothing else ran beside this run. The offset,
-dropout and loadreg benches take direct points on both kits now (review row B11):
-SG13G2's 40 offset runs took 48 s against 387 s.
+The three new benches cost 282 s of ngspice in the sign-offs, 239 s of it the load
+steps (five records of 180 us a kit), and the unit tests' second simulations of them
+about 44 s.
+
+## The run of the helper diode
+
+A clean clone of commit 52a9c05, `bash .ci/run` on 8 cores with nothing else running:
+CI wall time 820 s (13.7 minutes), 4,659 s of ngspice, projected 52.5 minutes on 2
+cores. Against the run of the CI repair below, the searches ran 185 and 230 PSR runs
+(SKY130, SG13G2) against 240 and 235, and 250 and 270 loop-gain AC runs against 270 and
+270, and the helper's screen added 24 runs a kit, so the search and the screen
+together ran 0.90 times as many runs on SKY130 and 1.04 times on SG13G2 (review row W1
+allows 1.5). Sign-off's loop-gain runs took 473 s and 692 s against 1,418 s and 1,435 s,
+partly because nothing else ran beside that run. The offset, dropout and loadreg
+benches take direct points on both kits since (review row B11): SG13G2's 40 offset
+runs took 48 s against 387 s.
 
 ## The run of the CI repair
 
