@@ -55,6 +55,30 @@ proc sizer::noise::parts {text models} {
     return $parts
 }
 
+# Each device's root-sum-square of only the generators named in $names (such as
+# the channel's thermal noise, id on SKY130 and idid on SG13G2), as a dict of PATH to
+# volts rms. A file with no such generator fails.
+proc sizer::noise::generators {text models names} {
+    set squares [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^onoise_total[._](\S+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
+        foreach model $models {
+            set at [string first $model $name]
+            if {$at < 0} continue
+            set path [string range $name 0 [expr {$at + [string length $model] - 1}]]
+            set generator [string range $name [expr {$at + [string length $model] + 1}] end]
+            if {$generator in $names && [string is double -strict $value]} {
+                dict set squares $path [expr {([dict exists $squares $path] ? [dict get $squares $path] : 0.0) + $value * $value}]
+            }
+            break
+        }
+    }
+    if {![dict size $squares]} {
+        error "the noise parts hold no generator [join $names {, }]"
+    }
+    dict map {path square} $squares {expr {sqrt($square)}}
+}
+
 # The root-sum-square of the devices whose path matches one of the glob patterns;
 # no such device fails.
 proc sizer::noise::share {parts patterns} {

@@ -124,6 +124,28 @@ proc pair_alone {kit} {
     expr {sqrt(2) * [sizer::decks::noise $kit nfet $width $length $current [scratch pair_noise_$kit] 1]}
 }
 
+# The pair's thermal share by hand: each side 4 k T (2/3) / gm1 over the band of
+# 100 Hz to 100 kHz, gm1 from the kit's table at tt for the drawn pair at half the
+# tail, the two sides in power (the loop's gain from vref to vout is one in the band).
+proc pair_thermal_hand {kit} {
+    global root
+    set params [dict get [sizer::params::read [file join $root design $kit.params.tcl]] param]
+    set choices [sizer::size::choices $kit]
+    set shapes [dict create M1 [sizer::size::shape nfet [dict get $params M1_m] [dict get $params M1_series]]]
+    set current [expr {[dict get $params MT_m] * [dict get $choices bias_reference] / 2.0}]
+    set gm [dict get [sizer::size::device $kit tt $choices $shapes M1 $current] gm]
+    set kT [expr {1.380649e-23 * (27 + 273.15)}]
+    expr {sqrt(2 * 4 * $kT * 2.0 / 3.0 / $gm * (100e3 - 100))}
+}
+
+# The pair's thermal share of the noise run: the channel generators of M1 and M2.
+proc pair_thermal {kit} {
+    global root
+    set text [text_of [file join $root build tests benches_$kit noise noise_parts.txt]]
+    set models [list [sizer::kit::get $kit nfet] [sizer::kit::get $kit pfet]]
+    sizer::noise::share [sizer::noise::generators $text $models {id idid}] [sizer::noise::pair_patterns]
+}
+
 foreach kit {sky130 ihp} {
     set light {iload 0.5e-3 cload 100e-12}
     set heavy {iload 10e-3 cload 100e-12}
@@ -201,6 +223,11 @@ foreach kit {sky130 ihp} {
     # figure: the square root of two times one device of the pair's width and length,
     # input-referred, from a .noise run of that device alone at half the tail (the
     # loop's gain from vref to vout is one in the band): within a factor of 1.5.
+    test benches-$kit-noise-thermal "$kit: the pair's thermal share of the output noise against 4 k T (2/3) / gm1 by hand, within a factor of 1.5" -body {
+        set ratio [expr {[pair_thermal $kit] / [pair_thermal_hand $kit]}]
+        expr {$ratio <= 1.5 && $ratio >= 1 / 1.5}
+    } -result 1
+
     test benches-$kit-noise-pair "$kit: the pair's share of the output noise against two single-device runs, within a factor of 1.5" -body {
         set ratio [expr {[noise_pair $kit] / [pair_alone $kit]}]
         expr {$ratio <= 1.5 && $ratio >= 1 / 1.5}

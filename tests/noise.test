@@ -51,6 +51,16 @@ test noise-parts-wrong-kit {parts of another kit name no device} -body {
     sizer::noise::parts [text_of [file join $cases parts_ihp.txt]] $sky130
 } -returnCodes error -match glob -result "the noise parts name no device*"
 
+test noise-generators {the thermal generators alone, on both kits} -body {
+    set a [sizer::noise::generators [text_of [file join $cases parts_sky130.txt]] $sky130 {id idid}]
+    set b [sizer::noise::generators [text_of [file join $cases parts_ihp.txt]] $ihp {id idid}]
+    list [lmap v [dict values $a] {format %.3g $v}] [lmap v [dict values $b] {format %.3g $v}]
+} -result {{3e-06 9e-06} {8e-06 5e-06 7e-06}}
+
+test noise-generators-none {no generator of the names fails} -body {
+    sizer::noise::generators [text_of [file join $cases parts_sky130.txt]] $sky130 {shot}
+} -returnCodes error -match glob -result "the noise parts hold no generator shot"
+
 test noise-bin-missing {the post script fails on a folder without its file} -body {
     exec tclsh [file join $root bin noise] [scratch noise_empty]
 } -returnCodes error -match glob -result "noise: no noise parts*"
