@@ -8,23 +8,24 @@ its own wall time and prints them.
 
 ## The run
 
-A clean clone of commit 0187c66 (the noise, line-regulation and load-step benches,
-on the helper diode) with an empty HOME, `bash .ci/run`, on this machine's 8 cores,
-on 2026-12-25, with nothing else running. It passed.
+A clean clone of commit 8bdf688 (the noise, line-regulation and load-step benches and
+the hand check of the pair's thermal noise, on the helper diode) with an empty HOME,
+`bash .ci/run`, on this machine's 8 cores, on 2026-12-25, with nothing else running.
+It passed.
 
-CI wall time: 927 s (15.5 minutes).
+CI wall time: 897 s (15.0 minutes).
 
 | Stage | Wall time (s) | Exit status |
 |---|---|---|
-| tables | 15 | 0 |
-| sizing_sky130 | 354 | 0 |
-| sizing_ihp | 463 | 0 |
-| coarse_network | 35 | 0 |
-| op | 6 | 0 |
-| unit_tests | 161 | 0 |
-| signoff_sky130 | 96 | 0 |
-| signoff_ihp | 142 | 0 |
-| all stages | 1,272 | |
+| tables | 12 | 0 |
+| sizing_sky130 | 341 | 0 |
+| sizing_ihp | 435 | 0 |
+| coarse_network | 32 | 0 |
+| op | 7 | 0 |
+| unit_tests | 164 | 0 |
+| signoff_sky130 | 100 | 0 |
+| signoff_ihp | 138 | 0 |
+| all stages | 1,228 | |
 
 The two sizing stages run at once, so the stages add up to more than the wall time.
 
@@ -38,49 +39,50 @@ screen (24 loop-gain runs a kit) and its mirror rows.
 
 | Phase | Kit | Bench or step | Runs | ngspice seconds | Largest run (s) |
 |---|---|---|---|---|---|
-| layout | sky130 | coarse network | 2 | 22 | 21.2 |
-| op | ihp | closed-loop operating point | 16 | 21 | 2.1 |
+| layout | sky130 | coarse network | 2 | 21 | 20.4 |
+| op | ihp | closed-loop operating point | 16 | 21 | 2.2 |
 | op | sky130 | closed-loop operating point | 16 | 18 | 1.6 |
 | sign-off | ihp | dropout | 5 | 6 | 2.0 |
-| sign-off | ihp | iq | 10 | 11 | 2.0 |
-| sign-off | ihp | linereg | 5 | 7 | 2.0 |
+| sign-off | ihp | iq | 10 | 12 | 2.0 |
+| sign-off | ihp | linereg | 5 | 6 | 2.0 |
 | sign-off | ihp | loadreg | 5 | 11 | 3.0 |
-| sign-off | ihp | loadstep | 5 | 160 | 33.0 |
-| sign-off | ihp | loopgain | 40 | 714 | 28.0 |
-| sign-off | ihp | noise | 10 | 12 | 2.0 |
-| sign-off | ihp | offset | 40 | 47 | 2.0 |
-| sign-off | ihp | psr | 5 | 6 | 2.0 |
-| sign-off | ihp | startup | 10 | 44 | 5.0 |
-| sign-off | sky130 | dropout | 5 | 8 | 2.0 |
-| sign-off | sky130 | iq | 10 | 10 | 2.0 |
-| sign-off | sky130 | linereg | 5 | 12 | 3.0 |
-| sign-off | sky130 | loadreg | 5 | 8 | 2.0 |
-| sign-off | sky130 | loadstep | 5 | 79 | 17.0 |
-| sign-off | sky130 | loopgain | 40 | 465 | 19.0 |
+| sign-off | ihp | loadstep | 5 | 166 | 34.0 |
+| sign-off | ihp | loopgain | 40 | 675 | 24.0 |
+| sign-off | ihp | noise | 10 | 13 | 2.0 |
+| sign-off | ihp | offset | 40 | 46 | 2.0 |
+| sign-off | ihp | psr | 5 | 7 | 2.0 |
+| sign-off | ihp | startup | 10 | 46 | 6.0 |
+| sign-off | sky130 | dropout | 5 | 13 | 3.0 |
+| sign-off | sky130 | iq | 10 | 16 | 3.0 |
+| sign-off | sky130 | linereg | 5 | 9 | 2.0 |
+| sign-off | sky130 | loadreg | 5 | 9 | 3.0 |
+| sign-off | sky130 | loadstep | 5 | 72 | 16.0 |
+| sign-off | sky130 | loopgain | 40 | 481 | 19.0 |
 | sign-off | sky130 | noise | 10 | 12 | 2.0 |
-| sign-off | sky130 | offset | 40 | 78 | 3.0 |
-| sign-off | sky130 | psr | 5 | 5 | 1.0 |
-| sign-off | sky130 | startup | 10 | 30 | 4.0 |
-| sizing | ihp | search, PSR | 230 | 285 | 2.5 |
-| sizing | ihp | search, loop gain with load steps | 20 | 346 | 21.7 |
-| sizing | ihp | search, loop gain | 270 | 1,094 | 8.0 |
-| sizing | ihp | the other steps | 73 | 109 | 4.0 |
-| sizing | sky130 | search, PSR | 185 | 200 | 1.6 |
-| sizing | sky130 | search, loop gain with load steps | 20 | 219 | 14.6 |
-| sizing | sky130 | search, loop gain | 250 | 742 | 4.9 |
-| sizing | sky130 | the other steps | 82 | 88 | 3.7 |
-| tables | ihp | sweeps | 100 | 11 | 0.2 |
-| tables | sky130 | sweeps | 76 | 6 | 0.3 |
-| unit tests | - | every case | 94 | 206 | 79.7 |
-| all | | | | 5,093 | |
+| sign-off | sky130 | offset | 40 | 81 | 3.0 |
+| sign-off | sky130 | psr | 5 | 6 | 2.0 |
+| sign-off | sky130 | startup | 10 | 29 | 4.0 |
+| sizing | ihp | search, PSR | 230 | 270 | 2.4 |
+| sizing | ihp | search, loop gain with load steps | 20 | 333 | 21.5 |
+| sizing | ihp | search, loop gain | 270 | 1,057 | 7.7 |
+| sizing | ihp | the other steps | 73 | 105 | 4.0 |
+| sizing | sky130 | search, PSR | 185 | 198 | 1.9 |
+| sizing | sky130 | search, loop gain with load steps | 20 | 202 | 13.3 |
+| sizing | sky130 | search, loop gain | 250 | 715 | 5.4 |
+| sizing | sky130 | the other steps | 82 | 85 | 3.5 |
+| tables | ihp | sweeps | 100 | 8 | 0.1 |
+| tables | sky130 | sweeps | 76 | 5 | 0.3 |
+| unit tests | - | every case | 94 | 209 | 82.3 |
+| all | | | | 4,963 | |
 
-Projected time on 2 cores: 927 s of wall time plus 5,093 s of ngspice over 2, 57.9
+Projected time on 2 cores: 897 s of wall time plus 4,963 s of ngspice over 2, 56.3
 minutes, within the 100. It is an upper bound, since the wall time already holds the
 ngspice runs once, spread over the cores.
 
-The three new benches cost 282 s of ngspice in the sign-offs, 239 s of it the load
-steps (five records of 180 us a kit), and the unit tests' second simulations of them
-about 44 s.
+In the run of 0187c66, which added the three benches, the projection was 57.9
+minutes (927 s of wall time, 5,093 s of ngspice); the new benches cost 282 s of ngspice
+in the sign-offs, 239 s of it the load steps (five records of 180 us a kit), and the
+unit tests' second simulations of them about 44 s.
 
 ## The run of the helper diode
 
