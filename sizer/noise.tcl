@@ -15,28 +15,9 @@ namespace eval sizer::noise {}
 proc sizer::noise::parts {text models} {
     set totals [dict create]
     set squares [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {![string match onoise_total* $line]} continue
-        if {![regexp {^onoise_total(?:[._](\S+))?\s*=\s*(\S+)\s*$} $line -> name value]} {
-            error "noise parts line $number does not read: $line"
-        }
-        if {$name eq ""} continue
-        set path ""
-        foreach model $models {
-            set at [string first $model $name]
-            if {$at >= 0} {
-                set path [string range $name 0 [expr {$at + [string length $model] - 1}]]
-                set rest [string range $name [expr {$at + [string length $model]}] end]
-                break
-            }
-        }
-        if {$path eq ""} continue
-        if {![string is double -strict $value] || $value < 0} {
-            error "noise parts line $number: $name is not a noise voltage: $value"
-        }
-        if {$rest eq ""} {
+    foreach entry [lines $text $models] {
+        lassign $entry path generator value
+        if {$generator eq ""} {
             dict set totals $path $value
         } else {
             dict set squares $path [expr {([dict exists $squares $path] ? [dict get $squares $path] : 0.0) + $value * $value}]
@@ -60,23 +41,44 @@ proc sizer::noise::parts {text models} {
 # volts rms. A file with no such generator fails.
 proc sizer::noise::generators {text models names} {
     set squares [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^onoise_total[._](\S+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
-        foreach model $models {
-            set at [string first $model $name]
-            if {$at < 0} continue
-            set path [string range $name 0 [expr {$at + [string length $model] - 1}]]
-            set generator [string range $name [expr {$at + [string length $model] + 1}] end]
-            if {$generator in $names && [string is double -strict $value]} {
-                dict set squares $path [expr {([dict exists $squares $path] ? [dict get $squares $path] : 0.0) + $value * $value}]
-            }
-            break
+    foreach entry [lines $text $models] {
+        lassign $entry path generator value
+        if {$generator in $names} {
+            dict set squares $path [expr {([dict exists $squares $path] ? [dict get $squares $path] : 0.0) + $value * $value}]
         }
     }
     if {![dict size $squares]} {
         error "the noise parts hold no generator [join $names {, }]"
     }
     dict map {path square} $squares {expr {sqrt($square)}}
+}
+
+# The lines of the parts that name a device of one of the models, each {PATH
+# GENERATOR VALUE}, the generator empty for a device's total. The output total and
+# the lines of other elements are passed over; an onoise line that does not read, or
+# a value that is not a noise voltage, fails.
+proc sizer::noise::lines {text models} {
+    set entries {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![string match onoise_total* $line]} continue
+        if {![regexp {^onoise_total(?:[._](\S+))?\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "noise parts line $number does not read: $line"
+        }
+        if {$name eq ""} continue
+        foreach model $models {
+            set at [string first $model $name]
+            if {$at < 0} continue
+            if {![string is double -strict $value] || $value < 0} {
+                error "noise parts line $number: $name is not a noise voltage: $value"
+            }
+            set end [expr {$at + [string length $model]}]
+            lappend entries [list [string range $name 0 $end-1] [string range $name $end+1 end] $value]
+            break
+        }
+    }
+    return $entries
 }
 
 # The root-sum-square of the devices whose path matches one of the glob patterns;

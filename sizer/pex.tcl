@@ -723,7 +723,7 @@ proc sizer::pex::build {full out count work {source vin} {gate gate} {drain vout
 # gate bus sits. The lesser margin near 1 MHz is set by stage 1 and Cc, which the
 # wiring can't move, so it is not compared.
 
-# The whole network takes ngspice's KLU solver, as in sign-off: with the default
+# The whole network takes ngspice's KLU solver: with the default
 # one an operating point of it took over ten minutes.
 
 # The drops at tt from the vin port to the mean source of the fingers and from

@@ -161,3 +161,19 @@ proc sizer::spice::records {text name count where} {
     }
     return $records
 }
+
+# POST SCRIPTS
+# The run folder that a post script of a sign-off bench reads: the one argument, or
+# else $SIGNOFF_DIR. A second argument, or neither, fails with the usage line.
+proc sizer::spice::post_folder {name arguments} {
+    if {[llength $arguments] > 1} {
+        error "usage: $name \[FOLDER\], by default \$SIGNOFF_DIR"
+    }
+    if {[llength $arguments]} {
+        return [lindex $arguments 0]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return $::env(SIGNOFF_DIR)
+    }
+    error "$name: no folder given and SIGNOFF_DIR is not set"
+}

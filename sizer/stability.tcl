@@ -95,6 +95,19 @@ proc sizer::stability::points {kit} {
     lsort -real -index 0 $points
 }
 
+# The points of the screen at the light load (both output capacitances) and the
+# rest, as two lists.
+proc sizer::stability::light_points {kit} {
+    set points [points $kit]
+    set light [lindex $points 0 0]
+    set first {}
+    set rest {}
+    foreach point $points {
+        if {[lindex $point 0] == $light} { lappend first $point } else { lappend rest $point }
+    }
+    list $first $rest
+}
+
 # JUDGEMENT
 # A candidate's records against the needs. Returns margins (every loop-gain record
 # at or over the phase margin and the clearance needed), psr (every PSR record at
@@ -365,14 +378,7 @@ proc sizer::stability::reading {record bench text dir records} {
 # units, holds, the judgement of the pick, every record and the count of runs.
 proc sizer::stability::helper_screen {kit result units work jobs} {
     set choices [dict get $result choices]
-    set needs [needs $kit $choices]
-    set light [lindex [points $kit] 0 0]
-    set first {}
-    foreach point [points $kit] {
-        if {[lindex $point 0] == $light} { lappend first $point }
-    }
-    set corners [dict get $choices helper_corners]
-    foreach name $corners {
+    foreach name [dict get $choices helper_corners] {
         sizer::limits::kit_corner $kit $name
     }
     set most [expr {int([dict get $choices m14a_most])}]
@@ -381,28 +387,14 @@ proc sizer::stability::helper_screen {kit result units work jobs} {
     }
     file mkdir [file join $work bench]
     bench $kit loopgain [file join $work bench]
-    set drawing [dict create n12 1 ratio [expr {int([dict get $choices helper_ratio])}]]
-    set cm [expr {int([dict get $choices helper_cm])}]
-    set cc [expr {int([dict get $choices helper_cc])}]
-    set start [clock seconds]
-    set counts [dict create ac 0 psr 0 transient 0]
-    set records {}
+    set screen [dict create kit $kit result $result work $work jobs $jobs needs [needs $kit $choices] \
+        first [lindex [light_points $kit] 0] corners [dict get $choices helper_corners] \
+        drawing [dict create n12 1 ratio [expr {int([dict get $choices helper_ratio])}]] \
+        cm [expr {int([dict get $choices helper_cm])}] cc [expr {int([dict get $choices helper_cc])}] \
+        start [clock seconds] counts [dict create ac 0 psr 0 transient 0] records {}]
     set tried {}
-    set try {{copies units} {
-        upvar 1 result result drawing drawing kit kit cm cm cc cc first first work work jobs jobs counts counts \
-            corners corners records records needs needs start start
-        dict set result m14a_copies $copies
-        dict set result shapes M14C [sizer::size::shape pfet $units [dict get $result choices load_series]]
-        set base [candidate_params $result $drawing]
-        set new [batch $kit $base [dict get $result spread] $cm $cc $first 0 0 $work $jobs counts $corners]
-        lappend records {*}$new
-        set judgement [judge $new $needs]
-        puts stderr [format "%s helper screen: M14A copies %d, M14C units %d judged; %d ngspice runs so far, %d s" \
-            $kit $copies $units [tcl::mathop::+ {*}[dict values $counts]] [expr {[clock seconds] - $start}]]
-        return $judgement
-    } ::sizer::stability}
     for {set copies 1} {$copies <= $most} {set copies [expr {2 * $copies}]} {
-        set judgement [apply $try $copies $units]
+        set judgement [helper_try screen $copies $units]
         lappend tried [list $copies $judgement]
         if {[dict get $judgement margins]} break
     }
@@ -410,14 +402,34 @@ proc sizer::stability::helper_screen {kit result units work jobs} {
     if {$holds} {
         set step [expr {max(1, $units / 4)}]
         for {set fall 1} {$fall <= 3 && $units - $step >= 1} {incr fall} {
-            set fewer [apply $try $copies [expr {$units - $step}]]
+            set fewer [helper_try screen $copies [expr {$units - $step}]]
             if {![dict get $fewer margins]} break
             set units [expr {$units - $step}]
             set judgement $fewer
         }
     }
-    dict create copies $copies units $units holds $holds judgement $judgement records $records counts $counts \
-        needs $needs corners $corners cm $cm cc $cc ratio [dict get $drawing ratio]
+    dict create copies $copies units $units holds $holds judgement $judgement \
+        records [dict get $screen records] counts [dict get $screen counts] needs [dict get $screen needs] \
+        corners [dict get $screen corners] cm [dict get $screen cm] cc [dict get $screen cc] \
+        ratio [dict get $screen drawing ratio]
+}
+
+# One try of the screen: the light-load loop-gain runs at the screen's corners with
+# the helper at $copies and $units. Adds the records and the run counts to the
+# screen's state and returns the judgement of the runs.
+proc sizer::stability::helper_try {screenVar copies units} {
+    upvar 1 $screenVar screen
+    dict with screen {}
+    dict set result m14a_copies $copies
+    dict set result shapes M14C [sizer::size::shape pfet $units [dict get $result choices load_series]]
+    set base [candidate_params $result $drawing]
+    set new [batch $kit $base [dict get $result spread] $cm $cc $first 0 0 $work $jobs counts $corners]
+    dict set screen counts $counts
+    dict lappend screen records {*}$new
+    set judgement [judge $new $needs]
+    puts stderr [format "%s helper screen: M14A copies %d, M14C units %d judged; %d ngspice runs so far, %d s" \
+        $kit $copies $units [tcl::mathop::+ {*}[dict values $counts]] [expr {[clock seconds] - $start}]]
+    return $judgement
 }
 
 # The screen's pick from its tries, each {copies judgement} in the order run: the
@@ -455,13 +467,7 @@ proc sizer::stability::helper_pick {tried} {
 proc sizer::stability::compensate {kit result drawings spread work jobs} {
     set choices [dict get $result choices]
     set needs [needs $kit $choices]
-    set points [points $kit]
-    set light [lindex $points 0 0]
-    set first {}
-    set rest {}
-    foreach point $points {
-        if {[lindex $point 0] == $light} { lappend first $point } else { lappend rest $point }
-    }
+    lassign [light_points $kit] first rest
     set cms {}
     for {set cm [expr {int([dict get $choices cm_least])}]} {$cm <= [dict get $choices cm_most]} {incr cm [expr {int([dict get $choices cm_step])}]} {
         lappend cms $cm

@@ -145,4 +145,16 @@ test spice-run-tolerant {a tolerant run goes on past a failed run and keeps ever
     list [dict exists $outputs $bad] [dict get [sizer::spice::figures [dict get $outputs $good] a] a]
 } -result {1 1}
 
+# POST SCRIPTS
+test spice-post-folder {the argument, else SIGNOFF_DIR; two arguments or neither fail} -body {
+    set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    set none [catch {sizer::spice::post_folder noise {}} message]
+    set ::env(SIGNOFF_DIR) /run/here
+    set result [list [sizer::spice::post_folder noise {/given}] [sizer::spice::post_folder noise {}] \
+        [catch {sizer::spice::post_folder noise {a b}} usage] $usage $none $message]
+    if {$saved eq ""} { unset ::env(SIGNOFF_DIR) } else { set ::env(SIGNOFF_DIR) $saved }
+    set result
+} -result {/given /run/here 1 {usage: noise [FOLDER], by default $SIGNOFF_DIR} 1 {noise: no folder given and SIGNOFF_DIR is not set}}
+
 cleanupTests

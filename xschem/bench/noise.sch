@@ -33,9 +33,7 @@ C {code_shown.sym} -400 150 0 0 {name=control only_toplevel=false value=".param 
 * that no operating-point search can pull vout below ground, as in every bench.
 * Output noise at vout, integrated from 100 Hz to 100 kHz, with the contribution
 * of each device integrated too (one point a summary); bin/noise takes the input
-* pair's share from those. ngspice has no noise analysis with KLU, which the
-* SKY130 configuration sets for every deck, so this one takes the sparse solver.
-.option sparse
+* pair's share from those.
 .control
 noise v(vout) vvin dec 20 100 100k 1
 setplot noise2

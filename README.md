@@ -84,8 +84,7 @@ sizer/kit.tcl for the sizer. No operating point is taken from a transient
 (`optran 1 1 1 0 0 0`): when gmin and source stepping fail, ngspice would run a transient
 and keep its last state as the operating point, which in an oscillating loop is a snapshot
 and not a DC solution. Each kit runs in the compatibility mode of its own start-up file, as
-sign-off runs it: hsa on SKY130, none on SG13G2. Sign-off of SKY130 also runs
-with ngspice's KLU solver (signoff/ldo_sky130.toml).
+sign-off runs it: hsa on SKY130, none on SG13G2.
 
 Sign-off simulates a coarse network of the pass cell's layout (`extracted` in
 signoff/ldo_sky130.toml). Magic's whole network holds 443 devices and about 19,000 to
@@ -131,7 +130,7 @@ step too small in the bias core.
 | dropout | direct operating points at half and full load, at the row's input | vout_error_pct |
 | offset | direct operating points at half and full load, one mismatch sample a run | offset_mv, signed |
 | startup | tran, vin ramps from 0 V in 10 us | settle_error_pct at 100 us, vout_min_v, and vout_low_v and vout_high_v after the ramp |
-| noise | noise at vout from 100 Hz to 100 kHz, each device's share integrated too (sparse solver: ngspice has no noise analysis with KLU) | noise_uvrms; bin/noise adds noise_pair_uvrms, the input pair's share, and noise_devices_uvrms, the root-sum-square of every device |
+| noise | noise at vout from 100 Hz to 100 kHz, each device's share integrated too | noise_uvrms; bin/noise adds noise_pair_uvrms, the input pair's share, and noise_devices_uvrms, the root-sum-square of every device |
 | linereg | direct operating points at the kit's lowest and highest input (the limits file's corners, put in by bin/netlist) | line_reg_mv_per_v |
 | loadstep | tran, the load from 0.5 mA to 10 mA in 1 us at 20 us and back at 100 us, 180 us in all | bin/loadstep: undershoot_mv, overshoot_mv, settle_up_us and settle_down_us (to within 1 %) |
 
