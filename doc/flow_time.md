@@ -8,24 +8,24 @@ its own wall time and prints them.
 
 ## The run
 
-A clean clone of commit 8bdf688 (the noise, line-regulation and load-step benches and
-the hand check of the pair's thermal noise, on the helper diode) with an empty HOME,
-`bash .ci/run`, on this machine's 8 cores, on 2026-12-25, with nothing else running.
-It passed.
+A clean clone of commit 2b5dfc6 (the helper diode, the noise, line-regulation and
+load-step benches, and SKY130 sign-off on ngspice's default solver) with an empty
+HOME, `bash .ci/run`, on this machine's 8 cores, on 2026-12-25, with nothing else
+running. It passed.
 
-CI wall time: 897 s (15.0 minutes).
+CI wall time: 922 s (15.4 minutes).
 
 | Stage | Wall time (s) | Exit status |
 |---|---|---|
-| tables | 12 | 0 |
-| sizing_sky130 | 341 | 0 |
-| sizing_ihp | 435 | 0 |
-| coarse_network | 32 | 0 |
-| op | 7 | 0 |
-| unit_tests | 164 | 0 |
-| signoff_sky130 | 100 | 0 |
-| signoff_ihp | 138 | 0 |
-| all stages | 1,228 | |
+| tables | 15 | 0 |
+| sizing_sky130 | 348 | 0 |
+| sizing_ihp | 444 | 0 |
+| coarse_network | 30 | 0 |
+| op | 5 | 0 |
+| unit_tests | 158 | 0 |
+| signoff_sky130 | 121 | 0 |
+| signoff_ihp | 141 | 0 |
+| all stages | 1,262 | |
 
 The two sizing stages run at once, so the stages add up to more than the wall time.
 
@@ -39,45 +39,53 @@ screen (24 loop-gain runs a kit) and its mirror rows.
 
 | Phase | Kit | Bench or step | Runs | ngspice seconds | Largest run (s) |
 |---|---|---|---|---|---|
-| layout | sky130 | coarse network | 2 | 21 | 20.4 |
-| op | ihp | closed-loop operating point | 16 | 21 | 2.2 |
-| op | sky130 | closed-loop operating point | 16 | 18 | 1.6 |
+| layout | sky130 | coarse network | 2 | 21 | 19.8 |
+| op | ihp | closed-loop operating point | 16 | 18 | 2.0 |
+| op | sky130 | closed-loop operating point | 16 | 18 | 1.5 |
 | sign-off | ihp | dropout | 5 | 6 | 2.0 |
-| sign-off | ihp | iq | 10 | 12 | 2.0 |
+| sign-off | ihp | iq | 10 | 15 | 2.0 |
 | sign-off | ihp | linereg | 5 | 6 | 2.0 |
-| sign-off | ihp | loadreg | 5 | 11 | 3.0 |
-| sign-off | ihp | loadstep | 5 | 166 | 34.0 |
-| sign-off | ihp | loopgain | 40 | 675 | 24.0 |
-| sign-off | ihp | noise | 10 | 13 | 2.0 |
-| sign-off | ihp | offset | 40 | 46 | 2.0 |
-| sign-off | ihp | psr | 5 | 7 | 2.0 |
-| sign-off | ihp | startup | 10 | 46 | 6.0 |
-| sign-off | sky130 | dropout | 5 | 13 | 3.0 |
-| sign-off | sky130 | iq | 10 | 16 | 3.0 |
+| sign-off | ihp | loadreg | 5 | 9 | 3.0 |
+| sign-off | ihp | loadstep | 5 | 161 | 33.0 |
+| sign-off | ihp | loopgain | 40 | 713 | 27.0 |
+| sign-off | ihp | noise | 10 | 14 | 3.0 |
+| sign-off | ihp | offset | 40 | 44 | 2.0 |
+| sign-off | ihp | psr | 5 | 5 | 1.0 |
+| sign-off | ihp | startup | 10 | 49 | 6.0 |
+| sign-off | sky130 | dropout | 5 | 12 | 3.0 |
+| sign-off | sky130 | iq | 10 | 11 | 2.0 |
 | sign-off | sky130 | linereg | 5 | 9 | 2.0 |
-| sign-off | sky130 | loadreg | 5 | 9 | 3.0 |
-| sign-off | sky130 | loadstep | 5 | 72 | 16.0 |
-| sign-off | sky130 | loopgain | 40 | 481 | 19.0 |
-| sign-off | sky130 | noise | 10 | 12 | 2.0 |
-| sign-off | sky130 | offset | 40 | 81 | 3.0 |
-| sign-off | sky130 | psr | 5 | 6 | 2.0 |
-| sign-off | sky130 | startup | 10 | 29 | 4.0 |
-| sizing | ihp | search, PSR | 230 | 270 | 2.4 |
-| sizing | ihp | search, loop gain with load steps | 20 | 333 | 21.5 |
-| sizing | ihp | search, loop gain | 270 | 1,057 | 7.7 |
-| sizing | ihp | the other steps | 73 | 105 | 4.0 |
-| sizing | sky130 | search, PSR | 185 | 198 | 1.9 |
-| sizing | sky130 | search, loop gain with load steps | 20 | 202 | 13.3 |
-| sizing | sky130 | search, loop gain | 250 | 715 | 5.4 |
-| sizing | sky130 | the other steps | 82 | 85 | 3.5 |
-| tables | ihp | sweeps | 100 | 8 | 0.1 |
-| tables | sky130 | sweeps | 76 | 5 | 0.3 |
-| unit tests | - | every case | 94 | 209 | 82.3 |
-| all | | | | 4,963 | |
+| sign-off | sky130 | loadreg | 5 | 7 | 2.0 |
+| sign-off | sky130 | loadstep | 5 | 72 | 15.0 |
+| sign-off | sky130 | loopgain | 40 | 668 | 25.0 |
+| sign-off | sky130 | noise | 10 | 11 | 2.0 |
+| sign-off | sky130 | offset | 40 | 79 | 4.0 |
+| sign-off | sky130 | psr | 5 | 7 | 2.0 |
+| sign-off | sky130 | startup | 10 | 26 | 4.0 |
+| sizing | ihp | search, PSR | 230 | 270 | 2.3 |
+| sizing | ihp | search, loop gain with load steps | 20 | 317 | 20.5 |
+| sizing | ihp | search, loop gain | 270 | 1,053 | 7.8 |
+| sizing | ihp | the other steps | 73 | 114 | 4.2 |
+| sizing | sky130 | search, PSR | 185 | 202 | 1.7 |
+| sizing | sky130 | search, loop gain with load steps | 20 | 192 | 11.9 |
+| sizing | sky130 | search, loop gain | 250 | 731 | 5.2 |
+| sizing | sky130 | the other steps | 82 | 96 | 4.0 |
+| tables | ihp | sweeps | 100 | 11 | 0.2 |
+| tables | sky130 | sweeps | 76 | 6 | 0.3 |
+| unit tests | - | every case | 94 | 197 | 83.5 |
+| all | | | | 5,169 | |
 
-Projected time on 2 cores: 897 s of wall time plus 4,963 s of ngspice over 2, 56.3
+Projected time on 2 cores: 922 s of wall time plus 5,169 s of ngspice over 2, 58.4
 minutes, within the 100. It is an upper bound, since the wall time already holds the
 ngspice runs once, spread over the cores.
+
+SKY130 sign-off ran on ngspice's KLU solver until 8bdf688, for Magic's whole network
+of the pass cell, which it no longer simulates. On the default solver its 40 loop-gain
+runs took 668 s against 465 s in the run of 8bdf688 (897 s of wall time, 4,963 s of
+ngspice, 56.3 minutes projected), and the noise bench no longer needs a solver of its
+own (ngspice has no noise analysis with KLU). The figures of results.md moved only in
+the ringing ratio with 10 pF at 10 mA (0.0078 to 0.0075 at ss_hot, 0.0057 to 0.0054 at
+ff_hot) and in the last digit elsewhere.
 
 In the run of 0187c66, which added the three benches, the projection was 57.9
 minutes (927 s of wall time, 5,093 s of ngspice); the new benches cost 282 s of ngspice
