@@ -129,10 +129,15 @@ step too small in the bias core.
 | loadreg | direct operating points at 0.5 mA and 10 mA | load_reg_mv_per_ma, between 0.5 mA and 10 mA |
 | dropout | direct operating points at half and full load, at the row's input | vout_error_pct |
 | offset | direct operating points at half and full load, one mismatch sample a run | offset_mv, signed |
-| startup | tran, vin ramps from 0 V in 10 us | settle_error_pct at 100 us, vout_min_v, and vout_low_v and vout_high_v after the ramp |
+| startup | tran from the operating point at vin = 0 V, so every node starts discharged, and vin ramps to its value in 10 us | settle_error_pct at 100 us, vout_min_v, and vout_low_v and vout_high_v after the ramp |
 | noise | noise at vout from 100 Hz to 100 kHz, each device's share integrated too | noise_uvrms; bin/noise adds noise_pair_uvrms, the input pair's share, and noise_devices_uvrms, the root-sum-square of every device |
 | linereg | direct operating points at the kit's lowest and highest input (the limits file's corners, put in by bin/netlist) | line_reg_mv_per_v |
 | loadstep | tran, the load from 0.5 mA to 10 mA in 1 us at 20 us and back at 100 us, 180 us in all | bin/loadstep: undershoot_mv, overshoot_mv, settle_up_us and settle_down_us (to within 1 %) |
+
+The start_up row holds from a discharged start, which is where the startup bench begins.
+After a brief interruption of the input at the ss process, 1.7 V and -40 C, the SKY130
+output is not within 1 % 100 us after the input returns, because the bias core waits on
+leakage to start. This case fails, and no bench runs it.
 
 The phase clearance is the least distance of the loop phase from -180 degrees wherever the
 gain is above 0 dB below the crossover. A loop that comes close there is conditionally
