@@ -8,24 +8,23 @@ its own wall time and prints them.
 
 ## The run
 
-A clean clone of commit 2b5dfc6 (the helper diode, the noise, line-regulation and
-load-step benches, and SKY130 sign-off on ngspice's default solver) with an empty
-HOME, `bash .ci/run`, on this machine's 8 cores, on 2026-12-25, with nothing else
-running. It passed.
+A clean clone of commit 0954419 (a change of documents only, on the flow of 2b5dfc6)
+with an empty HOME, `bash .ci/run`, on this machine's 8 cores, on 2026-12-26, with
+nothing else of ours running. It passed.
 
-CI wall time: 922 s (15.4 minutes).
+CI wall time: 1,164 s (19.4 minutes).
 
 | Stage | Wall time (s) | Exit status |
 |---|---|---|
 | tables | 15 | 0 |
-| sizing_sky130 | 348 | 0 |
-| sizing_ihp | 444 | 0 |
-| coarse_network | 30 | 0 |
-| op | 5 | 0 |
-| unit_tests | 158 | 0 |
-| signoff_sky130 | 121 | 0 |
-| signoff_ihp | 141 | 0 |
-| all stages | 1,262 | |
+| sizing_sky130 | 445 | 0 |
+| sizing_ihp | 549 | 0 |
+| coarse_network | 41 | 0 |
+| op | 7 | 0 |
+| unit_tests | 213 | 0 |
+| signoff_sky130 | 164 | 0 |
+| signoff_ihp | 164 | 0 |
+| all stages | 1,596 | |
 
 The two sizing stages run at once, so the stages add up to more than the wall time.
 
@@ -39,49 +38,56 @@ screen (24 loop-gain runs a kit) and its mirror rows.
 
 | Phase | Kit | Bench or step | Runs | ngspice seconds | Largest run (s) |
 |---|---|---|---|---|---|
-| layout | sky130 | coarse network | 2 | 21 | 19.8 |
-| op | ihp | closed-loop operating point | 16 | 18 | 2.0 |
-| op | sky130 | closed-loop operating point | 16 | 18 | 1.5 |
+| layout | sky130 | coarse network | 2 | 28 | 25.7 |
+| op | ihp | closed-loop operating point | 16 | 21 | 2.4 |
+| op | sky130 | closed-loop operating point | 16 | 19 | 1.6 |
 | sign-off | ihp | dropout | 5 | 6 | 2.0 |
-| sign-off | ihp | iq | 10 | 15 | 2.0 |
-| sign-off | ihp | linereg | 5 | 6 | 2.0 |
-| sign-off | ihp | loadreg | 5 | 9 | 3.0 |
-| sign-off | ihp | loadstep | 5 | 161 | 33.0 |
-| sign-off | ihp | loopgain | 40 | 713 | 27.0 |
-| sign-off | ihp | noise | 10 | 14 | 3.0 |
-| sign-off | ihp | offset | 40 | 44 | 2.0 |
-| sign-off | ihp | psr | 5 | 5 | 1.0 |
-| sign-off | ihp | startup | 10 | 49 | 6.0 |
+| sign-off | ihp | iq | 10 | 19 | 3.0 |
+| sign-off | ihp | linereg | 5 | 8 | 3.0 |
+| sign-off | ihp | loadreg | 5 | 12 | 4.0 |
+| sign-off | ihp | loadstep | 5 | 185 | 38.0 |
+| sign-off | ihp | loopgain | 40 | 827 | 31.0 |
+| sign-off | ihp | noise | 10 | 17 | 3.0 |
+| sign-off | ihp | offset | 40 | 50 | 2.0 |
+| sign-off | ihp | psr | 5 | 10 | 3.0 |
+| sign-off | ihp | startup | 10 | 54 | 7.0 |
 | sign-off | sky130 | dropout | 5 | 12 | 3.0 |
-| sign-off | sky130 | iq | 10 | 11 | 2.0 |
-| sign-off | sky130 | linereg | 5 | 9 | 2.0 |
-| sign-off | sky130 | loadreg | 5 | 7 | 2.0 |
-| sign-off | sky130 | loadstep | 5 | 72 | 15.0 |
-| sign-off | sky130 | loopgain | 40 | 668 | 25.0 |
-| sign-off | sky130 | noise | 10 | 11 | 2.0 |
-| sign-off | sky130 | offset | 40 | 79 | 4.0 |
+| sign-off | sky130 | iq | 10 | 22 | 3.0 |
+| sign-off | sky130 | linereg | 5 | 13 | 4.0 |
+| sign-off | sky130 | loadreg | 5 | 12 | 3.0 |
+| sign-off | sky130 | loadstep | 5 | 101 | 22.0 |
+| sign-off | sky130 | loopgain | 40 | 905 | 31.0 |
+| sign-off | sky130 | noise | 10 | 12 | 2.0 |
+| sign-off | sky130 | offset | 40 | 99 | 4.0 |
 | sign-off | sky130 | psr | 5 | 7 | 2.0 |
-| sign-off | sky130 | startup | 10 | 26 | 4.0 |
-| sizing | ihp | search, PSR | 230 | 270 | 2.3 |
-| sizing | ihp | search, loop gain with load steps | 20 | 317 | 20.5 |
-| sizing | ihp | search, loop gain | 270 | 1,053 | 7.8 |
-| sizing | ihp | the other steps | 73 | 114 | 4.2 |
-| sizing | sky130 | search, PSR | 185 | 202 | 1.7 |
-| sizing | sky130 | search, loop gain with load steps | 20 | 192 | 11.9 |
-| sizing | sky130 | search, loop gain | 250 | 731 | 5.2 |
-| sizing | sky130 | the other steps | 82 | 96 | 4.0 |
-| tables | ihp | sweeps | 100 | 11 | 0.2 |
-| tables | sky130 | sweeps | 76 | 6 | 0.3 |
-| unit tests | - | every case | 94 | 197 | 83.5 |
-| all | | | | 5,169 | |
+| sign-off | sky130 | startup | 10 | 35 | 4.0 |
+| sizing | ihp | search, PSR | 230 | 335 | 2.8 |
+| sizing | ihp | search, loop gain with load steps | 20 | 404 | 29.4 |
+| sizing | ihp | search, loop gain | 270 | 1,295 | 10.4 |
+| sizing | ihp | the other steps | 73 | 137 | 5.5 |
+| sizing | sky130 | search, PSR | 185 | 249 | 2.1 |
+| sizing | sky130 | search, loop gain with load steps | 20 | 276 | 17.3 |
+| sizing | sky130 | search, loop gain | 250 | 944 | 6.4 |
+| sizing | sky130 | the other steps | 82 | 120 | 4.9 |
+| tables | ihp | sweeps | 100 | 12 | 0.2 |
+| tables | sky130 | sweeps | 76 | 6 | 0.4 |
+| unit tests | - | every case | 94 | 263 | 112.8 |
+| all | | | | 6,514 | |
 
-Projected time on 2 cores: 922 s of wall time plus 5,169 s of ngspice over 2, 58.4
+Projected time on 2 cores: 1,164 s of wall time plus 6,514 s of ngspice over 2, 73.7
 minutes, within the 100. It is an upper bound, since the wall time already holds the
 ngspice runs once, spread over the cores.
 
+The run of 2b5dfc6 on 2026-12-25 ran the same flow with the same count of runs in every
+row: 922 s of wall time, 5,169 s of ngspice, 58.4 minutes projected. Most rows took
+about a quarter longer in this run (the sizing searches 1.23 to 1.44 times, the
+sign-off's loop-gain runs 1.16 and 1.35 times) with no change to the flow, which
+points to a slower machine that day. The figures of results.md and operating_point.md are the
+same as in that run.
+
 SKY130 sign-off ran on ngspice's KLU solver until 8bdf688, for Magic's whole network
-of the pass cell, which it no longer simulates. On the default solver its 40 loop-gain
-runs took 668 s against 465 s in the run of 8bdf688 (897 s of wall time, 4,963 s of
+of the pass cell, which it no longer simulates. In the run of 2b5dfc6, on the default solver, its 40
+loop-gain runs took 668 s against 465 s in the run of 8bdf688 (897 s of wall time, 4,963 s of
 ngspice, 56.3 minutes projected), and the noise bench no longer needs a solver of its
 own (ngspice has no noise analysis with KLU). The figures of results.md moved only in
 the ringing ratio with 10 pF at 10 mA (0.0078 to 0.0075 at ss_hot, 0.0057 to 0.0054 at
