@@ -135,13 +135,12 @@ small ngspice point runs of kit devices of its own sizes (M14C 12 units, M14A up
      - high
      - M14 is a series stack of two devices of 2.8 um at minimum L. The sigma of I13
        falls to 5.4 %, and the worst corner at 3 sigma is 11.2 uA, within the 12 uA of
-       the budget, a budget set before the helper diode was drawn. The regulator's own
-       runs at 10 mA over mismatch samples stand in the quiescent_current rows of
-       signoff/pending.
+       the budget, a budget set before the helper diode was drawn.
      - The mismatch part of the mirror run (doc/pass_device.md); the single-device
        case reruns with ``tclsh bin/mirror_run --netlist
-       tests/cases/pass_single_m14.spice --jobs 4``. The quiescent_current and
-       dropout_accuracy rows carry the mismatch runs as open items.
+       tests/cases/pass_single_m14.spice --jobs 4``. The quiescent_current rows of
+       signoff/pending give the regulator at 10 mA over mismatch samples, and the
+       dropout_accuracy rows carry that run as an open item.
    * - S3. The fast input ramp can start the bias core when the start-up leg can't
      - A ramp of 10 us pulls the PMOS gate line through its capacitance and starts the
        core, while a 10 ms ramp lets leakage hold the line at vin and the core at zero.
@@ -715,11 +714,10 @@ small ngspice point runs of kit devices of its own sizes (M14C 12 units, M14A up
      - medium
      - M14C's units are the spare at the worst corner less 1 uA, with I13 at +3 sigma
        of the mirror's spread. The sizer's check reads 29.58 uA on SKY130 and 29.03 uA
-       on SG13G2 at ff_hot, 10 mA, with I13 and the helper at +3 sigma. The
-       regulator at 10 mA over mismatch samples stands in the quiescent_current rows
-       of signoff/pending.
+       on SG13G2 at ff_hot, 10 mA, with I13 and the helper at +3 sigma.
      - The sizer's quiescent_current check; the quiescent_current row of both
-       sign-offs on the five corners without mismatch.
+       sign-offs on the five corners without mismatch; the regulator at 10 mA over
+       mismatch samples in the quiescent_current rows of signoff/pending.
    * - W0.4. The sink must carry the helper's current too
      - A sink limit set near 1.3 times I14 alone leaves 6 % with the helper, and falls
        short at +3 sigma, which puts dropout and load regulation out at ss corners.

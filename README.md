@@ -134,10 +134,10 @@ step too small in the bias core.
 | linereg | direct operating points at the kit's lowest and highest input (the limits file's corners, put in by bin/netlist) | line_reg_mv_per_v |
 | loadstep | tran, the load from 0.5 mA to 10 mA in 1 us at 20 us and back at 100 us, 180 us in all | bin/loadstep: undershoot_mv, overshoot_mv, settle_up_us and settle_down_us (to within 1 %) |
 
-The start_up row holds from a discharged start, which is where the startup bench begins.
-After a brief interruption of the input at the ss process, 1.7 V and -40 C, the SKY130
-output is not within 1 % 100 us after the input returns, because the bias core waits on
-leakage to start. This case fails, and no bench runs it.
+The start_up row holds from that discharged start. After a brief interruption of the
+input at the ss process, 1.7 V and -40 C, the SKY130 output is not within 1 % 100 us
+after the input returns, because the bias core waits on leakage to start. This case
+fails, and no bench runs it.
 
 The phase clearance is the least distance of the loop phase from -180 degrees wherever the
 gain is above 0 dB below the crossover. A loop that comes close there is conditionally
